@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, against the specification alone. Each finding below is a
+failing case that was worked through by hand with numbers. The fix is part of the design, and the last column
+names the bench or row that covers it. Where that bench does not exist yet, the finding is said to be open and
+stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the same inverter on both halves of a bit and the n array wired with hi and lo exchanged, one
+       move shifts both top plates the same way. At +0.1 V the codes run to a rail and topn falls to -0.34 V.
+     - high
+     - Every hi and lo line rests low and means "move". Half A has an inverting driver and half B a
+       non-inverting one.
+     - ``cdac_pair`` bench, rows cdac_step_hi, cdac_step_lo, cdac_cm_hi and cdac_cm_lo.
+   * - R2
+     - Taking the top-plate parasitic from the cdac netlist alone misses the sampler, dummies, short,
+       comparator gates and wiring, so the model's gain is 2% high and its code 9 LSB off at +0.72 V.
+     - high
+     - The model's gain and half-array weights come from single-bit moves of the assembled converter.
+     - model_agreement row. Not run yet, because the model is not built.
+   * - R3
+     - A ``.noise`` run with the phases held in amplify lets ip and in rise to the pair's source, so gm is
+       near zero and the noise is orders too large.
+     - medium
+     - ip and in are pinned at their mid-window voltages by 0 V sources, and the deck fails if the pair is not
+       saturated there.
+     - ``comparator_noise`` bench and its saturation check.
+   * - R4
+     - With the code on ip and its complement on in, code 32 carries one unit of imbalance.
+     - medium
+     - One fixed unit on in makes the load equal for every code and code 32 balanced.
+     - ``comparator_delay`` bench (worse of both signs at code 32).
+   * - R5
+     - A plain tail switch lets the overdrive, and with it the trim step, spread five to ten times between
+       ss_cold and ff_hot.
+     - high
+     - The pair's current is set by a device that the phase turns on, and the pair stays in weak or moderate
+       inversion. Step 0.5 to 1.5 mV and range of at least 15 mV at every corner.
+     - ``comparator_offset`` bench (step, range and residual at each corner and sample).
+   * - R6
+     - With the window sized for ss_cold, ff_hot integrates ten times faster, ip and in leave saturation
+       before release and the trim loses its effect.
+     - high
+     - The current-setting tail narrows the spread, and the delay line tracks C/I.
+     - ``comparator_delay`` prints the common mode of ip and in at release.
+   * - R7
+     - At ss_cold a band of top-plate voltages near 0.5 V may find neither transmission-gate device on.
+     - high
+     - The sampler's on-resistance over 0 to 0.8 V is its first measurement at every corner.
+     - ``sampler_ron`` bench, row sampler_on_resistance, and adc_dc at ss_cold.
+   * - R8
+     - Holding the top-plate parasitic under 5% leaves a switch whose distortion costs 1.4 dB of SNDR.
+     - high
+     - The parasitic may reach 8% and the sampler is budgeted at -57 dBc.
+     - sndr row. Not run yet, because the model is not built.
+   * - R9
+     - At ss_cold the last trim decisions can arrive after the clock edge and a stale output repeats in
+       every vote.
+     - medium
+     - Decision time designed to 2.1 ns at ss_cold, undecided comparisons are no vote, and the SDC takes the
+       measured arrival.
+     - ``comparator_offset`` runs the logic's search with undecided votes. The logic bench case and the
+       setup_slack row are not run yet.
+   * - R10
+     - The first frame after calibration raises valid with leftover bits.
+     - medium
+     - valid stays low in the first frame after calibration or reset.
+     - ``adc_dc`` takes only valid words after cal_done, and the RTL smoke test checks the first frame. The
+       logic bench row is not run yet.
+   * - R11
+     - Ungated logic at 160 MHz draws about 300 uW, so the macro would exceed 0.4 mW.
+     - medium
+     - Clock gating, so that only the frame counter and bit pointer run every cycle.
+     - flow bench and the power row. Not run yet, because the flow is not built.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The input multiplexer may change channel while the samplers hold. With the PMOS well tied to the
+       input, a held 0.8 V on topp forward-biases the well junction once vinp drops to 0 V, and the held
+       charge leaks.
+     - high
+     - The PMOS well follows the input only while tracking and is tied to vdd while holding.
+     - ``sampler_hold`` bench (row sampler_hold_droop), and ``adc_dc``, whose inputs jump to the far end of
+       the range right after each sampling edge.
+   * - C2
+     - A trim zero half a step from a code does not centre the residual, because the search always leaves a
+       residual between 0 and one step. A 0.2 mV residual then flips under noise to 1.6 mV.
+     - medium
+     - A half unit on in, connected only while cal is high, shifts the search by half a step, so that
+       conversion sees a residual within half a step of zero.
+     - ``comparator_offset`` (searches with cal high, measures with cal low).
+   * - C3
+     - No duration was set for holding the comparator outputs, so the flops behind a clock tree could
+       capture a cleared output. The SDC's only input delay is the late arrival, which hides a hold miss.
+     - medium
+     - The outputs hold until clk falls and clear before the latch is released. The SDC's minimum input delay
+       is to come from the earliest output change at ff_hot on the extracted core.
+     - ``comparator_delay`` and ``adc_dc`` run with the hold stage. The SDC and hold_slack are not built yet.
+   * - C4
+     - The co-simulated logic draws no current, so the power row covered the transistors alone.
+     - medium
+     - ``adc_dc`` prints power_mw only as the sum of its transistor figure and the routed logic's power, and
+       prints none when the logic's figure is missing.
+     - power row. Open until the flow gives the logic's power.
