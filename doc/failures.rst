@@ -1,0 +1,90 @@
+Design failures
+===============
+
+Each failure met while the converter was brought up, with its cause and the fix. Figures are from schematic
+simulations at the corner named.
+
+Sampler
+-------
+
+Plain transmission gate at ss_cold
+   A 10 um / 10 um transmission gate measured about 3.5 kohm for inputs between 0.45 and 0.6 V at ss_cold, and
+   20 um / 30 um still gave 1.5 kohm with a spread that put HD3 near -38 dBc. Both devices are close to threshold
+   there. Fix: the NMOS gate is bootstrapped to a constant vdd above its source, with the PMOS and the half-size
+   dummies kept. The worst on-resistance is now 68 ohm at ss_cold.
+
+Hold glitch from the switched well
+   A step of the input while holding kicked the PMOS well, held by a 0.5 um switch, and the NMOS gate, held by a
+   2 um discharge device, onto the top plate (1.13 mV at tt). Fix: a 4 um well switch to vdd and a 6 um guard and
+   discharge pair.
+
+Held charge leaking into a switched channel
+   With the PMOS well tied to the input, an input that falls from 0.8 V to 0 V during the hold forward-biases the
+   well junction under the held top plate (79 mV of droop in ``sampler_hold`` at tt). Fix: the well follows the
+   input only while tracking and is tied to vdd while holding (0.26 mV at tt).
+
+Hold leakage at ff_hot
+   At ff_hot the off NMOS devices leak about 26 nA per side through the main switch and 5 nA through the short at
+   Vgs = 0 and Vds = 0.8 V, so ``sampler_hold`` lost 2.47 mV over 60 ns against the 0.4 mV row. A longer channel
+   leaks more in this PDK, because of its halo implants.
+
+Capacitive DAC
+--------------
+
+Operating point of a floating array
+   One cap_cmim with m = 512 on a floating plate gave NaN in every node of the operating point. Fix: the benches
+   split such a load, and the converter's deck starts the top plates at vcm with ``.ic``, because they have no DC
+   path until the logic first closes the samplers.
+
+Comparator and trim
+-------------------
+
+Unequal trim loads at code 32
+   The first trim put NMOS switches in series with its capacitors. Their diffusion made ip and in unequal at code
+   32, enough to turn one sign of the 1 mV delay test the wrong way. Fix: MOS capacitors switched through their
+   source and drain, with no series switch.
+
+Channel charge through unequal drivers
+   With source and drain switching, the ip side was driven by the testbench buffers and the in side by the trim's
+   own inverters. The channel charge gave 7 mV of ip - in imbalance early in the window. Fix: per-bit drivers inside
+   the trim, scaled with the unit count and equal on both sides.
+
+Late start of integration
+   The switched reference took 0.3 to 0.4 ns to bring the tail gate to its bias, which delayed integration. Fix: a
+   kick capacitor from ampb to the tail gate.
+
+Pair out of saturation at release
+   A 1.6 ns window gave a 2.2 ns decision at tt, and ip and in reached 0.85 V at release, out of the pair's
+   saturation. Fix: a tail of twice the reference, a wider pair and a smaller delay capacitor. The common mode at
+   release is now 0.50 to 0.55 V at every corner.
+
+Search residual not centred
+   The cal-only unit on in was drawn half as wide as a trim unit, which moved the threshold by only a quarter of
+   a step (0.22 mV against a 0.88 mV step at tt). Fix: the cal unit has the width of one trim unit, which measures
+   0.47 mV, close to half a step.
+
+Offset measured on the first decision
+   The first decision after the operating point sits about 0.3 mV from the decisions that follow, because the tail
+   bias and the hold stage have not reached their periodic state. The offset bisection had used that first
+   decision, which made the search look wrong by the same amount. Fix: each bisection point takes the third
+   decision, and each search step drops its first comparison, as the logic does.
+
+Noise figure squared twice
+   ngspice's ``onoise_total`` is already rms, and taking its square root again gave 823 mV. Fixed in the deck.
+
+Logic and co-simulation
+-----------------------
+
+Output vector over 31 bits
+   ngspice's Verilator shim tests output bits with ``1 << i`` as an int, so bits 31 and up of one 39-bit output
+   vector read wrong (cal_done rose at 347 ns instead of 272 ns). Fix: the wrapper has two output vectors, out[26:0]
+   for the lines to the analog blocks and monitor[11:0] for data, valid and cal_done. The d_cosim node order follows
+   Verilator's port order, which the build checks.
+
+vlnggen reports success after a failed build
+   vlnggen exits 0 when Verilator fails. Fix: the build empties its folder first and checks that the library was
+   written.
+
+Icarus built-ins
+   ``$isunknown`` flagged a wide concatenation of known values, and ``$countones`` returned 13 for zero. Fix: the
+   testbench uses an XOR reduction against ``1'bx`` and a counting loop.
