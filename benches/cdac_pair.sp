@@ -57,6 +57,8 @@ cw_topp topp vss 12f
 cw_topn topn vss 12f
 
 .option method=gear reltol=1e-4
+* the plates float until the samplers close, and at tt the operating point fails without a start value
+.ic v(topp)=0.4 v(topn)=0.4
 .save v(topp) v(topn) v(xcdacp.plate_a8) v(xcdacp.plate_b8)
 
 .control

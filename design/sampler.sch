@@ -61,25 +61,25 @@ C {lab_pin.sym} 2780 0 0 0 {name=l30 sig_type=std_logic lab=short_off}
 C {lab_pin.sym} 2820 30 0 0 {name=l31 sig_type=std_logic lab=short_on}
 C {lab_pin.sym} 2820 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {short gates only} 2740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M9 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M9 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 sig_type=std_logic lab=topp}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 20 330 0 0 {name=l35 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wide fingers, drain on the plate, bootstrapped gate} -60 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M10 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {narrow, off leakage at ff_hot sets the width} -60 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l37 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 380 300 0 0 {name=l38 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 420 330 0 0 {name=l39 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 420 300 0 0 {name=l40 sig_type=std_logic lab=well_p}
-T {carries the top of the range, own well} 340 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M11 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small, flattens the on-resistance sum, own well} 340 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M11 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l41 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 780 300 0 0 {name=l42 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 820 330 0 0 {name=l43 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 820 300 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {half-size dummy} 740 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M12 l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l45 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 1180 300 0 0 {name=l46 sig_type=std_logic lab=track}
 C {lab_pin.sym} 1220 330 0 0 {name=l47 sig_type=std_logic lab=topp}
@@ -106,7 +106,7 @@ T {well to vdd in hold, own well, stiff against input steps} 2340 360 0 0 0.2 0.
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l61 sig_type=std_logic lab=boost_p}
 C {lab_pin.sym} 0 630 0 0 {name=l62 sig_type=std_logic lab=base_p}
-T {about 8x the gate load, 16 um square} -60 660 0 0 0.2 0.2 {}
+T {large against the gate load, 16 um square} -60 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l63 sig_type=std_logic lab=base_p}
 C {lab_pin.sym} 380 600 0 0 {name=l64 sig_type=std_logic lab=hold}
@@ -161,25 +161,25 @@ C {lab_pin.sym} 380 900 0 0 {name=l96 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 420 930 0 0 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 900 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {holds the gate low against input steps} 340 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M25 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M25 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l99 sig_type=std_logic lab=topn}
 C {lab_pin.sym} -20 1200 0 0 {name=l100 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 20 1230 0 0 {name=l101 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 20 1200 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {wide fingers, drain on the plate, bootstrapped gate} -60 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M26 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {narrow, off leakage at ff_hot sets the width} -60 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l103 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 380 1200 0 0 {name=l104 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 420 1230 0 0 {name=l105 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 420 1200 0 0 {name=l106 sig_type=std_logic lab=well_n}
-T {carries the top of the range, own well} 340 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M27 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small, flattens the on-resistance sum, own well} 340 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M27 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l107 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 780 1200 0 0 {name=l108 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 820 1230 0 0 {name=l109 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 820 1200 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {half-size dummy} 740 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M28 l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l111 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 1180 1200 0 0 {name=l112 sig_type=std_logic lab=track}
 C {lab_pin.sym} 1220 1230 0 0 {name=l113 sig_type=std_logic lab=topn}
@@ -206,7 +206,7 @@ T {well to vdd in hold, own well, stiff against input steps} 2340 1260 0 0 0.2 0
 C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l127 sig_type=std_logic lab=boost_n}
 C {lab_pin.sym} 0 1530 0 0 {name=l128 sig_type=std_logic lab=base_n}
-T {about 8x the gate load, 16 um square} -60 1560 0 0 0.2 0.2 {}
+T {large against the gate load, 16 um square} -60 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l129 sig_type=std_logic lab=base_n}
 C {lab_pin.sym} 380 1500 0 0 {name=l130 sig_type=std_logic lab=hold}
@@ -261,47 +261,53 @@ C {lab_pin.sym} 380 1800 0 0 {name=l162 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 420 1830 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1800 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {holds the gate low against input steps} 340 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M41 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M41 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l165 sig_type=std_logic lab=topp}
 C {lab_pin.sym} -20 2100 0 0 {name=l166 sig_type=std_logic lab=short_on}
-C {lab_pin.sym} 20 2130 0 0 {name=l167 sig_type=std_logic lab=topn}
+C {lab_pin.sym} 20 2130 0 0 {name=l167 sig_type=std_logic lab=short_mid}
 C {lab_pin.sym} 20 2100 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {settles in about 2 ns at ss_cold} -60 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=M42 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2070 0 0 {name=l169 sig_type=std_logic lab=topn}
-C {lab_pin.sym} 380 2100 0 0 {name=l170 sig_type=std_logic lab=short_off}
-C {lab_pin.sym} 420 2130 0 0 {name=l171 sig_type=std_logic lab=topp}
-C {lab_pin.sym} 420 2100 0 0 {name=l172 sig_type=std_logic lab=vdd}
-T {helps above mid-range} 340 2160 0 0 0.2 0.2 {}
+T {pair is 2.2 kohm at 0.4 v, ss_cold} -60 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=M42 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 0 {name=l169 sig_type=std_logic lab=short_mid}
+C {lab_pin.sym} 380 2100 0 0 {name=l170 sig_type=std_logic lab=short_on}
+C {lab_pin.sym} 420 2130 0 0 {name=l171 sig_type=std_logic lab=topn}
+C {lab_pin.sym} 420 2100 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {same as its partner} 340 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=M43 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2070 0 0 {name=l173 sig_type=std_logic lab=topn}
+C {lab_pin.sym} 780 2100 0 0 {name=l174 sig_type=std_logic lab=short_off}
+C {lab_pin.sym} 820 2130 0 0 {name=l175 sig_type=std_logic lab=topp}
+C {lab_pin.sym} 820 2100 0 0 {name=l176 sig_type=std_logic lab=vdd}
+T {helps above mid-range} 740 2160 0 0 0.2 0.2 {}
 C {capa.sym} 0 2400 0 0 {name=Cw_topp m=1 value=3f}
-C {lab_pin.sym} 0 2370 0 0 {name=l173 sig_type=std_logic lab=topp}
-C {lab_pin.sym} 0 2430 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 2370 0 0 {name=l177 sig_type=std_logic lab=topp}
+C {lab_pin.sym} 0 2430 0 0 {name=l178 sig_type=std_logic lab=vss}
 T {wire estimate} -60 2460 0 0 0.2 0.2 {}
 C {capa.sym} 400 2400 0 0 {name=Cw_topn m=1 value=3f}
-C {lab_pin.sym} 400 2370 0 0 {name=l175 sig_type=std_logic lab=topn}
-C {lab_pin.sym} 400 2430 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 2370 0 0 {name=l179 sig_type=std_logic lab=topn}
+C {lab_pin.sym} 400 2430 0 0 {name=l180 sig_type=std_logic lab=vss}
 T {wire estimate} 340 2460 0 0 0.2 0.2 {}
 C {capa.sym} 800 2400 0 0 {name=Cw_vinp m=1 value=3f}
-C {lab_pin.sym} 800 2370 0 0 {name=l177 sig_type=std_logic lab=vinp}
-C {lab_pin.sym} 800 2430 0 0 {name=l178 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 2370 0 0 {name=l181 sig_type=std_logic lab=vinp}
+C {lab_pin.sym} 800 2430 0 0 {name=l182 sig_type=std_logic lab=vss}
 T {wire estimate} 740 2460 0 0 0.2 0.2 {}
 C {capa.sym} 1200 2400 0 0 {name=Cw_vinn m=1 value=3f}
-C {lab_pin.sym} 1200 2370 0 0 {name=l179 sig_type=std_logic lab=vinn}
-C {lab_pin.sym} 1200 2430 0 0 {name=l180 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 2370 0 0 {name=l183 sig_type=std_logic lab=vinn}
+C {lab_pin.sym} 1200 2430 0 0 {name=l184 sig_type=std_logic lab=vss}
 T {wire estimate} 1140 2460 0 0 0.2 0.2 {}
 C {capa.sym} 1600 2400 0 0 {name=Cw_hold m=1 value=6f}
-C {lab_pin.sym} 1600 2370 0 0 {name=l181 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1600 2430 0 0 {name=l182 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 2370 0 0 {name=l185 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1600 2430 0 0 {name=l186 sig_type=std_logic lab=vss}
 T {wire estimate} 1540 2460 0 0 0.2 0.2 {}
 C {capa.sym} 2000 2400 0 0 {name=Cw_track m=1 value=6f}
-C {lab_pin.sym} 2000 2370 0 0 {name=l183 sig_type=std_logic lab=track}
-C {lab_pin.sym} 2000 2430 0 0 {name=l184 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 2370 0 0 {name=l187 sig_type=std_logic lab=track}
+C {lab_pin.sym} 2000 2430 0 0 {name=l188 sig_type=std_logic lab=vss}
 T {wire estimate} 1940 2460 0 0 0.2 0.2 {}
 C {capa.sym} 2400 2400 0 0 {name=Cw_gate_p m=1 value=2f}
-C {lab_pin.sym} 2400 2370 0 0 {name=l185 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 2400 2430 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2400 2370 0 0 {name=l189 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 2400 2430 0 0 {name=l190 sig_type=std_logic lab=vss}
 T {wire estimate} 2340 2460 0 0 0.2 0.2 {}
 C {capa.sym} 2800 2400 0 0 {name=Cw_gate_n m=1 value=2f}
-C {lab_pin.sym} 2800 2370 0 0 {name=l187 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 2800 2430 0 0 {name=l188 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2800 2370 0 0 {name=l191 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 2800 2430 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {wire estimate} 2740 2460 0 0 0.2 0.2 {}

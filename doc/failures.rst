@@ -11,7 +11,7 @@ Plain transmission gate at ss_cold
    A 10 um / 10 um transmission gate measured about 3.5 kohm for inputs between 0.45 and 0.6 V at ss_cold, and
    20 um / 30 um still gave 1.5 kohm with a spread that put HD3 near -38 dBc. Both devices are close to threshold
    there. Fix: the NMOS gate is bootstrapped to a constant vdd above its source, with the PMOS and the half-size
-   dummies kept. The worst on-resistance is now 68 ohm at ss_cold.
+   dummies kept.
 
 Hold glitch from the switched well
    A step of the input while holding kicked the PMOS well, held by a 0.5 um switch, and the NMOS gate, held by a
@@ -24,9 +24,18 @@ Held charge leaking into a switched channel
    input only while tracking and is tied to vdd while holding (0.26 mV at tt).
 
 Hold leakage at ff_hot
-   At ff_hot the off NMOS devices leak about 26 nA per side through the main switch and 5 nA through the short at
-   Vgs = 0 and Vds = 0.8 V, so ``sampler_hold`` lost 2.47 mV over 60 ns against the 0.4 mV row. A longer channel
-   leaks more in this PDK, because of its halo implants.
+   At ff_hot the off NMOS devices leaked about 26 nA per side through a 20 um main switch and 5 nA through the
+   short at Vgs = 0 and Vds = 0.8 V, so ``sampler_hold`` lost 2.47 mV over 60 ns against the 0.4 mV row. A longer
+   channel leaks more in this PDK, because of its halo implants, and a stacked main switch was worse (0.60 mV),
+   because its floating middle node is pulled below ground by charge injection and turns the plate-side device on.
+   Fix: the bootstrapped NMOS has far more conductance than tracking needs, so it was narrowed to 1.8 um, the PMOS
+   to 1 um (which also flattens R(0.4 + x) + R(0.4 - x)), the dummies to half of those, and the short's NMOS became
+   two 6 um devices in series. The droop at ff_hot is now 0.34 mV, the worst on-resistance 733 ohm at ss_cold, the
+   HD3 estimate -63 dBc at ss_cold, and the sampler's top-plate parasitic 14 fF a side.
+
+Narrow switches leave the plates floating
+   After the narrowing, ``cdac_pair`` failed its operating point at tt. Fix: its top plates start at vcm with
+   ``.ic``, as in ``sampler_hold`` and ``adc_dc``.
 
 Capacitive DAC
 --------------

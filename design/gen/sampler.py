@@ -3,10 +3,10 @@ from pathlib import Path
 
 from placement import Sch
 
-N_MAIN = ('20u', 10)
-P_MAIN = ('20u', 10)
-N_DUMMY = ('10u', 5)
-P_DUMMY = ('10u', 5)
+N_MAIN = ('1.8u', 2)
+P_MAIN = ('1u', 1)
+N_DUMMY = ('0.9u', 1)
+P_DUMMY = ('0.5u', 1)
 
 s = Sch()
 for net in ['vinp', 'vinn', 'topp', 'topn', 'sample', 'cal', 'vdd', 'vss']:
@@ -30,8 +30,8 @@ for side, vin, top in [('p', 'vinp', 'topp'), ('n', 'vinn', 'topn')]:
         global index
         index += 1
         return 'M%d' % (index - 1)
-    s.nmos(name(), N_MAIN[0], N_MAIN[1], top, gate, vin, 'vss', 'wide fingers, drain on the plate, bootstrapped gate')
-    s.pmos(name(), P_MAIN[0], P_MAIN[1], top, 'hold', vin, well, 'carries the top of the range, own well')
+    s.nmos(name(), N_MAIN[0], N_MAIN[1], top, gate, vin, 'vss', 'narrow, off leakage at ff_hot sets the width')
+    s.pmos(name(), P_MAIN[0], P_MAIN[1], top, 'hold', vin, well, 'small, flattens the on-resistance sum, own well')
     s.nmos(name(), N_DUMMY[0], N_DUMMY[1], top, 'hold', top, 'vss', 'half-size dummy')
     s.pmos(name(), P_DUMMY[0], P_DUMMY[1], top, 'track', top, well, 'half-size dummy')
     # well follows the input while tracking and sits at vdd while holding
@@ -41,7 +41,7 @@ for side, vin, top in [('p', 'vinp', 'topp'), ('n', 'vinn', 'topn')]:
     s.newrow()
 
     # bootstrap: the capacitor is charged to vdd in hold and stacked on the input while tracking
-    s.cmim('C%s' % ('1' if side == 'p' else '2'), 1, boost, base, 'about 8x the gate load, 16 um square', w='16e-6', l='16e-6')
+    s.cmim('C%s' % ('1' if side == 'p' else '2'), 1, boost, base, 'large against the gate load, 16 um square', w='16e-6', l='16e-6')
     s.nmos(name(), '1u', 1, base, 'hold', 'vss', 'vss', 'bottom plate to ground in hold')
     s.pmos(name(), '1u', 1, 'vdd', gate, boost, boost, 'recharges top plate, well on boost')
     s.pmos(name(), '2u', 1, boost, link, gate, boost, 'lifts the gate, well on boost')
@@ -55,8 +55,10 @@ for side, vin, top in [('p', 'vinp', 'topp'), ('n', 'vinn', 'topn')]:
     s.newrow()
 
 # calibration short
-s.nmos('M%d' % index, '4u', 2, 'topp', 'short_on', 'topn', 'vss', 'settles in about 2 ns at ss_cold')
-s.pmos('M%d' % (index + 1), '4u', 2, 'topp', 'short_off', 'topn', 'vdd', 'helps above mid-range')
+# the nmos is a stacked pair because in hold it leaks about 60% of one device with the same on-resistance
+s.nmos('M%d' % index, '6u', 3, 'topp', 'short_on', 'short_mid', 'vss', 'pair is 2.2 kohm at 0.4 v, ss_cold')
+s.nmos('M%d' % (index + 1), '6u', 3, 'short_mid', 'short_on', 'topn', 'vss', 'same as its partner')
+s.pmos('M%d' % (index + 2), '4u', 2, 'topp', 'short_off', 'topn', 'vdd', 'helps above mid-range')
 s.newrow()
 
 for net, value in [('topp', '3f'), ('topn', '3f'), ('vinp', '3f'), ('vinn', '3f'), ('hold', '6f'), ('track', '6f'), ('gate_p', '2f'), ('gate_n', '2f')]:
