@@ -11,7 +11,6 @@ lonca adc_dc: calibration from reset, then eight dc inputs at 10 MS/s
 .param t_hold={6*tclk + 1n} t_edge=0.2n full_end=0.72
 .param t_stop={t_first + 8*tframe + 2*tclk}
 .csparam t_stop={t_stop}
-.csparam t_first={t_first}
 
 * supplies and references
 vdd_src vdd 0 {vdd}
@@ -80,6 +79,5 @@ linearize vd v(sample) v(valid) v(cal_done) v(data9) v(data8) v(data7) v(data6) 
 set wr_singlescale
 set wr_vecnames
 wrdata adc_dc.dat vd v(sample) v(valid) v(cal_done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) qdd qref
-echo "t_first_ns = $&t_first"
 .endc
 .end
