@@ -141,38 +141,53 @@ def main():
         print("ngspice exited with %d, see offset.log" % run.returncode)
         return 1
 
+    try:
+        lines = summarize(log)
+    except OffsetError as error:
+        print("%s, see offset.log" % error)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+class OffsetError(Exception):
+    pass
+
+
+WANTED = ["trim_code", "offset_trimmed_mv", "offset_code32_mv", "offset_code0_mv", "offset_code63_mv"]
+
+
+def summarize(log):
     # a failed measure leaves its name undefined, which ngspice reports but survives
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
     if errors:
-        print("ngspice reported: %s" % errors[0].strip())
-        return 1
+        raise OffsetError("ngspice reported: %s" % errors[0].strip())
 
     values = {}
     for name, number in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M):
-        values[name] = float(number)
+        try:
+            values[name] = float(number)
+        except ValueError:
+            raise OffsetError("%s = %s is not a number" % (name, number)) from None
     brackets = dict(re.findall(r"^(\w+)_both = (\S+ \S+)\s*$", log, re.M))
-    wanted = ["trim_code", "offset_trimmed_mv", "offset_code32_mv", "offset_code0_mv", "offset_code63_mv"]
-    missing = [name for name in wanted if name not in values]
+    missing = [name for name in WANTED if name not in values]
     if missing:
-        print("no value for %s" % ", ".join(missing))
-        return 1
+        raise OffsetError("no value for %s" % ", ".join(missing))
 
     # a bisection that never saw both decisions did not bracket the offset
-    for name in wanted[1:]:
-        if [float(x) for x in brackets.get(name, "0 0").split()] != [1.0, 1.0]:
-            print("%s lies outside its bracket" % name)
-            return 1
+    for name in WANTED[1:]:
+        seen = brackets.get(name, "0 0").split()
+        if not all(re.fullmatch(r"[0-9.]+", flag) for flag in seen) or [float(flag) for flag in seen] != [1.0, 1.0]:
+            raise OffsetError("%s lies outside its bracket" % name)
 
-    for line in log.splitlines():
-        if line.startswith("bit"):
-            print(line)
+    lines = [line for line in log.splitlines() if line.startswith("bit")]
     code0, code63, code32 = values["offset_code0_mv"], values["offset_code63_mv"], values["offset_code32_mv"]
-    print("trim_code = %d" % round(values["trim_code"]))
-    print("offset_trimmed_mv = %.4f" % abs(values["offset_trimmed_mv"]))
-    print("offset_untrimmed_mv = %.4f" % abs(code32))
-    print("trim_step_mv = %.4f" % (abs(code0 - code63) / 63))
-    print("trim_range_mv = %.4f" % min(abs(code0 - code32), abs(code63 - code32)))
-    return 0
+    lines += ["trim_code = %d" % round(values["trim_code"]),
+              "offset_trimmed_mv = %.4f" % abs(values["offset_trimmed_mv"]),
+              "offset_untrimmed_mv = %.4f" % abs(code32),
+              "trim_step_mv = %.4f" % (abs(code0 - code63) / 63),
+              "trim_range_mv = %.4f" % min(abs(code0 - code32), abs(code63 - code32))]
+    return lines
 
 
 if __name__ == "__main__":
