@@ -65,7 +65,7 @@ xlogic clk rst_n outp outn sample cal comp_en hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi
 
 * the top plates have no dc path before the logic first closes the samplers
 .ic v(xanalog.topp)={vcm} v(xanalog.topn)={vcm}
-.tran 0.1n {t_stop} 0 0.1n
+.tran 0.1n {t_stop}
 .save v(vinp_s) v(vinn_s) v(sample) v(valid) v(cal_done) v(data9) v(data8) v(data7) v(data6) v(data5)
 + v(data4) v(data3) v(data2) v(data1) v(data0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(vdd_src) i(vrefp_src)

@@ -79,7 +79,7 @@ Other figures of the same run: the trim step is 0.91 to 0.95 mV at tt, 0.60 to 0
 The worst trimmed offset (1.42 mV, ff_hot sample 19) comes from a trim step of about 2 mV at the 31 to 32 carry in
 that sample, where the average step is 1.23 mV.
 
-adc_dc, which runs calibration and eight conversions (1.1 us) with the logic co-simulated, took 10.0 minutes of
+adc_dc, which runs calibration and eight conversions (1.1 us) with the logic co-simulated, took 9.6 minutes of
 CPU time on one ngspice thread at tt (`signoff sim signoff/lonca.toml adc_dc --corner tt`), against the plan's
 10 minutes.
 
