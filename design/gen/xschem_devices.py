@@ -18,7 +18,10 @@ def write(path, ports, devices, notes=()):
     for i, port in enumerate(ports):
         out.append("C {iopin.sym} -600 %d 0 0 {name=p%d lab=%s}" % (i * 40, i + 1, port))
     label = 0
-    for i, (kind, name, params, pins, note) in enumerate(devices):
+    for i, device in enumerate(devices):
+        if device is None:
+            continue
+        kind, name, params, pins, note = device
         x = (i % 8) * 500
         y = (i // 8) * 400
         if kind == "n":
