@@ -43,9 +43,9 @@ xloadp2 nc3 outp2 vdd 0 sg13g2_buf_2
 xloadn2 nc4 outn2 vdd 0 sg13g2_buf_2
 
 .option method=gear reltol=1e-4
-.save v(outp1) v(outn1) v(outp2) v(outn2) v(xdut.amp) v(xdut.lat) v(xdut.ip) v(xdut.in)
+.save v(clk) v(outp1) v(outn1) v(outp2) v(outn2) v(xdut.amp) v(xdut.lat) v(xdut.ip) v(xdut.in)
 + v(xdut2.amp) v(xdut2.lat) v(xdut2.ip) v(xdut2.in)
-.tran 5p 18.7n
+.tran 5p 24.5n
 
 .control
 run
@@ -64,6 +64,16 @@ meas tran ip_pos find v(xdut.ip) at=release_pos
 meas tran in_pos find v(xdut.in) at=release_pos
 meas tran ip_neg find v(xdut2.ip) at=release_neg
 meas tran in_neg find v(xdut2.in) at=release_neg
+
+* the decision must outlive the rising edge that registers it, and clear before the next release
+meas tran edge_pos when v(clk)=$&half rise=1 from=done_pos
+meas tran edge_neg when v(clk)=$&half rise=1 from=done_neg
+meas tran clear_pos when v(outp1)=$&half fall=1 from=edge_pos
+meas tran clear_neg when v(outn2)=$&half fall=1 from=edge_neg
+meas tran next_pos when v(xdut.lat)=$&half rise=1 from=edge_pos
+meas tran next_neg when v(xdut2.lat)=$&half rise=1 from=edge_neg
+let hold = min(clear_pos - edge_pos, clear_neg - edge_neg)*1e9
+let margin = min(next_pos - clear_pos, next_neg - clear_neg)*1e9
 
 let delay_pos = (done_pos - start_pos)*1e9
 let delay_neg = (done_neg - start_neg)*1e9
@@ -85,5 +95,7 @@ echo "t_decision_neg_ns = $&delay_neg"
 echo "t_decision_ns = $&worst"
 echo "cm_release_v = $&cm"
 echo "t_window_ns = $&window"
+echo "output_hold_ns = $&hold"
+echo "clear_margin_ns = $&margin"
 .endc
 .end

@@ -119,7 +119,8 @@ Second review
      - medium
      - The outputs hold until clk falls and clear before the latch is released. The SDC's minimum input delay
        is to come from the earliest output change at ff_hot on the extracted core.
-     - ``comparator_delay`` and ``adc_dc`` run with the hold stage. The SDC and hold_slack are not built yet.
+     - ``comparator_delay`` rows comparator_output_hold (3.4 ns at ff_hot against at least 1 ns) and
+       comparator_clear_margin (0.45 ns at ff_hot). The SDC and hold_slack are not built yet.
    * - C4
      - The co-simulated logic draws no current, so the power row covered the transistors alone.
      - medium
