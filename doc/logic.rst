@@ -107,4 +107,6 @@ In ngspice the logic runs as a d_cosim instance of a Verilator build of ``rtl/lo
 wrongly, so the 39 outputs are split into out[26:0] (lines to the analog blocks) and monitor[11:0] (data, valid and
 cal_done). ``design/lonca_logic.spice`` loads each analog input with a kit buffer's input before its bridge, sets
 every bridge delay, and drives each line to the analog blocks through an sg13g2_buf_2. The d_cosim delay of 200 ps
-stands for a flop's clock-to-q and is the same at every corner.
+stands for a flop's clock-to-q and is the same at every corner. The ``cosim_smoke`` bench drives the co-simulated
+logic from a stand-in comparator at every corner and counts its misses against the expected calibration length
+(42 clocks), trim code, valid timing and code.
