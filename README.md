@@ -62,8 +62,7 @@ samples at each corner, and the table gives the worst.
 | logic bench failures, unknown outputs after reset | 0 | | | | logic | logic bench | not built |
 | setup and hold slack, route violations | at least 0 ns, 0 | | | | flow | routed logic | not built |
 
-The project's own rows come from the reviews of the plan. The two comparator output rows were measured with
-`signoff sim` at each corner after the full run.
+The project's own rows come from the reviews of the plan and from the same run.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 | --- | --- | --- | --- | --- | --- |
@@ -75,6 +74,7 @@ The project's own rows come from the reviews of the plan. The two comparator out
 | held difference lost on an input jump | at most 0.4 mV | 0.006 | 0.006 | 0.34 | sampler_hold |
 | comparator output held after the rising edge | at least 1 ns | 3.48 | 3.69 | 3.38 | comparator_delay |
 | comparator output cleared before the next release | at least 0.1 ns | 0.66 | 1.15 | 0.45 | comparator_delay |
+| co-simulated logic with a stand-in comparator, misses | 0 | 0 | 0 | 0 | cosim_smoke |
 
 Other figures of the same run: the trim step is 0.91 to 0.95 mV at tt, 0.60 to 0.62 mV at ss_cold and 1.19 to
 1.23 mV at ff_hot, and its range from code 32 is at least 28.1, 17.9 and 36.5 mV. The measured full scale is
