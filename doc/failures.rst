@@ -97,3 +97,18 @@ vlnggen reports success after a failed build
 Icarus built-ins
    ``$isunknown`` flagged a wide concatenation of known values, and ``$countones`` returned 13 for zero. Fix: the
    testbench uses an XOR reduction against ``1'bx`` and a counting loop.
+
+Benches
+-------
+
+Noise deck ended before the release at ss_cold
+   The transient of ``comparator_noise`` stopped at 16.8 ns, before the third latch release at ss_cold, so the
+   window was not found. Fix: the transient runs to 18.7 ns.
+
+DAC step read twice as large
+   The first ``cdac_pair`` divided the differential step by the wrong reference, which doubled alpha. It was
+   corrected before any figure was recorded.
+
+Top plates without a start value
+   ``adc_dc`` failed its operating point with NaN in the logic's buffers, because the top plates have no DC path
+   before the samplers first close. Fix: ``.ic`` at vcm on both plates.
