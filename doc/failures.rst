@@ -108,7 +108,3 @@ Noise deck ended before the release at ss_cold
 DAC step read twice as large
    The first ``cdac_pair`` divided the differential step by the wrong reference, which doubled alpha. It was
    corrected before any figure was recorded.
-
-Top plates without a start value
-   ``adc_dc`` failed its operating point with NaN in the logic's buffers, because the top plates have no DC path
-   before the samplers first close. Fix: ``.ic`` at vcm on both plates.
