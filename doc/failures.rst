@@ -106,5 +106,5 @@ Noise deck ended before the release at ss_cold
    window was not found. Fix: the transient runs to 18.7 ns.
 
 DAC step read twice as large
-   The first ``cdac_pair`` divided the differential step by the wrong reference, which doubled alpha. It was
-   corrected before any figure was recorded.
+   The first ``cdac_pair`` computed alpha wrong by a factor of 2. It was corrected before any figure was
+   recorded.
