@@ -3,6 +3,8 @@ comparator_noise: input-referred noise of the pre-amplifier during amplification
 * The result is an estimate. ngspice has no periodic noise analysis, so the pair's drain-current
 * noise is taken from .noise at the bias found halfway through the window and referred to the input by gm.
 
+.include $ROOT/design/comparator_loads.spice
+
 .csparam half={vdd/2}
 .csparam cm={vcm}
 
@@ -44,6 +46,7 @@ vpinn pinn 0 0.3
 vsensep pinp nip 0
 vsensen pinn nin 0
 xnoise ninp ninn nip nin namp nampb nlat nclrb ntg noutp noutn vdd 0 comparator
+xnoise_wires nip nin ntg noutp noutn 0 comparator_loads
 
 * differential drain current as a voltage for .noise, bench instrument only
 hdiff ndiff 0 poly(2) vsensep vsensen 0 1 -1

@@ -4,310 +4,392 @@ K {}
 V {}
 S {}
 E {}
-T {written by design/gen/sampler.py, edit that script} -400 -200 0 0 0.3 0.3 {}
-C {iopin.sym} -600 0 0 0 {name=p1 lab=vinp}
-C {iopin.sym} -600 40 0 0 {name=p2 lab=vinn}
-C {iopin.sym} -600 80 0 0 {name=p3 lab=topp}
-C {iopin.sym} -600 120 0 0 {name=p4 lab=topn}
-C {iopin.sym} -600 160 0 0 {name=p5 lab=sample}
-C {iopin.sym} -600 200 0 0 {name=p6 lab=cal}
-C {iopin.sym} -600 240 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -600 280 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=hold}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sample}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {drives both pmos and nmos dummy gates} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 30 0 0 {name=l5 lab=hold}
-C {lab_pin.sym} 480 0 0 0 {name=l6 lab=sample}
-C {lab_pin.sym} 520 -30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 520 0 0 0 {name=l8 lab=vdd}
-T {about 100 ps into 0.1 pf} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=track}
-C {lab_pin.sym} 980 0 0 0 {name=l10 lab=hold}
-C {lab_pin.sym} 1020 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l12 lab=vss}
-T {drives the lighter track line} 1040 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=l13 lab=track}
-C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=hold}
-C {lab_pin.sym} 1520 -30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1520 0 0 0 {name=l16 lab=vdd}
-T {twice the n width} 1540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l17 lab=short_off}
-C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=cal}
-C {lab_pin.sym} 2020 30 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 2020 0 0 0 {name=l20 lab=vss}
-T {short gates only} 2040 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 30 0 0 {name=l21 lab=short_off}
-C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=cal}
-C {lab_pin.sym} 2520 -30 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 2520 0 0 0 {name=l24 lab=vdd}
-T {short gates only} 2540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 0 {name=l25 lab=short_on}
-C {lab_pin.sym} 2980 0 0 0 {name=l26 lab=short_off}
-C {lab_pin.sym} 3020 30 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 3020 0 0 0 {name=l28 lab=vss}
-T {short gates only} 3040 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 30 0 0 {name=l29 lab=short_on}
-C {lab_pin.sym} 3480 0 0 0 {name=l30 lab=short_off}
-C {lab_pin.sym} 3520 -30 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 3520 0 0 0 {name=l32 lab=vdd}
-T {short gates only} 3540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M9 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l33 lab=topp}
-C {lab_pin.sym} -20 400 0 0 {name=l34 lab=gate_p}
-C {lab_pin.sym} 20 430 0 0 {name=l35 lab=vinp}
-C {lab_pin.sym} 20 400 0 0 {name=l36 lab=vss}
-T {narrow, off leakage at ff_hot sets the width} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 430 0 0 {name=l37 lab=topp}
-C {lab_pin.sym} 480 400 0 0 {name=l38 lab=hold}
-C {lab_pin.sym} 520 370 0 0 {name=l39 lab=vinp}
-C {lab_pin.sym} 520 400 0 0 {name=l40 lab=well_p}
-T {small, flattens the on-resistance sum, own well} 540 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M11 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 370 0 0 {name=l41 lab=topp}
-C {lab_pin.sym} 980 400 0 0 {name=l42 lab=hold}
-C {lab_pin.sym} 1020 430 0 0 {name=l43 lab=topp}
-C {lab_pin.sym} 1020 400 0 0 {name=l44 lab=vss}
-T {half-size dummy} 1040 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 430 0 0 {name=l45 lab=topp}
-C {lab_pin.sym} 1480 400 0 0 {name=l46 lab=track}
-C {lab_pin.sym} 1520 370 0 0 {name=l47 lab=topp}
-C {lab_pin.sym} 1520 400 0 0 {name=l48 lab=well_p}
-T {half-size dummy} 1540 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 370 0 0 {name=l49 lab=well_p}
-C {lab_pin.sym} 1980 400 0 0 {name=l50 lab=gate_p}
-C {lab_pin.sym} 2020 430 0 0 {name=l51 lab=vinp}
-C {lab_pin.sym} 2020 400 0 0 {name=l52 lab=vss}
-T {well tie, boosted gate covers mid-range} 2040 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 400 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 430 0 0 {name=l53 lab=vinp}
-C {lab_pin.sym} 2480 400 0 0 {name=l54 lab=hold}
-C {lab_pin.sym} 2520 370 0 0 {name=l55 lab=well_p}
-C {lab_pin.sym} 2520 400 0 0 {name=l56 lab=well_p}
-T {well tie near the top of the range} 2540 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 400 0 0 {name=M15 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 430 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 2980 400 0 0 {name=l58 lab=track}
-C {lab_pin.sym} 3020 370 0 0 {name=l59 lab=well_p}
-C {lab_pin.sym} 3020 400 0 0 {name=l60 lab=vdd}
-T {well to vdd in hold, own well, stiff against input steps} 3040 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l61 lab=boost_p}
-C {lab_pin.sym} 0 830 0 0 {name=l62 lab=base_p}
-T {large against the gate load, 16 um square} 40 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 770 0 0 {name=l63 lab=base_p}
-C {lab_pin.sym} 480 800 0 0 {name=l64 lab=hold}
-C {lab_pin.sym} 520 830 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 520 800 0 0 {name=l66 lab=vss}
-T {bottom plate to ground in hold} 540 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 830 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 980 800 0 0 {name=l68 lab=gate_p}
-C {lab_pin.sym} 1020 770 0 0 {name=l69 lab=boost_p}
-C {lab_pin.sym} 1020 800 0 0 {name=l70 lab=boost_p}
-T {recharges top plate, well on boost} 1040 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 830 0 0 {name=l71 lab=boost_p}
-C {lab_pin.sym} 1480 800 0 0 {name=l72 lab=link_p}
-C {lab_pin.sym} 1520 770 0 0 {name=l73 lab=gate_p}
-C {lab_pin.sym} 1520 800 0 0 {name=l74 lab=boost_p}
-T {lifts the gate, well on boost} 1540 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 770 0 0 {name=l75 lab=base_p}
-C {lab_pin.sym} 1980 800 0 0 {name=l76 lab=gate_p}
-C {lab_pin.sym} 2020 830 0 0 {name=l77 lab=vinp}
-C {lab_pin.sym} 2020 800 0 0 {name=l78 lab=vss}
-T {stacks the capacitor on the input} 2040 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 800 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 770 0 0 {name=l79 lab=link_p}
-C {lab_pin.sym} 2480 800 0 0 {name=l80 lab=track}
-C {lab_pin.sym} 2520 830 0 0 {name=l81 lab=base_p}
-C {lab_pin.sym} 2520 800 0 0 {name=l82 lab=vss}
-T {starts the lift from a low base} 2540 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 770 0 0 {name=l83 lab=link_p}
-C {lab_pin.sym} 2980 800 0 0 {name=l84 lab=gate_p}
-C {lab_pin.sym} 3020 830 0 0 {name=l85 lab=base_p}
-C {lab_pin.sym} 3020 800 0 0 {name=l86 lab=vss}
-T {keeps link on the input at high inputs} 3040 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 800 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 830 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 3480 800 0 0 {name=l88 lab=track}
-C {lab_pin.sym} 3520 770 0 0 {name=l89 lab=link_p}
-C {lab_pin.sym} 3520 800 0 0 {name=l90 lab=vdd}
-T {link to vdd in hold} 3540 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M23 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l91 lab=gate_p}
-C {lab_pin.sym} -20 1200 0 0 {name=l92 lab=vdd}
-C {lab_pin.sym} 20 1230 0 0 {name=l93 lab=guard_p}
-C {lab_pin.sym} 20 1200 0 0 {name=l94 lab=vss}
-T {guard keeps the lower switch under vdd} 40 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=M24 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 0 {name=l95 lab=guard_p}
-C {lab_pin.sym} 480 1200 0 0 {name=l96 lab=hold}
-C {lab_pin.sym} 520 1230 0 0 {name=l97 lab=vss}
-C {lab_pin.sym} 520 1200 0 0 {name=l98 lab=vss}
-T {holds the gate low against input steps} 540 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M25 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l99 lab=topn}
-C {lab_pin.sym} -20 1600 0 0 {name=l100 lab=gate_n}
-C {lab_pin.sym} 20 1630 0 0 {name=l101 lab=vinn}
-C {lab_pin.sym} 20 1600 0 0 {name=l102 lab=vss}
-T {narrow, off leakage at ff_hot sets the width} 40 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1600 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1630 0 0 {name=l103 lab=topn}
-C {lab_pin.sym} 480 1600 0 0 {name=l104 lab=hold}
-C {lab_pin.sym} 520 1570 0 0 {name=l105 lab=vinn}
-C {lab_pin.sym} 520 1600 0 0 {name=l106 lab=well_n}
-T {small, flattens the on-resistance sum, own well} 540 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1600 0 0 {name=M27 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1570 0 0 {name=l107 lab=topn}
-C {lab_pin.sym} 980 1600 0 0 {name=l108 lab=hold}
-C {lab_pin.sym} 1020 1630 0 0 {name=l109 lab=topn}
-C {lab_pin.sym} 1020 1600 0 0 {name=l110 lab=vss}
-T {half-size dummy} 1040 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1600 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1630 0 0 {name=l111 lab=topn}
-C {lab_pin.sym} 1480 1600 0 0 {name=l112 lab=track}
-C {lab_pin.sym} 1520 1570 0 0 {name=l113 lab=topn}
-C {lab_pin.sym} 1520 1600 0 0 {name=l114 lab=well_n}
-T {half-size dummy} 1540 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1600 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1570 0 0 {name=l115 lab=well_n}
-C {lab_pin.sym} 1980 1600 0 0 {name=l116 lab=gate_n}
-C {lab_pin.sym} 2020 1630 0 0 {name=l117 lab=vinn}
-C {lab_pin.sym} 2020 1600 0 0 {name=l118 lab=vss}
-T {well tie, boosted gate covers mid-range} 2040 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1600 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 1630 0 0 {name=l119 lab=vinn}
-C {lab_pin.sym} 2480 1600 0 0 {name=l120 lab=hold}
-C {lab_pin.sym} 2520 1570 0 0 {name=l121 lab=well_n}
-C {lab_pin.sym} 2520 1600 0 0 {name=l122 lab=well_n}
-T {well tie near the top of the range} 2540 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1600 0 0 {name=M31 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 1630 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 2980 1600 0 0 {name=l124 lab=track}
-C {lab_pin.sym} 3020 1570 0 0 {name=l125 lab=well_n}
-C {lab_pin.sym} 3020 1600 0 0 {name=l126 lab=vdd}
-T {well to vdd in hold, own well, stiff against input steps} 3040 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=C2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1970 0 0 {name=l127 lab=boost_n}
-C {lab_pin.sym} 0 2030 0 0 {name=l128 lab=base_n}
-T {large against the gate load, 16 um square} 40 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2000 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1970 0 0 {name=l129 lab=base_n}
-C {lab_pin.sym} 480 2000 0 0 {name=l130 lab=hold}
-C {lab_pin.sym} 520 2030 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 520 2000 0 0 {name=l132 lab=vss}
-T {bottom plate to ground in hold} 540 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2030 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 980 2000 0 0 {name=l134 lab=gate_n}
-C {lab_pin.sym} 1020 1970 0 0 {name=l135 lab=boost_n}
-C {lab_pin.sym} 1020 2000 0 0 {name=l136 lab=boost_n}
-T {recharges top plate, well on boost} 1040 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2000 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2030 0 0 {name=l137 lab=boost_n}
-C {lab_pin.sym} 1480 2000 0 0 {name=l138 lab=link_n}
-C {lab_pin.sym} 1520 1970 0 0 {name=l139 lab=gate_n}
-C {lab_pin.sym} 1520 2000 0 0 {name=l140 lab=boost_n}
-T {lifts the gate, well on boost} 1540 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1970 0 0 {name=l141 lab=base_n}
-C {lab_pin.sym} 1980 2000 0 0 {name=l142 lab=gate_n}
-C {lab_pin.sym} 2020 2030 0 0 {name=l143 lab=vinn}
-C {lab_pin.sym} 2020 2000 0 0 {name=l144 lab=vss}
-T {stacks the capacitor on the input} 2040 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2000 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 1970 0 0 {name=l145 lab=link_n}
-C {lab_pin.sym} 2480 2000 0 0 {name=l146 lab=track}
-C {lab_pin.sym} 2520 2030 0 0 {name=l147 lab=base_n}
-C {lab_pin.sym} 2520 2000 0 0 {name=l148 lab=vss}
-T {starts the lift from a low base} 2540 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2000 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1970 0 0 {name=l149 lab=link_n}
-C {lab_pin.sym} 2980 2000 0 0 {name=l150 lab=gate_n}
-C {lab_pin.sym} 3020 2030 0 0 {name=l151 lab=base_n}
-C {lab_pin.sym} 3020 2000 0 0 {name=l152 lab=vss}
-T {keeps link on the input at high inputs} 3040 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 2000 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 2030 0 0 {name=l153 lab=vdd}
-C {lab_pin.sym} 3480 2000 0 0 {name=l154 lab=track}
-C {lab_pin.sym} 3520 1970 0 0 {name=l155 lab=link_n}
-C {lab_pin.sym} 3520 2000 0 0 {name=l156 lab=vdd}
-T {link to vdd in hold} 3540 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M39 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 0 {name=l157 lab=gate_n}
-C {lab_pin.sym} -20 2400 0 0 {name=l158 lab=vdd}
-C {lab_pin.sym} 20 2430 0 0 {name=l159 lab=guard_n}
-C {lab_pin.sym} 20 2400 0 0 {name=l160 lab=vss}
-T {guard keeps the lower switch under vdd} 40 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2400 0 0 {name=M40 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 2370 0 0 {name=l161 lab=guard_n}
-C {lab_pin.sym} 480 2400 0 0 {name=l162 lab=hold}
-C {lab_pin.sym} 520 2430 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} 520 2400 0 0 {name=l164 lab=vss}
-T {holds the gate low against input steps} 540 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=M41 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2770 0 0 {name=l165 lab=topp}
-C {lab_pin.sym} -20 2800 0 0 {name=l166 lab=short_on}
-C {lab_pin.sym} 20 2830 0 0 {name=l167 lab=short_mid}
-C {lab_pin.sym} 20 2800 0 0 {name=l168 lab=vss}
-T {pair is 2.2 kohm at 0.4 v, ss_cold} 40 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2800 0 0 {name=M42 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 2770 0 0 {name=l169 lab=short_mid}
-C {lab_pin.sym} 480 2800 0 0 {name=l170 lab=short_on}
-C {lab_pin.sym} 520 2830 0 0 {name=l171 lab=topn}
-C {lab_pin.sym} 520 2800 0 0 {name=l172 lab=vss}
-T {same as its partner} 540 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2800 0 0 {name=M43 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2830 0 0 {name=l173 lab=topp}
-C {lab_pin.sym} 980 2800 0 0 {name=l174 lab=short_off}
-C {lab_pin.sym} 1020 2770 0 0 {name=l175 lab=topn}
-C {lab_pin.sym} 1020 2800 0 0 {name=l176 lab=vdd}
-T {helps above mid-range} 1040 2850 0 0 0.2 0.2 {}
-C {capa.sym} 0 3200 0 0 {name=Cw_topp m=1 value=3f}
-C {lab_pin.sym} 0 3170 0 0 {name=l177 lab=topp}
-C {lab_pin.sym} 0 3230 0 0 {name=l178 lab=vss}
-T {wire estimate} 40 3250 0 0 0.2 0.2 {}
-C {capa.sym} 500 3200 0 0 {name=Cw_topn m=1 value=3f}
-C {lab_pin.sym} 500 3170 0 0 {name=l179 lab=topn}
-C {lab_pin.sym} 500 3230 0 0 {name=l180 lab=vss}
-T {wire estimate} 540 3250 0 0 0.2 0.2 {}
-C {capa.sym} 1000 3200 0 0 {name=Cw_vinp m=1 value=3f}
-C {lab_pin.sym} 1000 3170 0 0 {name=l181 lab=vinp}
-C {lab_pin.sym} 1000 3230 0 0 {name=l182 lab=vss}
-T {wire estimate} 1040 3250 0 0 0.2 0.2 {}
-C {capa.sym} 1500 3200 0 0 {name=Cw_vinn m=1 value=3f}
-C {lab_pin.sym} 1500 3170 0 0 {name=l183 lab=vinn}
-C {lab_pin.sym} 1500 3230 0 0 {name=l184 lab=vss}
-T {wire estimate} 1540 3250 0 0 0.2 0.2 {}
-C {capa.sym} 2000 3200 0 0 {name=Cw_hold m=1 value=6f}
-C {lab_pin.sym} 2000 3170 0 0 {name=l185 lab=hold}
-C {lab_pin.sym} 2000 3230 0 0 {name=l186 lab=vss}
-T {wire estimate} 2040 3250 0 0 0.2 0.2 {}
-C {capa.sym} 2500 3200 0 0 {name=Cw_track m=1 value=6f}
-C {lab_pin.sym} 2500 3170 0 0 {name=l187 lab=track}
-C {lab_pin.sym} 2500 3230 0 0 {name=l188 lab=vss}
-T {wire estimate} 2540 3250 0 0 0.2 0.2 {}
-C {capa.sym} 3000 3200 0 0 {name=Cw_gate_p m=1 value=2f}
-C {lab_pin.sym} 3000 3170 0 0 {name=l189 lab=gate_p}
-C {lab_pin.sym} 3000 3230 0 0 {name=l190 lab=vss}
-T {wire estimate} 3040 3250 0 0 0.2 0.2 {}
-C {capa.sym} 3500 3200 0 0 {name=Cw_gate_n m=1 value=2f}
-C {lab_pin.sym} 3500 3170 0 0 {name=l191 lab=gate_n}
-C {lab_pin.sym} 3500 3230 0 0 {name=l192 lab=vss}
-T {wire estimate} 3540 3250 0 0 0.2 0.2 {}
+C {iopin.sym} -400 800 0 1 {name=p1 lab=vinp}
+C {iopin.sym} -400 1500 0 1 {name=p2 lab=vinn}
+C {iopin.sym} 600 600 0 0 {name=p3 lab=topp}
+C {iopin.sym} 600 1300 0 0 {name=p4 lab=topn}
+C {iopin.sym} 40 -40 0 1 {name=p5 lab=sample}
+C {iopin.sym} 400 -40 0 1 {name=p6 lab=cal}
+C {iopin.sym} 0 -200 0 1 {name=p7 lab=vdd}
+C {iopin.sym} 0 120 0 1 {name=p8 lab=vss}
+T {gate drivers} 0 -300 0 0 0.3 0.3 {}
+N 0 -200 700 -200 {}
+N 0 120 700 120 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 100 ps into 0.1 pf} 10 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 20 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold drives both
+dummy gates} 10 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -100 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 120 20 0 1 {name=l2 lab=vss}
+N 120 -200 120 -130 {}
+N 120 -70 120 -40 {}
+N 120 -40 120 -10 {}
+N 120 50 120 120 {}
+N 80 -100 60 -100 {}
+N 60 -100 60 20 {}
+N 60 20 80 20 {}
+N 40 -40 60 -40 {}
+N 120 -40 180 -40 {}
+C {lab_pin.sym} 150 -40 0 0 {name=l3 lab=hold}
+C {capa.sym} 150 -10 0 0 {name=Cw_hold m=1 value=6f}
+C {lab_pin.sym} 150 20 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -100 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twice the n width} 240 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 20 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the lighter
+track line} 200 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 240 -100 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 240 20 0 1 {name=l6 lab=vss}
+N 240 -200 240 -130 {}
+N 240 -70 240 -40 {}
+N 240 -40 240 -10 {}
+N 240 50 240 120 {}
+N 200 -100 180 -100 {}
+N 180 -100 180 20 {}
+N 180 20 200 20 {}
+N 240 -40 320 -40 {}
+C {lab_pin.sym} 320 -40 0 1 {name=l7 lab=track}
+C {capa.sym} 290 -10 0 0 {name=Cw_track m=1 value=6f}
+C {lab_pin.sym} 290 20 0 0 {name=l8 lab=vss}
+T {wire estimates} 300 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -100 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 20 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short gates only} 500 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 -100 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 480 20 0 1 {name=l10 lab=vss}
+N 480 -200 480 -130 {}
+N 480 -70 480 -40 {}
+N 480 -40 480 -10 {}
+N 480 50 480 120 {}
+N 440 -100 420 -100 {}
+N 420 -100 420 20 {}
+N 420 20 440 20 {}
+N 400 -40 420 -40 {}
+N 480 -40 540 -40 {}
+C {lab_pin.sym} 510 -40 0 0 {name=l11 lab=short_off}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -100 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 20 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -100 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 600 20 0 1 {name=l13 lab=vss}
+N 600 -200 600 -130 {}
+N 600 -70 600 -40 {}
+N 600 -40 600 -10 {}
+N 600 50 600 120 {}
+N 560 -100 540 -100 {}
+N 540 -100 540 20 {}
+N 540 20 560 20 {}
+N 600 -40 640 -40 {}
+C {lab_pin.sym} 640 -40 0 1 {name=l14 lab=short_on}
+T {calibration short: top plates together, inputs apart} 820 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M41 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair is 2.2 kohm
+at 0.4 v, ss_cold} 720 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M42 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -100 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
+N 920 -70 920 -30 {}
+C {lab_pin.sym} 920 -50 0 1 {name=l17 lab=short_mid}
+N 880 -100 860 -100 {}
+N 860 -100 860 0 {}
+N 860 0 880 0 {}
+N 840 -50 860 -50 {}
+C {lab_pin.sym} 840 -50 0 0 {name=l18 lab=short_on}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -50 2 1 {name=M43 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {helps above mid-range} 1040 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 -50 0 0 {name=l19 lab=short_off}
+C {lab_pin.sym} 1020 -50 0 1 {name=l20 lab=vdd}
+N 920 -130 920 -160 {}
+N 920 -160 1020 -160 {}
+N 1020 -160 1020 -80 {}
+C {lab_pin.sym} 970 -160 0 0 {name=l21 lab=topp}
+N 920 30 920 60 {}
+N 920 60 1020 60 {}
+N 1020 60 1020 -20 {}
+C {lab_pin.sym} 970 60 0 0 {name=l22 lab=topn}
+T {p-side switch, nmos gate bootstrapped to vdd above the input} -1000 300 0 0 0.3 0.3 {}
+N -1000 400 -200 400 {}
+C {lab_pin.sym} -1000 400 0 0 {name=lP1 lab=vdd}
+N -1000 860 -700 860 {}
+C {lab_pin.sym} -1000 860 0 0 {name=lP2 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -820 500 2 1 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {recharges the capacitor
+in hold, well on boost} -990 430 0 0 0.2 0.2 {}
+N -800 400 -800 470 {}
+N -800 500 -780 500 {}
+N -780 500 -780 550 {}
+N -780 550 -800 550 {}
+N -800 530 -800 580 {}
+N -800 530 -600 530 {}
+C {lab_pin.sym} -700 530 0 0 {name=lP3 lab=boost_p}
+N -840 500 -860 500 {}
+N -860 500 -860 660 {}
+C {sg13g2_pr/cap_cmim.sym} -800 610 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+T {large against the gate
+load, 16 um square} -780 600 0 0 0.2 0.2 {}
+N -800 640 -800 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 730 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bottom plate to
+ground in hold} -780 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} -840 730 0 0 {name=lP4 lab=hold}
+C {lab_pin.sym} -800 730 0 1 {name=lP5 lab=vss}
+N -800 760 -800 860 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -580 560 2 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {lifts the gate,
+well on boost} -560 490 0 0 0.2 0.2 {}
+N -600 560 -620 560 {}
+N -620 560 -620 530 {}
+N -600 590 -600 660 {}
+N -560 560 -250 560 {}
+N -950 660 60 660 {}
+C {lab_pin.sym} -700 660 0 0 {name=lP6 lab=gate_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 730 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacks the capacitor
+on the input} -380 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} -400 730 0 1 {name=lP7 lab=vss}
+N -800 700 -400 700 {}
+N -400 700 -250 700 {}
+N -250 700 -150 700 {}
+C {lab_pin.sym} -600 700 0 0 {name=lP8 lab=base_p}
+N -440 730 -460 730 {}
+N -460 730 -460 660 {}
+N -400 760 -400 800 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -270 500 2 1 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {link to vdd in hold} -230 470 0 0 0.2 0.2 {}
+C {lab_pin.sym} -290 500 0 0 {name=lP9 lab=track}
+C {lab_pin.sym} -250 500 0 1 {name=lP10 lab=vdd}
+N -250 400 -250 470 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -270 600 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {starts the lift
+from a low base} -390 620 0 0 0.2 0.2 {}
+C {lab_pin.sym} -290 600 0 0 {name=lP11 lab=track}
+C {lab_pin.sym} -250 600 0 1 {name=lP12 lab=vss}
+N -250 530 -250 570 {}
+N -250 550 -150 550 {}
+N -150 550 -150 570 {}
+C {lab_pin.sym} -200 550 0 1 {name=lP13 lab=link_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} -130 600 0 1 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {keeps link on the input
+at high inputs} -100 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} -150 600 0 0 {name=lP14 lab=vss}
+N -110 600 -90 600 {}
+N -90 600 -90 660 {}
+N -250 630 -250 700 {}
+N -150 630 -150 700 {}
+C {capa.sym} -60 690 0 0 {name=Cw_gate_p m=1 value=2f}
+C {lab_pin.sym} -60 720 0 0 {name=lP15 lab=vss}
+T {wire estimate} -50 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -970 740 0 0 {name=M23 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {guard keeps the lower
+switch under vdd} -1170 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} -990 740 0 0 {name=lP16 lab=vdd}
+C {lab_pin.sym} -950 740 0 1 {name=lP17 lab=vss}
+N -950 710 -950 660 {}
+N -950 770 -950 800 {}
+C {lab_pin.sym} -950 785 0 0 {name=lP18 lab=guard_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} -970 830 0 0 {name=M24 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the gate low
+against input steps} -1170 800 0 0 0.2 0.2 {}
+C {lab_pin.sym} -990 830 0 0 {name=lP19 lab=hold}
+C {lab_pin.sym} -950 830 0 1 {name=lP20 lab=vss}
+N -400 800 260 800 {}
+C {capa.sym} -340 830 0 0 {name=Cw_vinp m=1 value=3f}
+C {lab_pin.sym} -340 860 0 0 {name=lP21 lab=vss}
+T {wire estimate} -330 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=M9 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow, off leakage
+at ff_hot sets the width} 130 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 700 0 1 {name=lP22 lab=vss}
+N 120 670 120 600 {}
+N 120 730 120 800 {}
+N 60 660 60 900 {}
+N 60 700 80 700 {}
+N 60 900 80 900 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 700 2 1 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small, flattens the
+on-resistance sum} 270 730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 700 0 0 {name=lP23 lab=hold}
+C {lab_pin.sym} 260 700 0 1 {name=lP24 lab=well_p}
+N 260 670 260 600 {}
+N 260 730 260 800 {}
+N 120 600 600 600 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 660 0 0 {name=M11 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 660 0 0 {name=lP25 lab=hold}
+C {lab_pin.sym} 420 660 0 1 {name=lP26 lab=vss}
+N 420 630 420 600 {}
+N 420 690 440 690 {}
+N 440 690 440 600 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 660 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half-size dummies
+on the top plate} 400 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 660 0 0 {name=lP27 lab=track}
+C {lab_pin.sym} 540 660 0 1 {name=lP28 lab=well_p}
+N 540 630 540 600 {}
+N 540 690 560 690 {}
+N 560 690 560 600 {}
+C {capa.sym} 600 630 0 0 {name=Cw_topp m=1 value=3f}
+C {lab_pin.sym} 600 660 0 0 {name=lP29 lab=vss}
+T {wire estimate} 610 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 2 1 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {well follows the input
+while tracking} 130 930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 900 0 1 {name=lP30 lab=vss}
+N 120 870 120 800 {}
+N 120 930 120 1000 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 900 2 1 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 900 0 0 {name=lP31 lab=hold}
+C {lab_pin.sym} 260 900 0 1 {name=lP32 lab=well_p}
+N 260 870 260 800 {}
+N 260 930 260 1000 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 940 2 1 {name=M15 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {well to vdd in hold,
+stiff against input steps} 410 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 910 0 1 {name=lP33 lab=vdd}
+C {lab_pin.sym} 360 940 0 0 {name=lP34 lab=track}
+C {lab_pin.sym} 400 940 0 1 {name=lP35 lab=vdd}
+N 400 970 400 1000 {}
+N 120 1000 400 1000 {}
+C {lab_pin.sym} 300 1000 0 0 {name=lP36 lab=well_p}
+T {n-side switch, nmos gate bootstrapped to vdd above the input} -1000 1000 0 0 0.3 0.3 {}
+N -1000 1100 -200 1100 {}
+C {lab_pin.sym} -1000 1100 0 0 {name=lN1 lab=vdd}
+N -1000 1560 -700 1560 {}
+C {lab_pin.sym} -1000 1560 0 0 {name=lN2 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -820 1200 2 1 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {recharges the capacitor
+in hold, well on boost} -990 1130 0 0 0.2 0.2 {}
+N -800 1100 -800 1170 {}
+N -800 1200 -780 1200 {}
+N -780 1200 -780 1250 {}
+N -780 1250 -800 1250 {}
+N -800 1230 -800 1280 {}
+N -800 1230 -600 1230 {}
+C {lab_pin.sym} -700 1230 0 0 {name=lN3 lab=boost_n}
+N -840 1200 -860 1200 {}
+N -860 1200 -860 1360 {}
+C {sg13g2_pr/cap_cmim.sym} -800 1310 0 0 {name=C2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+T {large against the gate
+load, 16 um square} -780 1300 0 0 0.2 0.2 {}
+N -800 1340 -800 1400 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 1430 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bottom plate to
+ground in hold} -780 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} -840 1430 0 0 {name=lN4 lab=hold}
+C {lab_pin.sym} -800 1430 0 1 {name=lN5 lab=vss}
+N -800 1460 -800 1560 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -580 1260 2 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {lifts the gate,
+well on boost} -560 1190 0 0 0.2 0.2 {}
+N -600 1260 -620 1260 {}
+N -620 1260 -620 1230 {}
+N -600 1290 -600 1360 {}
+N -560 1260 -250 1260 {}
+N -950 1360 60 1360 {}
+C {lab_pin.sym} -700 1360 0 0 {name=lN6 lab=gate_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 1430 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacks the capacitor
+on the input} -380 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} -400 1430 0 1 {name=lN7 lab=vss}
+N -800 1400 -400 1400 {}
+N -400 1400 -250 1400 {}
+N -250 1400 -150 1400 {}
+C {lab_pin.sym} -600 1400 0 0 {name=lN8 lab=base_n}
+N -440 1430 -460 1430 {}
+N -460 1430 -460 1360 {}
+N -400 1460 -400 1500 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -270 1200 2 1 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {link to vdd in hold} -230 1170 0 0 0.2 0.2 {}
+C {lab_pin.sym} -290 1200 0 0 {name=lN9 lab=track}
+C {lab_pin.sym} -250 1200 0 1 {name=lN10 lab=vdd}
+N -250 1100 -250 1170 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -270 1300 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {starts the lift
+from a low base} -390 1320 0 0 0.2 0.2 {}
+C {lab_pin.sym} -290 1300 0 0 {name=lN11 lab=track}
+C {lab_pin.sym} -250 1300 0 1 {name=lN12 lab=vss}
+N -250 1230 -250 1270 {}
+N -250 1250 -150 1250 {}
+N -150 1250 -150 1270 {}
+C {lab_pin.sym} -200 1250 0 1 {name=lN13 lab=link_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} -130 1300 0 1 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {keeps link on the input
+at high inputs} -100 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} -150 1300 0 0 {name=lN14 lab=vss}
+N -110 1300 -90 1300 {}
+N -90 1300 -90 1360 {}
+N -250 1330 -250 1400 {}
+N -150 1330 -150 1400 {}
+C {capa.sym} -60 1390 0 0 {name=Cw_gate_n m=1 value=2f}
+C {lab_pin.sym} -60 1420 0 0 {name=lN15 lab=vss}
+T {wire estimate} -50 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -970 1440 0 0 {name=M39 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {guard keeps the lower
+switch under vdd} -1170 1400 0 0 0.2 0.2 {}
+C {lab_pin.sym} -990 1440 0 0 {name=lN16 lab=vdd}
+C {lab_pin.sym} -950 1440 0 1 {name=lN17 lab=vss}
+N -950 1410 -950 1360 {}
+N -950 1470 -950 1500 {}
+C {lab_pin.sym} -950 1485 0 0 {name=lN18 lab=guard_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} -970 1530 0 0 {name=M40 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the gate low
+against input steps} -1170 1500 0 0 0.2 0.2 {}
+C {lab_pin.sym} -990 1530 0 0 {name=lN19 lab=hold}
+C {lab_pin.sym} -950 1530 0 1 {name=lN20 lab=vss}
+N -400 1500 260 1500 {}
+C {capa.sym} -340 1530 0 0 {name=Cw_vinn m=1 value=3f}
+C {lab_pin.sym} -340 1560 0 0 {name=lN21 lab=vss}
+T {wire estimate} -330 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=M25 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow, off leakage
+at ff_hot sets the width} 130 1430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1400 0 1 {name=lN22 lab=vss}
+N 120 1370 120 1300 {}
+N 120 1430 120 1500 {}
+N 60 1360 60 1600 {}
+N 60 1400 80 1400 {}
+N 60 1600 80 1600 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1400 2 1 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small, flattens the
+on-resistance sum} 270 1430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1400 0 0 {name=lN23 lab=hold}
+C {lab_pin.sym} 260 1400 0 1 {name=lN24 lab=well_n}
+N 260 1370 260 1300 {}
+N 260 1430 260 1500 {}
+N 120 1300 600 1300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1360 0 0 {name=M27 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1360 0 0 {name=lN25 lab=hold}
+C {lab_pin.sym} 420 1360 0 1 {name=lN26 lab=vss}
+N 420 1330 420 1300 {}
+N 420 1390 440 1390 {}
+N 440 1390 440 1300 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1360 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half-size dummies
+on the top plate} 400 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 1360 0 0 {name=lN27 lab=track}
+C {lab_pin.sym} 540 1360 0 1 {name=lN28 lab=well_n}
+N 540 1330 540 1300 {}
+N 540 1390 560 1390 {}
+N 560 1390 560 1300 {}
+C {capa.sym} 600 1330 0 0 {name=Cw_topn m=1 value=3f}
+C {lab_pin.sym} 600 1360 0 0 {name=lN29 lab=vss}
+T {wire estimate} 610 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 2 1 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {well follows the input
+while tracking} 130 1630 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1600 0 1 {name=lN30 lab=vss}
+N 120 1570 120 1500 {}
+N 120 1630 120 1700 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1600 2 1 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1600 0 0 {name=lN31 lab=hold}
+C {lab_pin.sym} 260 1600 0 1 {name=lN32 lab=well_n}
+N 260 1570 260 1500 {}
+N 260 1630 260 1700 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1640 2 1 {name=M31 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {well to vdd in hold,
+stiff against input steps} 410 1670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 1610 0 1 {name=lN33 lab=vdd}
+C {lab_pin.sym} 360 1640 0 0 {name=lN34 lab=track}
+C {lab_pin.sym} 400 1640 0 1 {name=lN35 lab=vdd}
+N 400 1670 400 1700 {}
+N 120 1700 400 1700 {}
+C {lab_pin.sym} 300 1700 0 0 {name=lN36 lab=well_n}
