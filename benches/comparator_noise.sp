@@ -62,11 +62,15 @@ meas tran release when v(xdut.lat)=$&half rise=1 from=start
 let middle = (start + release)/2
 meas tran vip find v(xdut.ip) at=middle
 meas tran vin find v(xdut.in) at=middle
+meas tran vip_release find v(xdut.ip) at=release
+meas tran vin_release find v(xdut.in) at=release
 let t_amp = release - start
 let t_amp_ns = t_amp*1e9
 let bandwidth = 1/(2*t_amp)
 set vip_v = "$&vip"
 set vin_v = "$&vin"
+set vip_release_v = "$&vip_release"
+set vin_release_v = "$&vin_release"
 set t_amp_v = "$&t_amp_ns"
 set bandwidth_v = "$&bandwidth"
 
@@ -107,8 +111,36 @@ if intrinsic < 10
   quit 1
 end
 
-* flicker below 100 kHz acts as slow offset drift and is left out
 set gm_v = "$&gm"
+
+* the same gain test with ip and in where the latch is released
+alter vpinp dc = $vip_release_v
+alter vpinn dc = $vin_release_v
+op
+let current = i(vsensep)
+set irelease_v = "$&current"
+let vsd = v(xnoise.cs) - max($vip_release_v, $vin_release_v)
+set vsd_release_v = "$&vsd"
+alter vpinp dc = $vip_release_v + 10m
+op
+let current = i(vsensep)
+let gds = abs(current - $irelease_v)/10m
+set gds_release_v = "$&gds"
+alter vpinp dc = $vip_release_v
+alter vnp dc = $&cm + 0.5m
+op
+let current = v(ndiff)
+set iplus_v = "$&current"
+alter vnp dc = $&cm - 0.5m
+op
+let intrinsic = abs($iplus_v - v(ndiff))/1m/$gds_release_v
+echo "pair_vsd_release_v = $vsd_release_v"
+echo "pair_gm_gds_release = $&intrinsic"
+alter vnp dc = $&cm
+alter vpinp dc = $vip_v
+alter vpinn dc = $vin_v
+
+* flicker below 100 kHz acts as slow offset drift and is left out
 noise v(ndiff) vnp dec 50 100k $bandwidth_v
 * the integrated plot is current after noise, and onoise_total is already rms
 let noise_mv = onoise_total/$gm_v*1e3
