@@ -127,3 +127,82 @@ Second review
      - ``adc_dc`` prints power_mw only as the sum of its transistor figure and the routed logic's power, and
        prints none when the logic's figure is missing.
      - power row. Open until the flow gives the logic's power.
+
+Review of the first cut
+-----------------------
+
+The first cut of the converter was reviewed as netlists, benches, one conversion's waveforms and a CI run on a
+clean clone, and the plan for the drawn core was read once more. Each finding below was checked against the
+files and the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - No leaf schematic had a wire. Devices stood on a grid joined by labels, typed out by a script with
+       size overrides, so the sampler and comparator could not be read as circuits.
+     - medium
+     - The sampler, comparator, trim and phase generator are drawn by function and edited by hand. Only the
+       regular cdac keeps its script. The comparator's and phase generator's estimated wire loads left the
+       schematics at the same time (V8).
+     - The netlists written from the drawn schematics were compared line by line, sorted, with those of the
+       script: the same devices, sizes and nets, less the moved wire loads.
+   * - V2
+     - The offset bench ran a copy of the trim search in ngspice's control language, so a vote or keep-rule
+       bug in the logic would pass both offset rows.
+     - high
+     - ``comparator_offset`` runs the logic's own calibration through d_cosim on each sample's core and
+       measures the residual at the word that the logic found.
+     - ``comparator_offset``, rows offset_trimmed and offset_untrimmed.
+   * - V3
+     - At ff_hot one sample's 31 to 32 carry step was 2.0 mV against a mean of 1.23 mV, so the trimmed offset
+       reached 1.42 mV against the 1.5 mV limit.
+     - high
+     - TRIMFIX
+     - ``comparator_offset`` row residual_step_ratio, and the fresh draw and whole transfers in the trim's
+       document.
+   * - V4
+     - At ff_hot and 1.32 V with the input at 0.8 V the bootstrapped gate reaches about 2.1 V, and nothing
+       showed that the sampler's devices stay within the model card's 1.6 V.
+     - medium
+     - A bench prints the largest terminal voltages of every sampler device over tracking and hold.
+     - ``sampler_stress`` rows.
+   * - V5
+     - The kit's LU.b deck flags an N+ area only when no part of it reaches the 20 um zone around a tie, so
+       a 50 um row of NMOS tied at one end passes.
+     - medium
+     - A short KLayout script measures every part of every N+ area against the nearest tie on the core's GDS.
+     - ``lu_b`` bench and its tests on small layouts. The kit's rule stays listed as a tool limit.
+   * - V6
+     - The trim search cost 1.5 to 2.5 CPU-minutes a sample and the converter's runs started last, so the
+       planned additions would take CI to 35 to 45 minutes.
+     - high
+     - The converter's rows come first in the locked file, the offset bench is held near one CPU-minute a
+       sample, and the README gives the measured CI time with its breakdown.
+     - The CI run.
+   * - V7
+     - The SDC's input delays for comp_p and comp_n are constants, so a slower extracted decision would pass
+       decision_time while the timing still used the old arrival.
+     - high
+     - ``comparator_delay`` prints the outputs' latest arrival and earliest change, and rows hold them
+       against the committed SDC.
+     - Part of the logic's flow, not built yet (listed in ``signoff/pending``).
+   * - V8
+     - Once the core is drawn its cells lose their estimated wire loads, but comparator_noise keeps a
+       schematic comparator, which would then run without them.
+     - medium
+     - The loads of the comparator's port nets are in ``design/comparator_loads.spice``, which
+       ``comparator_noise`` instantiates beside its schematic comparator and which LVS never sees.
+     - ``comparator_noise``.
+   * - V9
+     - The specification also asks for the wide-metal spacings in a script of the project's own.
+     - medium
+     - Not adopted. signoff's DRC runs the kit's rules for these spacings with the specification's values,
+       and the project writes no check that signoff makes.
+     - signoff's drc on the core. The deviation stands in ``signoff/pending`` and in the layout's document.
