@@ -1,0 +1,157 @@
+"""Measures LU.b on a GDS: every part of every N+ area in a p-well against the nearest contacted substrate tie."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# SG13G2 layers, as the kit's KLayout technology numbers them
+ACTIV = (1, 0)
+CONT = (6, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+
+LIMIT_UM = 20.0
+TOLERANCE_UM = 0.005
+
+# A polygon inscribed in the circle keeps the zone inside the true distance, so a part is never passed
+# short of the limit. At 20 um the zone falls short by at most 20 * (1 - cos(pi / 128)) = 6 nm.
+CIRCLE_POINTS = 128
+
+
+class CheckError(Exception):
+    pass
+
+
+def read_layout(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path} is not a readable layout ({error})") from None
+    return layout
+
+
+def top_cell(layout, name=None):
+    if name:
+        cell = layout.cell(name)
+        if cell is None:
+            raise CheckError(f"no cell {name} in the layout")
+        return cell
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"the layout has {len(tops)} top cells; name one with --top")
+    return tops[0]
+
+
+def flat_region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    region = db.Region(cell.begin_shapes_rec(index))
+    region.merge()
+    return region
+
+
+def derive(layout, cell):
+    """N+ areas in a p-well and contacted p+ ties, as the kit's deck derives its nactiv, pactiv and pwell."""
+    activ = flat_region(layout, cell, ACTIV)
+    psd = flat_region(layout, cell, PSD)
+    nsd_block = flat_region(layout, cell, NSD_BLOCK)
+    nwell = flat_region(layout, cell, NWELL)
+    pwell_block = flat_region(layout, cell, PWELL_BLOCK)
+    cont = flat_region(layout, cell, CONT)
+
+    outside_wells = nwell + pwell_block
+    n_plus = (activ - psd - nsd_block) - outside_wells
+    taps = (activ & psd) - outside_wells
+    ties = taps.interacting(cont & taps)
+    return n_plus, ties
+
+
+def circle(radius_dbu):
+    points = [
+        db.Point(round(radius_dbu * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
+                 round(radius_dbu * math.sin(2 * math.pi * k / CIRCLE_POINTS)))
+        for k in range(CIRCLE_POINTS)
+    ]
+    return db.Polygon(points)
+
+
+def zone(ties, radius_dbu):
+    if radius_dbu <= 0:
+        return ties.dup()
+    grown = ties.minkowski_sum(circle(radius_dbu))
+    grown.merge()
+    return grown + ties
+
+
+def far_parts(n_plus, ties, distance_um, dbu):
+    return n_plus - zone(ties, round(distance_um / dbu))
+
+
+def largest_distance(n_plus, ties, dbu):
+    """Smallest zone that covers every N+ part, found by bisection to TOLERANCE_UM."""
+    box = n_plus.bbox() + ties.bbox()
+    low = 0.0
+    high = max(box.width(), box.height()) * dbu * math.sqrt(2) + 1.0
+    if far_parts(n_plus, ties, low, dbu).is_empty():
+        return 0.0
+    while high - low > TOLERANCE_UM:
+        middle = (low + high) / 2
+        if far_parts(n_plus, ties, middle, dbu).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def measure(path, top=None, limit_um=LIMIT_UM):
+    layout = read_layout(path)
+    cell = top_cell(layout, top)
+    n_plus, ties = derive(layout, cell)
+    if n_plus.is_empty():
+        raise CheckError(f"{path} holds no N+ area outside an n-well, so nothing was measured")
+    if ties.is_empty():
+        raise CheckError(f"{path} holds no contacted substrate tie")
+    dbu = layout.dbu
+    beyond = far_parts(n_plus, ties, limit_um, dbu)
+    beyond.merge()
+    return {
+        "n_plus_areas": n_plus.count(),
+        "ties": ties.count(),
+        "max_distance_um": largest_distance(n_plus, ties, dbu),
+        "far_parts": [polygon.bbox().to_dtype(dbu) for polygon in beyond.each()],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--top")
+    parser.add_argument("--limit-um", type=float, default=LIMIT_UM)
+    arguments = parser.parse_args(argv)
+    try:
+        result = measure(arguments.gds, arguments.top, arguments.limit_um)
+    except CheckError as error:
+        print(f"lu_b: {error}", file=sys.stderr)
+        return 1
+
+    print(f"far_parts = {len(result['far_parts'])}")
+    print(f"max_distance_um = {result['max_distance_um']:.3f}")
+    print(f"n_plus_areas = {result['n_plus_areas']}")
+    print(f"ties = {result['ties']}")
+    for box in result["far_parts"]:
+        print(f"note: N+ beyond {arguments.limit_um:g} um of a tie in {box}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
