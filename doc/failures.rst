@@ -108,3 +108,44 @@ Noise deck ended before the release at ss_cold
 DAC step read twice as large
    The first ``cdac_pair`` computed alpha wrong by a factor of 2. It was corrected before any figure was
    recorded.
+
+Stress deck saw the worst turn-on on one side only
+   The first ``sampler_stress`` tracked twice, so only topn started a tracking phase at 0 V with its input at
+   0.8 V, and the main switch of the p side never saw that case. Fix: a third tracking phase, after which both
+   main switches report the same gate-to-drain peak.
+
+Safe operating limits
+---------------------
+
+The sampler's devices were measured by ``sampler_stress`` against the kit's 1.6 V limits for sg13_lv, on the
+schematic, with each input at 0 V and 0.8 V in both polarities. These failures are not mended yet.
+
+Guard junction on the boosted gate
+   The drain of the guard device (XM23, XM39), which sits on the bootstrapped gate with its bulk on ground, sees
+   the input plus vdd for the whole tracking phase when the input is high: 1.81 V at ss_cold, 1.91 V at tt and
+   2.01 V at ff_hot against 1.6 V. Every NMOS diffusion on the boosted net has this junction. Proposed fix: no
+   substrate junction on the boosted net, for instance a discharge path whose first device is a PMOS in the boost
+   well, or a boost that keeps the input plus boost under 1.6 V at the top of the range.
+
+Main switch turning on against the previous sample
+   At the start of tracking the top plate still holds the previous sample (0 V) while the gate is already
+   bootstrapped to 0.8 V plus vdd, so the main switches (XM9, XM25) see 1.79 V gate to drain for 0.44 ns at ff_hot
+   and 1.70 V at tt (1.61 V at ss_cold). Proposed fix: close the PMOS and an unboosted gate first, and connect the
+   boost only after the plate has settled near the input (about 1 ns), so that the gate to drain stays near vdd.
+
+Bootstrap capacitor's bottom plate below ground
+   Between the release of XM16 and the turn-on of XM19 the bottom plate of the bootstrap capacitor floats, and
+   charging the gate pulls it, and the link node with it, to about -0.4 V. The link devices (XM20, XM22, XM36,
+   XM38) then see up to 1.70 V (gate to source, drain to source and source to bulk) for about 0.1 ns at ff_hot,
+   and 1.61 V at tt, and their junctions on the bottom plate come close to forward bias. Proposed fix: keep the
+   bottom plate grounded until XM19 conducts (release XM16 from the boosted gate rather than from hold), or tie it
+   to the input through a switch driven by track.
+
+Layout rules
+------------
+
+The kit's LU.b passes a long N+ area
+   The kit's deck flags an N+ area in a p-well only when no part of it touches the 20 um zone around a p+ tap
+   (``not_interacting``), and its taps need no contact. A 50 um N+ strip tied at one end passes it, while the
+   rule holds every part. Fix: the ``lu_b`` bench measures every part of every N+ area against the nearest
+   contacted tie, and its tests include that strip.
