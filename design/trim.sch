@@ -334,11 +334,3 @@ C {lab_pin.sym} 2480 2800 0 0 {name=l246 lab=ip}
 C {lab_pin.sym} 2520 2770 0 0 {name=l247 lab=tpc}
 C {lab_pin.sym} 2520 2800 0 0 {name=l248 lab=vdd}
 T {dummy of the cal unit} 2540 2850 0 0 0.2 0.2 {}
-C {capa.sym} 3000 2800 0 0 {name=Cw_ip m=1 value=2f}
-C {lab_pin.sym} 3000 2770 0 0 {name=l249 lab=ip}
-C {lab_pin.sym} 3000 2830 0 0 {name=l250 lab=vss}
-T {wire estimate} 3040 2850 0 0 0.2 0.2 {}
-C {capa.sym} 3500 2800 0 0 {name=Cw_in m=1 value=2f}
-C {lab_pin.sym} 3500 2770 0 0 {name=l251 lab=in}
-C {lab_pin.sym} 3500 2830 0 0 {name=l252 lab=vss}
-T {wire estimate} 3540 2850 0 0 0.2 0.2 {}

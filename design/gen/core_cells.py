@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from xschem_devices import write, mos, wire
+from xschem_devices import write, mos
 
 ROOT = str(Path(__file__).resolve().parent.parent) + "/"
 S = dict(line.split("=") for line in sys.argv[1:])  # overrides name=value
@@ -39,7 +39,5 @@ d.append(mos("p", "MCNF", "tnf", "in", "tnf", "vdd", "%gu" % unit_w, unit_l, 1, 
 d.append(mos("p", "MCPF", "tpf", "ip", "tpf", "vdd", "%gu" % unit_w, unit_l, 1, "dummy, never inverted"))
 d.append(mos("p", "MCNC", "tnc", "in", "tnc", "vdd", "%gu" % unit_w, unit_l, 1, "half a trim step while cal, measured"))
 d.append(mos("p", "MCPC", "tpc", "ip", "tpc", "vdd", "%gu" % unit_w, unit_l, 1, "dummy of the cal unit"))
-d.append(wire("ip", "2f"))
-d.append(wire("in", "2f"))
 write(ROOT + "trim.sch", ["ip", "in", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "cal", "vdd", "vss"], d,
       ["binary pmos gate capacitance on ip and in, switched by its source and drain"])
