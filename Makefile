@@ -21,6 +21,7 @@ clean:
 	rm -rf build
 
 include rtl/cosim.mk
+include layout/layout.mk
 
 convert: netlists cosim
 	signoff sim $(CONFIG) adc_dc --corner tt

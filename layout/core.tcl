@@ -1,0 +1,548 @@
+# run from build/layout with the kit's magicrc; writes core.mag and core.gds there
+
+# trim sizes, bit 0 first
+set trim_cap_fingers {1 2 4 8 16 32}
+set trim_cap_w 0.3
+set trim_cap_l 0.15
+set trim_row_fingers 17
+set trim_drive_fingers {1 1 2 4 8 16}
+set trim_drive_wn {0.15 0.3 0.3 0.3 0.3 0.3}
+set trim_drive_wp {0.3 0.6 0.6 0.6 0.6 0.6}
+
+# delay line capacitor of the phase generator
+set delay_cap_fingers 2
+
+# input pair, left to right: drain and gate of each 2 um finger
+set pair_units {
+    {ip inp} {in inn} {ip inp} {in inn} {in inn} {in inn}
+    {ip inp} {ip inp} {ip inp} {in inn} {ip inp} {in inn}
+}
+
+set pitch 0.6
+set gap 0.34
+set column_gap 2.0
+
+proc snap {v} { return [expr {round($v * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# vias with their metal pads, long along a stub (v) or a track (h)
+proc via {cut x y {lower v} {upper v}} {
+    set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
+    lassign [dict get $metals $cut] below above
+    foreach layer [list $below $above] way [list $lower $upper] {
+        set narrow [expr {$layer eq "m1" ? 0.11 : 0.1}]
+        if {$way eq "v"} { lassign [list $narrow 0.15] dx dy } else { lassign [list 0.15 $narrow] dx dy }
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# a via stack from metal2 up, with pads large enough for minimum area
+proc stack {x y top} {
+    foreach cut {via2 via3 via4} layer {m3 m4 m5} {
+        via $cut $x $y
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        if {$layer eq $top} { break }
+    }
+}
+
+# device cells, measured once for each size
+set cells [dict create]
+proc measure {type w l nf} {
+    global cells
+    set key [list $type $w $l $nf]
+    if {[dict exists $cells $key]} { return [dict get $cells $key] }
+    set name [magic::gencell_makecell sg13g2::sg13_lv_${type}mos w $w l $l nf $nf \
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+    load $name
+    select top cell
+    set bbox [box values]
+    if {$nf == 1} { set labels {D S} } else { set labels {D0 S1} }
+    goto [lindex $labels 0]
+    set first [lindex [box values] 0]
+    set contact_y [lindex [box values] 1]
+    goto [lindex $labels 1]
+    set step [expr {[lindex [box values] 0] - $first}]
+    load core
+    set info [dict create name $name bbox $bbox first $first step $step gate_y [expr {[lindex $bbox 3] - 0.15}]]
+    dict set cells $key $info
+    return $info
+}
+
+# a device is {name type w l nf drain gate source}; drain sits on the even diffusions
+proc width_of {device} {
+    lassign $device name type w l nf
+    set info [measure $type $w $l $nf]
+    return [expr {$nf * [dict get $info step] + 0.3}]
+}
+
+# segments: one well or substrate strip of devices with a tie along the top
+proc segment {type bulk devices} {
+    global gap
+    set width 0.6
+    foreach device $devices { set width [expr {$width + [width_of $device] + $gap}] }
+    return [dict create type $type bulk $bulk devices $devices width $width]
+}
+
+# mirror image of a segment: order reversed, odd-finger devices turned, nets swapped
+proc mirror {segment swaps} {
+    set devices {}
+    foreach device [lreverse [dict get $segment devices]] {
+        lassign $device name type w l nf drain gate source
+        set nets [list $drain $gate $source]
+        set nets [lmap net $nets { expr {[dict exists $swaps $net] ? [dict get $swaps $net] : $net} }]
+        lassign $nets drain gate source
+        if {$nf % 2} { lassign [list $source $drain] drain source }
+        lappend devices [list ${name}m $type $w $l $nf $drain $gate $source]
+    }
+    return [segment [dict get $segment type] [dict get $segment bulk] $devices]
+}
+
+load core -silent
+
+# comparator
+set comparator {}
+lappend comparator [segment p vdd {
+    {comp_mpref_a p 2 0.3 1 tg tg vdd}
+    {comp_mpoff_a p 0.5 0.13 1 tg amp vdd}
+    {comp_mpt p 2 0.3 4 cs tg vdd}
+    {comp_mpoff_b p 0.5 0.13 1 vdd amp tg}
+    {comp_mpref_b p 2 0.3 1 vdd tg tg}
+}]
+set units [list {comp_dummy_a p 2 0.2 1 cs cs cs}]
+set half [expr {[llength $pair_units] / 2}]
+set index 0
+foreach unit $pair_units {
+    lassign $unit drain gate
+    if {$index < $half} {
+        lappend units [list comp_pair_$index p 2 0.2 1 $drain $gate cs]
+    } else {
+        lappend units [list comp_pair_$index p 2 0.2 1 cs $gate $drain]
+    }
+    incr index
+}
+lappend units {comp_dummy_b p 2 0.2 1 cs cs cs}
+lappend comparator [segment p cs $units]
+lappend comparator [segment n vss {
+    {comp_mnref_a n 1 0.13 1 nref amp vss}
+    {comp_mnr1 n 0.5 0.13 1 ip ampb vss}
+    {comp_mni1 n 2 0.13 1 sp ip lt}
+    {comp_mnlt n 2 0.13 2 lt lat vss}
+    {comp_mni2 n 2 0.13 1 lt in sn}
+    {comp_mnr2 n 0.5 0.13 1 vss ampb in}
+    {comp_mnref_b n 1 0.13 1 vss amp nref}
+}]
+lappend comparator [segment n vss {
+    {comp_mnhpbb n 0.5 0.13 1 xhpb outp vss}
+    {comp_mnhpba n 0.5 0.13 1 hqn clrb xhpb}
+    {comp_mnhpb n 0.5 0.13 1 xhp hqn vss}
+    {comp_mnhpa n 0.5 0.13 1 outp ln xhp}
+    {comp_mna n 1 0.13 1 lp ln sp}
+    {comp_mnb n 1 0.13 1 sn lp ln}
+    {comp_mnhna n 0.5 0.13 1 xhn lp outn}
+    {comp_mnhnb n 0.5 0.13 1 vss hqp xhn}
+    {comp_mnhnba n 0.5 0.13 1 xhnb clrb hqp}
+    {comp_mnhnbb n 0.5 0.13 1 vss outn xhnb}
+}]
+lappend comparator [segment p vdd {
+    {comp_mphpbb p 0.5 0.13 1 hqn outp vdd}
+    {comp_mphpba p 0.5 0.13 1 vdd clrb hqn}
+    {comp_mphpb p 0.5 0.13 1 outp hqn vdd}
+    {comp_mphpa p 0.5 0.13 1 vdd ln outp}
+    {comp_mppa p 0.5 0.13 1 lp lat vdd}
+    {comp_mpa p 1 0.13 1 vdd ln lp}
+    {comp_mpb p 1 0.13 1 ln lp vdd}
+    {comp_mppb p 0.5 0.13 1 vdd lat ln}
+    {comp_mphna p 0.5 0.13 1 outn lp vdd}
+    {comp_mphnb p 0.5 0.13 1 vdd hqp outn}
+    {comp_mphnba p 0.5 0.13 1 hqp clrb vdd}
+    {comp_mphnbb p 0.5 0.13 1 vdd outn hqp}
+}]
+
+# trim capacitors on ip, packed into rows, with their mirror on in
+set pieces {}
+foreach bit {5 4 3 2 1 0} {
+    set left [lindex $trim_cap_fingers $bit]
+    set part 0
+    while {$left > 0} {
+        set fingers [expr {min($left, $trim_row_fingers)}]
+        lappend pieces [list trim_mcp${bit}_$part p $trim_cap_w $trim_cap_l $fingers tp$bit ip tp$bit]
+        set left [expr {$left - $fingers}]
+        incr part
+    }
+}
+lappend pieces [list trim_mcpf p $trim_cap_w $trim_cap_l 1 tpf ip tpf]
+lappend pieces [list trim_mcpc p $trim_cap_w $trim_cap_l 1 tpc ip tpc]
+set rows {}
+set row {}
+set count 0
+foreach piece $pieces {
+    set fingers [lindex $piece 4]
+    if {$count + $fingers > $trim_row_fingers && [llength $row]} {
+        lappend rows $row
+        set row {}
+        set count 0
+    }
+    lappend row $piece
+    incr count $fingers
+}
+lappend rows $row
+
+# trim drivers: tp from trimb on the ip side, tn from trim on the in side
+set pdrive_left {}
+set ndrive_left {}
+set pdrive_right {}
+set ndrive_right {}
+foreach bit {5 4 3 2 1 0} {
+    set fingers [lindex $trim_drive_fingers $bit]
+    set wn [lindex $trim_drive_wn $bit]
+    set wp [lindex $trim_drive_wp $bit]
+    lappend pdrive_left [list trim_mpb$bit p 0.6 0.13 1 trimb$bit trim$bit vdd]
+    lappend pdrive_left [list trim_mpdp$bit p $wp 0.13 $fingers tp$bit trimb$bit vdd]
+    lappend ndrive_left [list trim_mnb$bit n 0.3 0.13 1 trimb$bit trim$bit vss]
+    lappend ndrive_left [list trim_mndp$bit n $wn 0.13 $fingers tp$bit trimb$bit vss]
+    lappend pdrive_right [list trim_mpdn$bit p $wp 0.13 $fingers tn$bit trim$bit vdd]
+    lappend ndrive_right [list trim_mndn$bit n $wn 0.13 $fingers tn$bit trim$bit vss]
+}
+set wn [lindex $trim_drive_wn 0]
+set wp [lindex $trim_drive_wp 0]
+lappend pdrive_left {trim_mpbc p 0.6 0.13 1 calb cal vdd} \
+    [list trim_mpdpf p $wp 0.13 1 tpf vdd vdd] [list trim_mpdpc p $wp 0.13 1 tpc vdd vdd]
+lappend ndrive_left {trim_mnbc n 0.3 0.13 1 calb cal vss} \
+    [list trim_mndpf n $wn 0.13 1 tpf vdd vss] [list trim_mndpc n $wn 0.13 1 tpc vdd vss]
+lappend pdrive_right [list trim_mpdnf p $wp 0.13 1 tnf vss vdd] [list trim_mpdnc p $wp 0.13 1 tnc calb vdd]
+lappend ndrive_right [list trim_mndnf n $wn 0.13 1 tnf vss vss] [list trim_mndnc n $wn 0.13 1 tnc calb vss]
+
+set swaps {ip in tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5 tpf tnf tpc tnc}
+set trim_left {}
+set trim_right {}
+foreach row $rows {
+    set left [segment p vdd [lreverse $row]]
+    lappend trim_left $left
+    lappend trim_right [mirror $left $swaps]
+}
+lappend trim_left [segment p vdd $pdrive_left] [segment n vss $ndrive_left]
+lappend trim_right [segment p vdd $pdrive_right] [segment n vss $ndrive_right]
+
+# phase generator
+set phasegen {}
+lappend phasegen [segment p vdd [list \
+    {phase_mpck p 2 0.13 1 clkb clk vdd} \
+    {phase_mpen p 1 0.13 1 vdd comp_en enb} \
+    {phase_mpga p 2 0.13 1 xg clk vdd} \
+    {phase_mpgb p 2 0.13 1 g enb xg} \
+    {phase_mpab p 1.5 0.13 2 ampb g vdd} \
+    {phase_mpa p 2 0.13 1 vdd ampb amp} \
+    {phase_mpdl p 1 0.3 1 vd tg vdd} \
+    [list phase_mpcdl p 0.3 0.15 $delay_cap_fingers vdd vd vdd] \
+    {phase_mpd1 p 1 0.13 1 gdb vd vdd} \
+    {phase_mpd2 p 1 0.13 1 vdd gdb gd} \
+    {phase_mpla p 2 0.13 2 xl ampb vdd} \
+    {phase_mplb p 2 0.13 2 xl gdb lat} \
+    {phase_mpc1a p 0.5 0.13 1 xclr g vdd} \
+    {phase_mpc1b p 0.5 0.13 1 vdd gdb xclr} \
+    {phase_mpc2a p 0.5 0.13 1 clr comp_en vdd} \
+    {phase_mpc2b p 0.5 0.13 1 vdd xclr clr} \
+    {phase_mpc3 p 1 0.13 1 clrb clr vdd} \
+]]
+lappend phasegen [segment n vss {
+    {phase_mnck n 1 0.13 1 clkb clk vss}
+    {phase_mnen n 0.5 0.13 1 vss comp_en enb}
+    {phase_mnga n 1 0.13 1 g clk vss}
+    {phase_mngb n 1 0.13 1 vss enb g}
+    {phase_mnab n 1.5 0.13 1 ampb g vss}
+    {phase_mna n 1 0.13 1 vss ampb amp}
+    {phase_mndl n 0.5 0.13 1 vd ampb vss}
+    {phase_mnd1 n 0.5 0.13 1 gdb vd vss}
+    {phase_mnd2 n 0.5 0.13 1 vss gdb gd}
+    {phase_mnla n 2 0.13 1 lat ampb vss}
+    {phase_mnlb n 2 0.13 1 vss gdb lat}
+    {phase_mnc1a n 0.5 0.13 1 xclr g xc1}
+    {phase_mnc1b n 0.5 0.13 1 xc1 gdb vss}
+    {phase_mnc2a n 0.5 0.13 1 clr comp_en xc2}
+    {phase_mnc2b n 0.5 0.13 1 xc2 xclr vss}
+    {phase_mnc3 n 0.5 0.13 1 clrb clr vss}
+}]
+
+# columns: trim on ip, comparator, trim on in, phase generator
+set columns [list $trim_left $comparator $trim_right $phasegen]
+set widths {}
+foreach column $columns {
+    set widest 0
+    foreach segment $column { set widest [expr {max($widest, [dict get $segment width])}] }
+    lappend widths $widest
+}
+lassign $widths trim_width core_width
+set edges [list [expr {-$core_width / 2 - $column_gap}] 0 \
+    [expr {$core_width / 2 + $column_gap}] [expr {$core_width / 2 + 2 * $column_gap + $trim_width}]]
+
+# placement in x; row 0 holds the bias resistor and capacitor
+set placed {}
+set segments {}
+set spots [dict create]
+set port_at [dict create]
+set terminals {}
+set row_count 0
+foreach column $columns edge $edges side {right centre left left} {
+    set row 1
+    foreach segment $column {
+        set width [dict get $segment width]
+        switch $side {
+            right { set x0 [expr {$edge - $width}] }
+            centre { set x0 [expr {-$width / 2}] }
+            left { set x0 $edge }
+        }
+        set x0 [snap $x0]
+        dict set segment x0 $x0
+        dict set segment row $row
+        lappend terminals [list [dict get $segment bulk] [expr {$x0 + 0.3}] 0.8 $row up pad]
+        set x [expr {$x0 + 0.6}]
+        foreach device [dict get $segment devices] {
+            lassign $device name type w l nf drain gate source
+            set info [measure $type $w $l $nf]
+            set step [dict get $info step]
+            set first [expr {$x + 0.15}]
+            for {set i 0} {$i <= $nf} {incr i} {
+                set net [expr {$i % 2 ? $source : $drain}]
+                lappend terminals [list $net [expr {$first + $i * $step}] -0.5 $row down pad]
+            }
+            set g [expr {($nf - 1) / 2}]
+            lappend terminals [list $gate [expr {$first + ($g + 0.5) * $step}] 0.05 $row up pad]
+            lappend placed [list $name $info [expr {$first - [dict get $info first]}] $row]
+            set x [expr {$x + [width_of $device] + $gap}]
+        }
+        lappend segments $segment
+        incr row
+    }
+    set row_count [expr {max($row_count, $row)}]
+}
+
+# bias resistor in straight pieces and the capacitor, terminals on metal2 at the band's foot
+set resistor_pieces 8
+set resistor_length [expr {40.0 / $resistor_pieces}]
+set resistor_pitch 1.2
+set resistor_x 1.0
+set capacitor_x -4.5
+set band_top [expr {max(8.2, 1.2 + $resistor_length + 0.6)}]
+set last [expr {$resistor_pieces - 1}]
+lappend terminals [list ampb $capacitor_x 0 0 down stack] [list tg [expr {$capacitor_x - 2.6}] 0 0 down stack]
+lappend terminals [list tg $resistor_x 0 0 down stack] \
+    [list nref [expr {$resistor_x + $last * $resistor_pitch}] 0 0 down stack]
+
+# rows: vertical extent around the gate line
+set row_top [lrepeat $row_count 1.3]
+set row_bottom [lrepeat $row_count -0.8]
+lset row_top 0 $band_top
+lset row_bottom 0 -0.8
+foreach item $placed {
+    lassign $item name info dx row
+    set gate_y [dict get $info gate_y]
+    set low [expr {[lindex [dict get $info bbox] 1] - $gate_y}]
+    lset row_bottom $row [expr {min([lindex $row_bottom $row], $low)}]
+}
+
+# spines on metal4 for nets that reach more than one channel
+set channels [dict create]
+foreach terminal $terminals {
+    lassign $terminal net x y row way
+    set channel [expr {2 * $row + ($way eq "down")}]
+    dict lappend channels $net $channel
+    dict lappend spots $net $x
+}
+set spines [dict create]
+set taken {}
+foreach net [lsort [dict keys $channels]] {
+    set used [lsort -integer -unique [dict get $channels $net]]
+    if {[llength $used] < 2} { continue }
+    set xs [lsort -real [dict get $spots $net]]
+    set middle [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch) * $pitch}]
+    set low [lindex $used 0]
+    set high [lindex $used end]
+    for {set k 0} {1} {incr k} {
+        set x [snap [expr {$middle + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $pitch}]]
+        set free 1
+        foreach other $taken {
+            lassign $other ox olow ohigh
+            if {abs($ox - $x) < $pitch - 0.01 && $low <= $ohigh + 1 && $high >= $olow - 1} { set free 0 }
+        }
+        if {$free} { break }
+    }
+    lappend taken [list $x $low $high]
+    dict set spines $net $x
+}
+
+# tracks on metal3: one interval for each net in each channel, packed from the row outward
+set spans [dict create]
+foreach terminal $terminals {
+    lassign $terminal net x y row way
+    set channel [expr {2 * $row + ($way eq "down")}]
+    set key [list $channel $net]
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] a b
+        dict set spans $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        set a $x
+        set b $x
+        if {[dict exists $spines $net]} {
+            set s [dict get $spines $net]
+            set a [expr {min($a, $s)}]
+            set b [expr {max($b, $s)}]
+        }
+        dict set spans $key [list $a $b]
+    }
+}
+dict for {key span} $spans {
+    lassign $span a b
+    dict set spans $key [list $a [expr {max($b, $a + 0.6)}]]
+}
+set track_of [dict create]
+set track_count [lrepeat [expr {2 * $row_count}] 0]
+foreach key [lsort -command {apply {{p q} {
+        expr {[lindex $p 1] < [lindex $q 1] ? -1 : [lindex $p 1] > [lindex $q 1]}}}} \
+        [lmap key [dict keys $spans] {list $key [lindex [dict get $spans $key] 0]}]] {
+    set key [lindex $key 0]
+    lassign $key channel net
+    lassign [dict get $spans $key] a b
+    if {![info exists ends($channel)]} { set ends($channel) {} }
+    set track 0
+    while {$track < [llength $ends($channel)] && [lindex $ends($channel) $track] + 0.8 > $a} { incr track }
+    if {$track == [llength $ends($channel)]} { lappend ends($channel) $b } else { lset ends($channel) $track $b }
+    dict set track_of $key $track
+    lset track_count $channel [llength $ends($channel)]
+}
+
+# rows and channels in y, from the top down
+set cursor 0
+set gate_line {}
+set track_y [dict create]
+for {set row 0} {$row < $row_count} {incr row} {
+    set above [lindex $track_count [expr {2 * $row}]]
+    set below [lindex $track_count [expr {2 * $row + 1}]]
+    set floor [expr {$cursor - $above * $pitch}]
+    for {set k 0} {$k < $above} {incr k} { dict set track_y [expr {2 * $row}] $k [expr {$floor + 0.3 + $k * $pitch}] }
+    set y [snap [expr {$floor - 0.4 - [lindex $row_top $row]}]]
+    lappend gate_line $y
+    set ceiling [expr {$y + [lindex $row_bottom $row] - 0.4}]
+    for {set k 0} {$k < $below} {incr k} { dict set track_y [expr {2 * $row + 1}] $k [expr {$ceiling - 0.3 - $k * $pitch}] }
+    set cursor [expr {$ceiling - $below * $pitch - 0.4}]
+}
+
+# devices
+foreach item $placed {
+    lassign $item name info dx row
+    set bbox [dict get $info bbox]
+    set dy [expr {[lindex $gate_line $row] - [dict get $info gate_y]}]
+    box values [snap [expr {[lindex $bbox 0] + $dx}]] [snap [expr {[lindex $bbox 1] + $dy}]] \
+        [snap [expr {[lindex $bbox 0] + $dx}]] [snap [expr {[lindex $bbox 1] + $dy}]]
+    getcell [dict get $info name]
+    identify $name
+}
+
+# ties along the top of each segment, and the n-wells
+foreach segment $segments {
+    set x0 [dict get $segment x0]
+    set x1 [expr {$x0 + [dict get $segment width]}]
+    set row [dict get $segment row]
+    set y [expr {[lindex $gate_line $row] + 0.8}]
+    if {[dict get $segment type] eq "p"} {
+        lassign {nsd nsc} diffusion contact
+        rect nwell [expr {$x0 - 0.3}] [expr {[lindex $gate_line $row] + [lindex $row_bottom $row] + 0.1}] \
+            [expr {$x1 + 0.3}] [expr {$y + 0.5}]
+    } else {
+        lassign {psd psc} diffusion contact
+    }
+    rect $diffusion [expr {$x0 + 0.1}] [expr {$y - 0.15}] [expr {$x1 - 0.1}] [expr {$y + 0.15}]
+    rect $contact [expr {$x0 + 0.17}] [expr {$y - 0.08}] [expr {$x1 - 0.17}] [expr {$y + 0.08}]
+    rect m1 [expr {$x0 + 0.1}] [expr {$y - 0.1}] [expr {$x1 - 0.1}] [expr {$y + 0.1}]
+}
+
+# capacitor: top plate up through TopMetal1, bottom plate by a metal5 tab
+set base [lindex $gate_line 0]
+set centre_y [expr {$base + 4.5}]
+set cell [magic::gencell_makecell sg13g2::cap_cmim w 6 l 6]
+load core
+box values [snap [expr {$capacitor_x - 3.6}]] [snap [expr {$centre_y - 3.6}]] \
+    [snap [expr {$capacitor_x - 3.6}]] [snap [expr {$centre_y - 3.6}]]
+getcell $cell
+identify comp_xck
+rect m6 [expr {$capacitor_x - 0.82}] [expr {$base - 0.7}] [expr {$capacitor_x + 0.82}] $centre_y
+rect via5 [expr {$capacitor_x - 0.31}] [expr {$base - 0.31}] [expr {$capacitor_x + 0.31}] [expr {$base + 0.31}]
+set tab [expr {$capacitor_x - 2.6}]
+rect m5 [expr {$tab - 0.3}] [expr {$base - 0.3}] [expr {$tab + 0.3}] [expr {$centre_y - 3.0}]
+foreach x [list $capacitor_x $tab] { stack $x $base m5 }
+
+# resistor pieces in series, joined on metal2 at alternate ends
+set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $resistor_length bar 0 guard 0]
+load core
+set end [expr {$resistor_length / 2 + 0.28}]
+set middle [expr {$base + 0.6 + $end}]
+for {set i 0} {$i < $resistor_pieces} {incr i} {
+    set x [expr {$resistor_x + $i * $resistor_pitch}]
+    box values [snap $x] [snap $middle] [snap $x] [snap $middle]
+    load $cell
+    select top cell
+    lassign [box values] bx1 by1
+    load core
+    box values [snap [expr {$x + $bx1}]] [snap [expr {$middle + $by1}]] [snap [expr {$x + $bx1}]] [snap [expr {$middle + $by1}]]
+    getcell $cell
+    identify comp_r1_$i
+    if {$i < $last} {
+        set y [expr {$i % 2 ? $middle - $end : $middle + $end}]
+        rect m2 $x [expr {$y - 0.15}] [expr {$x + $resistor_pitch}] [expr {$y + 0.15}]
+    }
+}
+
+# Magic writes no EXTBlock for rppd, so it is given as a mask hint over the pieces, as wide as their pSD
+set hint [lmap v [list [expr {$resistor_x - 0.55}] [expr {$middle - $end - 0.5}] \
+    [expr {$resistor_x + $last * $resistor_pitch + 0.55}] [expr {$middle + $end + 0.5}]] { snap $v }]
+property MASKHINTS_EXTBLOCK $hint
+foreach x [list $resistor_x [expr {$resistor_x + $last * $resistor_pitch}]] {
+    rect m2 [expr {$x - 0.1}] $base [expr {$x + 0.1}] [expr {$middle - $end}]
+}
+
+# stubs on metal2 from each terminal to its track
+foreach terminal $terminals {
+    lassign $terminal net x y row way kind
+    set channel [expr {2 * $row + ($way eq "down")}]
+    set y [expr {[lindex $gate_line $row] + $y}]
+    set track [dict get $track_y $channel [dict get $track_of [list $channel $net]]]
+    if {$kind eq "pad"} { via via1 $x $y }
+    rect m2 [expr {$x - 0.1}] [expr {min($y, $track)}] [expr {$x + 0.1}] [expr {max($y, $track)}]
+    via via2 $x $track v h
+}
+
+# tracks on metal3, spines on metal4
+set reach [dict create]
+dict for {key span} $spans {
+    lassign $key channel net
+    lassign $span a b
+    set y [dict get $track_y $channel [dict get $track_of $key]]
+    rect m3 [expr {$a - 0.1}] [expr {$y - 0.1}] [expr {$b + 0.1}] [expr {$y + 0.1}]
+    if {[dict exists $spines $net]} {
+        via via3 [dict get $spines $net] $y h v
+        dict lappend reach $net $y
+    }
+    if {![dict exists $port_at $net]} { dict set port_at $net [list $a $y] }
+}
+dict for {net ys} $reach {
+    set x [dict get $spines $net]
+    rect m4 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
+}
+
+# ports
+foreach port {inp inn clk comp_en cal trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd vss} {
+    lassign [dict get $port_at $port] x y
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $port c metal3
+}
+
+select top cell
+puts "core: [box values]"
+save core
+writeall force
+gds write core
+quit -noprompt
