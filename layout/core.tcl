@@ -102,6 +102,26 @@ proc mirror {segment swaps} {
     return [segment [dict get $segment type] [dict get $segment bulk] $devices]
 }
 
+# segments of one kind packed greedily into rows no wider than a limit
+proc rows_of {type bulk devices limit} {
+    global gap
+    set segments {}
+    set row {}
+    set width 1.2
+    foreach device $devices {
+        set more [expr {[width_of $device] + $gap}]
+        if {$width + $more > $limit && [llength $row]} {
+            lappend segments [segment $type $bulk $row]
+            set row {}
+            set width 1.2
+        }
+        lappend row $device
+        set width [expr {$width + $more}]
+    }
+    lappend segments [segment $type $bulk $row]
+    return $segments
+}
+
 load core -silent
 
 # comparator
@@ -225,60 +245,74 @@ foreach row $rows {
     lappend trim_left $left
     lappend trim_right [mirror $left $swaps]
 }
-lappend trim_left [segment p vdd $pdrive_left] [segment n vss $ndrive_left]
-lappend trim_right [segment p vdd $pdrive_right] [segment n vss $ndrive_right]
+set limit 0
+foreach segment $trim_left { set limit [expr {max($limit, [dict get $segment width])}] }
+lappend trim_left {*}[rows_of p vdd $pdrive_left $limit] {*}[rows_of n vss $ndrive_left $limit]
+lappend trim_right {*}[rows_of p vdd $pdrive_right $limit] {*}[rows_of n vss $ndrive_right $limit]
 
-# phase generator
+# phase generator: each row holds the p and n halves of the same gates side by side
 set phasegen {}
-lappend phasegen [segment p vdd [list \
-    {phase_mpck p 2 0.13 1 clkb clk vdd} \
-    {phase_mpen p 1 0.13 1 vdd comp_en enb} \
-    {phase_mpga p 2 0.13 1 xg clk vdd} \
-    {phase_mpgb p 2 0.13 1 g enb xg} \
-    {phase_mpab p 1.5 0.13 2 ampb g vdd} \
-    {phase_mpa p 2 0.13 1 vdd ampb amp} \
-    {phase_mpdl p 1 0.3 1 vd tg vdd} \
-    [list phase_mpcdl p 0.3 0.15 $delay_cap_fingers vdd vd vdd] \
-    {phase_mpd1 p 1 0.13 1 gdb vd vdd} \
-    {phase_mpd2 p 1 0.13 1 vdd gdb gd} \
-    {phase_mpla p 2 0.13 2 xl ampb vdd} \
+lappend phasegen [list [segment p vdd {
+    {phase_mpck p 2 0.13 1 clkb clk vdd}
+    {phase_mpen p 1 0.13 1 vdd comp_en enb}
+    {phase_mpga p 2 0.13 1 xg clk vdd}
+    {phase_mpgb p 2 0.13 1 g enb xg}
+    {phase_mpab p 1.5 0.13 2 ampb g vdd}
+    {phase_mpa p 2 0.13 1 vdd ampb amp}
+}] [segment n vss {
+    {phase_mna n 1 0.13 1 amp ampb vss}
+    {phase_mnab n 1.5 0.13 1 vss g ampb}
+    {phase_mngb n 1 0.13 1 g enb vss}
+    {phase_mnga n 1 0.13 1 vss clk g}
+    {phase_mnen n 0.5 0.13 1 enb comp_en vss}
+    {phase_mnck n 1 0.13 1 vss clk clkb}
+}]]
+lappend phasegen [list [segment p vdd [list \
     {phase_mplb p 2 0.13 2 xl gdb lat} \
-    {phase_mpc1a p 0.5 0.13 1 xclr g vdd} \
-    {phase_mpc1b p 0.5 0.13 1 vdd gdb xclr} \
-    {phase_mpc2a p 0.5 0.13 1 clr comp_en vdd} \
-    {phase_mpc2b p 0.5 0.13 1 vdd xclr clr} \
-    {phase_mpc3 p 1 0.13 1 clrb clr vdd} \
-]]
-lappend phasegen [segment n vss {
-    {phase_mnck n 1 0.13 1 clkb clk vss}
-    {phase_mnen n 0.5 0.13 1 vss comp_en enb}
-    {phase_mnga n 1 0.13 1 g clk vss}
-    {phase_mngb n 1 0.13 1 vss enb g}
-    {phase_mnab n 1.5 0.13 1 ampb g vss}
-    {phase_mna n 1 0.13 1 vss ampb amp}
-    {phase_mndl n 0.5 0.13 1 vd ampb vss}
+    {phase_mpla p 2 0.13 2 xl ampb vdd} \
+    {phase_mpd2 p 1 0.13 1 gd gdb vdd} \
+    {phase_mpd1 p 1 0.13 1 vdd vd gdb} \
+    [list phase_mpcdl p 0.3 0.15 $delay_cap_fingers vdd vd vdd] \
+    {phase_mpdl p 1 0.3 1 vd tg vdd} \
+]] [segment n vss {
+    {phase_mndl n 0.5 0.13 1 vss ampb vd}
     {phase_mnd1 n 0.5 0.13 1 gdb vd vss}
     {phase_mnd2 n 0.5 0.13 1 vss gdb gd}
     {phase_mnla n 2 0.13 1 lat ampb vss}
     {phase_mnlb n 2 0.13 1 vss gdb lat}
-    {phase_mnc1a n 0.5 0.13 1 xclr g xc1}
-    {phase_mnc1b n 0.5 0.13 1 xc1 gdb vss}
+}]]
+lappend phasegen [list [segment p vdd {
+    {phase_mpc1a p 0.5 0.13 1 xclr g vdd}
+    {phase_mpc1b p 0.5 0.13 1 vdd gdb xclr}
+    {phase_mpc2b p 0.5 0.13 1 clr xclr vdd}
+    {phase_mpc2a p 0.5 0.13 1 vdd comp_en clr}
+    {phase_mpc3 p 1 0.13 1 clrb clr vdd}
+}] [segment n vss {
+    {phase_mnc3 n 0.5 0.13 1 clrb clr vss}
     {phase_mnc2a n 0.5 0.13 1 clr comp_en xc2}
     {phase_mnc2b n 0.5 0.13 1 xc2 xclr vss}
-    {phase_mnc3 n 0.5 0.13 1 clrb clr vss}
-}]
+    {phase_mnc1a n 0.5 0.13 1 xclr g xc1}
+    {phase_mnc1b n 0.5 0.13 1 xc1 gdb vss}
+}]]
 
-# columns: trim on ip, comparator, trim on in, phase generator
-set columns [list $trim_left $comparator $trim_right $phasegen]
+# columns of rows, each row one or more segments: trim on ip, phase generator above the comparator, trim on in
+set centre [concat $phasegen [lmap segment $comparator {list $segment}]]
+set columns [list [lmap segment $trim_left {list $segment}] $centre [lmap segment $trim_right {list $segment}]]
+set first_rows [list [expr {1 + [llength $phasegen]}] 1 [expr {1 + [llength $phasegen]}]]
+proc row_width {row} {
+    global column_gap
+    set width [expr {-$column_gap}]
+    foreach segment $row { set width [expr {$width + [dict get $segment width] + $column_gap}] }
+    return $width
+}
 set widths {}
 foreach column $columns {
     set widest 0
-    foreach segment $column { set widest [expr {max($widest, [dict get $segment width])}] }
+    foreach row $column { set widest [expr {max($widest, [row_width $row])}] }
     lappend widths $widest
 }
 lassign $widths trim_width core_width
-set edges [list [expr {-$core_width / 2 - $column_gap}] 0 \
-    [expr {$core_width / 2 + $column_gap}] [expr {$core_width / 2 + 2 * $column_gap + $trim_width}]]
+set edges [list [expr {-$core_width / 2 - $column_gap}] 0 [expr {$core_width / 2 + $column_gap}]]
 
 # placement in x; row 0 holds the bias resistor and capacitor
 set placed {}
@@ -287,35 +321,40 @@ set spots [dict create]
 set port_at [dict create]
 set terminals {}
 set row_count 0
-foreach column $columns edge $edges side {right centre left left} {
-    set row 1
-    foreach segment $column {
-        set width [dict get $segment width]
+foreach column $columns edge $edges side {right centre left} row $first_rows {
+    foreach members $column {
+        set width [row_width $members]
         switch $side {
             right { set x0 [expr {$edge - $width}] }
             centre { set x0 [expr {-$width / 2}] }
             left { set x0 $edge }
         }
-        set x0 [snap $x0]
-        dict set segment x0 $x0
-        dict set segment row $row
-        lappend terminals [list [dict get $segment bulk] [expr {$x0 + 0.3}] 0.8 $row up pad]
-        set x [expr {$x0 + 0.6}]
-        foreach device [dict get $segment devices] {
-            lassign $device name type w l nf drain gate source
-            set info [measure $type $w $l $nf]
-            set step [dict get $info step]
-            set first [expr {$x + 0.15}]
-            for {set i 0} {$i <= $nf} {incr i} {
-                set net [expr {$i % 2 ? $source : $drain}]
-                lappend terminals [list $net [expr {$first + $i * $step}] -0.5 $row down pad]
+        foreach segment $members {
+            set x0 [snap $x0]
+            dict set segment x0 $x0
+            dict set segment row $row
+            foreach x [list [expr {$x0 + 0.3}] [expr {$x0 + [dict get $segment width] - 0.3}]] {
+                lappend terminals [list [dict get $segment bulk] $x 0.8 $row up pad]
             }
-            set g [expr {($nf - 1) / 2}]
-            lappend terminals [list $gate [expr {$first + ($g + 0.5) * $step}] 0.05 $row up pad]
-            lappend placed [list $name $info [expr {$first - [dict get $info first]}] $row]
-            set x [expr {$x + [width_of $device] + $gap}]
+            set x [expr {$x0 + 0.6}]
+            foreach device [dict get $segment devices] {
+                lassign $device name type w l nf drain gate source
+                set info [measure $type $w $l $nf]
+                set step [dict get $info step]
+                set first [expr {$x + 0.15}]
+                for {set i 0} {$i <= $nf} {incr i} {
+                    set net [expr {$i % 2 ? $source : $drain}]
+                    lappend terminals [list $net [expr {$first + $i * $step}] -0.5 $row down diffusion]
+                }
+                foreach g [lsort -unique [list [expr {($nf - 1) / 2}] [expr {$nf / 2}]]] {
+                    lappend terminals [list $gate [expr {$first + ($g + 0.5) * $step}] 0.05 $row up pad]
+                }
+                lappend placed [list $name $info [expr {$first - [dict get $info first]}] $row]
+                set x [expr {$x + [width_of $device] + $gap}]
+            }
+            lappend segments $segment
+            set x0 [expr {$x0 + [dict get $segment width] + $column_gap}]
         }
-        lappend segments $segment
         incr row
     }
     set row_count [expr {max($row_count, $row)}]
@@ -345,25 +384,55 @@ foreach item $placed {
     lset row_bottom $row [expr {min([lindex $row_bottom $row], $low)}]
 }
 
-# spines on metal4 for nets that reach more than one channel
-set channels [dict create]
+# spans of each net in each channel
+set spans [dict create]
 foreach terminal $terminals {
     lassign $terminal net x y row way
-    set channel [expr {2 * $row + ($way eq "down")}]
-    dict lappend channels $net $channel
+    set key [list [expr {2 * $row + ($way eq "down")}] $net]
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] a b
+        dict set spans $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set spans $key [list $x $x]
+    }
     dict lappend spots $net $x
+}
+
+# spines on metal4 for nets that reach more than one channel, inside every span of the net where
+# possible, so that a symmetric net keeps symmetric tracks
+set mirrored [dict create]
+foreach {left right} {ip in inp inn lp ln sp sn outp outn hqn hqp xhp xhn xhpb xhnb tpf tnf tpc tnc
+        tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5} {
+    dict set mirrored $left $right
+    dict set mirrored $right $left
+}
+set reaches [dict create]
+dict for {key span} $spans {
+    lassign $key channel net
+    dict lappend reaches $net $channel
 }
 set spines [dict create]
 set taken {}
-foreach net [lsort [dict keys $channels]] {
-    set used [lsort -integer -unique [dict get $channels $net]]
+foreach net [lsort [dict keys $reaches]] {
+    set used [lsort -integer [dict get $reaches $net]]
     if {[llength $used] < 2} { continue }
     set xs [lsort -real [dict get $spots $net]]
-    set middle [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch) * $pitch}]
+    set target [lindex $xs [expr {[llength $xs] / 2}]]
+    if {[dict exists $mirrored $net] && [dict exists $spines [dict get $mirrored $net]]} {
+        set target [expr {-[dict get $spines [dict get $mirrored $net]]}]
+    }
+    set lo -1e9
+    set hi 1e9
+    foreach channel $used {
+        lassign [dict get $spans [list $channel $net]] a b
+        set lo [expr {max($lo, $a)}]
+        set hi [expr {min($hi, $b)}]
+    }
+    set target [expr {min(max($target, $lo), $hi)}]
     set low [lindex $used 0]
     set high [lindex $used end]
     for {set k 0} {1} {incr k} {
-        set x [snap [expr {$middle + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $pitch}]]
+        set x [snap [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $pitch}]]
         set free 1
         foreach other $taken {
             lassign $other ox olow ohigh
@@ -375,44 +444,80 @@ foreach net [lsort [dict keys $channels]] {
     dict set spines $net $x
 }
 
-# tracks on metal3: one interval for each net in each channel, packed from the row outward
-set spans [dict create]
-foreach terminal $terminals {
-    lassign $terminal net x y row way
-    set channel [expr {2 * $row + ($way eq "down")}]
-    set key [list $channel $net]
-    if {[dict exists $spans $key]} {
-        lassign [dict get $spans $key] a b
-        dict set spans $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        set a $x
-        set b $x
-        if {[dict exists $spines $net]} {
-            set s [dict get $spines $net]
-            set a [expr {min($a, $s)}]
-            set b [expr {max($b, $s)}]
-        }
-        dict set spans $key [list $a $b]
-    }
-}
+# tracks on metal3: spans reach their spine and are at least a via pitch long
 dict for {key span} $spans {
+    lassign $key channel net
     lassign $span a b
+    if {[dict exists $spines $net]} {
+        set a [expr {min($a, [dict get $spines $net])}]
+        set b [expr {max($b, [dict get $spines $net])}]
+    }
     dict set spans $key [list $a [expr {max($b, $a + 0.6)}]]
 }
+
+# track packing, first fit: a mirrored pair takes one track when its spans are apart, else two
+# neighbouring tracks whose order alternates from channel to channel; ip and in go first
+proc fits {taken span} {
+    lassign $span a b
+    foreach other $taken {
+        lassign $other c d
+        if {$a < $d + 0.8 && $c < $b + 0.8} { return 0 }
+    }
+    return 1
+}
+set units {}
+dict for {key span} $spans {
+    lassign $key channel net
+    set twin [expr {[dict exists $mirrored $net] ? [dict get $mirrored $net] : ""}]
+    if {$twin ne "" && [dict exists $spans [list $channel $twin]]} {
+        if {[string compare $net $twin] > 0} { continue }
+        set rank [expr {$net eq "in" ? 0 : 1}]
+        set left [expr {min([lindex $span 0], [lindex [dict get $spans [list $channel $twin]] 0])}]
+        lappend units [list $rank $left $channel $net $twin]
+    } else {
+        lappend units [list 2 [lindex $span 0] $channel $net ""]
+    }
+}
+set units [lsort -integer -index 0 [lsort -real -index 1 $units]]
 set track_of [dict create]
 set track_count [lrepeat [expr {2 * $row_count}] 0]
-foreach key [lsort -command {apply {{p q} {
-        expr {[lindex $p 1] < [lindex $q 1] ? -1 : [lindex $p 1] > [lindex $q 1]}}}} \
-        [lmap key [dict keys $spans] {list $key [lindex [dict get $spans $key] 0]}]] {
-    set key [lindex $key 0]
-    lassign $key channel net
-    lassign [dict get $spans $key] a b
-    if {![info exists ends($channel)]} { set ends($channel) {} }
-    set track 0
-    while {$track < [llength $ends($channel)] && [lindex $ends($channel) $track] + 0.8 > $a} { incr track }
-    if {$track == [llength $ends($channel)]} { lappend ends($channel) $b } else { lset ends($channel) $track $b }
-    dict set track_of $key $track
-    lset track_count $channel [llength $ends($channel)]
+foreach unit $units {
+    lassign $unit rank left channel net twin
+    if {![info exists filled($channel)]} { set filled($channel) {} }
+    set span [dict get $spans [list $channel $net]]
+    if {$twin eq ""} {
+        set layers [list [list $span]]
+        set names [list $net]
+    } else {
+        set other [dict get $spans [list $channel $twin]]
+        if {[lindex $span 0] >= [lindex $other 1] + 0.8 || [lindex $other 0] >= [lindex $span 1] + 0.8} {
+            set layers [list [list $span $other]]
+            set names [list [list $net $twin]]
+        } elseif {$channel % 2} {
+            set layers [list [list $span] [list $other]]
+            set names [list $net $twin]
+        } else {
+            set layers [list [list $other] [list $span]]
+            set names [list $twin $net]
+        }
+    }
+    set need [llength $layers]
+    for {set track 0} {1} {incr track} {
+        while {[llength $filled($channel)] < $track + $need} { lappend filled($channel) {} }
+        set ok 1
+        for {set i 0} {$i < $need} {incr i} {
+            foreach piece [lindex $layers $i] {
+                if {![fits [lindex $filled($channel) [expr {$track + $i}]] $piece]} { set ok 0 }
+            }
+        }
+        if {$ok} { break }
+    }
+    for {set i 0} {$i < $need} {incr i} {
+        set k [expr {$track + $i}]
+        lset filled($channel) $k [concat [lindex $filled($channel) $k] [lindex $layers $i]]
+        foreach one [lindex $names $i] { dict set track_of [list $channel $one] $k }
+    }
+        lset track_count $channel [llength $filled($channel)]
 }
 
 # rows and channels in y, from the top down
@@ -510,7 +615,8 @@ foreach terminal $terminals {
     set channel [expr {2 * $row + ($way eq "down")}]
     set y [expr {[lindex $gate_line $row] + $y}]
     set track [dict get $track_y $channel [dict get $track_of [list $channel $net]]]
-    if {$kind eq "pad"} { via via1 $x $y }
+    if {$kind ne "stack"} { via via1 $x $y }
+    if {$kind eq "diffusion"} { rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.2}] }
     rect m2 [expr {$x - 0.1}] [expr {min($y, $track)}] [expr {$x + 0.1}] [expr {max($y, $track)}]
     via via2 $x $track v h
 }
