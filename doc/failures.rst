@@ -108,3 +108,48 @@ Noise deck ended before the release at ss_cold
 DAC step read twice as large
    The first ``cdac_pair`` computed alpha wrong by a factor of 2. It was corrected before any figure was
    recorded.
+
+Core layout
+-----------
+
+A stale core.mag drawn over
+   After a rebuild, LVS found the trim ports shorted to the substrate, and the GDS held Metal3 that the script
+   never drew. Magic's ``load core`` had read the ``core.mag`` of an earlier run from the working folder, and the
+   script drew over it. Fix: ``make layout`` empties ``build/layout`` before Magic starts.
+
+rppd without EXTBlock
+   LVS found no rppd in the layout, because Magic writes no EXTBlock (111/0) for it. Fix: a
+   ``MASKHINTS_EXTBLOCK`` property over the resistor pieces. Its coordinates are read in the current units
+   (microns), not in internal units.
+
+Metal1 area at source and drain vias
+   The kit's deck found 261 M1.d errors (Metal1 area under 0.09 um²) at the vias on narrow diffusions, where the
+   generator's contact metal is small. Fix: every source and drain via has a 0.26 um x 0.38 um Metal1 pad.
+
+Notches between via pads on a track
+   Magic reported M3.b where two via pads on one track left a 0.03 um notch. Fix: the pads of Metal2 to Metal4
+   are as wide as the wire across it and reach 0.15 um along it. The lone pads of the via stacks at the
+   capacitor (M3.d, M4.d) are 0.4 um square.
+
+Phase lines beside the in side
+   With the phase generator to the right of the core, ampb and amp ran along the in side of the trim, and the
+   extracted in had 1.96 fF to ampb against 0.19 fF on ip. The comparator decided the wrong way at +1 mV at tt.
+   Fix: the phase generator sits above the comparator.
+
+Unequal ip and in from the track order
+   First-fit tracks put ip next to vdd and cs tracks where in had none, and the tie stubs and the gate stubs of
+   even-finger devices sat on one side only. The extracted ip had 34.0 fF against 29.0 fF on in. Fix: mirrored
+   nets are packed as pairs, ip and in first, with spines at mirrored positions and inside the spans of their
+   tracks, ties at both ends of each segment, and gate stubs at both centre fingers of an even-finger device.
+   ip and in now have 31.5 fF and 32.8 fF, and lp and ln, outp and outn agree within 2%.
+
+Open: extracted decision at 1 mV
+   The extracted core still decides the wrong way at +1 mV at tt. With every capacitance on ip and in taken out of
+   the extracted netlist the decision is right, so the remaining 1.3 fF between them (mostly to cs, 6.7 fF
+   against 8.1 fF) is the cause. With a window of 1.9 ns the common mode at release is 0.68 V, and a 4% difference
+   of the integrating capacitance alone is worth about 3 mV at the input.
+
+Open: delay window on the extracted core
+   The extracted window is 1.94 ns at tt against 0.65 ns on the schematic without its wire loads. The delay node
+   vd carries 7.9 fF of wiring against a 0.6 um XMCDL, and the tail gate tg 18 fF. Taking the wiring off vd alone
+   shortens the window to 0.90 ns. At ss_cold the latch is not released within the bench.

@@ -418,9 +418,6 @@ foreach net [lsort [dict keys $reaches]] {
     if {[llength $used] < 2} { continue }
     set xs [lsort -real [dict get $spots $net]]
     set target [lindex $xs [expr {[llength $xs] / 2}]]
-    if {[dict exists $mirrored $net] && [dict exists $spines [dict get $mirrored $net]]} {
-        set target [expr {-[dict get $spines [dict get $mirrored $net]]}]
-    }
     set lo -1e9
     set hi 1e9
     foreach channel $used {
@@ -428,7 +425,10 @@ foreach net [lsort [dict keys $reaches]] {
         set lo [expr {max($lo, $a)}]
         set hi [expr {min($hi, $b)}]
     }
-    set target [expr {min(max($target, $lo), $hi)}]
+    if {$lo <= $hi} { set target [expr {min(max($target, $lo), $hi)}] }
+    if {[dict exists $mirrored $net] && [dict exists $spines [dict get $mirrored $net]]} {
+        set target [expr {-[dict get $spines [dict get $mirrored $net]]}]
+    }
     set low [lindex $used 0]
     set high [lindex $used end]
     for {set k 0} {1} {incr k} {
@@ -456,7 +456,8 @@ dict for {key span} $spans {
 }
 
 # track packing, first fit: a mirrored pair takes one track when its spans are apart, else two
-# neighbouring tracks whose order alternates from channel to channel; ip and in go first
+# neighbouring tracks whose order alternates from channel to channel; the pair's source goes first,
+# then ip and in, so that their stubs run beside it equally far
 proc fits {taken span} {
     lassign $span a b
     foreach other $taken {
@@ -471,11 +472,11 @@ dict for {key span} $spans {
     set twin [expr {[dict exists $mirrored $net] ? [dict get $mirrored $net] : ""}]
     if {$twin ne "" && [dict exists $spans [list $channel $twin]]} {
         if {[string compare $net $twin] > 0} { continue }
-        set rank [expr {$net eq "in" ? 0 : 1}]
+        set rank [expr {$net eq "in" ? 1 : 2}]
         set left [expr {min([lindex $span 0], [lindex [dict get $spans [list $channel $twin]] 0])}]
         lappend units [list $rank $left $channel $net $twin]
     } else {
-        lappend units [list 2 [lindex $span 0] $channel $net ""]
+        lappend units [list [expr {$net eq "cs" ? 0 : 3}] [lindex $span 0] $channel $net ""]
     }
 }
 set units [lsort -integer -index 0 [lsort -real -index 1 $units]]
