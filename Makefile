@@ -22,6 +22,7 @@ clean:
 
 include rtl/cosim.mk
 include crossings/crossings.mk
+include layout/layout.mk
 
 convert: netlists cosim
 	signoff sim $(CONFIG) adc_dc --corner tt
