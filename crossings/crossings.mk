@@ -13,13 +13,14 @@ crossings: netlists cosim
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
 	status=0; \
+	commit="$$(git rev-parse HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
 		--out $(CROSSINGS_OUT)/blocks > $(CROSSINGS_OUT)/blocks.log 2>&1 || status=1; \
 	signoff sim $(CROSSINGS_CONFIG) adc_dc --corner $(CROSSINGS_SLOWEST) -j 1 \
 		--out $(CROSSINGS_OUT)/converter > $(CROSSINGS_OUT)/converter.log 2>&1 || status=1; \
 	{ \
 		echo "# Crossings"; echo; \
-		echo "commit $$(git rev-parse HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; echo; \
+		echo "commit $$commit"; echo; \
 		echo "## Rows, blocks at $(CROSSINGS)"; echo; \
 		cat $(CROSSINGS_OUT)/blocks/spec/table.md; echo; \
 		echo "## Rows, adc_dc at $(CROSSINGS_SLOWEST)"; echo; \

@@ -149,3 +149,15 @@ The kit's LU.b passes a long N+ area
    (``not_interacting``), and its taps need no contact. A 50 um N+ strip tied at one end passes it, while the
    rule holds every part. Fix: the ``lu_b`` bench measures every part of every N+ area against the nearest
    contacted tie, and its tests include that strip.
+
+Corner crossings
+----------------
+
+Array bench stops at ss with 1.32 V and -20 C
+   ``cdac_pair`` stopped with "timestep too small" at 60.1 ns, the falling edge of hi8, at ss_cold_high, so its
+   five rows had no value there. The same deck with gmin at 1e-15, outside the project, met every row, so the
+   fault is the bench's convergence. Not mended yet; the bench's convergence options are the place to fix it.
+
+Sampler stress is worst slow and cold at 1.32 V
+   At ss_cold_high the sampler reached 2.035 V drain to bulk (XM23, XM39), 1.827 V gate to drain (XM9, XM25) and
+   1.79 V on the link devices, above the figures at ff_hot. The causes are the three stress failures above.

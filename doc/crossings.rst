@@ -1,0 +1,305 @@
+Corner crossings
+================
+
+Sign-off runs every bench at three corners: tt, ss_cold (ss, 1.08 V, -20 C, slow passives) and ff_hot (ff,
+1.32 V, 85 C, fast passives). The specification's ranges of 1.08 to 1.32 V and -20 to 85 C allow other
+crossings, and the passives can be slow while the transistors are fast and the reverse. Before the corners
+count as closed, each block's shortest bench is run once at those crossings, outside CI.
+
+Crossings
+---------
+
+``crossings/lonca_crossings.toml`` includes the converter's configuration whole, with its cells, benches, locked
+rows and own rows, so every limit below is the specification's or the project's, and adds the five corners. It
+lies outside ``signoff/``, so CI never runs it. Every corner carries vref = 0.8 V and vcm = 0.4 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -20 C
+     - wcs, wcs, wcs
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs, bcs, bcs
+   * - ss_hot_low
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs, wcs, wcs
+   * - ss_bcs_cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - bcs, bcs, wcs
+   * - ff_wcs_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs, wcs, bcs
+
+``make crossings`` runs, through ``signoff sim``, the benches sampler_ron, sampler_hold, sampler_stress,
+cdac_pair, comparator_delay, comparator_noise, comparator_offset and cosim_smoke at every crossing with no
+mismatch (``--samples 0``), two runs at a time, and then adc_dc once at ss_hot_low. It writes
+``build/crossings/table.md`` (signoff's row tables and every printed figure) and ``build/crossings/values.csv``.
+The target fails when a row is missed or a run fails, after the table has been written.
+
+Results
+-------
+
+The run below started on commit 3aba058 (its table names e9b0da6 with local changes, which differ from 3aba058
+only in documents and in the make file's commit line), on schematics with junction areas and estimated wire loads. The
+transient benches have no device noise, and the noise figure is an estimate from .noise. With no mismatch, the
+offset rows (offset_trimmed, offset_untrimmed) were left out, and comparator_offset printed the nominal trim
+search only. The status is signoff's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_low
+     - ss_bcs_cold
+     - ff_wcs_hot
+     - Status
+   * - decision_time (ns)
+     - at most 2.5
+     - 1.096
+     - 1.141
+     - 1.740
+     - 2.039
+     - 0.699
+     - met
+   * - comparator_noise (mV rms)
+     - at most 0.8
+     - 0.246
+     - 0.311
+     - 0.288
+     - 0.198
+     - 0.367
+     - met
+   * - comparator_output_hold (ns)
+     - at least 1
+     - 3.47
+     - 3.48
+     - 3.69
+     - 3.69
+     - 3.38
+     - met
+   * - comparator_clear_margin (ns)
+     - at least 0.1
+     - 0.624
+     - 0.655
+     - 0.953
+     - 1.165
+     - 0.385
+     - met
+   * - cdac_step_hi (V)
+     - -0.4 to -0.368
+     - no value
+     - -0.3892
+     - -0.3910
+     - -0.3892
+     - -0.3910
+     - not measured
+   * - cdac_step_lo (V)
+     - 0.368 to 0.4
+     - no value
+     - 0.3892
+     - 0.3910
+     - 0.3892
+     - 0.3910
+     - not measured
+   * - cdac_cm_hi (mV)
+     - within 1
+     - no value
+     - -0.026
+     - -0.015
+     - -0.011
+     - -0.023
+     - not measured
+   * - cdac_cm_lo (mV)
+     - within 1
+     - no value
+     - 0.032
+     - 0.042
+     - 0.056
+     - 0.023
+     - not measured
+   * - cdac_settling (ns)
+     - at most 2
+     - no value
+     - 0.585
+     - 0.840
+     - 0.780
+     - 0.575
+     - not measured
+   * - sampler_on_resistance (ohm)
+     - at most 1000
+     - 434
+     - 606
+     - 764
+     - 768
+     - 440
+     - met
+   * - sampler_hold_droop (mV)
+     - at most 0.4
+     - 0.0044
+     - 0.334
+     - 0.0071
+     - 0.0075
+     - 0.284
+     - met
+   * - cosim_smoke (count)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - sampler_vgs (V)
+     - at most 1.6
+     - 1.790
+     - 1.429
+     - 1.481
+     - 1.520
+     - 1.706
+     - missed
+   * - sampler_vgd (V)
+     - at most 1.6
+     - 1.827
+     - 1.573
+     - 1.614
+     - 1.580
+     - 1.819
+     - missed
+   * - sampler_vds (V)
+     - at most 1.6
+     - 1.791
+     - 1.420
+     - 1.479
+     - 1.519
+     - 1.693
+     - missed
+   * - sampler_vgb (V)
+     - at most 1.6
+     - 1.385
+     - 1.376
+     - 1.347
+     - 1.354
+     - 1.364
+     - met
+   * - sampler_vdb (V)
+     - at most 1.6
+     - 2.035
+     - 1.786
+     - 1.807
+     - 1.795
+     - 2.028
+     - missed
+   * - sampler_vsb (V)
+     - at most 1.6
+     - 1.791
+     - 1.420
+     - 1.479
+     - 1.519
+     - 1.693
+     - missed
+
+At ss_hot_low, adc_dc converted its eight inputs after calibration with a fit error of 0.434 LSB (dc_linearity,
+at most 3 LSB, met). The gain of 655.1 codes/V gives a measured full scale of 1.563 V p-p. The transistors drew
+0.0588 mW, of which the references drew 0.0107 mW. The power row was not measured, because the routed logic's
+power is missing, as at the sign-off corners, and the specification sets power at tt only.
+
+Other figures of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_low
+     - ss_bcs_cold
+     - ff_wcs_hot
+   * - trim step (mV)
+     - 0.913
+     - 0.992
+     - 0.833
+     - 0.615
+     - 1.270
+   * - trim range from code 32 (mV)
+     - 28.0
+     - 30.5
+     - 25.5
+     - 19.3
+     - 39.3
+   * - ip and in at latch release (V)
+     - 0.615
+     - 0.456
+     - 0.509
+     - 0.509
+     - 0.552
+   * - amplification window (ns)
+     - 0.746
+     - 0.793
+     - 1.162
+     - 1.381
+     - 0.479
+   * - calibration short at 0.4 V (ohm)
+     - 490
+     - 805
+     - 1614
+     - 2166
+     - 390
+   * - calibration short, largest from 0 to 0.8 V (ohm)
+     - 2754
+     - 1438
+     - 6098
+     - 26938
+     - 759
+
+The nominal trim search kept code 32 at every crossing, with a nominal residual of 0.016 mV and 0.117 mV at
+code 32 before the search. cosim_smoke counted 42 calibration clocks at every crossing.
+
+Misses
+------
+
+Sampler device voltages
+   Five of the six stress rows are missed at ss_cold_high and ff_wcs_hot, and sampler_vdb at every crossing.
+   ss_cold_high is the worst case of all eight corners run so far, worse than ff_hot (vgd 1.79 V, vdb 2.01 V).
+   The guard devices XM23 and XM39 hold 2.035 V drain to bulk for the whole tracking phase, the main switches XM9
+   and XM25 reach 1.827 V gate to drain for 0.62 ns as tracking starts, and the link devices XM20, XM22, XM36 and
+   XM38 reach 1.79 V for about 0.2 ns while the bootstrap capacitor's bottom plate dips below ground. At 1.08 V
+   only the guard junction (1.79 to 1.81 V) and, at ss_hot_low, the main switches (1.614 V) stay beyond the
+   limit. The causes and proposed fixes are in the design failures.
+
+cdac_pair at ss_cold_high
+   The transient stopped with "timestep too small" at 60.1 ns, where hi8 falls, so the bench printed nothing and
+   its five rows have no value there. The same deck with gmin lowered to 1e-15, run by hand outside the project,
+   completed with a step of -0.3910 V and +0.3910 V, common-mode moves of -0.019 mV and +0.034 mV and 0.91 ns of
+   settling, all within the rows, so the fault lies in the bench's convergence rather than in the array.
+
+Cases for rows
+--------------
+
+The stress rows are worst at the high supply at both temperatures, so they should carry ``at = {vdd = 1.32}``,
+which takes in ss_cold_high. cdac_pair at ss_cold_high needs a pending entry until the bench converges there,
+and then its rows can carry ``at = {vdd = [1.08, 1.32]}``. The other rows keep their worst case at the sign-off
+corners or stay well inside their limits at the crossings (decision_time 2.04 ns at ss_bcs_cold against 2.07 ns
+at ss_cold, hold droop 0.334 mV at ff_hot_low against 0.34 mV at ff_hot). The passive crossings cannot be
+expressed with ``at``. Of these, ff_wcs_hot gives the largest trim step (1.27 mV, against 1.19 to 1.23 mV over the
+20 samples at ff_hot) and the smallest clear margin (0.385 ns against 0.45 ns), so the offset rows with mismatch at fast
+transistors and slow passives should be a pending entry until they are run there.
