@@ -1,9 +1,8 @@
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
-
-db = pytest.importorskip("klayout.db")
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import lu_b  # noqa: E402
