@@ -194,3 +194,15 @@ Open: delay window on the extracted core
    The extracted window is 1.94 ns at tt against 0.65 ns on the schematic without its wire loads. The delay node
    vd carries 7.9 fF of wiring against a 0.6 um XMCDL, and the tail gate tg 18 fF. Taking the wiring off vd alone
    shortens the window to 0.90 ns. At ss_cold the latch is not released within the bench.
+
+Corner crossings
+----------------
+
+Array bench stops at ss with 1.32 V and -20 C
+   ``cdac_pair`` stopped with "timestep too small" at 60.1 ns, the falling edge of hi8, at ss_cold_high, so its
+   five rows had no value there. The same deck with gmin at 1e-15, outside the project, met every row, so the
+   fault is the bench's convergence. Not mended yet; the bench's convergence options are the place to fix it.
+
+Sampler stress is worst slow and cold at 1.32 V
+   At ss_cold_high the sampler reached 2.035 V drain to bulk (XM23, XM39), 1.827 V gate to drain (XM9, XM25) and
+   1.79 V on the link devices, above the figures at ff_hot. The causes are the three stress failures above.
