@@ -56,7 +56,7 @@ cgate_n topn vss 10f
 cw_topp topp vss 12f
 cw_topn topn vss 12f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 gmin=1e-15
 * the plates float until the samplers close, and at tt the operating point fails without a start value
 .ic v(topp)=0.4 v(topn)=0.4
 .save v(topp) v(topn) v(xcdacp.plate_a8) v(xcdacp.plate_b8)

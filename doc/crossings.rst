@@ -107,44 +107,44 @@ search only. The status is signoff's.
      - met
    * - cdac_step_hi (V)
      - -0.4 to -0.368
-     - no value
-     - -0.3892
      - -0.3910
      - -0.3892
      - -0.3910
-     - not measured
+     - -0.3892
+     - -0.3910
+     - met
    * - cdac_step_lo (V)
      - 0.368 to 0.4
-     - no value
-     - 0.3892
      - 0.3910
      - 0.3892
      - 0.3910
-     - not measured
+     - 0.3892
+     - 0.3910
+     - met
    * - cdac_cm_hi (mV)
      - within 1
-     - no value
+     - -0.019
      - -0.026
      - -0.015
      - -0.011
      - -0.023
-     - not measured
+     - met
    * - cdac_cm_lo (mV)
      - within 1
-     - no value
+     - 0.034
      - 0.032
      - 0.042
      - 0.056
      - 0.023
-     - not measured
+     - met
    * - cdac_settling (ns)
      - at most 2
-     - no value
+     - 0.910
      - 0.585
      - 0.840
      - 0.780
      - 0.575
-     - not measured
+     - met
    * - sampler_on_resistance (ohm)
      - at most 1000
      - 434
@@ -287,17 +287,17 @@ Sampler device voltages
    limit. The causes and proposed fixes are in the design failures.
 
 cdac_pair at ss_cold_high
-   The transient stopped with "timestep too small" at 60.1 ns, where hi8 falls, so the bench printed nothing and
-   its five rows have no value there. The same deck with gmin lowered to 1e-15, run by hand outside the project,
-   completed with a step of -0.3910 V and +0.3910 V, common-mode moves of -0.019 mV and +0.034 mV and 0.91 ns of
-   settling, all within the rows, so the fault lies in the bench's convergence rather than in the array.
+   In the first run the transient stopped with "timestep too small" at 60.1 ns, where hi8 falls, so the bench
+   printed nothing there. The deck now sets gmin to 1e-15, and its ss_cold_high figures above come from
+   ``signoff sim crossings/lonca_crossings.toml cdac_pair --corner ss_cold_high --schematic`` on the commit that
+   made that change. The cdac rows now carry both supplies at every corner.
 
 Cases for rows
 --------------
 
 The stress rows are worst at the high supply at both temperatures, so they should carry ``at = {vdd = 1.32}``,
-which takes in ss_cold_high. cdac_pair at ss_cold_high needs a pending entry until the bench converges there,
-and then its rows can carry ``at = {vdd = [1.08, 1.32]}``. The other rows keep their worst case at the sign-off
+which takes in ss_cold_high. The cdac rows carry ``at = {vdd = [1.08, 1.32]}``, which takes in ss_cold_high and
+ff_hot_low. The other rows keep their worst case at the sign-off
 corners or stay well inside their limits at the crossings (decision_time 2.04 ns at ss_bcs_cold against 2.07 ns
 at ss_cold, hold droop 0.334 mV at ff_hot_low against 0.34 mV at ff_hot). The passive crossings cannot be
 expressed with ``at``. Of these, ff_wcs_hot gives the largest trim step (1.27 mV, against 1.19 to 1.23 mV over the

@@ -201,7 +201,7 @@ Corner crossings
 Array bench stops at ss with 1.32 V and -20 C
    ``cdac_pair`` stopped with "timestep too small" at 60.1 ns, the falling edge of hi8, at ss_cold_high, so its
    five rows had no value there. The same deck with gmin at 1e-15, outside the project, met every row, so the
-   fault is the bench's convergence. Not mended yet; the bench's convergence options are the place to fix it.
+   fault is the bench's convergence. Fix: the deck sets gmin to 1e-15.
 
 Sampler stress is worst slow and cold at 1.32 V
    At ss_cold_high the sampler reached 2.035 V drain to bulk (XM23, XM39), 1.827 V gate to drain (XM9, XM25) and
