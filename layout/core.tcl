@@ -456,8 +456,9 @@ dict for {key span} $spans {
 }
 
 # track packing, first fit: a mirrored pair takes one track when its spans are apart, else two
-# neighbouring tracks whose order alternates from channel to channel; the pair's source goes first,
-# then ip and in, so that their stubs run beside it equally far
+# neighbouring tracks whose order alternates from channel to channel; the pair's source and the delay
+# node go first, the delay node because its few femtofarads set the window, then
+# ip and in, with a clear track on each side, and the stubs of both run to the outer of their two tracks
 proc fits {taken span} {
     lassign $span a b
     foreach other $taken {
@@ -476,11 +477,12 @@ dict for {key span} $spans {
         set left [expr {min([lindex $span 0], [lindex [dict get $spans [list $channel $twin]] 0])}]
         lappend units [list $rank $left $channel $net $twin]
     } else {
-        lappend units [list [expr {$net eq "cs" ? 0 : 3}] [lindex $span 0] $channel $net ""]
+        lappend units [list [expr {$net in {cs vd} ? 0 : 3}] [lindex $span 0] $channel $net ""]
     }
 }
 set units [lsort -integer -index 0 [lsort -real -index 1 $units]]
 set track_of [dict create]
+set deepest [dict create]
 set track_count [lrepeat [expr {2 * $row_count}] 0]
 foreach unit $units {
     lassign $unit rank left channel net twin
@@ -501,6 +503,11 @@ foreach unit $units {
             set layers [list [list $other] [list $span]]
             set names [list $twin $net]
         }
+        if {$rank == 1 && [llength $names] == 2} {
+            set both [list [expr {min([lindex $span 0], [lindex $other 0])}] [expr {max([lindex $span 1], [lindex $other 1])}]]
+            set layers [list [list $both] {*}$layers [list $both]]
+            set names [list {} {*}$names {}]
+        }
     }
     set need [llength $layers]
     for {set track 0} {1} {incr track} {
@@ -517,6 +524,9 @@ foreach unit $units {
         set k [expr {$track + $i}]
         lset filled($channel) $k [concat [lindex $filled($channel) $k] [lindex $layers $i]]
         foreach one [lindex $names $i] { dict set track_of [list $channel $one] $k }
+    }
+    if {$rank == 1 && $need == 4} {
+        foreach one [list $net $twin] { dict set deepest [list $channel $one] [expr {$track + 2}] }
     }
         lset track_count $channel [llength $filled($channel)]
 }
@@ -616,9 +626,11 @@ foreach terminal $terminals {
     set channel [expr {2 * $row + ($way eq "down")}]
     set y [expr {[lindex $gate_line $row] + $y}]
     set track [dict get $track_y $channel [dict get $track_of [list $channel $net]]]
+    set stub_end $track
+    if {[dict exists $deepest [list $channel $net]]} { set stub_end [dict get $track_y $channel [dict get $deepest [list $channel $net]]] }
     if {$kind ne "stack"} { via via1 $x $y }
     if {$kind eq "diffusion"} { rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.2}] }
-    rect m2 [expr {$x - 0.1}] [expr {min($y, $track)}] [expr {$x + 0.1}] [expr {max($y, $track)}]
+    rect m2 [expr {$x - 0.1}] [expr {min($y, $stub_end)}] [expr {$x + 0.1}] [expr {max($y, $stub_end)}]
     via via2 $x $track v h
 }
 
