@@ -21,6 +21,7 @@ clean:
 	rm -rf build
 
 include rtl/cosim.mk
+include crossings/crossings.mk
 include layout/layout.mk
 
 convert: netlists cosim
