@@ -180,17 +180,18 @@ Phase lines beside the in side
 Unequal ip and in from the track order
    First-fit tracks put ip next to vdd and cs tracks where in had none, and the tie stubs and the gate stubs of
    even-finger devices sat on one side only. The extracted ip had 34.0 fF against 29.0 fF on in. Fix: mirrored
-   nets are packed as pairs, ip and in first, with spines at mirrored positions and inside the spans of their
-   tracks, ties at both ends of each segment, and gate stubs at both centre fingers of an even-finger device.
-   ip and in now have 31.5 fF and 32.8 fF, and lp and ln, outp and outn agree within 2%.
+   nets are packed as pairs, with spines at mirrored positions and inside the spans of their tracks, ties at
+   both ends of each segment, and gate stubs at both centre fingers of an even-finger device. That left 1.3 fF,
+   mostly to cs, because the outer one of the two tracks had longer stubs beside the pair's source stubs, and
+   the core still decided the wrong way at +1 mV at tt (with every capacitance on ip and in taken out of the
+   extracted netlist, it decided right). With a 1.9 ns window the common mode at release was 0.68 V, so a 4%
+   difference in integrating capacitance was worth about 3 mV at the input. Fix: ip and in get a clear track on
+   each side and the stubs of both run to the outer track. ip and in now have 31.9 fF and 32.3 fF, and the
+   extracted core decides right at 1 mV at tt.
 
-Open: extracted decision at 1 mV
-   The extracted core still decides the wrong way at +1 mV at tt. With every capacitance on ip and in taken out of
-   the extracted netlist the decision is right, so the remaining 1.3 fF between them (mostly to cs, 6.7 fF
-   against 8.1 fF) is the cause. With a window of 1.9 ns the common mode at release is 0.68 V, and a 4% difference
-   of the integrating capacitance alone is worth about 3 mV at the input.
-
-Open: delay window on the extracted core
-   The extracted window is 1.94 ns at tt against 0.65 ns on the schematic without its wire loads. The delay node
-   vd carries 7.9 fF of wiring against a 0.6 um XMCDL, and the tail gate tg 18 fF. Taking the wiring off vd alone
-   shortens the window to 0.90 ns. At ss_cold the latch is not released within the bench.
+Long delay window on the extracted core
+   The extracted window was 1.94 ns at tt against 0.65 ns on the schematic. The delay node vd carried 7.9 fF of
+   wiring against a 0.6 um XMCDL, and taking the wiring off vd alone shortened the window to 0.90 ns. Fix, in
+   part: vd takes the tracks next to its row (5.6 fF). The window is now 1.80 ns and the decision 2.33 ns at tt.
+   Open: at ss_cold the extracted core fails its operating point in comparator_delay ("timestep too small"), and
+   an earlier revision with a longer window released no latch within the bench. The tail gate tg carries 18.6 fF.

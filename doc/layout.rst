@@ -31,7 +31,7 @@ segments, and a segment is one n-well or substrate strip of devices with its own
        at most 17 fingers, with the bit drivers below them
 
 The phase generator sits above the comparator, so that no phase line runs beside the in side of the trim
-without a matching line on the ip side. The bounding box is 49.2 um x 141.9 um.
+without a matching line on the ip side. The bounding box is 49.2 um x 143.1 um, and signoff reports an area (core.area_um2) of 7037 um².
 
 Wiring
 ------
@@ -41,8 +41,37 @@ or below its row. A net that reaches more than one channel is joined by a vertic
 the span of every one of its tracks where that is possible. Tracks are packed first fit. A mirrored pair of nets
 (ip and in, lp and ln, sp and sn, outp and outn, the hold-stage nodes, and each tp and tn of the trim) takes one
 track when its two spans are apart, and otherwise two neighbouring tracks whose order alternates from channel to
-channel, and its spines are placed at mirrored positions. The pair's common source is packed first, then ip and
-in. Every wire is 0.2 um wide.
+channel, and its spines are placed at mirrored positions. The pair's common source and the delay node vd are
+packed first, then ip and in, with a clear track on each side, and the stubs of both run to the outer of their
+two tracks, so that both see the same neighbours over the same length. Every wire is 0.2 um wide.
+
+.. list-table:: Extracted wiring capacitance (Magic, capacitance only)
+   :header-rows: 1
+
+   * - Net
+     - fF
+     - Mirror
+     - fF
+   * - ip
+     - 31.9
+     - in
+     - 32.3
+   * - lp
+     - 8.45
+     - ln
+     - 8.47
+   * - outp
+     - 7.25
+     - outn
+     - 7.13
+   * - vd (delay node)
+     - 5.6
+     -
+     -
+   * - tg (tail gate)
+     - 18.6
+     -
+     -
 
 Matching
 --------
@@ -75,7 +104,8 @@ LU.b.
 
 The kit's deck implements LU.b as the N+ areas that do not touch the 20 um zone around a tie at all, so an area
 with one part in the zone passes whatever the distance of its other parts. LU.b is therefore measured on the
-core's GDS by a script of the project's own (the lu_b bench), which checks every part of every area.
+core's GDS by a script of the project's own (the lu_b bench), which checks every part of every area. On the
+drawn core it finds no part of an N+ area farther than 2.87 um from a tie.
 
 The wide-metal spacings (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are judged by signoff's run of the kit's deck, which
 carries the specification's values, and the project does not measure them again. This deviates from the
@@ -113,5 +143,50 @@ netlist (capacitance only).
 
 The planted fault ``tests/faults/core_lvs_swapped_gates.patch`` exchanges the gates of the two centre fingers of
 the pair in the script, and must fail lvs.
+
+Results
+-------
+
+``signoff run signoff/core.toml`` gives zero errors in the kit's KLayout deck, an LVS match, and a caught fault.
+decision_time is not met. The figures of comparator_delay are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - t_decision_ns
+     - t_window_ns
+     - cm_release_v
+   * - tt
+     - schematic
+     - 1.00
+     - 0.65
+     - 0.49
+   * - tt
+     - extracted
+     - 2.33
+     - 1.80
+     - 0.58
+   * - ff_hot
+     - extracted
+     - 1.51
+     - 1.20
+     - 0.61
+   * - ss_cold
+     - schematic
+     - 1.84
+     - 1.13
+     - 0.45
+   * - ss_cold
+     - extracted
+     - none
+     - none
+     - none
+
+At ss_cold the extracted core fails its operating point in ``signoff/core.toml``, and in ``signoff/lonca.toml``
+the latch is not released within the bench. The extracted window is about three times the schematic's, because
+the delay node vd (5.6 fF of wiring against a 0.6 um XMCDL) and the tail gate tg (18.6 fF) carry far more
+wiring than the delay line was sized for.
 
 .. image:: core_layout.png
