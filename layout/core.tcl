@@ -1,4 +1,4 @@
-# run from build/layout with the kit's magicrc; writes core.mag and core.gds there
+# Magic would load a core.mag left in the working folder and draw over it, so run this in an empty one (make layout)
 
 # trim sizes, bit 0 first
 set trim_cap_fingers {1 2 4 8 16 32}
