@@ -3,11 +3,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := sampler cdac comparator trim phasegen
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/lonca.toml
+CORE_CONFIG := signoff/core.toml
 export OMP_NUM_THREADS := 1
 
 .PHONY: all netlists cosim convert test signoff clean
 
-all: netlists cosim convert
+all: netlists cosim layout convert
 
 netlists: $(NETLISTS)
 
@@ -24,15 +25,21 @@ include rtl/cosim.mk
 include crossings/crossings.mk
 include layout/layout.mk
 
-convert: netlists cosim
+convert: netlists cosim layout
 	signoff sim $(CONFIG) adc_dc --corner tt
 
-signoff: netlists cosim
-	signoff run $(CONFIG)
+# the drawn core's run is short, so it goes beside the converter's and its log follows
+signoff: netlists cosim layout
+	@mkdir -p build
+	signoff run $(CORE_CONFIG) > build/signoff-core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); converter=$$?; \
+	wait $$core; drawn=$$?; \
+	cat build/signoff-core.log; \
+	test $$converter -eq 0 && test $$drawn -eq 0
 
-test: netlists cosim
+test: netlists cosim layout
 	python3 -m pytest -q tests
 	$(MAKE) rtl-test
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	$(MAKE) signoff
