@@ -112,9 +112,10 @@ N -1000 400 -200 400 {}
 C {lab_pin.sym} -1000 400 0 0 {name=lP1 lab=vdd}
 N -1000 860 -700 860 {}
 C {lab_pin.sym} -1000 860 0 0 {name=lP2 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -820 500 2 1 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharges the capacitor
-in hold, well on boost} -990 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -820 500 2 1 {name=M17 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {recharges the capacitor in hold,
+well on boost, wide so vdd
+gives the gate its first charge} -990 410 0 0 0.2 0.2 {}
 N -800 400 -800 470 {}
 N -800 500 -780 500 {}
 N -780 500 -780 550 {}
@@ -128,9 +129,10 @@ C {sg13g2_pr/cap_cmim.sym} -800 610 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 
 T {large against the gate
 load, 16 um square} -780 600 0 0 0.2 0.2 {}
 N -800 640 -800 700 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -820 730 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bottom plate to
-ground in hold} -780 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 730 0 0 {name=M16 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bottom plate to ground
+in hold, wide for the
+holding cap} -790 770 0 0 0.2 0.2 {}
 C {lab_pin.sym} -840 730 0 0 {name=lP4 lab=hold}
 C {lab_pin.sym} -800 730 0 1 {name=lP5 lab=vss}
 N -800 760 -800 860 {}
@@ -143,14 +145,20 @@ N -600 590 -600 660 {}
 N -560 560 -250 560 {}
 N -950 660 60 660 {}
 C {lab_pin.sym} -700 660 0 0 {name=lP6 lab=gate_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 730 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacks the capacitor
-on the input} -380 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 730 0 0 {name=M19 l=0.35u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacks the capacitor on the input,
+weak so the boost trails the plate
+and the gate never leads it by vdd} -380 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} -400 730 0 1 {name=lP7 lab=vss}
 N -800 700 -400 700 {}
 N -400 700 -250 700 {}
 N -250 700 -150 700 {}
 C {lab_pin.sym} -600 700 0 0 {name=lP8 lab=base_p}
+C {sg13g2_pr/cap_cmim.sym} -520 730 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -520 760 0 0 {name=lP39 lab=vss}
+T {holds the bottom
+plate near ground
+while the gate charges} -620 805 0 0 0.2 0.2 {}
 N -440 730 -460 730 {}
 N -460 730 -460 660 {}
 N -400 760 -400 800 {}
@@ -179,15 +187,24 @@ N -150 630 -150 700 {}
 C {capa.sym} -60 690 0 0 {name=Cw_gate_p m=1 value=2f}
 C {lab_pin.sym} -60 720 0 0 {name=lP15 lab=vss}
 T {wire estimate} -50 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -970 740 0 0 {name=M23 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -970 740 0 0 {name=M23 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {guard keeps the lower
-switch under vdd} -1170 700 0 0 0.2 0.2 {}
+switch under vdd} -1170 690 0 0 0.2 0.2 {}
 C {lab_pin.sym} -990 740 0 0 {name=lP16 lab=vdd}
-C {lab_pin.sym} -950 740 0 1 {name=lP17 lab=vss}
+N -950 740 -920 740 {}
+N -920 740 -920 785 {}
+N -920 785 -950 785 {}
+C {sg13g2_pr/isolbox.sym} -1240 845 0 0 {name=D1 model=isolbox l=4u w=4u spiceprefix=X}
+T {isolated p-well on the guard's
+source, so no n+ junction
+sees the boost} -1400 870 0 0 0.2 0.2 {}
+N -1240 785 -950 785 {}
+C {lab_pin.sym} -1240 845 0 0 {name=lP37 lab=vdd}
+C {lab_pin.sym} -1240 905 0 0 {name=lP38 lab=vss}
 N -950 710 -950 660 {}
 N -950 770 -950 800 {}
 C {lab_pin.sym} -950 785 0 0 {name=lP18 lab=guard_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} -970 830 0 0 {name=M24 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -970 830 0 0 {name=M24 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds the gate low
 against input steps} -1170 800 0 0 0.2 0.2 {}
 C {lab_pin.sym} -990 830 0 0 {name=lP19 lab=hold}
@@ -255,9 +272,10 @@ N -1000 1100 -200 1100 {}
 C {lab_pin.sym} -1000 1100 0 0 {name=lN1 lab=vdd}
 N -1000 1560 -700 1560 {}
 C {lab_pin.sym} -1000 1560 0 0 {name=lN2 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -820 1200 2 1 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharges the capacitor
-in hold, well on boost} -990 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -820 1200 2 1 {name=M33 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {recharges the capacitor in hold,
+well on boost, wide so vdd
+gives the gate its first charge} -990 1110 0 0 0.2 0.2 {}
 N -800 1100 -800 1170 {}
 N -800 1200 -780 1200 {}
 N -780 1200 -780 1250 {}
@@ -271,9 +289,10 @@ C {sg13g2_pr/cap_cmim.sym} -800 1310 0 0 {name=C2 model=cap_cmim w=16e-6 l=16e-6
 T {large against the gate
 load, 16 um square} -780 1300 0 0 0.2 0.2 {}
 N -800 1340 -800 1400 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -820 1430 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bottom plate to
-ground in hold} -780 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 1430 0 0 {name=M32 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bottom plate to ground
+in hold, wide for the
+holding cap} -790 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} -840 1430 0 0 {name=lN4 lab=hold}
 C {lab_pin.sym} -800 1430 0 1 {name=lN5 lab=vss}
 N -800 1460 -800 1560 {}
@@ -286,14 +305,20 @@ N -600 1290 -600 1360 {}
 N -560 1260 -250 1260 {}
 N -950 1360 60 1360 {}
 C {lab_pin.sym} -700 1360 0 0 {name=lN6 lab=gate_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 1430 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stacks the capacitor
-on the input} -380 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 1430 0 0 {name=M35 l=0.35u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacks the capacitor on the input,
+weak so the boost trails the plate
+and the gate never leads it by vdd} -380 1440 0 0 0.2 0.2 {}
 C {lab_pin.sym} -400 1430 0 1 {name=lN7 lab=vss}
 N -800 1400 -400 1400 {}
 N -400 1400 -250 1400 {}
 N -250 1400 -150 1400 {}
 C {lab_pin.sym} -600 1400 0 0 {name=lN8 lab=base_n}
+C {sg13g2_pr/cap_cmim.sym} -520 1430 0 0 {name=C4 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -520 1460 0 0 {name=lN39 lab=vss}
+T {holds the bottom
+plate near ground
+while the gate charges} -620 1505 0 0 0.2 0.2 {}
 N -440 1430 -460 1430 {}
 N -460 1430 -460 1360 {}
 N -400 1460 -400 1500 {}
@@ -322,15 +347,24 @@ N -150 1330 -150 1400 {}
 C {capa.sym} -60 1390 0 0 {name=Cw_gate_n m=1 value=2f}
 C {lab_pin.sym} -60 1420 0 0 {name=lN15 lab=vss}
 T {wire estimate} -50 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -970 1440 0 0 {name=M39 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -970 1440 0 0 {name=M39 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {guard keeps the lower
-switch under vdd} -1170 1400 0 0 0.2 0.2 {}
+switch under vdd} -1170 1390 0 0 0.2 0.2 {}
 C {lab_pin.sym} -990 1440 0 0 {name=lN16 lab=vdd}
-C {lab_pin.sym} -950 1440 0 1 {name=lN17 lab=vss}
+N -950 1440 -920 1440 {}
+N -920 1440 -920 1485 {}
+N -920 1485 -950 1485 {}
+C {sg13g2_pr/isolbox.sym} -1240 1545 0 0 {name=D2 model=isolbox l=4u w=4u spiceprefix=X}
+T {isolated p-well on the guard's
+source, so no n+ junction
+sees the boost} -1400 1570 0 0 0.2 0.2 {}
+N -1240 1485 -950 1485 {}
+C {lab_pin.sym} -1240 1545 0 0 {name=lN37 lab=vdd}
+C {lab_pin.sym} -1240 1605 0 0 {name=lN38 lab=vss}
 N -950 1410 -950 1360 {}
 N -950 1470 -950 1500 {}
 C {lab_pin.sym} -950 1485 0 0 {name=lN18 lab=guard_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -970 1530 0 0 {name=M40 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -970 1530 0 0 {name=M40 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {holds the gate low
 against input steps} -1170 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} -990 1530 0 0 {name=lN19 lab=hold}
