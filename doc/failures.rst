@@ -141,6 +141,53 @@ Bootstrap capacitor's bottom plate below ground
    bottom plate grounded until XM19 conducts (release XM16 from the boosted gate rather than from hold), or tie it
    to the input through a switch driven by track.
 
+Isolated guard and a holding capacitor (first attempt)
+   The guard (XM23, XM39) was put in an isolated p-well (the kit's isolbox) with its bulk on its own source, so its
+   drain junction sees the gate less the guard node instead of the gate to ground. A 10 um square cap_cmim (about
+   150 fF) from each bottom plate to ground held the plate near ground while the boost capacitor charged the gate.
+   In a copy of ``sampler_stress`` with 1.9 pF on each plate in place of the arrays and the core, the junction and
+   link figures fell below 1.41 V at tt, but gate to drain of the main switches still reached 1.57 V at tt, 1.67 V
+   at ff_hot and 1.71 V at ss with 1.32 V and -20 C. The bottom plate reached the input in 0.3 ns, while the plate
+   needed about 1.2 ns to come within 0.5 V of it.
+
+Slower bottom-plate switch (second attempt)
+   XM19 and XM35 went from 2 um / 0.13 um to 0.5 um / 0.35 um, so that the bottom plate, and with it the boost,
+   follows the input more slowly than the top plate does, and the gate never leads the top plate by much more than
+   vdd. In the same copy the main switches stayed under 1.51 V. The bottom plate still dipped to -0.19 V at ff_hot
+   when the gate first took its charge (1.51 V across XM36 and XM38), and at ss with 1.32 V and -20 C the link node
+   dipped to 0.14 V at the start of hold while the boost node stood at 1.7 V (1.60 V gate to drain on XM34).
+
+Wider recharge and ground switches (third attempt)
+   XM17 and XM33 went to 4 um, so that vdd rather than the capacitor gives the gate most of its first charge, and
+   XM16 and XM32 to 3 um, so that the bottom plate and the boost fall with the gate at the start of hold. In the
+   same copy the worst figure was 1.48 V at ff_hot and 1.53 V (XM38, drain to source) at ss with 1.32 V and -20 C,
+   short of the 1.55 V aim.
+
+Smaller guard and discharge pair (fourth attempt, kept)
+   The guard and discharge devices went from 6 um to 3 um and the isolated well to 4 um square, which takes junction
+   capacitance off the gate and the guard node. The gate then charges without pulling the bottom plate
+   or the link node far below ground. ``sampler_stress`` on the schematic, with the arrays and the core, now gives
+   the figures below (V), and the three failures above are mended.
+
+   ============  =====  =====  =====  =====  =====  =====
+   corner        vgs    vgd    vds    vgb    vdb    vsb
+   ============  =====  =====  =====  =====  =====  =====
+   tt            1.310  1.310  1.378  1.383  1.378  1.308
+   ss_cold       1.211  1.211  1.402  1.386  1.402  1.209
+   ff_hot        1.422  1.421  1.423  1.379  1.365  1.423
+   ss_cold_high  1.452  1.452  1.488  1.386  1.488  1.449
+   ============  =====  =====  =====  =====  =====  =====
+
+   The on-resistance is 498 ohm at tt, 712 ohm at ss_cold and 442 ohm at ff_hot, the hold droop 0.006 mV, 0.007 mV
+   and 0.340 mV, and the ``cdac_pair`` steps are unchanged at -0.390 V and +0.390 V.
+
+Boost under 1.6 V or a PMOS-first discharge (not taken)
+   A PMOS in the boost well can discharge the gate only to about one threshold above its own gate, 0.4 V or more,
+   which leaves the main NMOS near threshold while holding. A discharge to ground needs an n+ diffusion on the gate,
+   so its junction has to sit in an isolated p-well. A gate held under 1.55 V at the top of the range would leave a
+   1.8 um NMOS at 2.7 kohm and a 1 um PMOS at 5.2 kohm for a 0.8 V input at ss_cold (single devices, dc), so both
+   switches would have to grow about 2.5 times while the hold droop at ff_hot already stands at 0.34 mV of 0.4 mV.
+
 Layout rules
 ------------
 
