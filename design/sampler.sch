@@ -148,7 +148,8 @@ C {lab_pin.sym} -700 660 0 0 {name=lP6 lab=gate_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 730 0 0 {name=M19 l=0.35u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stacks the capacitor on the input,
 weak so the boost trails the plate
-and the gate never leads it by vdd} -380 740 0 0 0.2 0.2 {}
+so the gate never leads it
+by much more than vdd} -380 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} -400 730 0 1 {name=lP7 lab=vss}
 N -800 700 -400 700 {}
 N -400 700 -250 700 {}
@@ -189,7 +190,9 @@ C {lab_pin.sym} -60 720 0 0 {name=lP15 lab=vss}
 T {wire estimate} -50 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -970 740 0 0 {name=M23 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {guard keeps the lower
-switch under vdd} -1170 690 0 0 0.2 0.2 {}
+switch under vdd, 3 um
+to keep its junction
+off the gate} -1170 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} -990 740 0 0 {name=lP16 lab=vdd}
 N -950 740 -920 740 {}
 N -920 740 -920 785 {}
@@ -308,7 +311,8 @@ C {lab_pin.sym} -700 1360 0 0 {name=lN6 lab=gate_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 1430 0 0 {name=M35 l=0.35u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stacks the capacitor on the input,
 weak so the boost trails the plate
-and the gate never leads it by vdd} -380 1440 0 0 0.2 0.2 {}
+so the gate never leads it
+by much more than vdd} -380 1440 0 0 0.2 0.2 {}
 C {lab_pin.sym} -400 1430 0 1 {name=lN7 lab=vss}
 N -800 1400 -400 1400 {}
 N -400 1400 -250 1400 {}
@@ -349,7 +353,9 @@ C {lab_pin.sym} -60 1420 0 0 {name=lN15 lab=vss}
 T {wire estimate} -50 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -970 1440 0 0 {name=M39 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {guard keeps the lower
-switch under vdd} -1170 1390 0 0 0.2 0.2 {}
+switch under vdd, 3 um
+to keep its junction
+off the gate} -1170 1360 0 0 0.2 0.2 {}
 C {lab_pin.sym} -990 1440 0 0 {name=lN16 lab=vdd}
 N -950 1440 -920 1440 {}
 N -920 1440 -920 1485 {}
