@@ -165,9 +165,9 @@ Wider recharge and ground switches (third attempt)
 
 Smaller guard and discharge pair (fourth attempt, kept)
    The guard and discharge devices went from 6 um to 3 um and the isolated well to 4 um square, which takes junction
-   capacitance off the gate and the guard node. The gate then charges without pulling the bottom plate
-   or the link node far below ground. ``sampler_stress`` on the schematic, with the arrays and the core, now gives
-   the figures below (V), and the three failures above are mended.
+   capacitance off the gate and the guard node. The gate then charges without pulling the bottom plate or the link
+   node far below ground. ``sampler_stress`` on the schematic, with the arrays and the core, now gives the figures
+   below (V), and the three failures above are mended.
 
    ============  =====  =====  =====  =====  =====  =====
    corner        vgs    vgd    vds    vgb    vdb    vsb
@@ -179,7 +179,8 @@ Smaller guard and discharge pair (fourth attempt, kept)
    ============  =====  =====  =====  =====  =====  =====
 
    The on-resistance is 498 ohm at tt, 712 ohm at ss_cold and 442 ohm at ff_hot, the hold droop 0.006 mV, 0.007 mV
-   and 0.340 mV, and the ``cdac_pair`` steps are unchanged at -0.390 V and +0.390 V.
+   and 0.340 mV, and the ``cdac_pair`` steps are unchanged at -0.390 V and +0.390 V. ``adc_dc`` fits within
+   0.43 LSB at ss_cold and 0.50 LSB at ff_hot.
 
 Boost under 1.6 V or a PMOS-first discharge (not taken)
    A PMOS in the boost well can discharge the gate only to about one threshold above its own gate, 0.4 V or more,
