@@ -118,7 +118,7 @@ Safe operating limits
 ---------------------
 
 The sampler's devices were measured by ``sampler_stress`` against the kit's 1.6 V limits for sg13_lv, on the
-schematic, with each input at 0 V and 0.8 V in both polarities. These failures are not mended yet.
+schematic, with each input at 0 V and 0.8 V in both polarities. They were mended by the attempts recorded below.
 
 Guard junction on the boosted gate
    The drain of the guard device (XM23, XM39), which sits on the bootstrapped gate with its bulk on ground, sees
