@@ -292,6 +292,14 @@ cdac_pair at ss_cold_high
    ``signoff sim crossings/lonca_crossings.toml cdac_pair --corner ss_cold_high --schematic`` on the commit that
    made that change. The cdac rows now carry both supplies at every corner.
 
+Sampler after its redesign
+   The sampler was then redesigned to stay inside the 1.6 V limits (guard in an isolated p-well, held and slowed
+   bootstrap bottom plate; see the design failures). ``signoff sim crossings/lonca_crossings.toml sampler_stress
+   --corner ss_cold_high --schematic`` on that sampler gives at most 1.488 V (drain to source and drain to bulk,
+   XM38), 1.452 V gate to source and gate to drain, and 1.386 V gate to bulk. At ff_wcs_hot the largest stress
+   figure is 1.414 V and at ss_bcs_cold 1.386 V, and the on-resistance at ss_hot_low and ff_hot_low is at most
+   747 ohm. The other crossings were not run again on that sampler.
+
 Cases for rows
 --------------
 
