@@ -2,105 +2,92 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
-PERIOD_NS = 6.25
-VOTES = 5
-# the first decision after the operating point lies about 0.3 mV from the periodic one,
-# so a bisection point takes the third decision and a search step drops its first, as the logic does
-SETTLE_CYCLES = 2
-STEP = "40p"
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 6.25e-9
+EDGE = 50e-12
+RELEASE = 20e-9
+# decisions are read just after the rising edge that registers them, before the logic's
+# outputs can move
+READ = 0.15e-9
+# the comparison right after a code change is not used, as in the logic's own search
+SKIPPED = 1
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_mux2_2")
+STEP_LIMIT = 1e-3
 
-
-def set_trim(bits):
-    lines = []
-    for k in range(6):
-        lines += ["let level = %s*supply" % bits[k], "alter vtrim%d dc = $&level" % k]
-    return lines
-
-
-def fixed_code(code):
-    return [str((code >> k) & 1) for k in range(6)]
-
-
-# state lives in shell variables, because every tran opens a new plot and hides the old vectors
-def search():
-    lines = ["alter vcal dc = $&supply", "alter vhalfp dc = 0", "alter vhalfn dc = 0"]
-    lines += ["set b%d = 0" % k for k in range(6)]
-    for k in range(5, -1, -1):
-        lines += ["set b%d = 1" % k]
-        lines += set_trim(["$b%d" % j for j in range(6)])
-        lines += ["tran %s %gn" % (STEP, (VOTES + 1) * PERIOD_NS + 0.05), "let votes_p = 0", "let votes_n = 0"]
-        for vote in range(2, VOTES + 2):
-            lines += ["meas tran sample_p find v(outp) at=%gn" % (vote * PERIOD_NS),
-                      "meas tran sample_n find v(outn) at=%gn" % (vote * PERIOD_NS),
-                      "if sample_p > half", "let votes_p = votes_p + 1", "end",
-                      "if sample_n > half", "let votes_n = votes_n + 1", "end"]
-        lines += ["if votes_n <= votes_p", "set b%d = 0" % k, "end",
-                  'echo "bit%d outp $&votes_p outn $&votes_n keep $b%d"' % (k, k)]
-    lines += ["let code = 32*$b5 + 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0", 'echo "trim_code = $&code"']
-    return lines
+# measurements after cal_done: name, code, bracket centre and half width in volts, bisection steps
+PLAN = [
+    ("residual", "found", "0", 4e-3, 9),
+    ("neighbour", "neighbour", "residual_centre", 2.5e-3, 8),
+    ("code32", "32", "0", 60e-3, 8),
+    ("code0", "0", "0", 80e-3, 8),
+    ("code63", "63", "0", 80e-3, 8),
+]
 
 
-def bisect(name, trim, low, high, steps):
-    lines = ["alter vcal dc = 0"] + set_trim(trim)
-    lines += ["set low = %g" % low, "set high = %g" % high, "set seen_p = 0", "set seen_n = 0"]
-    for _ in range(steps):
-        lines += ["let middle = ($low + $high)/2",
-                  'set middle = "$&middle"',
-                  "let plus = middle/2",
-                  "let minus = -middle/2",
-                  "alter vhalfp dc = $&plus",
-                  "alter vhalfn dc = $&minus",
-                  "tran %s %gn" % (STEP, (SETTLE_CYCLES + 1) * PERIOD_NS + 0.05),
-                  "meas tran sample_p find v(outp) at=%gn" % ((SETTLE_CYCLES + 1) * PERIOD_NS),
-                  "if sample_p > half", "set high = $middle", "set seen_p = 1",
-                  "else", "set low = $middle", "set seen_n = 1", "end"]
-    lines += ["let result = ($low + $high)/2*1e3",
-              'echo "%s = $&result"' % name,
-              'echo "%s_both = $seen_p $seen_n"' % name]
-    return lines
+class OffsetError(Exception):
+    pass
 
 
-def kit_buffer(netlist, workdir):
-    text = open(netlist).read()
-    if re.search(r"^\.subckt\s+sg13g2_buf_2\s", text, re.M | re.I):
-        return []
-
-    # the netlist of a command bench holds only the core, so the buffers come from the kit
-    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                           "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    found = re.search(r"^\.subckt sg13g2_buf_2 .*?^\.ends", open(library).read(), re.M | re.S)
-    if not found:
-        raise SystemExit("no sg13g2_buf_2 in %s" % library)
-    path = os.path.join(workdir, "buffer.spice")
-    with open(path, "w") as handle:
-        handle.write(found.group(0) + "\n")
-    return [".include %s" % path]
+def kit_cells(workdir, names=KIT_CELLS):
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    text = library.read_text()
+    found = []
+    for name in names:
+        cell = re.search(r"^\.subckt %s\s.*?^\.ends" % name, text, re.M | re.S)
+        if not cell:
+            raise OffsetError("no %s in %s" % (name, library))
+        found.append(cell.group(0))
+    path = Path(workdir) / "kit_cells.spice"
+    path.write_text("\n".join(found) + "\n")
+    return path
 
 
-def deck(header, netlist, extra=()):
-    found = ["$b%d" % k for k in range(6)]
+# ngspice does not expand $ROOT, so the logic's file is copied with the path written in
+def logic_file(workdir):
+    text = (ROOT / "design/lonca_logic.spice").read_text().replace("$ROOT", str(ROOT))
+    library = ROOT / "build/cosim/lonca_cosim.so"
+    if not library.is_file():
+        raise OffsetError("no %s, run make cosim" % library)
+    path = Path(workdir) / "lonca_logic.spice"
+    path.write_text(text)
+    return path
+
+
+def circuit(header, netlist, cells, logic, vdd):
     lines = [
-        "comparator_offset: trim search and offsets of one mismatch sample",
+        "comparator_offset: the logic's trim search and the offsets of one mismatch sample",
         ".include %s" % header,
         ".include %s" % netlist,
-    ] + list(extra) + [
-        ".csparam supply={vdd}",
-        ".csparam half={vdd/2}",
+        ".include %s" % cells,
+        ".include %s" % logic,
         "",
         "vsup vdd 0 {vdd}",
-        "vclk clkin 0 pulse({vdd} 0 3.075n 100p 100p 3.025n 6.25n)",
-        "rclk clkin clk 50",
-        "vhigh high 0 {vdd}",
-        "xbuf_en comp_en high vdd 0 sg13g2_buf_2",
-        "vcal level_cal 0 0",
-        "xbuf_cal cal level_cal vdd 0 sg13g2_buf_2",
+        "vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 3.025n 6.25n)",
+        "rclk clk_source clk 50",
+        "vreset reset_source 0 0",
+        "rreset reset_source rst_n 50",
+        "",
+        "xlogic clk rst_n outp outn sample cal logic_en",
+        "+ hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0",
+        "+ logic5 logic4 logic3 logic2 logic1 logic0",
+        "+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid cal_done vdd 0 lonca_logic",
+        "",
+        "* after cal_done the bench drives the trim and holds comp_en high for periodic comparisons",
+        "vselect select_level 0 0",
+        "rselect select_level select 10k",
+        "venable enable_level 0 {vdd}",
+        "renable enable_level enable 10k",
+        "xmux_en comp_en logic_en enable select vdd 0 sg13g2_mux2_2",
     ]
     for k in range(6):
-        lines += ["vtrim%d level%d 0 0" % (k, k), "xbuf_t%d trim%d level%d vdd 0 sg13g2_buf_2" % (k, k, k)]
+        lines += ["vcode%d code_level%d 0 0" % (k, k),
+                  "rcode%d code_level%d code%d 10k" % (k, k, k),
+                  "xmux%d trim%d logic%d code%d select vdd 0 sg13g2_mux2_2" % (k, k, k, k)]
     lines += [
         "",
-        "* one 50 ohm source feeds both inputs, split by d only when the offset is measured",
+        "* both inputs from one 50 ohm source, split by d only while an offset is measured",
         "vcm src 0 {vcm}",
         "rsrc src mid 50",
         "vhalfp inp mid 0",
@@ -108,86 +95,234 @@ def deck(header, netlist, extra=()):
         "cdacp inp 0 1.9p",
         "cdacn inn 0 1.9p",
         "xdut inp inn clk comp_en cal trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd 0 core",
-        "xloadp loadp outp vdd 0 sg13g2_buf_2",
-        "xloadn loadn outn vdd 0 sg13g2_buf_2",
-        ".option method=gear",
+        ".option method=gear klu",
         "",
-        ".control",
-        "save v(outp) v(outn)",
     ]
-    lines += search()
-    lines += bisect("offset_trimmed_mv", found, -4e-3, 4e-3, 8)
-    lines += bisect("offset_code32_mv", fixed_code(32), -60e-3, 60e-3, 9)
-    lines += bisect("offset_code0_mv", fixed_code(0), -80e-3, 80e-3, 7)
-    lines += bisect("offset_code63_mv", fixed_code(63), -80e-3, 80e-3, 7)
+    return lines
+
+
+def read_values(names):
+    lines = ["let n = length(time)", "let t = time[n-1]"]
+    for name, vector in names:
+        lines.append("let %s = %s[n-1]" % (name, vector))
+    return lines
+
+
+def wait_until(expression):
+    return ["delete all", "let t_read = %s" % expression, "stop when time > $&t_read", "resume"]
+
+
+def set_input():
+    return ["let half_p = middle/2", "let half_n = -middle/2",
+            "alter vhalfp dc = $&half_p", "alter vhalfn dc = $&half_n"]
+
+
+def set_code(code, vdd):
+    lines = ["alter vselect dc = %g" % vdd, "let code = %s" % code]
+    for k in range(6):
+        lines += ["let level = (floor(code/%d) - 2*floor(code/%d))*%g" % (2 ** k, 2 ** (k + 1), vdd),
+                  "alter vcode%d dc = $&level" % k]
+    return lines
+
+
+def measurement(name, code, centre, width, steps, vdd):
+    """a bisection of the input difference about centre, one periodic comparison a cycle"""
+    lines = set_code(code, vdd)
+    lines += ["let low = %s - %g" % (centre, width), "let high = %s + %g" % (centre, width),
+              "let middle = (low + high)/2"] + set_input()
+    for decision in range(SKIPPED + steps):
+        lines += ["let cycle = cycle + 1"] + wait_until("t_cal + cycle*%g + %g" % (PERIOD, READ))
+        lines += read_values([("p", "v(outp)"), ("q", "v(outn)"), ("e", "v(comp_en)")])
+        if decision == 0:
+            lines += read_values([("c", "v(cal)")] + [("pin%d" % k, "v(trim%d)" % k) for k in range(6)])
+            lines.append('echo "frame %s pins $&pin5 $&pin4 $&pin3 $&pin2 $&pin1 $&pin0 cal $&c"' % name)
+        used = "skip" if decision < SKIPPED else "use"
+        lines.append('echo "decision %s %s $&middle $&p $&q $&e"' % (name, used))
+        if decision >= SKIPPED:
+            lines += ["if p > half", "let high = middle", "else", "let low = middle", "end",
+                      "let middle = (low + high)/2"] + set_input()
+    lines.append("let %s_centre = middle" % name)
+    return lines
+
+
+def calibration(vdd):
+    # a 60 ps step limit gave the offsets of a 20 ps one within the bisection's resolution,
+    # and 80 ps left comparisons undecided
+    lines = ["stop when time > %g" % RELEASE, "tran 60p 4u",
+             "alter vreset dc = %g" % vdd,
+             "delete all", "stop when v(cal_done) > $&half", "resume",
+             "meas tran t_release when v(rst_n)=$&half rise=1",
+             "meas tran t_done when v(cal_done)=$&half rise=1",
+             'echo "release_time $&t_release"', 'echo "cal_done_time $&t_done"',
+             "let t_cal = floor((t_done - %g)/%g)*%g + %g" % (EDGE, PERIOD, PERIOD, EDGE),
+             "let cycle = 0"]
+    lines += wait_until("t_done + 0.5n")
+    lines += read_values([("word%d" % k, "v(logic%d)" % k) for k in range(6)])
+    lines += ['echo "logic_trim $&word5 $&word4 $&word3 $&word2 $&word1 $&word0"', "let found = 0"]
+    for k in range(6):
+        lines += ["if word%d > half" % k, "let found = found + %d" % 2 ** k, "end"]
+    lines += ["let neighbour = found + 1", "if found > 62", "let neighbour = found - 1", "end"]
+    return lines
+
+
+def control(vdd):
+    # with XSPICE devices ngspice cuts trtol to 1 unless told otherwise, which doubles the run
+    # time and moved no offset by more than the bisection's resolution
+    lines = [".control", "set xtrtol=7", "let half = %g" % (vdd / 2),
+             "save v(outp) v(outn) v(comp_en) v(cal) v(cal_done) v(rst_n)"
+             + "".join(" v(logic%d) v(trim%d)" % (k, k) for k in range(6))]
+    lines += calibration(vdd)
+    for name, code, centre, width, steps in PLAN:
+        lines += measurement(name, code, centre, width, steps, vdd)
     lines += [".endc", ".end"]
     return lines
 
 
-def main():
-    workdir = os.environ["SIGNOFF_DIR"]
-    path = os.path.join(workdir, "offset.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                     kit_buffer(os.environ["SIGNOFF_NETLIST"], workdir))) + "\n")
+def deck(header, netlist, cells, logic, vdd):
+    return circuit(header, netlist, cells, logic, vdd) + control(vdd)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", path], cwd=workdir, env=environment,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = run.stdout
-    with open(os.path.join(workdir, "offset.log"), "w") as handle:
-        handle.write(log)
-    if run.returncode != 0:
-        print("ngspice exited with %d, see offset.log" % run.returncode)
-        return 1
 
+# log parsing
+
+def number(text, what):
     try:
-        lines = summarize(log)
-    except OffsetError as error:
-        print("%s, see offset.log" % error)
+        value = float(text)
+    except ValueError:
+        raise OffsetError("%s: %r is not a number" % (what, text)) from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise OffsetError("%s: %r is not a number" % (what, text))
+    return value
+
+
+def level(value, vdd, what):
+    if value > 0.8 * vdd:
         return 1
-    print("\n".join(lines))
-    return 0
+    if value < 0.2 * vdd:
+        return 0
+    raise OffsetError("%s sits at %.3f V, neither low nor high" % (what, value))
 
 
-class OffsetError(Exception):
-    pass
+def word(values, vdd, what):
+    code = 0
+    for k, value in zip(range(5, -1, -1), values):
+        code += level(value, vdd, "%s bit %d" % (what, k)) << k
+    return code
 
 
-WANTED = ["trim_code", "offset_trimmed_mv", "offset_code32_mv", "offset_code0_mv", "offset_code63_mv"]
+def threshold(decisions, vdd, name):
+    """input difference where the comparator's decision changes, from the used comparisons"""
+    below, above = [], []
+    for middle, p, q, enable in decisions:
+        if level(enable, vdd, "comp_en in %s" % name) != 1:
+            raise OffsetError("comp_en was low during a comparison of %s" % name)
+        decided = (level(p, vdd, "outp in %s" % name), level(q, vdd, "outn in %s" % name))
+        if decided == (1, 0):
+            above.append(middle)
+        elif decided == (0, 1):
+            below.append(middle)
+        else:
+            raise OffsetError("undecided comparison in %s at %.6g V" % (name, middle))
+    if not above or not below:
+        raise OffsetError("%s lies outside its bracket" % name)
+    if max(below) >= min(above):
+        raise OffsetError("%s: decisions are not monotonic in the input" % name)
+    return (max(below) + min(above)) / 2
 
 
-def summarize(log):
-    # a failed measure leaves its name undefined, which ngspice reports but survives
+def summarize(log, vdd):
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
     if errors:
         raise OffsetError("ngspice reported: %s" % errors[0].strip())
 
-    values = {}
-    for name, number in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M):
-        try:
-            values[name] = float(number)
-        except ValueError:
-            raise OffsetError("%s = %s is not a number" % (name, number)) from None
-    brackets = dict(re.findall(r"^(\w+)_both = (\S+ \S+)\s*$", log, re.M))
-    missing = [name for name in WANTED if name not in values]
-    if missing:
-        raise OffsetError("no value for %s" % ", ".join(missing))
+    times = dict(re.findall(r"^(release_time|cal_done_time) (\S+)\s*$", log, re.M))
+    for name in ("release_time", "cal_done_time"):
+        if name not in times:
+            raise OffsetError("no %s in the log" % name)
+    release = number(times["release_time"], "release_time")
+    done = number(times["cal_done_time"], "cal_done_time")
+    cal_clocks = (int((done - EDGE) // PERIOD) - int((release - EDGE) // PERIOD))
+    if cal_clocks <= 0:
+        raise OffsetError("cal_done rose before reset release")
 
-    # a bisection that never saw both decisions did not bracket the offset
-    for name in WANTED[1:]:
-        seen = brackets.get(name, "0 0").split()
-        if not all(re.fullmatch(r"[0-9.]+", flag) for flag in seen) or [float(flag) for flag in seen] != [1.0, 1.0]:
-            raise OffsetError("%s lies outside its bracket" % name)
+    found = re.findall(r"^logic_trim (.*)$", log, re.M)
+    if len(found) != 1:
+        raise OffsetError("expected one logic_trim line, found %d" % len(found))
+    fields = found[0].split()
+    if len(fields) != 6:
+        raise OffsetError("logic_trim has %d fields" % len(fields))
+    code = word([number(x, "logic_trim") for x in fields], vdd, "logic trim")
+    neighbour = code + 1 if code < 63 else code - 1
 
-    lines = [line for line in log.splitlines() if line.startswith("bit")]
-    code0, code63, code32 = values["offset_code0_mv"], values["offset_code63_mv"], values["offset_code32_mv"]
-    lines += ["trim_code = %d" % round(values["trim_code"]),
-              "offset_trimmed_mv = %.4f" % abs(values["offset_trimmed_mv"]),
-              "offset_untrimmed_mv = %.4f" % abs(code32),
-              "trim_step_mv = %.4f" % (abs(code0 - code63) / 63),
-              "trim_range_mv = %.4f" % min(abs(code0 - code32), abs(code63 - code32))]
-    return lines
+    pins = {}
+    for name, rest in re.findall(r"^frame (\w+) pins (.*)$", log, re.M):
+        fields = rest.split()
+        if len(fields) != 8 or fields[6] != "cal":
+            raise OffsetError("garbled frame line for %s" % name)
+        values = [number(x, "frame %s" % name) for x in fields[:6] + fields[7:]]
+        pins[name] = (word(values[:6], vdd, "trim pins in %s" % name), level(values[6], vdd, "cal in %s" % name))
+
+    decisions = {}
+    for name, used, *values in re.findall(r"^decision (\w+) (use|skip) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M):
+        values = [number(x, "decision in %s" % name) for x in values]
+        if used == "use":
+            decisions.setdefault(name, []).append(values)
+
+    expected = {"residual": code, "neighbour": neighbour, "code32": 32, "code0": 0, "code63": 63}
+    steps = {name: count for name, _, _, _, count in PLAN}
+    offsets = {}
+    for name, wanted in expected.items():
+        if name not in pins:
+            raise OffsetError("no frame %s in the log" % name)
+        if pins[name] != (wanted, 0):
+            raise OffsetError("frame %s ran at code %d with cal %d, not code %d with cal low"
+                              % (name, pins[name][0], pins[name][1], wanted))
+        if len(decisions.get(name, [])) != steps[name]:
+            raise OffsetError("frame %s has %d used comparisons" % (name, len(decisions.get(name, []))))
+        offsets[name] = threshold(decisions[name], vdd, name) * 1e3
+
+    local = abs(offsets["neighbour"] - offsets["residual"])
+    if local < STEP_LIMIT:
+        raise OffsetError("the trim step at code %d is %.4f mV" % (code, local))
+    residual = abs(offsets["residual"])
+    return [
+        "trim_code = %d" % code,
+        "cal_clocks = %d" % cal_clocks,
+        "offset_trimmed_mv = %.4f" % residual,
+        "offset_untrimmed_mv = %.4f" % abs(offsets["code32"]),
+        "trim_step_mv = %.4f" % (abs(offsets["code0"] - offsets["code63"]) / 63),
+        "trim_range_mv = %.4f" % min(abs(offsets["code0"] - offsets["code32"]),
+                                     abs(offsets["code63"] - offsets["code32"])),
+        "local_step_mv = %.4f" % local,
+        "residual_step_ratio = %.4f" % (residual / local),
+    ]
+
+
+def simulate(lines, workdir, name="offset"):
+    path = Path(workdir) / ("%s.sp" % name)
+    path.write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # the two streams are kept apart, because ngspice's messages can break an echoed line
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, env=environment,
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    (Path(workdir) / ("%s.log" % name)).write_text(run.stdout)
+    (Path(workdir) / ("%s.err" % name)).write_text(run.stderr)
+    if run.returncode != 0:
+        raise OffsetError("ngspice exited with %d, see %s.log" % (run.returncode, name))
+    return run.stdout + "\n" + run.stderr
+
+
+def main():
+    workdir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        lines = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], kit_cells(workdir),
+                     logic_file(workdir), vdd)
+        figures = summarize(simulate(lines, workdir), vdd)
+    except OffsetError as error:
+        print(error)
+        return 1
+    print("\n".join(figures))
+    return 0
 
 
 if __name__ == "__main__":

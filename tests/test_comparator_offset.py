@@ -6,57 +6,155 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import comparator_offset as offset  # noqa: E402
 
+VDD = 1.2
+HIGH = "1.19"
+LOW = "2e-05"
 
-def log_with(trimmed=-0.3125, code32=2.5, code0=30.0, code63=-27.0, code=29, both="1 1", extra=""):
-    lines = ["bit5 outp 5 outn 0 keep 0", "bit0 outp 1 outn 4 keep 1", f"trim_code = {code}"]
-    for name, value in (("offset_trimmed_mv", trimmed), ("offset_code32_mv", code32),
-                        ("offset_code0_mv", code0), ("offset_code63_mv", code63)):
-        lines += [f"{name} = {value}", f"{name}_both = {both}"]
+
+def levels(code):
+    return " ".join(HIGH if (code >> k) & 1 else LOW for k in range(5, -1, -1))
+
+
+def bisection(name, threshold, centre, width, steps, swapped=False):
+    """the comparisons that the deck's control script makes for a comparator at threshold"""
+    low, high = centre - width, centre + width
+    middle = (low + high) / 2
+    lines = ["decision %s skip %.9g %s %s %s" % (name, middle, HIGH, LOW, HIGH)]
+    for _ in range(steps):
+        above = middle > threshold
+        if swapped:
+            above = not above
+        outp, outn = (HIGH, LOW) if above else (LOW, HIGH)
+        lines.append("decision %s use %.9g %s %s %s" % (name, middle, outp, outn, HIGH))
+        if above:
+            high = middle
+        else:
+            low = middle
+        middle = (low + high) / 2
+    return lines, middle
+
+
+def log_with(code=29, thresholds=None, release=20.0055e-9, done=281.59e-9, pins=None, cal=LOW, extra=""):
+    neighbour = code + 1 if code < 63 else code - 1
+    values = {"residual": 0.25e-3, "neighbour": -0.65e-3, "code32": 2.5e-3, "code0": 30e-3, "code63": -27e-3}
+    values.update(thresholds or {})
+    codes = {"residual": code, "neighbour": neighbour, "code32": 32, "code0": 0, "code63": 63}
+    codes.update(pins or {})
+    lines = ["release_time %.6g" % release, "cal_done_time %.6g" % done, "logic_trim %s" % levels(code)]
+    centre = 0.0
+    for name, _, centre_name, width, steps in offset.PLAN:
+        lines.append("frame %s pins %s cal %s" % (name, levels(codes[name]), cal))
+        decisions, middle = bisection(name, values[name], centre if centre_name != "0" else 0.0, width, steps)
+        lines += decisions
+        if name == "residual":
+            centre = middle
     return "\n".join(lines) + "\n" + extra
 
 
 def figures(lines):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
-def test_known_offsets_give_step_range_and_absolute_values():
-    result = figures(offset.summarize(log_with()))
+def test_known_offsets_give_each_figure():
+    result = figures(offset.summarize(log_with(), VDD))
     assert result["trim_code"] == 29
-    assert result["offset_trimmed_mv"] == pytest.approx(0.3125)
-    assert result["offset_untrimmed_mv"] == pytest.approx(2.5)
-    assert result["trim_step_mv"] == pytest.approx(57.0 / 63, abs=1e-4)
-    assert result["trim_range_mv"] == pytest.approx(27.5)
+    assert result["cal_clocks"] == 42
+    assert result["offset_trimmed_mv"] == pytest.approx(0.25, abs=0.02)
+    assert result["offset_untrimmed_mv"] == pytest.approx(2.5, abs=0.3)
+    assert result["trim_step_mv"] == pytest.approx(57.0 / 63, abs=0.02)
+    assert result["trim_range_mv"] == pytest.approx(27.5, abs=0.8)
+    assert result["local_step_mv"] == pytest.approx(0.9, abs=0.04)
+    assert result["residual_step_ratio"] == pytest.approx(0.25 / 0.9, abs=0.03)
+
+
+def test_bisection_resolves_a_threshold_of_either_sign():
+    for value in (0.4e-3, -0.4e-3):
+        decisions, _ = bisection("residual", value, 0.0, 4e-3, 9)
+        used = [[float(x) for x in line.split()[3:]] for line in decisions if " use " in line]
+        assert offset.threshold(used, VDD, "residual") == pytest.approx(value, abs=16e-6)
+
+
+def test_swapped_outputs_leave_the_bracket():
+    decisions, _ = bisection("residual", 0.4e-3, 0.0, 4e-3, 9, swapped=True)
+    used = [[float(x) for x in line.split()[3:]] for line in decisions if " use " in line]
+    with pytest.raises(offset.OffsetError):
+        offset.threshold(used, VDD, "residual")
 
 
 def test_range_is_the_nearer_end_in_either_order():
-    near_low = figures(offset.summarize(log_with(code32=-5.0, code0=20.0, code63=-35.0)))
-    near_high = figures(offset.summarize(log_with(code32=5.0, code0=20.0, code63=-35.0)))
-    assert near_low["trim_range_mv"] == pytest.approx(25.0)
-    assert near_high["trim_range_mv"] == pytest.approx(15.0)
+    near_low = figures(offset.summarize(log_with(thresholds={"code32": -5e-3, "code0": 20e-3, "code63": -35e-3}), VDD))
+    near_high = figures(offset.summarize(log_with(thresholds={"code32": 5e-3, "code0": 20e-3, "code63": -35e-3}), VDD))
+    assert near_low["trim_range_mv"] == pytest.approx(25.0, abs=0.8)
+    assert near_high["trim_range_mv"] == pytest.approx(15.0, abs=0.8)
 
 
-def test_search_votes_are_passed_on():
-    assert offset.summarize(log_with())[:2] == ["bit5 outp 5 outn 0 keep 0", "bit0 outp 1 outn 4 keep 1"]
+def test_local_step_follows_the_neighbour_and_the_top_code_looks_down():
+    top = figures(offset.summarize(log_with(code=63, thresholds={"residual": -0.3e-3, "neighbour": 0.9e-3}), VDD))
+    assert top["trim_code"] == 63
+    assert top["local_step_mv"] == pytest.approx(1.2, abs=0.04)
+    assert top["residual_step_ratio"] == pytest.approx(0.25, abs=0.03)
 
 
-def test_unbracketed_bisection_fails():
+def test_code_is_read_from_the_logic_lines():
+    assert figures(offset.summarize(log_with(code=0b100101), VDD))["trim_code"] == 37
+    assert figures(offset.summarize(log_with(code=0b010110), VDD))["trim_code"] == 22
+
+
+def test_calibration_clocks_count_edges_from_release():
+    # release between edges 3 and 4, cal_done just after edge 45
+    assert figures(offset.summarize(log_with(), VDD))["cal_clocks"] == 42
+    assert figures(offset.summarize(log_with(done=287.84e-9), VDD))["cal_clocks"] == 43
+
+
+def test_undecided_comparison_fails():
+    text = log_with().replace("decision residual use 0 %s %s" % (LOW, HIGH), "decision residual use 0 %s %s" % (LOW, LOW))
+    text = text.replace("decision residual use 0 %s %s" % (HIGH, LOW), "decision residual use 0 %s %s" % (LOW, LOW))
+    with pytest.raises(offset.OffsetError, match="undecided"):
+        offset.summarize(text, VDD)
+
+
+def test_threshold_outside_the_bracket_fails():
+    with pytest.raises(offset.OffsetError, match="bracket"):
+        offset.summarize(log_with(thresholds={"residual": 5e-3}), VDD)
+
+
+def test_wrong_code_or_cal_on_the_pins_fails():
+    with pytest.raises(offset.OffsetError, match="neighbour"):
+        offset.summarize(log_with(pins={"neighbour": 31}), VDD)
+    with pytest.raises(offset.OffsetError, match="cal"):
+        offset.summarize(log_with(cal=HIGH), VDD)
+
+
+def test_line_between_levels_fails():
+    text = log_with().replace("logic_trim %s" % levels(29), "logic_trim 0.6 %s" % levels(29).split(" ", 1)[1])
+    with pytest.raises(offset.OffsetError, match="neither"):
+        offset.summarize(text, VDD)
+
+
+def test_comparison_with_comp_en_low_fails():
+    text = log_with().replace("%s %s %s\n" % (LOW, HIGH, HIGH), "%s %s %s\n" % (LOW, HIGH, LOW), 1)
+    with pytest.raises(offset.OffsetError, match="comp_en"):
+        offset.summarize(text, VDD)
+
+
+def test_missing_frame_or_comparison_fails():
+    text = "\n".join(line for line in log_with().splitlines() if "code63" not in line)
     with pytest.raises(offset.OffsetError):
-        offset.summarize(log_with(both="1 0"))
+        offset.summarize(text, VDD)
+    lines = log_with().splitlines()
+    last = max(i for i, line in enumerate(lines) if line.startswith("decision code0 use"))
+    with pytest.raises(offset.OffsetError, match="comparisons"):
+        offset.summarize("\n".join(lines[:last] + lines[last + 1:]), VDD)
 
 
-def test_missing_value_fails():
-    text = log_with().replace("offset_code63_mv = -27.0\n", "")
-    with pytest.raises(offset.OffsetError):
-        offset.summarize(text)
+def test_missing_calibration_fails():
+    text = "\n".join(line for line in log_with().splitlines() if not line.startswith("cal_done_time"))
+    with pytest.raises(offset.OffsetError, match="cal_done_time"):
+        offset.summarize(text, VDD)
 
 
-def test_ngspice_error_fails():
-    with pytest.raises(offset.OffsetError):
-        offset.summarize(log_with(extra="Error: no such vector sample_p\n"))
-
-
-def test_garbled_value_fails():
-    with pytest.raises(offset.OffsetError):
-        offset.summarize(log_with().replace("offset_code0_mv = 30.0", "offset_code0_mv = nan?"))
-    with pytest.raises(offset.OffsetError):
-        offset.summarize(log_with(both="1 x"))
+def test_garbled_value_or_ngspice_error_fails():
+    with pytest.raises(offset.OffsetError, match="not a number"):
+        offset.summarize(log_with().replace("cal_done_time 2.8159e-07", "cal_done_time 2.8x-07"), VDD)
+    with pytest.raises(offset.OffsetError, match="reported"):
+        offset.summarize(log_with(extra="Error: no such vector p\n"), VDD)
