@@ -51,7 +51,3 @@ def write(path, ports, devices, notes=()):
 
 def mos(kind, name, d, g, s, b, w, l, ng=1, note=""):
     return (kind, name, "l=%s w=%s ng=%d m=1" % (l, w, ng), {"d": d, "g": g, "s": s, "b": b}, note)
-
-
-def wire(net, value):
-    return ("cw", "Cw_" + net, "value=" + value, {"a": net, "b": "vss"}, "wire estimate")
