@@ -45,8 +45,8 @@ N 340 -130 340 -160 {lab=ampb}
 C {lab_pin.sym} 340 -160 0 0 {name=l4 lab=ampb}
 N 260 -70 340 -70 {lab=tg}
 N 340 -70 400 -70 {lab=tg}
-C {sg13g2_pr/rppd.sym} 120 30 0 0 {name=R1 model=rppd w=0.5e-6 l=40e-6 b=0 m=1 body=vss spiceprefix=X}
-T {sets tail current, about 25 uA at tt} 140 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 30 0 0 {name=R1 model=rppd w=0.5e-6 l=9e-6 b=0 m=1 body=vss spiceprefix=X}
+T {sets tail current against the drawn ip and in} 140 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=MNREF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference on only while amplifying} 130 130 0 0 0.2 0.2 {}
 N 120 60 120 90 {lab=nref}
@@ -138,12 +138,12 @@ N 1160 -50 1340 -50 {lab=lp}
 C {lab_pin.sym} 1340 0 0 1 {name=l25 lab=lp}
 N 1160 30 1160 70 {lab=sp}
 N 1280 30 1280 70 {lab=sn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 100 0 0 {name=MNI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {latch input, the
-pre-amp's gain hides its offset} 1360 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 100 0 0 {name=MNI1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch input, the pre-amp's gain hides
+its offset; 4u starts the latch at ss_cold} 1360 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 100 0 0 {name=l26 lab=ip}
 C {lab_pin.sym} 1160 100 0 1 {name=l27 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 1 {name=MNI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 1 {name=MNI2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 100 0 1 {name=l28 lab=in}
 C {lab_pin.sym} 1280 100 0 0 {name=l29 lab=vss}
 N 1160 130 1160 150 {lab=lt}
@@ -160,9 +160,9 @@ N 1600 -200 2840 -200 {lab=vdd}
 C {lab_pin.sym} 1600 -200 0 0 {name=l32 lab=vdd}
 N 1600 260 2840 260 {lab=vss}
 C {lab_pin.sym} 1600 260 0 0 {name=l33 lab=vss}
-T {hold latch for outp, all 0.5u:
-a load, not a speed path} 1620 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -120 0 0 {name=MPHPa l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {hold latch for outp, 0.5u but for MPHPa:
+a load, but MPHPa lifts outp when ln falls} 1620 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -120 0 0 {name=MPHPa l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -120 0 1 {name=l34 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -120 0 0 {name=MPHPb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -120 0 1 {name=l35 lab=vdd}
@@ -221,7 +221,7 @@ N 2120 -60 2140 -60 {lab=hqn}
 N 2140 -60 2140 230 {lab=hqn}
 N 2140 230 1760 230 {lab=hqn}
 T {hold latch for outn, the mirror} 2320 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -120 0 0 {name=MPHNa l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -120 0 0 {name=MPHNa l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 -120 0 1 {name=l46 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -120 0 0 {name=MPHNb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -120 0 1 {name=l47 lab=vdd}

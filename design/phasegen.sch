@@ -114,9 +114,9 @@ N 0 300 1200 300 {lab=vdd}
 C {lab_pin.sym} 0 300 0 0 {name=l18 lab=vdd}
 N 0 620 1200 620 {lab=vss}
 C {lab_pin.sym} 0 620 0 0 {name=l19 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 420 0 0 {name=MPDL l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror of the tail,
-window tracks c/i} 130 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 420 0 0 {name=MPDL l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror of the tail, 3/8 of it:
+window tracks c/i with wiring} 130 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 420 0 1 {name=l20 lab=vdd}
 N 120 300 120 390 {lab=vdd}
 N 40 420 80 420 {lab=tg}
@@ -127,9 +127,9 @@ T {delay reset} 130 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 540 0 0 {name=l21 lab=ampb}
 C {lab_pin.sym} 120 540 0 1 {name=l22 lab=vss}
 N 120 570 120 620 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 420 0 0 {name=MCDL l=0.15u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gate cap of the
-trim's finger size} 290 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 420 0 0 {name=MCDL l=0.15u w=3.6u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate cap of the trim's finger size,
+twice the drawn node's wiring} 290 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 420 0 1 {name=l23 lab=vdd}
 N 260 390 260 300 {lab=vdd}
 N 260 450 280 450 {lab=vdd}

@@ -4,13 +4,21 @@
 set trim_cap_fingers {1 2 4 8 16 32}
 set trim_cap_w 0.3
 set trim_cap_l 0.15
-set trim_row_fingers 17
+set trim_row_fingers 33
 set trim_drive_fingers {1 1 2 4 8 16}
 set trim_drive_wn {0.15 0.3 0.3 0.3 0.3 0.3}
 set trim_drive_wp {0.3 0.6 0.6 0.6 0.6 0.6}
 
-# delay line capacitor of the phase generator
-set delay_cap_fingers 2
+# delay line of the phase generator: capacitor and current source
+set delay_cap_fingers 12
+set delay_cap_w 0.3
+set delay_cap_l 0.15
+set delay_source_w 3
+set delay_source_l 0.3
+
+# bias resistor, drawn in straight pieces
+set bias_resistor_l 9
+set resistor_pieces 2
 
 # input pair, left to right: drain and gate of each 2 um finger
 set pair_units {
@@ -83,7 +91,7 @@ proc width_of {device} {
 # segments: one well or substrate strip of devices with a tie along the top
 proc segment {type bulk devices} {
     global gap
-    set width 0.6
+    set width [expr {1.2 - $gap}]
     foreach device $devices { set width [expr {$width + [width_of $device] + $gap}] }
     return [dict create type $type bulk $bulk devices $devices width $width]
 }
@@ -124,9 +132,8 @@ proc rows_of {type bulk devices limit} {
 
 load core -silent
 
-# comparator
-set comparator {}
-lappend comparator [segment p vdd {
+# comparator rows
+set tail [segment p vdd {
     {comp_mpref_a p 2 0.3 1 tg tg vdd}
     {comp_mpoff_a p 0.5 0.13 1 tg amp vdd}
     {comp_mpt p 2 0.3 4 cs tg vdd}
@@ -146,17 +153,15 @@ foreach unit $pair_units {
     incr index
 }
 lappend units {comp_dummy_b p 2 0.2 1 cs cs cs}
-lappend comparator [segment p cs $units]
-lappend comparator [segment n vss {
-    {comp_mnref_a n 1 0.13 1 nref amp vss}
+set pair [segment p cs $units]
+set latch_inputs [segment n vss {
     {comp_mnr1 n 0.5 0.13 1 ip ampb vss}
-    {comp_mni1 n 2 0.13 1 sp ip lt}
+    {comp_mni1 n 2 0.13 2 sp ip lt}
     {comp_mnlt n 2 0.13 2 lt lat vss}
-    {comp_mni2 n 2 0.13 1 lt in sn}
+    {comp_mni2 n 2 0.13 2 sn in lt}
     {comp_mnr2 n 0.5 0.13 1 vss ampb in}
-    {comp_mnref_b n 1 0.13 1 vss amp nref}
 }]
-lappend comparator [segment n vss {
+set latch_n [segment n vss {
     {comp_mnhpbb n 0.5 0.13 1 xhpb outp vss}
     {comp_mnhpba n 0.5 0.13 1 hqn clrb xhpb}
     {comp_mnhpb n 0.5 0.13 1 xhp hqn vss}
@@ -168,22 +173,35 @@ lappend comparator [segment n vss {
     {comp_mnhnba n 0.5 0.13 1 xhnb clrb hqp}
     {comp_mnhnbb n 0.5 0.13 1 vss outn xhnb}
 }]
-lappend comparator [segment p vdd {
+set latch_p [segment p vdd {
     {comp_mphpbb p 0.5 0.13 1 hqn outp vdd}
     {comp_mphpba p 0.5 0.13 1 vdd clrb hqn}
     {comp_mphpb p 0.5 0.13 1 outp hqn vdd}
-    {comp_mphpa p 0.5 0.13 1 vdd ln outp}
+    {comp_mphpa p 1.5 0.13 1 vdd ln outp}
     {comp_mppa p 0.5 0.13 1 lp lat vdd}
     {comp_mpa p 1 0.13 1 vdd ln lp}
     {comp_mpb p 1 0.13 1 ln lp vdd}
     {comp_mppb p 0.5 0.13 1 vdd lat ln}
-    {comp_mphna p 0.5 0.13 1 outn lp vdd}
+    {comp_mphna p 1.5 0.13 1 outn lp vdd}
     {comp_mphnb p 0.5 0.13 1 vdd hqp outn}
     {comp_mphnba p 0.5 0.13 1 hqp clrb vdd}
     {comp_mphnbb p 0.5 0.13 1 vdd outn hqp}
 }]
 
-# trim capacitors on ip, packed into rows, with their mirror on in
+# delay line and bias switch beside the tail, so that tg, vd and nref stay short
+set delay_n [segment n vss {
+    {comp_mnref n 2 0.13 1 nref amp vss}
+    {phase_mndl n 0.5 0.13 1 vss ampb vd}
+    {phase_mnd1 n 0.5 0.13 1 gdb vd vss}
+}]
+set delay_p [segment p vdd [list \
+    {phase_mpd1 p 1 0.13 1 gdb vd vdd} \
+    [list phase_mpcdl p $delay_cap_w $delay_cap_l $delay_cap_fingers vdd vd vdd] \
+    [list phase_mpdl p $delay_source_w $delay_source_l 1 vd tg vdd] \
+]]
+
+# trim capacitors on ip, packed into rows, with their mirror on in; the gates of a row are
+# joined on metal1 and taken up once, at the end next to the axis
 set pieces {}
 foreach bit {5 4 3 2 1 0} {
     set left [lindex $trim_cap_fingers $bit]
@@ -212,6 +230,18 @@ foreach piece $pieces {
 }
 lappend rows $row
 
+set swaps {ip in tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5 tpf tnf tpc tnc}
+set trim_rows {}
+set limit 0
+foreach row $rows {
+    set left [segment p vdd [lreverse $row]]
+    set right [mirror $left $swaps]
+    dict set left joined last
+    dict set right joined first
+    lappend trim_rows [list $left $right]
+    set limit [expr {max($limit, [dict get $left width])}]
+}
+
 # trim drivers: tp from trimb on the ip side, tn from trim on the in side
 set pdrive_left {}
 set ndrive_left {}
@@ -236,19 +266,8 @@ lappend ndrive_left {trim_mnbc n 0.3 0.13 1 calb cal vss} \
     [list trim_mndpf n $wn 0.13 1 tpf vdd vss] [list trim_mndpc n $wn 0.13 1 tpc vdd vss]
 lappend pdrive_right [list trim_mpdnf p $wp 0.13 1 tnf vss vdd] [list trim_mpdnc p $wp 0.13 1 tnc calb vdd]
 lappend ndrive_right [list trim_mndnf n $wn 0.13 1 tnf vss vss] [list trim_mndnc n $wn 0.13 1 tnc calb vss]
-
-set swaps {ip in tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5 tpf tnf tpc tnc}
-set trim_left {}
-set trim_right {}
-foreach row $rows {
-    set left [segment p vdd [lreverse $row]]
-    lappend trim_left $left
-    lappend trim_right [mirror $left $swaps]
-}
-set limit 0
-foreach segment $trim_left { set limit [expr {max($limit, [dict get $segment width])}] }
-lappend trim_left {*}[rows_of p vdd $pdrive_left $limit] {*}[rows_of n vss $ndrive_left $limit]
-lappend trim_right {*}[rows_of p vdd $pdrive_right $limit] {*}[rows_of n vss $ndrive_right $limit]
+set drive_left [concat [rows_of p vdd $pdrive_left $limit] [rows_of n vss $ndrive_left $limit]]
+set drive_right [concat [rows_of p vdd $pdrive_right $limit] [rows_of n vss $ndrive_right $limit]]
 
 # phase generator: each row holds the p and n halves of the same gates side by side
 set phasegen {}
@@ -267,20 +286,6 @@ lappend phasegen [list [segment p vdd {
     {phase_mnen n 0.5 0.13 1 enb comp_en vss}
     {phase_mnck n 1 0.13 1 vss clk clkb}
 }]]
-lappend phasegen [list [segment p vdd [list \
-    {phase_mplb p 2 0.13 2 xl gdb lat} \
-    {phase_mpla p 2 0.13 2 xl ampb vdd} \
-    {phase_mpd2 p 1 0.13 1 gd gdb vdd} \
-    {phase_mpd1 p 1 0.13 1 vdd vd gdb} \
-    [list phase_mpcdl p 0.3 0.15 $delay_cap_fingers vdd vd vdd] \
-    {phase_mpdl p 1 0.3 1 vd tg vdd} \
-]] [segment n vss {
-    {phase_mndl n 0.5 0.13 1 vss ampb vd}
-    {phase_mnd1 n 0.5 0.13 1 gdb vd vss}
-    {phase_mnd2 n 0.5 0.13 1 vss gdb gd}
-    {phase_mnla n 2 0.13 1 lat ampb vss}
-    {phase_mnlb n 2 0.13 1 vss gdb lat}
-}]]
 lappend phasegen [list [segment p vdd {
     {phase_mpc1a p 0.5 0.13 1 xclr g vdd}
     {phase_mpc1b p 0.5 0.13 1 vdd gdb xclr}
@@ -294,89 +299,119 @@ lappend phasegen [list [segment p vdd {
     {phase_mnc1a n 0.5 0.13 1 xclr g xc1}
     {phase_mnc1b n 0.5 0.13 1 xc1 gdb vss}
 }]]
+lappend phasegen [list [segment p vdd {
+    {phase_mplb p 2 0.13 2 xl gdb lat}
+    {phase_mpla p 2 0.13 2 xl ampb vdd}
+    {phase_mpd2 p 1 0.13 1 gd gdb vdd}
+}] [segment n vss {
+    {phase_mnd2 n 0.5 0.13 1 vss gdb gd}
+    {phase_mnla n 2 0.13 1 lat ampb vss}
+    {phase_mnlb n 2 0.13 1 vss gdb lat}
+}]]
 
-# columns of rows, each row one or more segments: trim on ip, phase generator above the comparator, trim on in
-set centre [concat $phasegen [lmap segment $comparator {list $segment}]]
-set columns [list [lmap segment $trim_left {list $segment}] $centre [lmap segment $trim_right {list $segment}]]
-set first_rows [list [expr {1 + [llength $phasegen]}] 1 [expr {1 + [llength $phasegen]}]]
-proc row_width {row} {
+# floorplan, top to bottom: each row holds segments left of the axis, across it and right of it;
+# the phase generator on top, then the bias band, the tail, the pair, the trim capacitors right
+# below the pair's drains, the latch and the trim drivers
+set floorplan {}
+foreach row $phasegen { lappend floorplan [list {} $row {}] }
+set band_row [llength $floorplan]
+lappend floorplan {{} {} {}}
+lappend floorplan [list [list $delay_n $delay_p] [list $tail] {}]
+set pair_row [llength $floorplan]
+lappend floorplan [list {} [list $pair] {}]
+foreach row $trim_rows { lappend floorplan [list [lrange $row 0 0] {} [lrange $row 1 1]] }
+lappend floorplan [list {} [list $latch_inputs] {}]
+lappend floorplan [list {} [list $latch_n] {}]
+lappend floorplan [list {} [list $latch_p] {}]
+lappend floorplan {{} {} {}}
+for {set i 0} {$i < max([llength $drive_left], [llength $drive_right])} {incr i} {
+    lappend floorplan [list [lrange $drive_left $i $i] {} [lrange $drive_right $i $i]]
+}
+set row_count [llength $floorplan]
+
+proc group_width {group} {
     global column_gap
     set width [expr {-$column_gap}]
-    foreach segment $row { set width [expr {$width + [dict get $segment width] + $column_gap}] }
+    foreach segment $group { set width [expr {$width + [dict get $segment width] + $column_gap}] }
     return $width
 }
-set widths {}
-foreach column $columns {
-    set widest 0
-    foreach row $column { set widest [expr {max($widest, [row_width $row])}] }
-    lappend widths $widest
-}
-lassign $widths trim_width core_width
-set edges [list [expr {-$core_width / 2 - $column_gap}] 0 [expr {$core_width / 2 + $column_gap}]]
 
-# placement in x; row 0 holds the bias resistor and capacitor
+# placement in x
 set placed {}
 set segments {}
 set spots [dict create]
 set port_at [dict create]
 set terminals {}
-set row_count 0
-foreach column $columns edge $edges side {right centre left} row $first_rows {
-    foreach members $column {
-        set width [row_width $members]
-        switch $side {
-            right { set x0 [expr {$edge - $width}] }
-            centre { set x0 [expr {-$width / 2}] }
-            left { set x0 $edge }
-        }
-        foreach segment $members {
+set bridges {}
+set row 0
+foreach groups $floorplan {
+    lassign $groups left centre right
+    if {[llength $centre]} {
+        set x0 [expr {-[group_width $centre] / 2}]
+        set inner [expr {-$x0 + $column_gap}]
+    } else {
+        set x0 0
+        set inner [expr {$column_gap / 2}]
+    }
+    set starts [list [expr {-$inner - [group_width $left]}] $x0 $inner]
+    foreach group [list $left $centre $right] x0 $starts {
+        foreach segment $group {
             set x0 [snap $x0]
             dict set segment x0 $x0
             dict set segment row $row
             foreach x [list [expr {$x0 + 0.3}] [expr {$x0 + [dict get $segment width] - 0.3}]] {
                 lappend terminals [list [dict get $segment bulk] $x 0.8 $row up pad]
             }
+            set joined [expr {[dict exists $segment joined] ? [dict get $segment joined] : ""}]
+            set devices [dict get $segment devices]
             set x [expr {$x0 + 0.6}]
-            foreach device [dict get $segment devices] {
+            set fingers {}
+            foreach device $devices {
                 lassign $device name type w l nf drain gate source
                 set info [measure $type $w $l $nf]
                 set step [dict get $info step]
                 set first [expr {$x + 0.15}]
+                set foot [expr {min(-0.5, [lindex [dict get $info bbox] 1] - [dict get $info gate_y] + 0.5)}]
                 for {set i 0} {$i <= $nf} {incr i} {
                     set net [expr {$i % 2 ? $source : $drain}]
-                    lappend terminals [list $net [expr {$first + $i * $step}] -0.5 $row down diffusion]
+                    lappend terminals [list $net [expr {$first + $i * $step}] $foot $row down diffusion]
                 }
-                foreach g [lsort -unique [list [expr {($nf - 1) / 2}] [expr {$nf / 2}]]] {
-                    lappend terminals [list $gate [expr {$first + ($g + 0.5) * $step}] 0.05 $row up pad]
+                for {set g 0} {$g < $nf} {incr g} { lappend fingers [expr {$first + ($g + 0.5) * $step}] }
+                if {$joined eq ""} {
+                    foreach g [lsort -unique [list [expr {($nf - 1) / 2}] [expr {$nf / 2}]]] {
+                        lappend terminals [list $gate [expr {$first + ($g + 0.5) * $step}] 0.05 $row up pad]
+                    }
                 }
                 lappend placed [list $name $info [expr {$first - [dict get $info first]}] $row]
                 set x [expr {$x + [width_of $device] + $gap}]
             }
+            if {$joined ne ""} {
+                set gate [lindex $devices 0 6]
+                lappend terminals [list $gate [lindex $fingers [expr {$joined eq "first" ? 0 : "end"}]] 0.05 $row up pad]
+                lappend bridges [list $row [lindex $fingers 0] [lindex $fingers end]]
+            }
             lappend segments $segment
             set x0 [expr {$x0 + [dict get $segment width] + $column_gap}]
         }
-        incr row
     }
-    set row_count [expr {max($row_count, $row)}]
+    incr row
 }
 
 # bias resistor in straight pieces and the capacitor, terminals on metal2 at the band's foot
-set resistor_pieces 8
-set resistor_length [expr {40.0 / $resistor_pieces}]
+set resistor_length [expr {double($bias_resistor_l) / $resistor_pieces}]
 set resistor_pitch 1.2
-set resistor_x 1.0
-set capacitor_x -4.5
-set band_top [expr {max(8.2, 1.2 + $resistor_length + 0.6)}]
 set last [expr {$resistor_pieces - 1}]
-lappend terminals [list ampb $capacitor_x 0 0 down stack] [list tg [expr {$capacitor_x - 2.6}] 0 0 down stack]
-lappend terminals [list tg $resistor_x 0 0 down stack] \
-    [list nref [expr {$resistor_x + $last * $resistor_pitch}] 0 0 down stack]
+set resistor_x [expr {-1.0 - $last * $resistor_pitch}]
+set capacitor_x 4.5
+set band_top [expr {max(8.2, 1.2 + $resistor_length + 0.6)}]
+lappend terminals [list ampb $capacitor_x 0 $band_row down stack] [list tg [expr {$capacitor_x - 2.6}] 0 $band_row down stack]
+lappend terminals [list nref $resistor_x 0 $band_row down stack] \
+    [list tg [expr {$resistor_x + $last * $resistor_pitch}] 0 $band_row down stack]
 
 # rows: vertical extent around the gate line
 set row_top [lrepeat $row_count 1.3]
 set row_bottom [lrepeat $row_count -0.8]
-lset row_top 0 $band_top
-lset row_bottom 0 -0.8
+lset row_top $band_row $band_top
 foreach item $placed {
     lassign $item name info dx row
     set gate_y [dict get $info gate_y]
@@ -399,7 +434,9 @@ foreach terminal $terminals {
 }
 
 # spines on metal4 for nets that reach more than one channel, inside every span of the net where
-# possible, so that a symmetric net keeps symmetric tracks
+# possible; a mirrored pair takes mirrored places, ip and in keep a clear place on each side, and a
+# net that passes the pair's row gets a second spine at the mirrored place, so that it couples
+# equally into ip and in
 set mirrored [dict create]
 foreach {left right} {ip in inp inn lp ln sp sn outp outn hqn hqp xhp xhn xhpb xhnb tpf tnf tpc tnc
         tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5} {
@@ -411,37 +448,62 @@ dict for {key span} $spans {
     lassign $key channel net
     dict lappend reaches $net $channel
 }
+proc channel_range {net} {
+    global reaches
+    set used [lsort -integer [dict get $reaches $net]]
+    return [list [lindex $used 0] [lindex $used end]]
+}
+proc free {x range clear} {
+    global taken pitch
+    lassign $range low high
+    foreach other $taken {
+        lassign $other ox olow ohigh oclear
+        if {abs($ox - $x) < max($clear, $oclear) - 0.01 && $low <= $ohigh + 1 && $high >= $olow - 1} { return 0 }
+    }
+    return 1
+}
+set pair_channel [expr {2 * $pair_row}]
 set spines [dict create]
 set taken {}
-foreach net [lsort [dict keys $reaches]] {
-    set used [lsort -integer [dict get $reaches $net]]
-    if {[llength $used] < 2} { continue }
+foreach x [list $capacitor_x [expr {$capacitor_x - 2.6}]] {
+    lappend taken [list $x [expr {2 * $band_row}] [expr {2 * $band_row + 1}] $pitch]
+}
+set order [lsort [dict keys $reaches]]
+set order [concat {ip in} [lsearch -all -inline -not -regexp $order {^(ip|in)$}]]
+foreach net $order {
+    if {[dict exists $spines $net] || [llength [lsort -unique [dict get $reaches $net]]] < 2} { continue }
     set xs [lsort -real [dict get $spots $net]]
     set target [lindex $xs [expr {[llength $xs] / 2}]]
     set lo -1e9
     set hi 1e9
-    foreach channel $used {
+    foreach channel [dict get $reaches $net] {
         lassign [dict get $spans [list $channel $net]] a b
         set lo [expr {max($lo, $a)}]
         set hi [expr {min($hi, $b)}]
     }
     if {$lo <= $hi} { set target [expr {min(max($target, $lo), $hi)}] }
-    if {[dict exists $mirrored $net] && [dict exists $spines [dict get $mirrored $net]]} {
-        set target [expr {-[dict get $spines [dict get $mirrored $net]]}]
+    set range [channel_range $net]
+    set twin ""
+    if {[dict exists $mirrored $net] && [dict exists $reaches [dict get $mirrored $net]]} {
+        set twin [dict get $mirrored $net]
+        set twin_range [channel_range $twin]
+    } elseif {$net ni {cs} && [lindex $range 0] < $pair_channel && [lindex $range 1] > $pair_channel + 1} {
+        set twin $net
+        set twin_range $range
     }
-    set low [lindex $used 0]
-    set high [lindex $used end]
+    set clear [expr {$net in {ip in} || $net eq $twin ? 2 * $pitch : $pitch}]
     for {set k 0} {1} {incr k} {
         set x [snap [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $pitch}]]
-        set free 1
-        foreach other $taken {
-            lassign $other ox olow ohigh
-            if {abs($ox - $x) < $pitch - 0.01 && $low <= $ohigh + 1 && $high >= $olow - 1} { set free 0 }
-        }
-        if {$free} { break }
+        if {![free $x $range $clear]} { continue }
+        if {$twin eq ""} { break }
+        if {abs($x) >= $clear / 2 && [free [expr {-$x}] $twin_range $clear]} { break }
     }
-    lappend taken [list $x $low $high]
-    dict set spines $net $x
+    lappend taken [list $x {*}$range $clear]
+    dict lappend spines $net $x
+    if {$twin ne ""} {
+        lappend taken [list [expr {-$x}] {*}$twin_range $clear]
+        dict lappend spines $twin [expr {-$x}]
+    }
 }
 
 # tracks on metal3: spans reach their spine and are at least a via pitch long
@@ -449,16 +511,19 @@ dict for {key span} $spans {
     lassign $key channel net
     lassign $span a b
     if {[dict exists $spines $net]} {
-        set a [expr {min($a, [dict get $spines $net])}]
-        set b [expr {max($b, [dict get $spines $net])}]
+        set a [tcl::mathfunc::min $a {*}[dict get $spines $net]]
+        set b [tcl::mathfunc::max $b {*}[dict get $spines $net]]
     }
     dict set spans $key [list $a [expr {max($b, $a + 0.6)}]]
 }
 
 # track packing, first fit: a mirrored pair takes one track when its spans are apart, else two
-# neighbouring tracks whose order alternates from channel to channel; the pair's source and the delay
-# node go first, the delay node because its few femtofarads set the window, then
-# ip and in, with a clear track on each side, and the stubs of both run to the outer of their two tracks
+# neighbouring tracks whose order alternates from channel to channel, with a clear track on each
+# side and the stubs of both run to the outer one, so that the two see the same neighbours. The
+# pair's source goes first, then the quiet nets, also with a clear track on each side, because
+# their few femtofarads set the integration, the window and the tail's start. The clear tracks
+# beside ip and in are drawn as cs shields where cs is in the channel
+set quiet {ip in vd tg}
 proc fits {taken span} {
     lassign $span a b
     foreach other $taken {
@@ -473,16 +538,17 @@ dict for {key span} $spans {
     set twin [expr {[dict exists $mirrored $net] ? [dict get $mirrored $net] : ""}]
     if {$twin ne "" && [dict exists $spans [list $channel $twin]]} {
         if {[string compare $net $twin] > 0} { continue }
-        set rank [expr {$net eq "in" ? 1 : 2}]
+        set rank [expr {$net in $quiet ? 0 : 2}]
         set left [expr {min([lindex $span 0], [lindex [dict get $spans [list $channel $twin]] 0])}]
         lappend units [list $rank $left $channel $net $twin]
     } else {
-        lappend units [list [expr {$net in {cs vd} ? 0 : 3}] [lindex $span 0] $channel $net ""]
+        lappend units [list [expr {$net eq "cs" ? -1 : ($net in $quiet ? 0 : 3)}] [lindex $span 0] $channel $net ""]
     }
 }
 set units [lsort -integer -index 0 [lsort -real -index 1 $units]]
 set track_of [dict create]
 set deepest [dict create]
+set shields {}
 set track_count [lrepeat [expr {2 * $row_count}] 0]
 foreach unit $units {
     lassign $unit rank left channel net twin
@@ -491,6 +557,10 @@ foreach unit $units {
     if {$twin eq ""} {
         set layers [list [list $span]]
         set names [list $net]
+        if {$rank == 0} {
+            set layers [list [list $span] [list $span] [list $span]]
+            set names [list {} $net {}]
+        }
     } else {
         set other [dict get $spans [list $channel $twin]]
         if {[lindex $span 0] >= [lindex $other 1] + 0.8 || [lindex $other 0] >= [lindex $span 1] + 0.8} {
@@ -503,8 +573,8 @@ foreach unit $units {
             set layers [list [list $other] [list $span]]
             set names [list $twin $net]
         }
-        if {$rank == 1 && [llength $names] == 2} {
-            set both [list [expr {min([lindex $span 0], [lindex $other 0])}] [expr {max([lindex $span 1], [lindex $other 1])}]]
+        set both [list [expr {min([lindex $span 0], [lindex $other 0])}] [expr {max([lindex $span 1], [lindex $other 1])}]]
+        if {[llength $names] == 2} {
             set layers [list [list $both] {*}$layers [list $both]]
             set names [list {} {*}$names {}]
         }
@@ -525,8 +595,11 @@ foreach unit $units {
         lset filled($channel) $k [concat [lindex $filled($channel) $k] [lindex $layers $i]]
         foreach one [lindex $names $i] { dict set track_of [list $channel $one] $k }
     }
-    if {$rank == 1 && $need == 4} {
+    if {$need == 4} {
         foreach one [list $net $twin] { dict set deepest [list $channel $one] [expr {$track + 2}] }
+        if {$rank == 0 && [dict exists $spans [list $channel cs]]} {
+            lappend shields [list $channel $track $both cs] [list $channel [expr {$track + 3}] $both cs]
+        }
     }
         lset track_count $channel [llength $filled($channel)]
 }
@@ -577,7 +650,7 @@ foreach segment $segments {
 }
 
 # capacitor: top plate up through TopMetal1, bottom plate by a metal5 tab
-set base [lindex $gate_line 0]
+set base [lindex $gate_line $band_row]
 set centre_y [expr {$base + 4.5}]
 set cell [magic::gencell_makecell sg13g2::cap_cmim w 6 l 6]
 load core
@@ -620,6 +693,13 @@ foreach x [list $resistor_x [expr {$resistor_x + $last * $resistor_pitch}]] {
     rect m2 [expr {$x - 0.1}] $base [expr {$x + 0.1}] [expr {$middle - $end}]
 }
 
+# gates of each trim row joined on metal1 along the generators' gate straps
+foreach bridge $bridges {
+    lassign $bridge row a b
+    set y [lindex $gate_line $row]
+    rect m1 [expr {$a - 0.2}] [expr {$y - 0.08}] [expr {$b + 0.2}] [expr {$y + 0.08}]
+}
+
 # stubs on metal2 from each terminal to its track
 foreach terminal $terminals {
     lassign $terminal net x y row way kind
@@ -642,14 +722,23 @@ dict for {key span} $spans {
     set y [dict get $track_y $channel [dict get $track_of $key]]
     rect m3 [expr {$a - 0.1}] [expr {$y - 0.1}] [expr {$b + 0.1}] [expr {$y + 0.1}]
     if {[dict exists $spines $net]} {
-        via via3 [dict get $spines $net] $y h v
+        foreach x [dict get $spines $net] { via via3 $x $y h v }
         dict lappend reach $net $y
     }
     if {![dict exists $port_at $net]} { dict set port_at $net [list $a $y] }
 }
+foreach shield $shields {
+    lassign $shield channel k span net
+    lassign $span a b
+    set y [dict get $track_y $channel $k]
+    rect m3 [expr {$a - 0.1}] [expr {$y - 0.1}] [expr {$b + 0.1}] [expr {$y + 0.1}]
+    foreach x [dict get $spines $net] { via via3 $x $y h v }
+    dict lappend reach $net $y
+}
 dict for {net ys} $reach {
-    set x [dict get $spines $net]
-    rect m4 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
+    foreach x [dict get $spines $net] {
+        rect m4 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
+    }
 }
 
 # ports
