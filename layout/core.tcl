@@ -514,15 +514,16 @@ dict for {key span} $spans {
         set a [tcl::mathfunc::min $a {*}[dict get $spines $net]]
         set b [tcl::mathfunc::max $b {*}[dict get $spines $net]]
     }
-    dict set spans $key [list $a [expr {max($b, $a + 0.6)}]]
+    set short [expr {max(0, 0.6 - ($b - $a)) / 2}]
+    dict set spans $key [list [expr {$a - $short}] [expr {$b + $short}]]
 }
 
 # track packing, first fit: a mirrored pair takes one track when its spans are apart, else two
-# neighbouring tracks whose order alternates from channel to channel, with a clear track on each
-# side and the stubs of both run to the outer one, so that the two see the same neighbours. The
-# pair's source goes first, then the quiet nets, also with a clear track on each side, because
-# their few femtofarads set the integration, the window and the tail's start. The clear tracks
-# beside ip and in are drawn as cs shields where cs is in the channel
+# neighbouring tracks whose order alternates from one use to the next, between two shield tracks of
+# cs, vss or vdd, and the stubs of both run to the outer one, so that the two see the same
+# neighbours; the latch decides wrongly at ff_hot on 0.15 fF of difference. The pair's source goes
+# first, then the quiet nets with a clear track on each side, because their few femtofarads set
+# the integration, the window and the tail's start
 set quiet {ip in vd tg}
 proc fits {taken span} {
     lassign $span a b
@@ -566,7 +567,7 @@ foreach unit $units {
         if {[lindex $span 0] >= [lindex $other 1] + 0.8 || [lindex $other 0] >= [lindex $span 1] + 0.8} {
             set layers [list [list $span $other]]
             set names [list [list $net $twin]]
-        } elseif {$channel % 2} {
+        } elseif {[incr turns($net)] % 2} {
             set layers [list [list $span] [list $other]]
             set names [list $net $twin]
         } else {
@@ -574,8 +575,17 @@ foreach unit $units {
             set names [list $twin $net]
         }
         set both [list [expr {min([lindex $span 0], [lindex $other 0])}] [expr {max([lindex $span 1], [lindex $other 1])}]]
+        set shield ""
         if {[llength $names] == 2} {
-            set layers [list [list $both] {*}$layers [list $both]]
+            set guard $both
+            foreach candidate {cs vss vdd} {
+                if {$shield eq "" && [dict exists $spans [list $channel $candidate]]} {
+                    set shield $candidate
+                    lassign [dict get $spans [list $channel $shield]] a b
+                    set guard [list [expr {min($a, [lindex $both 0])}] [expr {max($b, [lindex $both 1])}]]
+                }
+            }
+            set layers [list [list $guard] {*}$layers [list $guard]]
             set names [list {} {*}$names {}]
         }
     }
@@ -597,8 +607,8 @@ foreach unit $units {
     }
     if {$need == 4} {
         foreach one [list $net $twin] { dict set deepest [list $channel $one] [expr {$track + 2}] }
-        if {$rank == 0 && [dict exists $spans [list $channel cs]]} {
-            lappend shields [list $channel $track $both cs] [list $channel [expr {$track + 3}] $both cs]
+        if {$shield ne ""} {
+            lappend shields [list $channel $track $guard $shield] [list $channel [expr {$track + 3}] $guard $shield]
         }
     }
         lset track_count $channel [llength $filled($channel)]
