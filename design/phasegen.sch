@@ -128,8 +128,8 @@ C {lab_pin.sym} 80 540 0 0 {name=l21 lab=ampb}
 C {lab_pin.sym} 120 540 0 1 {name=l22 lab=vss}
 N 120 570 120 620 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 420 0 0 {name=MCDL l=0.15u w=3.6u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gate cap of the trim's finger size,
-twice the drawn node's wiring} 290 370 0 0 0.2 0.2 {}
+T {gate cap of the trim's finger size;
+wiring is a third of vd, as of ip} 290 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 420 0 1 {name=l23 lab=vdd}
 N 260 390 260 300 {lab=vdd}
 N 260 450 280 450 {lab=vdd}

@@ -196,6 +196,61 @@ Long delay window on the extracted core
    Open: at ss_cold the extracted core fails its operating point in comparator_delay ("timestep too small"), and
    an earlier revision with a longer window released no latch within the bench. The tail gate tg carries 18.6 fF.
 
+Trim capacitors far from the pair
+   With the trim capacitors in side columns beside the comparator and their drivers below them, ip and in ran
+   over four rows and across half the core, and carried 31.9 fF and 32.3 fF of wiring. Fix: the trim capacitors
+   are drawn in two rows right below the pair's drains, with the gates of each row joined on Metal1 along the
+   generators' gate straps and taken up once next to the axis, and the drivers are drawn below the latch.
+   About 9 fF of the remaining 24.2 fF lie within the trim's own device cells.
+
+Pair's source stubs beside its drain stubs
+   With the source vias at the top of the 2 um fingers and cs on the track farthest from the pair, every ip and
+   in stub ran beside two cs stubs over the whole finger, and ip had 6.6 fF to cs. Fix: cs takes the track next
+   to the pair, and the source and drain vias of devices wider than 1 um sit at the foot of the diffusion.
+
+Unequal neighbours of the two tracks below the pair
+   After the trim moved under the pair, ip had 4.6 fF to cs and 7.1 fF to vdd where in had 5.1 fF and 6.8 fF,
+   because one of the two tracks lay next to the pair and the other next to the trim row's vdd track. The
+   extracted core decided wrongly at -1 mV at tt. Fix: the two tracks lie between two cs shields.
+
+Phase lines beside the spines of ip and in
+   The spines of ampb and lat ran next to the spines of ip and in, on one side each, and gave ip 1.65 fF to ampb
+   and in 2.0 fF to lat. Fix: a net that passes the pair's row gets a second spine at the mirrored place, and the
+   spines of ip and in keep a clear place on each side. The second spines at first lay next to each other and
+   gave ampb 14 fF to clrb, so they too keep a clear place on each side.
+
+Pair and trim rows off the axis
+   A segment had 0.6 um of margin at its start and 0.34 um at its end, so the pair's row sat 0.13 um right of
+   the axis and the trim's gate taps were not mirror images (ip's tap 1.45 um left of the axis, in's 2.3 um
+   right). Fix: every segment has the same margin at both ends.
+
+Latch decides wrongly at ff_hot
+   The extracted core decided wrongly at -1 mV at ff_hot with lp and ln at 9.40 fF and 9.20 fF and sp and sn at
+   5.78 fF and 5.65 fF. Adding 0.13 fF to sn alone, or 0.2 fF to ln alone, made it decide right, so the latch
+   tips on a 2% difference when ip and in are released at 0.64 V. The causes were short tracks lengthened to the
+   right only, which moved mirrored tracks apart, and two-track pairs whose order followed the channel's parity,
+   which is the same in every channel below a row. Fix: short tracks are lengthened equally at both ends, the
+   two tracks of a mirrored pair lie between shield tracks of cs, vss or vdd, and their order alternates from
+   one use to the next. lp and ln now differ by 1.1%, and the core decides right at every corner.
+
+Window and latch slow on the extracted core
+   With the compact floorplan the window was still 1.94 ns at tt with ip and in at 0.83 V at release, and at
+   ss_cold the latch was not released within the bench, because vd carried 5.8 fF of wiring against the few
+   femtofarads of XMCDL and the inverter's gates, a far larger share than on ip and in. With the window shortened, ss_cold decided in
+   2.6 ns, of which 1.56 ns were the window, 0.65 ns the latch and 0.39 ns the hold stage's 0.5 um pull-up on
+   outp. Fix: XMCDL has 12 fingers and XMPDL 3 um, so the window tracks the integration again, R1 is 9 um for
+   more tail current, the latch inputs are 4 um and the pull-ups on outp and outn 1.5 um. ss_cold now decides
+   in 1.89 ns.
+
+Operating point at ss_cold in the core's configuration
+   comparator_delay at ss_cold stopped with "timestep too small" in the operating point in the core's own
+   configuration, and ran in the converter's. At time zero the clock is low, so the operating point is the end of
+   an endless amplify phase with ip and in both at the pair's source and the latch released with equal inputs,
+   a latch with three operating points. The core's configuration simulates the kit's buffers from their layout,
+   whose nine wiring capacitors change the matrix, and gmin and source stepping failed. The same deck converged
+   with the buffers' capacitors left out or with the clock high at time zero. The design was not changed for
+   this. With the present layout the operating point converges in both configurations, and it stays fragile.
+
 Corner crossings
 ----------------
 

@@ -10,40 +10,66 @@ Floorplan
 ---------
 
 The core is a stack of device rows about a vertical axis, the axis of the input pair. Every row holds one or more
-segments, and a segment is one n-well or substrate strip of devices with its own tie along its top edge.
+segments, and a segment is one n-well or substrate strip of devices with its own tie along its top edge and the
+same margin at both ends. A row places its segments across the axis, to the left of it and to the right of it.
 
 .. list-table::
    :header-rows: 1
 
    * - Rows, top to bottom
      - Contents
-   * - bias band
-     - the 6 um x 6 um cap_cmim from ampb to the tail gate, and the 40 um rppd of the bias branch as eight
-       5 um pieces in series
    * - phase generator, three rows
-     - the p and n halves of the same gates side by side: clock gating and the amplify phase, then the delay
-       line and latch phase, then the clear logic
-   * - comparator, five rows
-     - tail and reference; input pair; reset, latch inputs and latch tail; latch NMOS and hold-stage NMOS;
-       latch PMOS and hold-stage PMOS
-   * - trim, beside the comparator
-     - the gate capacitors on ip to the left of the axis and their mirror image on in to the right, in rows of
-       at most 17 fingers, with the bit drivers below them
+     - the p and n halves of the same gates side by side: clock gating and the amplify phase, then the clear
+       logic, then the latch phase
+   * - bias band
+     - the rppd of the bias branch (R1, 9 um, in two straight pieces) to the left of the axis and the 6 um x 6 um
+       cap_cmim from ampb to the tail gate to the right
+   * - tail
+     - MPREF, MPOFF and MPT across the axis, and to their left the delay line (MPDL, MCDL, MPD1, MNDL, MND1)
+       with the bias switch MNREF
+   * - input pair
+     - twelve 2 um fingers and two dummies, centred on the axis
+   * - trim capacitors, two rows
+     - the gate capacitors on ip to the left of the axis and their mirror image on in to the right, in rows of at
+       most 33 fingers, bit 5 nearest the axis
+   * - latch inputs, latch NMOS, latch PMOS
+     - reset devices, latch inputs and latch tail; latch and hold-stage NMOS; latch and hold-stage PMOS
+   * - trim drivers, four rows
+     - the drivers of tp to the left and of tn to the right, one empty row below the latch
 
-The phase generator sits above the comparator, so that no phase line runs beside the in side of the trim
-without a matching line on the ip side. The bounding box is 49.2 um x 143.1 um, and signoff reports an area (core.area_um2) of 7037 um².
+The trim capacitors sit right below the pair's drains and right above the latch inputs, so ip and in run over two
+short rows only. The gates of a trim row are joined on Metal1 along the generators' gate straps and are taken up
+once, at the end next to the axis. The delay line and the bias branch sit beside the tail, whose bias they copy or
+set, so tg, vd and nref stay within two channels. The rest of the phase generator sits above the bias band, on the
+far side of the tail from the pair. The bounding box is 53.8 um x 164.2 um, and signoff reports an area
+(core.area_um2) of 8834 um².
+
+The trim's sizes are read from the variables at the top of the script: the finger count of each bit's capacitor
+(``trim_cap_fingers``), its finger width and length (``trim_cap_w``, ``trim_cap_l``), the fingers in one row
+(``trim_row_fingers``) and the drivers' finger counts and widths. A larger trim adds trim rows under the pair and
+driver rows at the foot, and the rest of the floorplan follows. The delay line is sized by ``delay_cap_fingers``,
+``delay_cap_w``, ``delay_cap_l``, ``delay_source_w`` and ``delay_source_l``, and the bias resistor by
+``bias_resistor_l`` and ``resistor_pieces``.
 
 Wiring
 ------
 
 Each gate and tie is taken up on Metal2, and each source and drain down, to a Metal3 track in the channel above
-or below its row. A net that reaches more than one channel is joined by a vertical Metal4 spine, placed inside
-the span of every one of its tracks where that is possible. Tracks are packed first fit. A mirrored pair of nets
-(ip and in, lp and ln, sp and sn, outp and outn, the hold-stage nodes, and each tp and tn of the trim) takes one
-track when its two spans are apart, and otherwise two neighbouring tracks whose order alternates from channel to
-channel, and its spines are placed at mirrored positions. The pair's common source and the delay node vd are
-packed first, then ip and in, with a clear track on each side, and the stubs of both run to the outer of their
-two tracks, so that both see the same neighbours over the same length. Every wire is 0.2 um wide.
+or below its row. Source and drain vias of a device wider than 1 um sit at the foot of its diffusion, so that the
+stubs do not run alongside each other over the device. A net that reaches more than one channel is joined by a
+vertical Metal4 spine, placed inside the span of every one of its tracks where that is possible. Every wire is
+0.2 um wide.
+
+Tracks are packed first fit. The pair's common source goes first, next to the pair. The quiet nets (ip, in, vd
+and tg) follow, each with a clear track on each side. A mirrored pair of nets (ip and in, lp and ln, sp and sn,
+outp and outn, the hold-stage nodes, and each tp and tn of the trim) takes one track when its two spans are
+apart. Otherwise it takes two neighbouring tracks between two shield tracks of cs, vss or vdd, whichever is in
+the channel, the stubs of both run to the outer of the two tracks, and the order of the two alternates from one
+use to the next. A track shorter than a via pitch is lengthened equally at both ends.
+
+Spines of a mirrored pair take mirrored places, and the spines of ip and in keep a clear place on each side.
+A net that passes the pair's row (ampb, lat, clrb, vdd and vss) gets a second spine at the mirrored place, so
+that it couples equally into ip and in.
 
 .. list-table:: Extracted wiring capacitance (Magic, capacitance only)
    :header-rows: 1
@@ -53,25 +79,30 @@ two tracks, so that both see the same neighbours over the same length. Every wir
      - Mirror
      - fF
    * - ip
-     - 31.9
+     - 24.23
      - in
-     - 32.3
+     - 24.23
    * - lp
-     - 8.45
+     - 9.58
      - ln
-     - 8.47
+     - 9.48
    * - outp
-     - 7.25
+     - 8.35
      - outn
-     - 7.13
+     - 8.35
    * - vd (delay node)
-     - 5.6
+     - 7.85
      -
      -
    * - tg (tail gate)
-     - 18.6
+     - 14.65
      -
      -
+
+Of the 24.2 fF on ip, about 9 fF lie within the trim's own device cells (0.14 fF a finger, from the gate
+contacts and straps over the n-well and beside the source and drain contacts of the 65 fingers), and 2 fF within
+the pair's six fingers. The wiring between the cells, the cs shields included, is about 13 fF. The 7.85 fF on vd
+include the gate straps of the 12 fingers of MCDL.
 
 Matching
 --------
@@ -83,16 +114,14 @@ dummy (gate, source and drain on cs) at each end. The fingers read, left to righ
 
    D A B A B B B | A A A B A B D      A: MP1, drain ip, gate inp    B: MP2, drain in, gate inn
 
-Both centroids lie on the axis, and the row is its own mirror image with A and B exchanged, so ip and in see the
-same neighbours. The pair sits in its own n-well, tied to cs. The latch, the hold stage and the reset devices are
-drawn as mirror images about the same axis, and the split devices (the reference, the off switch and the
-reference NMOS) have one half on each side. The trim's gate capacitors on ip and on in are mirror images about
-the axis, bit for bit.
+Both centroids lie on the axis, and the row is its own mirror image with A and B exchanged. In the channel below
+the pair, ip and in take two tracks between two cs shields, so both see cs on one side and each other on the
+other. The latch, the hold stage and the reset devices are drawn as mirror images about the same axis, and the
+trim's gate capacitors on ip and on in are mirror images about the axis, bit for bit.
 
-The trim's sizes are read from the variables at the top of the script: the finger count of each bit's capacitor
-(``trim_cap_fingers``), its finger width and length (``trim_cap_w``, ``trim_cap_l``), the fingers in one row
-(``trim_row_fingers``) and the drivers' finger counts and widths. The delay line's capacitor XMCDL is sized by
-``delay_cap_fingers`` alone.
+The latch is the most sensitive part. At ff_hot the extracted core decided wrongly at -1 mV with lp and ln
+differing by 0.2 fF (2%), and adding 0.13 fF to ln alone made it decide right. The shields and the alternating
+order bring lp and ln within 1.1%, and sp and sn within 1.9%.
 
 Ties
 ----
@@ -116,7 +145,7 @@ Kit traps
 
 Magic writes no EXTBlock (111/0) for rppd, so the script gives the layer as a mask hint
 (``MASKHINTS_EXTBLOCK``, in microns) over the resistor pieces, as wide as their pSD. The pieces are drawn with
-``bar 0`` (CntB.h1) and no guard ring. The pieces are merged by LVS into one 40 um resistor.
+``bar 0`` (CntB.h1) and no guard ring. The pieces are merged by LVS into one 9 um resistor.
 
 Building and checking
 ---------------------
@@ -131,9 +160,9 @@ magicrc). The folder is emptied because Magic would load a ``core.mag`` left the
      - What it does
    * - ``signoff extract signoff/core.toml core``
      - extraction and LVS in a few seconds, writes ``build/extracted/core.spice``
-   * - ``signoff run signoff/core.toml``
+   * - ``signoff run -j 2 signoff/core.toml``
      - the kit's KLayout DRC, LVS, extraction, decision_time at every corner on the extracted core, and the
-       planted fault
+       planted faults
    * - ``$PYTHON_EXE doc/core_layout.py build/layout/core.gds doc/core_layout.png 420``
      - the picture below
 
@@ -142,51 +171,64 @@ magicrc). The folder is emptied because Magic would load a ``core.mag`` left the
 netlist (capacitance only).
 
 The planted fault ``tests/faults/core_lvs_swapped_gates.patch`` exchanges the gates of the two centre fingers of
-the pair in the script, and must fail lvs.
+the pair in the script, and must fail lvs. The planted fault ``tests/faults/core_delay_cap_fourfold.patch`` draws
+and netlists XMCDL with 48 fingers instead of 12, so LVS still matches, and must fail decision_time. With it the
+extracted core decides wrongly at -1 mV at tt and ff_hot, because ip and in run out of headroom before the
+release, and decides in 2.46 ns at ss_cold.
 
 Results
 -------
 
-``signoff run signoff/core.toml`` gives zero errors in the kit's KLayout deck, an LVS match, and a caught fault.
-decision_time is not met. The figures of comparator_delay are:
+``signoff run -j 2 signoff/core.toml`` ends SIGNOFF PASS: zero errors in the kit's KLayout deck, an LVS match,
+decision_time met at every corner and both planted faults caught. The lu_b bench finds no far part. The figures
+of comparator_delay on the extracted core, from ``signoff sim signoff/lonca.toml comparator_delay``, are:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Netlist
      - t_decision_ns
      - t_window_ns
      - cm_release_v
+     - output_hold_ns
+     - clear_margin_ns
    * - tt
-     - schematic
-     - 1.00
-     - 0.65
-     - 0.49
-   * - tt
-     - extracted
-     - 2.33
-     - 1.80
+     - 1.08
+     - 0.76
      - 0.58
+     - 4.07
+     - 0.22
+   * - ss_cold
+     - 1.89
+     - 1.18
+     - 0.48
+     - 4.70
+     - 0.27
    * - ff_hot
-     - extracted
-     - 1.51
-     - 1.20
-     - 0.61
-   * - ss_cold
-     - schematic
-     - 1.84
-     - 1.13
-     - 0.45
-   * - ss_cold
-     - extracted
-     - none
-     - none
-     - none
+     - 0.73
+     - 0.54
+     - 0.62
+     - 3.77
+     - 0.17
 
-At ss_cold the extracted core fails its operating point in ``signoff/core.toml``, and in ``signoff/lonca.toml``
-the latch is not released within the bench. The extracted window is about three times the schematic's, because
-the delay node vd (5.6 fF of wiring against a 0.6 um XMCDL) and the tail gate tg (18.6 fF) carry far more
-wiring than the delay line was sized for.
+``signoff/core.toml``, which simulates the kit's buffers from their layout, gives 1.07 ns, 1.89 ns and 0.73 ns.
+comparator_noise on the extracted core gives 0.185 mV rms and a pair gm/gds of 53 at release at ss_cold, and
+0.257 mV rms and 25 at ff_hot.
+
+The window tracks the integration because the delay node carries a similar share of wiring as ip and in:
+XMCDL has 12 fingers of the trim's size and XMPDL is 3/8 of the tail. R1 is 9 um, so the tail current is
+larger than the schematic alone would need, and the latch inputs (4 um) and the hold stage's pull-ups on outp
+and outn (1.5 um) are sized for the drawn lp, ln, outp and outn. At balance, ip ends about 2.3 mV above in at
+release at ss_cold and ff_hot on the extracted core (0.1 mV on the schematic), which the trim takes out with
+the rest of the offset.
+
+At ss_cold the operating point of comparator_delay is fragile. The clock is low at time zero, so the operating
+point is the end of an endless amplify phase, with ip and in both pulled up to the pair's source and the latch
+released with equal inputs, a latch with three operating points. ngspice's gmin and source stepping then fail
+or succeed on small changes of the netlist. With the previous layout they failed in ``signoff/core.toml``, where
+signoff simulates the kit's sg13g2_buf_2 from its layout (nine wiring capacitors, the output stage in four
+fingers), and succeeded in ``signoff/lonca.toml``, which takes the buffer's schematic. The same deck with the
+buffer's capacitors left out, or with the clock high at time zero, converged at once. With the present layout
+both configurations converge.
 
 .. image:: core_layout.png
