@@ -15,6 +15,9 @@ READ = 0.15e-9
 SKIPPED = 1
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_mux2_2")
 STEP_LIMIT = 1e-3
+# a 60 ps step limit gave the offsets of a 20 ps one within the bisection's resolution,
+# and 80 ps left comparisons undecided
+TIME_STEP = "60p"
 
 # measurements after cal_done: name, code, bracket centre and half width in volts, bisection steps
 PLAN = [
@@ -63,6 +66,9 @@ def circuit(header, netlist, cells, logic, vdd):
         ".include %s" % cells,
         ".include %s" % logic,
         "",
+        "* the core comes first, so that it draws the same mismatch in every deck of this seed",
+        "xdut inp inn clk comp_en cal trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd 0 core",
+        "",
         "vsup vdd 0 {vdd}",
         "vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 3.025n 6.25n)",
         "rclk clk_source clk 50",
@@ -94,7 +100,6 @@ def circuit(header, netlist, cells, logic, vdd):
         "vhalfn inn mid 0",
         "cdacp inp 0 1.9p",
         "cdacn inn 0 1.9p",
-        "xdut inp inn clk comp_en cal trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd 0 core",
         ".option method=gear klu",
         "",
     ]
@@ -146,9 +151,7 @@ def measurement(name, code, centre, width, steps, vdd):
 
 
 def calibration(vdd):
-    # a 60 ps step limit gave the offsets of a 20 ps one within the bisection's resolution,
-    # and 80 ps left comparisons undecided
-    lines = ["stop when time > %g" % RELEASE, "tran 60p 4u",
+    lines = ["stop when time > %g" % RELEASE, "tran %s 4u" % TIME_STEP,
              "alter vreset dc = %g" % vdd,
              "delete all", "stop when v(cal_done) > $&half", "resume",
              "meas tran t_release when v(rst_n)=$&half rise=1",

@@ -1,5 +1,5 @@
 import argparse
-import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,6 +13,8 @@ def circuit(header, netlist, cells):
         ".include %s" % header,
         ".include %s" % netlist,
         ".include %s" % cells,
+        "",
+        "xdut inp inn clk comp_en cal trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd 0 core",
         "",
         "vsup vdd 0 {vdd}",
         "vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 3.025n 6.25n)",
@@ -32,25 +34,32 @@ def circuit(header, netlist, cells):
         "vhalfn inn mid 0",
         "cdacp inp 0 1.9p",
         "cdacn inn 0 1.9p",
-        "xdut inp inn clk comp_en cal trim5 trim4 trim3 trim2 trim1 trim0 outp outn vdd 0 core",
         "xloadp loadp outp vdd 0 sg13g2_buf_1",
         "xloadn loadn outn vdd 0 sg13g2_buf_1",
-        ".option method=gear",
+        ".option method=gear klu",
         "",
     ]
     return lines
+
+
+# the first code is found in a wide bracket, each later one about its predecessor
+FIRST_WIDTH = 80e-3
+FIRST_STEPS = 13
 
 
 def control(vdd, codes, width, steps, cal):
     lines = [".control", "let half = %g" % (vdd / 2),
              "save v(outp) v(outn) v(comp_en) v(cal)" + "".join(" v(trim%d)" % k for k in range(6)),
              "alter vcal dc = %g" % (vdd * cal),
-             "stop when time > 1n", "tran 40p 40u",
+             "stop when time > 1n", "tran %s 40u" % offset.TIME_STEP,
              # two cycles of comparisons before the first code, after the operating point
              "let t_cal = %g" % offset.EDGE, "let cycle = 2", "let previous_centre = 0"]
-    for code in codes:
+    for index, code in enumerate(codes):
         name = "code%d" % code
-        lines += offset.measurement(name, str(code), "previous_centre", width, steps, vdd)
+        if index == 0:
+            lines += offset.measurement(name, str(code), "0", FIRST_WIDTH, FIRST_STEPS, vdd)
+        else:
+            lines += offset.measurement(name, str(code), "previous_centre", width, steps, vdd)
         lines.append("let previous_centre = %s_centre" % name)
     lines += [".endc", ".end"]
     return lines
@@ -59,7 +68,6 @@ def control(vdd, codes, width, steps, cal):
 def transfer(log, vdd, codes, steps, cal):
     pins = {}
     table = []
-    import re
     for name, rest in re.findall(r"^frame (\w+) pins (.*)$", log, re.M):
         fields = rest.split()
         values = [offset.number(x, "frame %s" % name) for x in fields[:6] + fields[7:]]
@@ -68,11 +76,11 @@ def transfer(log, vdd, codes, steps, cal):
     for name, used, *values in re.findall(r"^decision (\w+) (use|skip) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M):
         if used == "use":
             decisions.setdefault(name, []).append([offset.number(x, name) for x in values])
-    for code in codes:
+    for index, code in enumerate(codes):
         name = "code%d" % code
         if pins.get(name) != (code, cal):
             raise offset.OffsetError("%s ran at %s" % (name, pins.get(name)))
-        if len(decisions.get(name, [])) != steps:
+        if len(decisions.get(name, [])) != (FIRST_STEPS if index == 0 else steps):
             raise offset.OffsetError("%s has %d comparisons" % (name, len(decisions.get(name, []))))
         table.append((code, offset.threshold(decisions[name], vdd, name) * 1e3))
     return table

@@ -158,3 +158,54 @@ def test_garbled_value_or_ngspice_error_fails():
         offset.summarize(log_with().replace("cal_done_time 2.8159e-07", "cal_done_time 2.8x-07"), VDD)
     with pytest.raises(offset.OffsetError, match="reported"):
         offset.summarize(log_with(extra="Error: no such vector p\n"), VDD)
+
+
+import trim_sign  # noqa: E402
+
+
+def sign_log(code=33, residual=0.2e-3, neighbour=-0.7e-3, codes=None, thresholds=None, fractions=None):
+    """a known-input search log: each case holds residual + fraction*(neighbour - residual) at its input"""
+    codes = codes or {"toward": 33, "away": 33}
+    thresholds = thresholds or {"toward": residual, "away": residual}
+    fractions = fractions or dict(trim_sign.CASES)
+    lines = ["logic_trim %s" % levels(code)]
+    for name, wanted, value, centre, width, steps in (
+            ("residual", code, residual, 0.0, 4e-3, offset.PLAN[0][4]),
+            ("neighbour", code + 1, neighbour, residual, 2.5e-3, offset.PLAN[1][4])):
+        lines.append("frame %s pins %s cal %s" % (name, levels(wanted), LOW))
+        lines += bisection(name, value, centre, width, steps)[0]
+    for name, _ in trim_sign.CASES:
+        known = residual + fractions[name] * (neighbour - residual)
+        lines += ["known %s %.9g" % (name, known), "found %s %s" % (name, levels(codes[name])),
+                  "frame %s pins %s cal %s" % (name, levels(codes[name]), LOW)]
+        lines += bisection(name, thresholds[name], known, trim_sign.RESIDUAL_WIDTH, trim_sign.RESIDUAL_STEPS)[0]
+    return "\n".join(lines) + "\n"
+
+
+def test_centred_search_keeps_the_code_for_both_known_inputs():
+    result = figures(trim_sign.summarize(sign_log(), VDD))
+    assert result["code_shift_max"] == 0
+    assert result["residual_toward_steps"] == pytest.approx(0.3, abs=0.03)
+    assert result["residual_away_steps"] == pytest.approx(0.3, abs=0.03)
+    assert result["half_step_residual"] == pytest.approx(0.3, abs=0.03)
+
+
+def test_search_without_the_half_step_moves_one_case_a_code():
+    # with no shift the search keeps the largest code above the input, so the input 0.3 step
+    # away from the neighbour ends one code lower, 0.7 step from its threshold
+    log = sign_log(codes={"toward": 33, "away": 32}, thresholds={"toward": 0.2e-3, "away": 1.1e-3})
+    result = figures(trim_sign.summarize(log, VDD))
+    assert result["code_shift_max"] == 1
+    assert result["residual_away_steps"] == pytest.approx(0.7, abs=0.03)
+    assert result["half_step_residual"] == pytest.approx(0.7, abs=0.03)
+
+
+def test_known_input_off_its_fraction_fails():
+    with pytest.raises(offset.OffsetError, match="known input"):
+        trim_sign.summarize(sign_log(fractions={"toward": 0.5, "away": -0.3}), VDD)
+
+
+def test_missing_known_search_fails():
+    text = "\n".join(line for line in sign_log().splitlines() if not line.startswith("found away"))
+    with pytest.raises(offset.OffsetError, match="known input for away|no search"):
+        trim_sign.summarize(text, VDD)
