@@ -81,6 +81,35 @@ Offset measured on the first decision
 Noise figure squared twice
    ngspice's ``onoise_total`` is already rms, and taking its square root again gave 823 mV. Fixed in the deck.
 
+Uneven binary carries
+   The kit's mismatch model gives every device one width and length error of fixed size (4 nm and 2 nm), whatever
+   its finger count, so the 32-finger bit-5 device of 0.3 um x 0.15 um fingers carries one error of about 2.6% of
+   its whole capacitance. A capacitance Monte Carlo of the binary trim (40 instances at tt) gave the 31 to 32
+   carry a sigma of 59% of a step, with some negative steps. Attempt: trim5 to trim2 select fifteen segments of
+   four units through a row and column decoder, so that no carry switches more than seven units a side (sigma
+   near 6% of a step). On the schematic, with 20 samples, it left the pair out of saturation at release with the
+   old delay line, and the residual ratio missed 0.6 in one ss_cold and three ff_hot samples. It was not drawn,
+   and the binary trim stays in the design.
+
+Trim step diluted on the extracted core
+   The drawn core carries 24 fF of wiring on ip and on in, so the same binary trim that gives a 1.2 mV step on the
+   schematic gives about 0.6 mV on the extracted core at tt (0.36 mV with the first, larger floorplan). Not
+   mended: the units are to be resized on the drawn core.
+
+Threshold that follows the decisions before it
+   On the extracted core at tt with no mismatch and trim code 32, a 1 mV differential held for six cycles gives
+   a decision of the same sign in every cycle whatever the input did before. At -1.5 mV and -2 mV the six
+   decisions are all outp after six cycles at +2.5 mV and all outn after six cycles at -2.5 mV, so the threshold
+   moves by more than 0.5 mV with the last decision, and it does not recover within six cycles. The held
+   difference of ip and in at release (2.48 mV at zero input) does not drift when the input and the decision stay
+   the same, nor after a code change from 63 to 32. The latch nodes sp and sn have 0.31 fF each to ip and in in
+   the extraction, beside the latch input devices' own gate to drain capacitance, and they are not reset, so
+   whichever side discharged in the last decision starts the next integration lower. On the schematic the same
+   effect is a few tenths of a millivolt. Not mended. The fix to try first is a reset of sp and sn to vdd while
+   the latch is held, beside MPPA and MPPB. Until then the logic-driven offset bench measures one code at
+   thresholds up to 3 mV apart in different frames on the extracted core, and its residual leaves the 4 mV
+   bracket in every run.
+
 Logic and co-simulation
 -----------------------
 
@@ -100,6 +129,25 @@ Icarus built-ins
 
 Benches
 -------
+
+Last comparison of a conversion frame read after comp_en fell
+   The first logic-driven offset bench read each decision 1 ns after the rising edge. After the last comparison
+   of a frame comp_en falls and clears the hold stage, so that comparison read as undecided. Fix: decisions are
+   read 0.15 ns after the edge, before any logic output moves.
+
+Echoed lines broken by ngspice's messages
+   ngspice writes its breakpoint messages to stderr, and with both streams in one pipe a message landed inside an
+   echoed decision, which the parser then missed. Fix: the offset bench reads stdout and stderr apart.
+
+Offsets that follow the time step
+   With a 100 ps step limit the residual moved by 0.1 mV from its value at 20 ps and 40 ps, and at 80 ps a
+   comparison was left undecided. Fix: the offset bench and the transfer script limit the step to 60 ps. XSPICE
+   devices make ngspice cut trtol to 1, which doubled the run time and moved nothing, so the decks set xtrtol
+   to 7.
+
+Mismatch drawn in another order
+   The transfer script's deck instantiated its buffers before the core, so the same seed drew another core than
+   the offset bench. Fix: both decks instantiate the core first, and the same seed gives the same offsets.
 
 Noise deck ended before the release at ss_cold
    The transient of ``comparator_noise`` stopped at 16.8 ns, before the third latch release at ss_cold, so the
