@@ -159,12 +159,17 @@ files and the runs.
      - high
      - ``comparator_offset`` runs the logic's own calibration through d_cosim on each sample's core and
        measures the residual at the word that the logic found.
-     - ``comparator_offset``, rows offset_trimmed and offset_untrimmed.
+     - ``comparator_offset``, rows offset_trimmed, offset_untrimmed and trim_residual_ratio. On the schematic it
+       gives 0.01 to 0.51 mV at tt. On the extracted core its residual leaves the bench's bracket (V3), so the rows
+       stand in ``signoff/pending``.
    * - V3
      - At ff_hot one sample's 31 to 32 carry step was 2.0 mV against a mean of 1.23 mV, so the trimmed offset
        reached 1.42 mV against the 1.5 mV limit.
      - high
-     - TRIMFIX
+     - Open. A segmented trim (fifteen four-unit segments and two binary bits) met the carries on the schematic
+       but was not drawn. On the drawn core the wiring of ip and in halves the step, and the comparator's
+       threshold follows its last decision by more than 0.5 mV, so the units are to be resized on the drawn core
+       once that is mended.
      - ``comparator_offset`` row residual_step_ratio, and the fresh draw and whole transfers in the trim's
        document.
    * - V4
@@ -172,20 +177,23 @@ files and the runs.
        showed that the sampler's devices stay within the model card's 1.6 V.
      - medium
      - A bench prints the largest terminal voltages of every sampler device over tracking and hold.
-     - ``sampler_stress`` rows.
+     - ``sampler_stress`` rows at both supplies. They failed on the first cut (2.0 V drain to bulk on the guard)
+       and are met after the sampler's redesign (at most 1.49 V at ss, -20 C, 1.32 V).
    * - V5
      - The kit's LU.b deck flags an N+ area only when no part of it reaches the 20 um zone around a tie, so
        a 50 um row of NMOS tied at one end passes.
      - medium
      - A short KLayout script measures every part of every N+ area against the nearest tie on the core's GDS.
-     - ``lu_b`` bench and its tests on small layouts. The kit's rule stays listed as a tool limit.
+     - ``lu_b`` bench and its tests on small layouts (0 far parts on the core, the farthest 2.87 um from a tie).
+       The kit's rule stays listed as a tool limit.
    * - V6
      - The trim search cost 1.5 to 2.5 CPU-minutes a sample and the converter's runs started last, so the
        planned additions would take CI to 35 to 45 minutes.
      - high
      - The converter's rows come first in the locked file, the offset bench is held near one CPU-minute a
        sample, and the README gives the measured CI time with its breakdown.
-     - The CI run.
+     - The CI run: 25.4 minutes of wall time and 191 CPU-minutes on eight cores. The offset bench takes about
+       2.8 CPU-minutes a sample, not one.
    * - V7
      - The SDC's input delays for comp_p and comp_n are constants, so a slower extracted decision would pass
        decision_time while the timing still used the old arrival.
