@@ -8,13 +8,21 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 6.25e-9
 EDGE = 50e-12
 RELEASE = 20e-9
-# decisions are read just after the rising edge that registers them, before the logic's
-# outputs can move
-READ = 0.15e-9
+# after cal_done the bench, not the logic, drives the trim and comp_en, so a decision is read
+# 0.6 ns after the rising edge: a comparison within microvolts of the threshold is still
+# resolving at the edge at ss_cold, and the hold stage keeps the outputs for at least 1 ns
+READ = 0.6e-9
 # the comparison right after a code change is not used, as in the logic's own search
 SKIPPED = 1
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_mux2_2")
 STEP_LIMIT = 1e-3
+# a comparison with neither output risen is taken as below only this close to the threshold found,
+# or within two steps of a coarser bisection: at ss_cold one 40 uV from it was still resolving at
+# the read, and the plan allows slow decisions within about 1 mV of the threshold
+UNDECIDED_BAND = 0.2e-3
+OPTIONS = ".option method=gear klu"
+# reltol=1e-4 takes about twice as long, so it is used only to rerun a deck that stopped on its time step
+TIGHT_OPTIONS = ".option method=gear reltol=1e-4 klu"
 # a 60 ps step limit gave the offsets of a 20 ps one within the bisection's resolution,
 # and 80 ps left comparisons undecided
 TIME_STEP = "60p"
@@ -100,7 +108,7 @@ def circuit(header, netlist, cells, logic, vdd):
         "vhalfn inn mid 0",
         "cdacp inp 0 1.9p",
         "cdacn inn 0 1.9p",
-        ".option method=gear klu",
+        OPTIONS,
         "",
     ]
     return lines
@@ -214,22 +222,36 @@ def word(values, vdd, what):
 
 def threshold(decisions, vdd, name):
     """input difference where the comparator's decision changes, from the used comparisons"""
-    below, above = [], []
+    below, above, undecided, both = [], [], [], []
     for middle, p, q, enable in decisions:
         if level(enable, vdd, "comp_en in %s" % name) != 1:
             raise OffsetError("comp_en was low during a comparison of %s" % name)
-        decided = (level(p, vdd, "outp in %s" % name), level(q, vdd, "outn in %s" % name))
-        if decided == (1, 0):
+        # the deck's bisection takes outp above half the supply as above, so the same rule is read here
+        decided = (p > vdd / 2, q > vdd / 2)
+        if decided == (True, False):
             above.append(middle)
-        elif decided == (0, 1):
+        elif decided == (False, True):
             below.append(middle)
+        elif decided == (False, False):
+            undecided.append(middle)
         else:
-            raise OffsetError("undecided comparison in %s at %.6g V" % (name, middle))
+            # a latch that hangs lets lp and ln sag together, and both hold-stage outputs rise
+            both.append(middle)
+    # the deck's bisection, like the logic, takes a comparison with neither output risen as
+    # not above, and one with both risen as above; either is only right where the input sat close
+    # to the threshold
+    above += both
+    below += undecided
     if not above or not below:
         raise OffsetError("%s lies outside its bracket" % name)
     if max(below) >= min(above):
         raise OffsetError("%s: decisions are not monotonic in the input" % name)
-    return (max(below) + min(above)) / 2
+    middle = (max(below) + min(above)) / 2
+    band = max(UNDECIDED_BAND, 2 * (min(above) - max(below)))
+    for value in undecided + both:
+        if abs(value - middle) > band:
+            raise OffsetError("undecided comparison in %s at %.6g V, away from its threshold" % (name, value))
+    return middle
 
 
 def summarize(log, vdd):
@@ -297,10 +319,11 @@ def summarize(log, vdd):
                                      abs(offsets["code63"] - offsets["code32"])),
         "local_step_mv = %.4f" % local,
         "residual_step_ratio = %.4f" % (residual / local),
+        "tightened_reruns = %d" % log.count("retried with reltol=1e-4"),
     ]
 
 
-def simulate(lines, workdir, name="offset"):
+def run_deck(lines, workdir, name):
     path = Path(workdir) / ("%s.sp" % name)
     path.write_text("\n".join(lines) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -309,9 +332,26 @@ def simulate(lines, workdir, name="offset"):
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     (Path(workdir) / ("%s.log" % name)).write_text(run.stdout)
     (Path(workdir) / ("%s.err" % name)).write_text(run.stderr)
-    if run.returncode != 0:
-        raise OffsetError("ngspice exited with %d, see %s.log" % (run.returncode, name))
-    return run.stdout + "\n" + run.stderr
+    return run.returncode, run.stdout + "\n" + run.stderr
+
+
+def tightened(lines):
+    """the deck with reltol=1e-4, which the kit's MOS needs where a run stops on its time step"""
+    if OPTIONS not in lines:
+        raise OffsetError("the deck has no options line to tighten")
+    return [TIGHT_OPTIONS if line == OPTIONS else line for line in lines]
+
+
+def simulate(lines, workdir, name="offset"):
+    """one run; where ngspice stops on a time step too small, one more with reltol=1e-4, said in the log"""
+    code, text = run_deck(lines, workdir, name)
+    if "timestep too small" in text.lower():
+        name += "_tight"
+        code, text = run_deck(tightened(lines), workdir, name)
+        text = "retried with reltol=1e-4\n" + text
+    if code != 0:
+        raise OffsetError("ngspice exited with %d, see %s.log" % (code, name))
+    return text
 
 
 def main():

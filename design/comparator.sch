@@ -59,8 +59,8 @@ N 500 -200 900 -200 {lab=vdd}
 C {lab_pin.sym} 500 -200 0 0 {name=l7 lab=vdd}
 N 500 200 900 200 {lab=vss}
 C {lab_pin.sym} 500 200 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -120 0 0 {name=MPT l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tail: saturated, twice the reference} 710 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -120 0 0 {name=MPT l=0.3u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail: saturated, 2.25 times the reference} 710 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -120 0 1 {name=l9 lab=vdd}
 N 700 -200 700 -150 {lab=vdd}
 N 700 -90 700 -40 {lab=cs}
@@ -140,7 +140,7 @@ N 1160 30 1160 70 {lab=sp}
 N 1280 30 1280 70 {lab=sn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 100 0 0 {name=MNI1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {latch input, the pre-amp's gain hides
-its offset; 4u starts the latch at ss_cold} 1360 60 0 0 0.2 0.2 {}
+its offset; 4u starts the latch at ss_cold} 1440 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 100 0 0 {name=l26 lab=ip}
 C {lab_pin.sym} 1160 100 0 1 {name=l27 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 1 {name=MNI2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -286,3 +286,16 @@ C {lab_pin.sym} 1280 50 0 1 {name=l61 lab=sn}
 C {lab_pin.sym} 1220 150 0 1 {name=l62 lab=lt}
 C {lab_pin.sym} 2140 230 0 1 {name=l63 lab=hqn}
 C {lab_pin.sym} 2840 230 0 1 {name=l64 lab=hqp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 40 2 1 {name=MNSP l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls sp and sn to one level while the pre-amp is reset,
+so the latch keeps no memory of the last decision; long
+and narrow, because it works against the precharged latch} 760 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 10 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 1060 40 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 1020 40 0 0 {name=l67 lab=ampb}
+N 1060 70 1160 70 {lab=sp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 40 2 0 {name=MNSN l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 10 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 1380 40 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 1420 40 0 1 {name=l70 lab=ampb}
+N 1280 70 1380 70 {lab=sn}

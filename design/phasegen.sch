@@ -16,7 +16,8 @@ C {iopin.sym} 0 120 0 1 {name=p9 lab=vss}
 T {clock input} 60 -280 0 0 0.3 0.3 {}
 T {amplify window: clk low and comp_en high} 360 -280 0 0 0.3 0.3 {}
 T {delay line and latch release} 60 220 0 0 0.3 0.3 {}
-T {hold clear: from the falling edge to the release} 60 720 0 0 0.3 0.3 {}
+T {hold clear: in reset, from the delay line's reset to the falling edge,
+so that the outputs' fall never kicks the latch while it amplifies} 60 700 0 0 0.3 0.3 {}
 N 0 -200 1000 -200 {lab=vdd}
 N 0 120 1000 120 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPCK l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -127,7 +128,7 @@ T {delay reset} 130 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 540 0 0 {name=l21 lab=ampb}
 C {lab_pin.sym} 120 540 0 1 {name=l22 lab=vss}
 N 120 570 120 620 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 420 0 0 {name=MCDL l=0.15u w=3.6u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 420 0 0 {name=MCDL l=0.18u w=3.0u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {gate cap of the trim's finger size;
 wiring is a third of vd, as of ip} 290 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 420 0 1 {name=l23 lab=vdd}
@@ -205,8 +206,8 @@ N 0 1120 700 1120 {lab=vss}
 C {lab_pin.sym} 0 1120 0 0 {name=l39 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 900 0 0 {name=MPC1a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 900 0 1 {name=MPC1b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1000 0 0 {name=MNC1a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 1080 0 1 {name=MNC1b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1000 0 0 {name=MNC1a l=0.8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 1080 0 1 {name=MNC1b l=0.8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {minimum: a slow path
 with half a cycle to spare} 60 1160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 900 0 1 {name=l40 lab=vdd}
@@ -222,11 +223,11 @@ N 160 930 160 950 {lab=xclr}
 N 120 950 160 950 {lab=xclr}
 N 120 1030 120 1050 {lab=xc1}
 C {lab_pin.sym} 120 1040 0 1 {name=l44 lab=xc1}
-N 80 900 60 900 {lab=g}
-N 60 900 60 1000 {lab=g}
-N 60 1000 80 1000 {lab=g}
-N 20 940 60 940 {lab=g}
-C {lab_pin.sym} 20 940 0 0 {name=l45 lab=g}
+N 80 900 60 900 {lab=ampb}
+N 60 900 60 1000 {lab=ampb}
+N 60 1000 80 1000 {lab=ampb}
+N 20 940 60 940 {lab=ampb}
+C {lab_pin.sym} 20 940 0 0 {name=l45 lab=ampb}
 N 200 900 220 900 {lab=gdb}
 N 220 900 220 1080 {lab=gdb}
 N 220 1080 160 1080 {lab=gdb}
@@ -265,7 +266,7 @@ N 540 950 540 960 {lab=clr}
 N 540 960 580 960 {lab=clr}
 C {lab_pin.sym} 540 950 0 1 {name=l54 lab=clr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 900 0 0 {name=MPC3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1020 0 0 {name=MNC3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1020 0 0 {name=MNC3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 900 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 640 1020 0 1 {name=l56 lab=vss}
 N 640 800 640 870 {lab=vdd}

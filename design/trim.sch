@@ -61,7 +61,7 @@ N 3900 -10 3900 10 {}
 N 3900 10 3780 10 {}
 N 3780 10 3780 -40 {}
 C {lab_pin.sym} 3840 -90 0 0 {name=l0_11 lab=tp0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3880 -40 0 0 {name=MCP0 l=0.15u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3880 -40 0 0 {name=MCP0 l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3900 -40 0 1 {name=l0_12 lab=vdd}
 N 3860 -40 3830 -40 {}
 C {lab_pin.sym} 3830 -40 0 0 {name=l0_13 lab=ip}
@@ -85,7 +85,7 @@ N 3900 490 3900 510 {}
 N 3900 510 3780 510 {}
 N 3780 510 3780 460 {}
 C {lab_pin.sym} 3840 410 0 0 {name=l0_16 lab=tn0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3880 460 0 0 {name=MCN0 l=0.15u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3880 460 0 0 {name=MCN0 l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3900 460 0 1 {name=l0_17 lab=vdd}
 N 3860 460 3830 460 {}
 C {lab_pin.sym} 3830 460 0 0 {name=l0_18 lab=in}
@@ -134,7 +134,7 @@ N 3200 -10 3200 10 {}
 N 3200 10 3080 10 {}
 N 3080 10 3080 -40 {}
 C {lab_pin.sym} 3140 -90 0 0 {name=l1_11 lab=tp1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -40 0 0 {name=MCP1 l=0.15u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -40 0 0 {name=MCP1 l=0.18u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3200 -40 0 1 {name=l1_12 lab=vdd}
 N 3160 -40 3130 -40 {}
 C {lab_pin.sym} 3130 -40 0 0 {name=l1_13 lab=ip}
@@ -158,7 +158,7 @@ N 3200 490 3200 510 {}
 N 3200 510 3080 510 {}
 N 3080 510 3080 460 {}
 C {lab_pin.sym} 3140 410 0 0 {name=l1_16 lab=tn1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3180 460 0 0 {name=MCN1 l=0.15u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3180 460 0 0 {name=MCN1 l=0.18u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3200 460 0 1 {name=l1_17 lab=vdd}
 N 3160 460 3130 460 {}
 C {lab_pin.sym} 3130 460 0 0 {name=l1_18 lab=in}
@@ -206,7 +206,7 @@ N 2500 -10 2500 10 {}
 N 2500 10 2380 10 {}
 N 2380 10 2380 -40 {}
 C {lab_pin.sym} 2440 -90 0 0 {name=l2_11 lab=tp2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -40 0 0 {name=MCP2 l=0.15u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -40 0 0 {name=MCP2 l=0.18u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2500 -40 0 1 {name=l2_12 lab=vdd}
 N 2460 -40 2430 -40 {}
 C {lab_pin.sym} 2430 -40 0 0 {name=l2_13 lab=ip}
@@ -230,7 +230,7 @@ N 2500 490 2500 510 {}
 N 2500 510 2380 510 {}
 N 2380 510 2380 460 {}
 C {lab_pin.sym} 2440 410 0 0 {name=l2_16 lab=tn2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 460 0 0 {name=MCN2 l=0.15u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 460 0 0 {name=MCN2 l=0.18u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2500 460 0 1 {name=l2_17 lab=vdd}
 N 2460 460 2430 460 {}
 C {lab_pin.sym} 2430 460 0 0 {name=l2_18 lab=in}
@@ -278,7 +278,7 @@ N 1800 -10 1800 10 {}
 N 1800 10 1680 10 {}
 N 1680 10 1680 -40 {}
 C {lab_pin.sym} 1740 -90 0 0 {name=l3_11 lab=tp3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -40 0 0 {name=MCP3 l=0.15u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -40 0 0 {name=MCP3 l=0.18u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 -40 0 1 {name=l3_12 lab=vdd}
 N 1760 -40 1730 -40 {}
 C {lab_pin.sym} 1730 -40 0 0 {name=l3_13 lab=ip}
@@ -302,7 +302,7 @@ N 1800 490 1800 510 {}
 N 1800 510 1680 510 {}
 N 1680 510 1680 460 {}
 C {lab_pin.sym} 1740 410 0 0 {name=l3_16 lab=tn3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 460 0 0 {name=MCN3 l=0.15u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 460 0 0 {name=MCN3 l=0.18u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 460 0 1 {name=l3_17 lab=vdd}
 N 1760 460 1730 460 {}
 C {lab_pin.sym} 1730 460 0 0 {name=l3_18 lab=in}
@@ -350,7 +350,7 @@ N 1100 -10 1100 10 {}
 N 1100 10 980 10 {}
 N 980 10 980 -40 {}
 C {lab_pin.sym} 1040 -90 0 0 {name=l4_11 lab=tp4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -40 0 0 {name=MCP4 l=0.15u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -40 0 0 {name=MCP4 l=0.18u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -40 0 1 {name=l4_12 lab=vdd}
 N 1060 -40 1030 -40 {}
 C {lab_pin.sym} 1030 -40 0 0 {name=l4_13 lab=ip}
@@ -374,7 +374,7 @@ N 1100 490 1100 510 {}
 N 1100 510 980 510 {}
 N 980 510 980 460 {}
 C {lab_pin.sym} 1040 410 0 0 {name=l4_16 lab=tn4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 460 0 0 {name=MCN4 l=0.15u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 460 0 0 {name=MCN4 l=0.18u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 460 0 1 {name=l4_17 lab=vdd}
 N 1060 460 1030 460 {}
 C {lab_pin.sym} 1030 460 0 0 {name=l4_18 lab=in}
@@ -422,7 +422,7 @@ N 400 -10 400 10 {}
 N 400 10 280 10 {}
 N 280 10 280 -40 {}
 C {lab_pin.sym} 340 -90 0 0 {name=l5_11 lab=tp5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -40 0 0 {name=MCP5 l=0.15u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -40 0 0 {name=MCP5 l=0.18u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 -40 0 1 {name=l5_12 lab=vdd}
 N 360 -40 330 -40 {}
 C {lab_pin.sym} 330 -40 0 0 {name=l5_13 lab=ip}
@@ -446,13 +446,13 @@ N 400 490 400 510 {}
 N 400 510 280 510 {}
 N 280 510 280 460 {}
 C {lab_pin.sym} 340 410 0 0 {name=l5_16 lab=tn5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 460 0 0 {name=MCN5 l=0.15u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 460 0 0 {name=MCN5 l=0.18u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 460 0 1 {name=l5_17 lab=vdd}
 N 360 460 330 460 {}
 C {lab_pin.sym} 330 460 0 0 {name=l5_18 lab=in}
 T {drivers scale with the units,
 equal rc on both sides} 150 150 0 0 0.2 0.2 {}
-T {units switched by the code: 32 fingers of 0.3u x 0.15u} 300 60 0 0 0.2 0.2 {}
+T {units switched by the code: 32 fingers of 0.3u x 0.18u} 300 60 0 0 0.2 0.2 {}
 T {calibration half step and fixed units} 4200 -280 0 0 0.3 0.3 {}
 N 4200 -200 4660 -200 {}
 C {lab_pin.sym} 4200 -200 0 0 {name=lc_1 lab=vdd}
@@ -492,7 +492,7 @@ N 4600 -10 4600 10 {}
 N 4600 10 4480 10 {}
 N 4480 10 4480 -40 {}
 C {lab_pin.sym} 4540 -90 0 0 {name=lc_11 lab=tnc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4580 -40 0 0 {name=MCNC l=0.15u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4580 -40 0 0 {name=MCNC l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4600 -40 0 1 {name=lc_12 lab=vdd}
 N 4560 -40 4530 -40 {}
 C {lab_pin.sym} 4530 -40 0 0 {name=lc_13 lab=in}
@@ -522,7 +522,7 @@ N 4600 490 4600 510 {}
 N 4600 510 4480 510 {}
 N 4480 510 4480 460 {}
 C {lab_pin.sym} 4540 410 0 0 {name=lc_6 lab=tpc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4580 460 0 0 {name=MCPC l=0.15u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4580 460 0 0 {name=MCPC l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4600 460 0 1 {name=lc_7 lab=vdd}
 N 4560 460 4530 460 {}
 C {lab_pin.sym} 4530 460 0 0 {name=lc_8 lab=ip}
@@ -552,7 +552,7 @@ N 4600 990 4600 1010 {}
 N 4600 1010 4480 1010 {}
 N 4480 1010 4480 960 {}
 C {lab_pin.sym} 4540 910 0 0 {name=lf_6 lab=tnf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4580 960 0 0 {name=MCNF l=0.15u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4580 960 0 0 {name=MCNF l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4600 960 0 1 {name=lf_7 lab=vdd}
 N 4560 960 4530 960 {}
 C {lab_pin.sym} 4530 960 0 0 {name=lf_8 lab=in}
@@ -582,7 +582,7 @@ N 4600 1490 4600 1510 {}
 N 4600 1510 4480 1510 {}
 N 4480 1510 4480 1460 {}
 C {lab_pin.sym} 4540 1410 0 0 {name=lg_6 lab=tpf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4580 1460 0 0 {name=MCPF l=0.15u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4580 1460 0 0 {name=MCPF l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4600 1460 0 1 {name=lg_7 lab=vdd}
 N 4560 1460 4530 1460 {}
 C {lab_pin.sym} 4530 1460 0 0 {name=lg_8 lab=ip}

@@ -117,10 +117,12 @@ Second review
      - No duration was set for holding the comparator outputs, so the flops behind a clock tree could
        capture a cleared output. The SDC's only input delay is the late arrival, which hides a hold miss.
      - medium
-     - The outputs hold until clk falls and clear before the latch is released. The SDC's minimum input delay
-       is to come from the earliest output change at ff_hot on the extracted core.
-     - ``comparator_delay`` rows comparator_output_hold (3.4 ns at ff_hot against at least 1 ns) and
-       comparator_clear_margin (0.45 ns at ff_hot). The SDC and hold_slack are not built yet.
+     - The outputs hold through the rising edge and clear in reset, after the delay line's reset and before
+       the next amplification (at first they cleared at the falling edge, inside the amplification window,
+       which gave the comparator a memory of its last decision; ``doc/failures.rst``). The SDC's minimum input
+       delay is to come from the earliest output change at ff_hot on the extracted core.
+     - ``comparator_delay`` rows comparator_output_hold (at least 1 ns) and comparator_clear_margin (at least
+       0.1 ns), on the extracted core; figures in the README. The SDC and hold_slack are not built yet.
    * - C4
      - The co-simulated logic draws no current, so the power row covered the transistors alone.
      - medium

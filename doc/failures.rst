@@ -92,23 +92,72 @@ Uneven binary carries
    and the binary trim stays in the design.
 
 Trim step diluted on the extracted core
-   The drawn core carries 24 fF of wiring on ip and on in, so the same binary trim that gives a 1.2 mV step on the
-   schematic gives about 0.6 mV on the extracted core at tt (0.36 mV with the first, larger floorplan). Not
-   mended: the units are to be resized on the drawn core.
+   The drawn core carries 24 fF of wiring on ip and on in, so the binary trim of 0.3 um x 0.15 um fingers that
+   gives a 1.2 mV step on the schematic gave 0.57 mV on the extracted core at tt (20 samples, steps at the found
+   code 0.38 to 0.69 mV), 0.75 mV at ff_hot (8 samples, 0.62 to 0.97 mV) and about 0.36 mV at ss_cold. The
+   step follows the pre-amplifier's I/gm and how far the trim's gate capacitors stay in inversion while ip and
+   in rise (a unit is inverted while its gate is below vdd less the PMOS threshold), so it falls at ss_cold,
+   where ip and in end the window within about 0.06 V of that edge. Each attempt below is a design point on the
+   extracted core, measured by the logic-driven offset bench with a few mismatch samples a corner
+   (``signoff sim signoff/lonca.toml comparator_offset --corner C --samples N``), with the decision time from
+   comparator_delay:
+
+   - 0.3 um x 0.25 um fingers, tail 10 um (2.5 times the reference): 1.45 mV at tt (8 samples).
+   - 0.3 um x 0.25 um fingers, tail 12 um: 1.49 mV at tt, 0.96 mV at ss_cold, 2.0 mV at ff_hot (4 samples
+     each, steps within 5% of each other); too large at ff_hot.
+   - 0.3 um x 0.18 um fingers, tail 10 um: 0.90, 0.56 and 1.23 mV; ip ends the window at 0.58 V at ss_cold,
+     where its step at the found code fell to 0.40 mV in one of three samples.
+   - 0.3 um x 0.18 um fingers, tail 8 um: 0.87, 0.57 and 1.13 mV, but steps of 0.62 to 1.10 mV at tt and a
+     decision time of 2.11 ns at ss_cold.
+   - 0.3 um x 0.18 um fingers, tail 9 um (four 2.25 um fingers), kept: 0.85 to 0.91 mV at tt, 0.54 to 0.58 mV
+     at ss_cold and 1.16 to 1.26 mV at ff_hot (4 samples each), residual ratio at most 0.51, decision time
+     2.06 ns at ss_cold. The delay line's capacitor keeps the trim's finger (ten of 0.3 um x 0.18 um), and the
+     CI run's figures for every sample are in the README.
+
+   What is left: the step at ss_cold lies within 10% of its 0.5 mV floor, because of the temperature and the
+   inversion edge above; a wider margin needs a trim element whose capacitance does not depend on the bias.
 
 Threshold that follows the decisions before it
-   On the extracted core at tt with no mismatch and trim code 32, a 1 mV differential held for six cycles gives
+   On the extracted core at tt with no mismatch and trim code 32, a 1 mV differential held for six cycles gave
    a decision of the same sign in every cycle whatever the input did before. At -1.5 mV and -2 mV the six
-   decisions are all outp after six cycles at +2.5 mV and all outn after six cycles at -2.5 mV, so the threshold
-   moves by more than 0.5 mV with the last decision, and it does not recover within six cycles. The held
-   difference of ip and in at release (2.48 mV at zero input) does not drift when the input and the decision stay
-   the same, nor after a code change from 63 to 32. The latch nodes sp and sn have 0.31 fF each to ip and in in
-   the extraction, beside the latch input devices' own gate to drain capacitance, and they are not reset, so
-   whichever side discharged in the last decision starts the next integration lower. On the schematic the same
-   effect is a few tenths of a millivolt. Not mended. The fix to try first is a reset of sp and sn to vdd while
-   the latch is held, beside MPPA and MPPB. Until then the logic-driven offset bench measures one code at
-   thresholds up to 3 mV apart in different frames on the extracted core, and its residual leaves the 4 mV
-   bracket in every run.
+   decisions were all outp after six cycles at +2.5 mV and all outn after six cycles at -2.5 mV, so the
+   threshold moved by more than 0.5 mV with the last decision. Until it was mended, the logic-driven offset bench
+   measured one code at thresholds up to 3 mV apart in different frames, and its residual left the 4 mV bracket
+   in every run. The node voltages of two runs with opposite histories, compared sample by sample, showed two
+   causes:
+
+   - The hold stage was cleared from the falling edge to the latch's release, inside the amplification window.
+     The output that had been high fell then and kicked ln (or lp) through the hold stage's gate capacitance,
+     and the 0.5 um precharge devices left 8.6 mV between lp and ln when the latch was released. Fix: the clear
+     now runs in reset, from the delay line's reset after the rising edge to the falling edge (MPC1a and MNC1a
+     take ampb in place of g), and the clear's onset is slowed (MNC1a and MNC1b 0.5 um / 0.8 um, MNC3
+     0.5 um / 0.5 um) so that a decision stays on the outputs at least 1.4 ns after the rising edge at ff_hot,
+     while the release at the falling edge, which takes other devices, stays fast.
+   - sp and sn, between the latch's NMOS and its input devices, were not reset and kept 20 to 40 mV of the last
+     decision. A PMOS reset of each to vdd on lat removed it but cost 0.16 ns at ss_cold (2.12 ns), and a PMOS
+     between sp and sn on lat was too weak at ss_cold, where it left comparisons within 0.1 mV undecided and
+     steps of 0.07 mV. An NMOS of 0.15 um / 0.13 um from each of sp and sn to ground while ampb is high gave
+     2.06 ns (0.3 um wide: 2.12 ns), but it conducts against the precharged latch through the whole reset, and
+     the converter's analog power at tt rose from 0.129 mW to 0.212 mW (adc_dc, run outside CI, with the
+     resized trim and tail of the next failure as well). Fix: the same NMOS at 0.3 um / 1.0 um (MNSP, MNSN;
+     0.15 um / 0.4 um and 0.15 um / 0.6 um broke the kit's M1.b spacing in the layout) draws about a quarter of
+     that current, holds sp and sn at one level set against the latch's NMOS in every reset, and gives 2.07 ns
+     at ss_cold.
+
+   After both, at tt and ss_cold, runs of six decisions at +2.5 mV or -2.5 mV followed by 0 and +-0.1 mV give
+   the same decisions after either history, so what is left of the memory is under 0.1 mV. These memory decks
+   ran outside CI with ``signoff sim`` on the extracted core, and they are not committed.
+
+Undecided comparisons on the threshold
+   The offset bench stopped at any comparison with neither output high. In a bisection the input comes within
+   microvolts of the threshold, and at ss_cold such a comparison is still resolving at the rising edge (62 uV
+   left outp at 0.65 V 0.15 ns after the edge). Fix: after cal_done the bench, not the logic, drives the trim,
+   so it reads each decision 0.6 ns after the edge, by the rule its own bisection uses (outp above half the
+   supply), and it takes a comparison with neither output above half the supply as below, as the bisection and
+   the logic do, only where it lies within 0.2 mV of the threshold found, or within two steps of a coarser
+   bisection; anywhere else it still fails. At ss_cold comparisons 40 uV from the threshold were still
+   unresolved 0.6 ns after the edge, so two steps of the residual's bisection (about 16 uV) were too narrow a
+   band, and at code 0 one comparison less than two of its 0.6 mV steps from the threshold was undecided.
 
 Logic and co-simulation
 -----------------------

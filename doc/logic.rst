@@ -92,11 +92,11 @@ valid word comes from a whole conversion.
 Timing constraints
 ------------------
 
-The comparator outputs change only inside the low half of clk and are cleared at the next falling edge. The SDC
-of the logic's flow must bound them from both sides. The maximum input delay is their latest arrival at ss_cold,
-from ``comparator_delay``. The minimum input delay is their earliest change after the rising edge, which is the
-clearing at the falling edge (half a period less the hold stage's fastest delay), measured on the extracted core
-at ff_hot. Using the late arrival for both would hide a hold miss behind the clock tree. The flow and its SDC are
+The comparator outputs rise only inside the low half of clk and are cleared in the high half, after the delay
+line's reset (at least 1.4 ns after the rising edge at ff_hot on the extracted core). The SDC of the logic's flow
+must bound them from both sides. The maximum input delay is their latest arrival at ss_cold, from
+``comparator_delay``. The minimum input delay is their earliest change after the rising edge, which is that
+clearing, measured on the extracted core at ff_hot. Using the late arrival for both would hide a hold miss behind the clock tree. The flow and its SDC are
 not built yet, so this rule is listed in ``signoff/pending``.
 
 Co-simulation

@@ -3,16 +3,16 @@
 # trim sizes, bit 0 first
 set trim_cap_fingers {1 2 4 8 16 32}
 set trim_cap_w 0.3
-set trim_cap_l 0.15
+set trim_cap_l 0.18
 set trim_row_fingers 33
 set trim_drive_fingers {1 1 2 4 8 16}
 set trim_drive_wn {0.15 0.3 0.3 0.3 0.3 0.3}
 set trim_drive_wp {0.3 0.6 0.6 0.6 0.6 0.6}
 
 # delay line of the phase generator: capacitor and current source
-set delay_cap_fingers 12
+set delay_cap_fingers 10
 set delay_cap_w 0.3
-set delay_cap_l 0.15
+set delay_cap_l 0.18
 set delay_source_w 3
 set delay_source_l 0.3
 
@@ -136,7 +136,7 @@ load core -silent
 set tail [segment p vdd {
     {comp_mpref_a p 2 0.3 1 tg tg vdd}
     {comp_mpoff_a p 0.5 0.13 1 tg amp vdd}
-    {comp_mpt p 2 0.3 4 cs tg vdd}
+    {comp_mpt p 2.25 0.3 4 cs tg vdd}
     {comp_mpoff_b p 0.5 0.13 1 vdd amp tg}
     {comp_mpref_b p 2 0.3 1 vdd tg tg}
 }]
@@ -155,11 +155,13 @@ foreach unit $pair_units {
 lappend units {comp_dummy_b p 2 0.2 1 cs cs cs}
 set pair [segment p cs $units]
 set latch_inputs [segment n vss {
+    {comp_mnsp n 0.3 1.0 1 sp ampb vss}
     {comp_mnr1 n 0.5 0.13 1 ip ampb vss}
     {comp_mni1 n 2 0.13 2 sp ip lt}
     {comp_mnlt n 2 0.13 2 lt lat vss}
     {comp_mni2 n 2 0.13 2 sn in lt}
     {comp_mnr2 n 0.5 0.13 1 vss ampb in}
+    {comp_mnsn n 0.3 1.0 1 vss ampb sn}
 }]
 set latch_n [segment n vss {
     {comp_mnhpbb n 0.5 0.13 1 xhpb outp vss}
@@ -287,17 +289,17 @@ lappend phasegen [list [segment p vdd {
     {phase_mnck n 1 0.13 1 vss clk clkb}
 }]]
 lappend phasegen [list [segment p vdd {
-    {phase_mpc1a p 0.5 0.13 1 xclr g vdd}
+    {phase_mpc1a p 0.5 0.13 1 xclr ampb vdd}
     {phase_mpc1b p 0.5 0.13 1 vdd gdb xclr}
     {phase_mpc2b p 0.5 0.13 1 clr xclr vdd}
     {phase_mpc2a p 0.5 0.13 1 vdd comp_en clr}
     {phase_mpc3 p 1 0.13 1 clrb clr vdd}
 }] [segment n vss {
-    {phase_mnc3 n 0.5 0.13 1 clrb clr vss}
+    {phase_mnc3 n 0.5 0.5 1 clrb clr vss}
     {phase_mnc2a n 0.5 0.13 1 clr comp_en xc2}
     {phase_mnc2b n 0.5 0.13 1 xc2 xclr vss}
-    {phase_mnc1a n 0.5 0.13 1 xclr g xc1}
-    {phase_mnc1b n 0.5 0.13 1 xc1 gdb vss}
+    {phase_mnc1a n 0.5 0.8 1 xclr ampb xc1}
+    {phase_mnc1b n 0.5 0.8 1 xc1 gdb vss}
 }]]
 lappend phasegen [list [segment p vdd {
     {phase_mplb p 2 0.13 2 xl gdb lat}

@@ -113,6 +113,51 @@ def test_undecided_comparison_fails():
         offset.summarize(text, VDD)
 
 
+def test_undecided_comparison_on_the_threshold_counts_as_below():
+    decisions, _ = bisection("residual", 0.4e-3, 0.0, 4e-3, 9)
+    used = [[float(x) for x in line.split()[3:]] for line in decisions if " use " in line]
+    # the deck goes on as after a decision below, so the nearest comparison below is replaced
+    below = [k for k in range(len(used)) if used[k][1] < used[k][2]]
+    nearest = min(below, key=lambda k: abs(used[k][0] - 0.4e-3))
+    used[nearest][1:3] = [float(LOW), float(LOW)]
+    assert offset.threshold(used, VDD, "residual") == pytest.approx(0.4e-3, abs=16e-6)
+
+
+def test_both_outputs_high_counts_as_above_only_on_the_threshold():
+    decisions, _ = bisection("residual", 0.4e-3, 0.0, 4e-3, 9)
+    used = [[float(x) for x in line.split()[3:]] for line in decisions if " use " in line]
+    above = [k for k in range(len(used)) if used[k][1] > used[k][2]]
+    nearest = min(above, key=lambda k: abs(used[k][0] - 0.4e-3))
+    used[nearest][1:3] = [float(HIGH), float(HIGH)]
+    assert offset.threshold(used, VDD, "residual") == pytest.approx(0.4e-3, abs=16e-6)
+    # the first comparison, at 0 V, lies 0.4 mV below the threshold
+    used[0][1:3] = [float(HIGH), float(HIGH)]
+    with pytest.raises(offset.OffsetError, match="not monotonic|away from its threshold"):
+        offset.threshold(used, VDD, "residual")
+
+
+def test_a_run_stopped_on_its_time_step_is_rerun_tightened(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(lines, workdir, name):
+        runs.append((list(lines), name))
+        if len(runs) == 1:
+            return 0, "doAnalyses: TRAN:  Timestep too small; time = 1.7e-07\n"
+        return 0, "release_time 1e-08\n"
+
+    monkeypatch.setattr(offset, "run_deck", fake)
+    text = offset.simulate(["* deck", offset.OPTIONS, ".end"], tmp_path)
+    assert [name for _, name in runs] == ["offset", "offset_tight"]
+    assert offset.TIGHT_OPTIONS in runs[1][0] and offset.OPTIONS not in runs[1][0]
+    assert text.startswith("retried with reltol=1e-4")
+
+
+def test_a_run_that_fails_again_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(offset, "run_deck", lambda lines, workdir, name: (1, "Timestep too small\n"))
+    with pytest.raises(offset.OffsetError, match="exited with 1"):
+        offset.simulate(["* deck", offset.OPTIONS, ".end"], tmp_path)
+
+
 def test_threshold_outside_the_bracket_fails():
     with pytest.raises(offset.OffsetError, match="bracket"):
         offset.summarize(log_with(thresholds={"residual": 5e-3}), VDD)
@@ -209,3 +254,17 @@ def test_missing_known_search_fails():
     text = "\n".join(line for line in sign_log().splitlines() if not line.startswith("found away"))
     with pytest.raises(offset.OffsetError, match="known input for away|no search"):
         trim_sign.summarize(text, VDD)
+
+
+def test_late_decision_is_read_as_the_deck_reads_it():
+    decisions, _ = bisection("residual", 0.4e-3, 0.0, 4e-3, 9)
+    used = [[float(x) for x in line.split()[3:]] for line in decisions if " use " in line]
+    above = [k for k in range(len(used)) if used[k][1] > used[k][2]]
+    nearest = min(above, key=lambda k: abs(used[k][0] - 0.4e-3))
+    # outp still rising at the read: above half the supply, as the deck's bisection took it
+    used[nearest][1] = 0.65
+    assert offset.threshold(used, VDD, "residual") == pytest.approx(0.4e-3, abs=16e-6)
+    # both outputs under half the supply far from the threshold is no decision at all
+    used[0][1:3] = [0.55, 0.3]
+    with pytest.raises(offset.OffsetError, match="undecided"):
+        offset.threshold(used, VDD, "residual")

@@ -34,8 +34,11 @@ which rest at ground, with its tail current mirrored from a branch set by a kit 
 phase switches on. The bias is not self-biased and needs no start-up circuit, and the design has no feedback
 amplifier, so no stability or start-up row applies. A double-tail latch is released after a window set by a delay
 line that is fed from the same tail bias, so the window tracks C/I. A NAND hold stage keeps the decision from the
-latch until the next falling edge of clk. The offset trim is a 6-bit array of PMOS gate capacitors on ip (code) and
-in (complement and one fixed unit), so code 32 is balanced. While cal is high, one more unit on in shifts the
+latch through the next rising edge of clk and is cleared in reset, after the delay line has been reset, so that its
+outputs never move while the next comparison amplifies. The nodes between the latch and its input devices are
+emptied while the pre-amplifier is reset, so the latch keeps no memory of the last decision. The offset trim is a
+6-bit array of PMOS gate capacitors (fingers of 0.3 um x 0.18 um) on ip (code) and in (complement and one fixed
+unit), so code 32 is balanced. While cal is high, one more unit on in shifts the
 threshold by half a trim step, so the search leaves a residual centred on zero.
 
 The comparator, trim and phase generator form the core, which is drawn by `layout/core.tcl` (Magic) with a
