@@ -116,7 +116,7 @@ C {lab_pin.sym} 0 300 0 0 {name=l18 lab=vdd}
 N 0 620 1200 620 {lab=vss}
 C {lab_pin.sym} 0 620 0 0 {name=l19 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 420 0 0 {name=MPDL l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror of the tail, 3/8 of it:
+T {mirror of the tail, a third of it:
 window tracks c/i with wiring} 130 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 420 0 1 {name=l20 lab=vdd}
 N 120 300 120 390 {lab=vdd}

@@ -311,3 +311,56 @@ at ss_cold, hold droop 0.334 mV at ff_hot_low against 0.34 mV at ff_hot). The pa
 expressed with ``at``. Of these, ff_wcs_hot gives the largest trim step (1.27 mV, against 1.19 to 1.23 mV over the
 20 samples at ff_hot) and the smallest clear margin (0.385 ns against 0.45 ns), so the offset rows with mismatch at fast
 transistors and slow passives should be a pending entry until they are run there.
+
+Second run, on the drawn core
+-----------------------------
+
+After the memory fix and the trim's resizing, the block benches ran again at the five crossings on commit
+d717c61, with the extracted core and no mismatch, by ``signoff sim crossings/lonca_crossings.toml sampler_ron
+sampler_hold sampler_stress cdac_pair comparator_delay comparator_noise comparator_offset cosim_smoke --corner
+ss_cold_high,ff_hot_low,ss_hot_low,ss_bcs_cold,ff_wcs_hot --samples 0 -j 3``. adc_dc at ss_hot_low was not run
+again. Every row was met. The worst of each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+   * - decision_time
+     - 1.99 ns
+     - ss_bcs_cold
+   * - comparator_noise
+     - 0.247 mV rms
+     - ff_wcs_hot
+   * - comparator_output_hold
+     - 1.39 ns
+     - ff_wcs_hot
+   * - comparator_clear_margin
+     - 1.96 ns
+     - ss_hot_low
+   * - pair_saturated_release
+     - 19.4
+     - ff_wcs_hot
+   * - sampler_on_resistance
+     - 747 ohm
+     - ss_hot_low
+   * - sampler_hold_droop
+     - 0.334 mV
+     - ff_hot_low
+   * - sampler stress, largest of the six
+     - 1.48 V
+     - ss_cold_high, 1.32 V
+   * - cdac_settling
+     - 0.92 ns
+     - ss_cold_high, 1.08 V
+   * - cdac_cm_lo
+     - 0.056 mV
+     - ss_bcs_cold, 1.08 V
+   * - cosim_smoke
+     - 0
+     - every crossing
+
+comparator_offset with no mismatch found code 32 at every crossing, with trimmed offsets of 0.12 to 0.49 mV
+and steps at the found code of 0.56 mV (ss_bcs_cold) to 1.10 mV (ff_wcs_hot). The mismatch samples at the
+crossings were not run.

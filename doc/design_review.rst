@@ -161,19 +161,21 @@ files and the runs.
      - high
      - ``comparator_offset`` runs the logic's own calibration through d_cosim on each sample's core and
        measures the residual at the word that the logic found.
-     - ``comparator_offset``, rows offset_trimmed, offset_untrimmed and trim_residual_ratio. On the schematic it
-       gives 0.01 to 0.51 mV at tt. On the extracted core its residual leaves the bench's bracket (V3), so the rows
-       stand in ``signoff/pending``.
+     - ``comparator_offset``, rows offset_trimmed, offset_untrimmed, trim_residual_ratio and trim_step_found, on
+       the extracted core once the comparator's memory of its last decision was mended. CI run of d717c61: the
+       trimmed offset is at most 0.49 mV in 60 samples; the calibration takes 42 clocks in every sample.
    * - V3
      - At ff_hot one sample's 31 to 32 carry step was 2.0 mV against a mean of 1.23 mV, so the trimmed offset
        reached 1.42 mV against the 1.5 mV limit.
      - high
-     - Open. A segmented trim (fifteen four-unit segments and two binary bits) met the carries on the schematic
-       but was not drawn. On the drawn core the wiring of ip and in halves the step, and the comparator's
-       threshold follows its last decision by more than 0.5 mV, so the units are to be resized on the drawn core
-       once that is mended.
-     - ``comparator_offset`` row residual_step_ratio, and the fresh draw and whole transfers in the trim's
-       document.
+     - Partly met. A segmented trim (fifteen four-unit segments and two binary bits) met the carries on the
+       schematic but was not drawn. On the drawn core the fingers went to 0.3 um x 0.18 um and the tail to 9 um,
+       after four other sizings (``doc/failures.rst``). The worst trimmed offset leaves 1.0 mV to the limit. The
+       step grows 2.1 to 2.4 times from ss_cold to ff_hot, so it leaves the 0.5 to 1.5 mV window in 3 of 20
+       samples at ff_hot, and the residual exceeds 0.6 of the step in 7 of 20 samples at ss_cold; both rows stand
+       in ``signoff/pending``.
+     - ``comparator_offset`` rows trim_residual_ratio and trim_step_found, and the whole transfers and the fresh
+       draw in ``doc/trim.rst``.
    * - V4
      - At ff_hot and 1.32 V with the input at 0.8 V the bootstrapped gate reaches about 2.1 V, and nothing
        showed that the sampler's devices stay within the model card's 1.6 V.
@@ -194,8 +196,8 @@ files and the runs.
      - high
      - The converter's rows come first in the locked file, the offset bench is held near one CPU-minute a
        sample, and the README gives the measured CI time with its breakdown.
-     - The CI run: 25.4 minutes of wall time and 191 CPU-minutes on eight cores. The offset bench takes about
-       2.8 CPU-minutes a sample, not one.
+     - The CI run of d717c61: 26.4 minutes of wall time and 200 CPU-minutes on eight cores. The offset bench
+       takes 2.5 to 2.8 minutes a sample, not one.
    * - V7
      - The SDC's input delays for comp_p and comp_n are constants, so a slower extracted decision would pass
        decision_time while the timing still used the old arrival.

@@ -112,10 +112,13 @@ Trim step diluted on the extracted core
    - 0.3 um x 0.18 um fingers, tail 9 um (four 2.25 um fingers), kept: 0.85 to 0.91 mV at tt, 0.54 to 0.58 mV
      at ss_cold and 1.16 to 1.26 mV at ff_hot (4 samples each), residual ratio at most 0.51, decision time
      2.06 ns at ss_cold. The delay line's capacitor keeps the trim's finger (ten of 0.3 um x 0.18 um), and the
-     CI run's figures for every sample are in the README.
+     CI run's figures are in doc/trim.rst.
 
-   What is left: the step at ss_cold lies within 10% of its 0.5 mV floor, because of the temperature and the
-   inversion edge above; a wider margin needs a trim element whose capacitance does not depend on the bias.
+   These design points had the memory fix of the next entry with its first, 0.15 um / 0.13 um, reset devices. What
+   is left: in the CI run of the kept design the step at ff_hot left the 0.5 to 1.5 mV window in 3 of 20 samples
+   and the residual exceeded 0.6 of the step in 7 of 20 samples at ss_cold (``doc/trim.rst``). The mean step grows
+   2.1 times from ss_cold to ff_hot, because of the temperature and the inversion edge above, so a wider margin
+   needs a trim element whose capacitance does not depend on the bias.
 
 Threshold that follows the decisions before it
    On the extracted core at tt with no mismatch and trim code 32, a 1 mV differential held for six cycles gave
@@ -210,6 +213,17 @@ Stress deck saw the worst turn-on on one side only
    The first ``sampler_stress`` tracked twice, so only topn started a tracking phase at 0 V with its input at
    0.8 V, and the main switch of the p side never saw that case. Fix: a third tracking phase, after which both
    main switches report the same gate-to-drain peak.
+
+Offset deck stopped on its time step
+   At ff_hot, mismatch sample 12, ngspice stopped 173 ns into the calibration with a time step too small, so the
+   bench had no calibration to read and failed. The same deck with reltol=1e-4 runs through. Fix: the bench
+   reruns a deck that stopped on its time step once with reltol=1e-4 and prints ``tightened_reruns``; the
+   default stays, because the tighter deck takes about 2.4 times as long. Seen with that rerun, and not
+   settled: with reltol=1e-4 the thresholds of ff_hot samples 1, 3, 4 and 10 at their found codes moved by 0.2
+   to 0.5 mV against the default tolerance (trimmed offsets of 0.51, 0.23, 0.51 and 0.30 mV became 0.008 mV),
+   while the steps between codes moved by under 0.08 mV, and samples 5 and 9 left a comparison with both
+   outputs high (a hanging latch), which the bench now reads as its bisection does. So the offset figures carry
+   a numerical uncertainty of up to about 0.5 mV that a study of the tolerances has not yet bounded.
 
 Safe operating limits
 ---------------------

@@ -41,8 +41,8 @@ The trim capacitors sit right below the pair's drains and right above the latch 
 short rows only. The gates of a trim row are joined on Metal1 along the generators' gate straps and are taken up
 once, at the end next to the axis. The delay line and the bias branch sit beside the tail, whose bias they copy or
 set, so tg, vd and nref stay within two channels. The rest of the phase generator sits above the bias band, on the
-far side of the tail from the pair. The bounding box is 53.8 um x 164.2 um, and signoff reports an area
-(core.area_um2) of 8834 um².
+far side of the tail from the pair. The bounding box is 50.2 um x 166.6 um, and signoff reports an area
+(core.area_um2) of 8370 um².
 
 The trim's sizes are read from the variables at the top of the script: the finger count of each bit's capacitor
 (``trim_cap_fingers``), its finger width and length (``trim_cap_w``, ``trim_cap_l``), the fingers in one row
@@ -102,7 +102,10 @@ that it couples equally into ip and in.
 Of the 24.2 fF on ip, about 9 fF lie within the trim's own device cells (0.14 fF a finger, from the gate
 contacts and straps over the n-well and beside the source and drain contacts of the 65 fingers), and 2 fF within
 the pair's six fingers. The wiring between the cells, the cs shields included, is about 13 fF. The 7.85 fF on vd
-include the gate straps of the 12 fingers of MCDL.
+include the gate straps of the 12 fingers of MCDL. These figures are from the first drawn core; with the
+trim's fingers at 0.18 um, MCDL at ten fingers and the reset devices of sp and sn, the extraction gives 24.9 fF
+on ip and on in, 7.6 fF on vd, 9.59 fF and 9.48 fF on lp and ln, and 6.55 fF and 6.45 fF on sp and sn
+(``signoff run signoff/core.toml --only drawn`` on the committed script).
 
 Matching
 --------
@@ -172,16 +175,17 @@ netlist (capacitance only).
 
 The planted fault ``tests/faults/core_lvs_swapped_gates.patch`` exchanges the gates of the two centre fingers of
 the pair in the script, and must fail lvs. The planted fault ``tests/faults/core_delay_cap_fourfold.patch`` draws
-and netlists XMCDL with 48 fingers instead of 12, so LVS still matches, and must fail decision_time. With it the
-extracted core decides wrongly at -1 mV at tt and ff_hot, because ip and in run out of headroom before the
-release, and decides in 2.46 ns at ss_cold.
+and netlists XMCDL with 40 fingers instead of 10, so LVS still matches, and must fail decision_time. With it the
+first drawn core (48 fingers instead of 12) decided wrongly at -1 mV at tt and ff_hot, because ip and in run
+out of headroom before the release, and decided in 2.46 ns at ss_cold.
 
 Results
 -------
 
-``signoff run -j 2 signoff/core.toml`` ends SIGNOFF PASS: zero errors in the kit's KLayout deck, an LVS match,
-decision_time met at every corner and both planted faults caught. The lu_b bench finds no far part. The figures
-of comparator_delay on the extracted core, from ``signoff sim signoff/lonca.toml comparator_delay``, are:
+``signoff run signoff/core.toml`` ends SIGNOFF PASS in the CI run of commit d717c61: zero errors in the kit's
+KLayout deck, an LVS match, decision_time met at every corner and both planted faults caught. The lu_b bench
+finds no far part. The figures of comparator_delay on the extracted core, from the same run of
+``signoff/lonca.toml``, are:
 
 .. list-table::
    :header-rows: 1
@@ -193,32 +197,33 @@ of comparator_delay on the extracted core, from ``signoff sim signoff/lonca.toml
      - output_hold_ns
      - clear_margin_ns
    * - tt
-     - 1.08
-     - 0.76
-     - 0.58
-     - 4.07
-     - 0.22
+     - 1.17
+     - 0.80
+     - 0.65
+     - 1.80
+     - 2.52
    * - ss_cold
-     - 1.89
-     - 1.18
-     - 0.48
-     - 4.70
-     - 0.27
+     - 2.07
+     - 1.23
+     - 0.52
+     - 2.69
+     - 2.32
    * - ff_hot
-     - 0.73
-     - 0.54
-     - 0.62
-     - 3.77
-     - 0.17
+     - 0.80
+     - 0.57
+     - 0.69
+     - 1.39
+     - 2.58
 
-``signoff/core.toml``, which simulates the kit's buffers from their layout, gives 1.07 ns, 1.89 ns and 0.73 ns.
-comparator_noise on the extracted core gives 0.185 mV rms and a pair gm/gds of 53 at release at ss_cold, and
-0.257 mV rms and 25 at ff_hot.
+``signoff/core.toml``, which simulates the kit's buffers from their layout, gives 1.17 ns, 2.07 ns and 0.80 ns.
+comparator_noise gives 0.178 mV rms and a pair gm/gds of 48.6 at release at ss_cold, and 0.246 mV rms and 14.6
+at ff_hot. The hold time is shorter than on the first drawn core (4.07, 4.70 and 3.77 ns), because the outputs
+are now cleared in reset, after the delay line's reset, rather than at the next falling edge.
 
 The window tracks the integration because the delay node carries a similar share of wiring as ip and in:
-XMCDL has 12 fingers of the trim's size and XMPDL is 3/8 of the tail. R1 is 9 um, so the tail current is
+XMCDL has 10 fingers of the trim's size and XMPDL is a third of the tail (9 um). R1 is 9 um, so the tail current is
 larger than the schematic alone would need, and the latch inputs (4 um) and the hold stage's pull-ups on outp
-and outn (1.5 um) are sized for the drawn lp, ln, outp and outn. At balance, ip ends about 2.3 mV above in at
+and outn (1.5 um) are sized for the drawn lp, ln, outp and outn. On the first drawn core, at balance, ip ended about 2.3 mV above in at
 release at ss_cold and ff_hot on the extracted core (0.1 mV on the schematic), which the trim takes out with
 the rest of the offset.
 

@@ -25,8 +25,8 @@ at tt against 1.2 mV on the schematic. The step also rises with temperature (I/g
 inversion) and falls where ip comes close to the inversion edge at the end of the window, which is at ss_cold.
 The design points tried on the extracted core are listed in ``doc/failures.rst`` (trim step diluted on the
 extracted core). The kept one has fingers of 0.3 um x 0.18 um and a tail of 9 um (2.25 times its reference),
-which keeps the pre-amplifier's common mode at release and the decision time at ss_cold near their values
-before the change.
+which keeps the pre-amplifier's common mode at release within 0.07 V of the first drawn core's (0.65, 0.52 and
+0.69 V at tt, ss_cold and ff_hot) and the decision time at ss_cold at 2.07 ns.
 
 Figures of the offset bench
 ---------------------------
@@ -37,13 +37,66 @@ offset, the offset at 32, the step between the found code and its neighbour (``l
 from 0 to 63 and the residual over the local step. The rows offset_trimmed (the specification's),
 trim_residual_ratio (at most 0.6) and trim_step_found (0.5 to 1.5 mV) hold them for 20 samples at each corner.
 
-The figures of the CI run are in the README.
+The CI run of commit d717c61 gave, for 20 mismatch samples at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trimmed offset, worst (mV; at most 1.5)
+     - 0.45
+     - 0.49
+     - 0.49
+   * - offset at code 32, worst (mV; reported)
+     - 8.67
+     - 7.27
+     - 9.14
+   * - step at the found code (mV; 0.5 to 1.5)
+     - 0.85 to 1.18
+     - 0.54 to 0.62
+     - 0.30 to 1.63, three outside
+   * - mean step from 0 to 63 (mV)
+     - 0.86 to 0.88
+     - 0.56 to 0.57
+     - 1.16 to 1.19
+   * - range about code 32, nearer end (mV)
+     - 26.6 to 27.6
+     - 17.0 to 17.7
+     - 35.5 to 36.8
+   * - residual over the step, worst (at most 0.6)
+     - 0.51
+     - 0.88, seven over 0.6
+     - 0.58
+   * - calibration clocks
+     - 42
+     - 42
+     - 42
+
+The worst trimmed offset leaves at least 1.0 mV to the specification's limit, and the range covers the largest
+offset at code 32 more than twice over. Two of the trim's own figures miss:
+
+- At ff_hot the step at the found code leaves the window in three samples: 1.55 and 1.63 mV (samples 6 and 4),
+  and 0.30 mV (sample 3), which is far from every other step at ff_hot and is not analysed.
+- At ss_cold the logic's search ends one code from the code with the smallest residual in seven samples, which
+  leaves 0.60 to 0.88 of the step. At tt and ff_hot it never does. The cause is not analysed. At ss_cold a tenth
+  of the step is about 0.06 mV, and a comparison that close to the threshold is still resolving at the rising
+  edge there, so undecided votes near the end of the search are one candidate.
+
+The step is two fingers over the whole capacitance of ip, times the pre-amplifier's I/gm. Its mean rises from
+0.56 mV at ss_cold to 1.17 mV at ff_hot, 2.1 times, which leaves about 12% in each direction for mismatch inside
+a 3:1 window; the trim's own mismatch spreads the steps at ff_hot by more than that. Both rows stand in
+``signoff/pending``. Closing them needs a trim element whose capacitance does not follow the bias, or a
+pre-amplifier whose I/gm does not follow temperature.
 
 Runs outside CI
 ---------------
 
 Each of these was run once on the design as committed, with the command given, on the extracted core. None of
-them is in CI.
+them is in CI. The half-step sign bench (``trim_sign``, known offsets of +0.3 and -0.3 step during a second
+search) was not run on this design.
 
 Whole transfers
 ~~~~~~~~~~~~~~~
@@ -64,27 +117,60 @@ command bench in a configuration that includes ``signoff/lonca.toml`` and adds a
      - Largest step (mV, into code)
      - Steps outside 0.5 to 1.5 mV
    * - ff_hot, 1
-     - 35.69, -38.97
-     - 0.84 (53, 6, 8)
-     - 1.51 (5, 7)
-     - two, 1.506 and 1.506 mV
-   * - ff_hot, 2
-     - 37.96, -36.40
-     - 0.84 (48)
-     - 1.54 (32)
-     - one, 1.541 mV at the 31 to 32 carry
-   * - ss_cold, 1
-     - 15.77, -19.51
-     - 0.498 (45, 57, 59, 63)
-     - 0.65 (16)
-     - four, 0.498 mV
-   * - ss_cold, 2
-     - 16.36, -18.85
-     - 0.53 (4, 19)
-     - 0.76 (32)
+     - 34.70, -39.12
+     - 1.13 (most codes)
+     - 1.46 (60)
      - none
+   * - ff_hot, 2
+     - 43.21, -30.25
+     - 1.00 (16, 48)
+     - 1.62 (32)
+     - one, 1.62 mV at the 31 to 32 carry
+   * - ss_cold, 1
+     - 16.24, -19.07
+     - 0.52 (8, 24 and seven more)
+     - 0.64 (48)
+     - none
+   * - ss_cold, 2
+     - 21.18, -13.88
+     - 0.46 (60)
+     - 0.74 (32)
+     - one, 0.46 mV into code 60
 
-So the whole transfer stays inside the 0.5 to 1.5 mV window within the bisection's resolution in two of the
-four, and misses it by up to 0.04 mV (the 31 to 32 carry at ff_hot) and by 0.002 mV at ss_cold.
+These ran on commit d717c61. Two of the four transfers stay inside the window, and the other two leave it once
+each, at ff_hot at the largest carry and at ss_cold at the 59 to 60 step.
 
-The fresh draw of 20 samples a corner with another seed has not been run on this design yet.
+Fresh draw
+~~~~~~~~~~
+
+``signoff sim signoff/lonca.toml comparator_offset --corner tt,ss_cold,ff_hot --seed 7 -j 5`` on commit d717c61
+drew 20 other mismatch samples at each corner (samples 70001 to 70020). No run failed; one ff_hot sample needed
+the bench's rerun with reltol=1e-4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trimmed offset, worst (mV; at most 1.5)
+     - 0.43
+     - 0.46
+     - 0.57
+   * - offset at code 32, worst (mV)
+     - 5.86
+     - 4.92
+     - 7.73
+   * - step at the found code (mV; 0.5 to 1.5)
+     - 0.81 to 1.12
+     - 0.498 to 0.83, two at 0.498
+     - 1.03 to 1.49
+   * - residual over the step, worst (at most 0.6)
+     - 0.49
+     - 0.83, six over 0.6
+     - 0.48
+
+The fresh draw confirms the CI run's picture: the trimmed offset leaves at least 0.9 mV to the limit at every
+corner, and the residual over the step misses at ss_cold in six of 20 samples. The step misses the window by
+0.002 mV at ss_cold in two samples, and stays inside it at ff_hot in this draw.

@@ -54,7 +54,7 @@ sg13g2_buf_2.
 
 ## Results
 
-The figures below come from the CI run of commit 272fd87 in a clean clone (`make test`, which runs `signoff run`
+The figures below come from the CI run of commit d717c61 in a clean clone (`make test`, which runs `signoff run`
 on `signoff/core.toml` and `signoff/lonca.toml`). The core is extracted from its layout, the other blocks are
 schematics with junction areas and estimated wire loads, and the model rows have no model to run yet. The
 transient benches have no device noise.
@@ -62,15 +62,16 @@ transient benches have no device noise.
 `signoff run signoff/core.toml` ends SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, decision_time
 at every corner on the extracted core, and both planted faults caught (two gates of the pair exchanged in the
 layout, which fails lvs; the delay line's capacitor four times too large in the schematic and the layout, which
-fails decision_time). The core's area is 8836 um2 (53.8 um x 164.2 um).
+fails decision_time). The core's area is 8370 um2 (50.2 um x 166.6 um). `signoff run signoff/lonca.toml` ends
+SIGNOFF OPEN: every row that fails stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| decision time, 1 mV | at most 2.5 ns | 1.08 | 1.89 | 0.73 | comparator_delay | extracted core | met |
-| comparator noise | at most 0.8 mV rms | 0.22 | 0.19 | 0.26 | comparator_noise (.noise estimate) | schematic pair at the extracted core's bias | met |
-| offset after trim search | at most 1.5 mV | | | | comparator_offset | extracted core | not measured, open (below) |
-| offset before trim (reported) | none | | | | comparator_offset | extracted core | not measured, open |
-| dc linearity, eight inputs | at most 3 LSB | 1.47 | 1.29 | 2.41 | adc_dc | extracted core, schematics | met |
+| decision time, 1 mV | at most 2.5 ns | 1.17 | 2.07 | 0.80 | comparator_delay | extracted core | met |
+| comparator noise | at most 0.8 mV rms | 0.21 | 0.18 | 0.25 | comparator_noise (.noise estimate) | schematic pair at the extracted core's bias | met |
+| offset after trim search, worst of 20 samples | at most 1.5 mV | 0.45 | 0.49 | 0.49 | comparator_offset | extracted core | met |
+| offset before trim, worst of 20 (reported) | none | 8.67 | 7.27 | 9.14 | comparator_offset | extracted core | reported |
+| dc linearity, eight inputs | at most 3 LSB | 0.37 | 0.34 | 0.17 | adc_dc | extracted core, schematics | met |
 | power, supply and reference | at most 0.4 mW | | | | adc_dc | | not built: the routed logic's power is missing |
 | SNDR near 4.9 MHz, stretch 55 dB | at least 53 dB | | | | model | model | not built |
 | model against transistors | at most 1 LSB | | | | agreement | model | not built |
@@ -79,44 +80,50 @@ fails decision_time). The core's area is 8836 um2 (53.8 um x 164.2 um).
 | setup and hold slack, route violations | at least 0 ns, 0 | | | | flow | routed logic | not built |
 
 The offset bench runs the logic's own calibration through d_cosim on each mismatch sample's core and then
-bisects the input at the code that the logic found. On the extracted core the same code measures thresholds up to
-3 mV apart in different frames, so the residual leaves the bench's bracket, and the offset rows stand in
-`signoff/pending`. The cause found so far is a threshold that follows the comparator's last decision by more
-than 0.5 mV on the extracted core (`doc/failures.rst`). On the schematic the same bench gives 0.01 to 0.51 mV after
-the search at tt (two samples).
+bisects the input at the code that the logic found, at its neighbour, at 32, 0 and 63 (`doc/trim.rst`). The
+first drawn core's threshold followed its last decision by more than 0.5 mV, because the hold stage was cleared
+inside the amplification window and the latch's inner nodes were not reset; both are mended, and what is left is
+under 0.1 mV (`doc/failures.rst`). The same fix brought the dc linearity from 1.47, 1.29 and 2.41 LSB to the
+figures above. A deck that ngspice stops on its time step is rerun once with reltol=1e-4; no run of this CI run
+needed it. Runs with reltol=1e-4 moved some thresholds at their found codes by up to 0.5 mV, which is written
+down in `doc/failures.rst` as not settled.
 
 The project's own rows come from the reviews of the plan and from the same run. The cdac and sampler stress rows
 are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-| --- | --- | --- | --- | --- | --- |
-| differential step, hi8 alone | -0.4 to -0.368 V | -0.390 | -0.391 | -0.389 | cdac_pair |
-| differential step, lo8 alone | 0.368 to 0.4 V | 0.390 | 0.391 | 0.389 | cdac_pair |
-| common-mode move, hi8 and lo8 | within 1 mV | 0.039 | 0.047 | 0.032 | cdac_pair |
-| bit 8 settling to a quarter LSB | at most 2 ns | 0.68 | 0.92 | 0.59 | cdac_pair |
-| sampler on-resistance, 0 to 0.8 V | at most 1000 ohm | 499 | 712 | 442 | sampler_ron |
-| held difference lost on an input jump | at most 0.4 mV | 0.006 | 0.007 | 0.34 | sampler_hold |
-| sampler VGS, VGD, VDS | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress |
-| sampler VGB (channel not inverted), VDB, VSB | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress |
-| comparator output held after the rising edge | at least 1 ns | 4.07 | 4.70 | 3.77 | comparator_delay (extracted) |
-| comparator output cleared before the next release | at least 0.1 ns | 0.22 | 0.27 | 0.17 | comparator_delay (extracted) |
-| input pair gm/gds at latch release | at least 10 | 40.9 | 53.3 | 24.9 | comparator_noise |
-| N+ parts farther than 20 um from a tie (LU.b) | 0 | 0 | | | lu_b (drawn core) |
-| co-simulated logic with a stand-in comparator, misses | 0 | 0 | 0 | 0 | cosim_smoke |
+| row | limit | tt | ss_cold | ff_hot | bench | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| differential step, hi8 alone | -0.4 to -0.368 V | -0.390 | -0.391 | -0.389 | cdac_pair | met |
+| differential step, lo8 alone | 0.368 to 0.4 V | 0.390 | 0.391 | 0.389 | cdac_pair | met |
+| common-mode move, hi8 and lo8 | within 1 mV | 0.039 | 0.047 | 0.032 | cdac_pair | met |
+| bit 8 settling to a quarter LSB | at most 2 ns | 0.68 | 0.92 | 0.59 | cdac_pair | met |
+| sampler on-resistance, 0 to 0.8 V | at most 1000 ohm | 499 | 712 | 442 | sampler_ron | met |
+| held difference lost on an input jump | at most 0.4 mV | 0.006 | 0.007 | 0.34 | sampler_hold | met |
+| sampler VGS, VGD, VDS | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress | met |
+| sampler VGB (channel not inverted), VDB, VSB | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress | met |
+| comparator output held after the rising edge | at least 1 ns | 1.80 | 2.69 | 1.39 | comparator_delay (extracted) | met |
+| comparator output cleared before the next release | at least 0.1 ns | 2.52 | 2.32 | 2.58 | comparator_delay (extracted) | met |
+| input pair gm/gds at latch release | at least 10 | 32.4 | 48.6 | 14.6 | comparator_noise | met |
+| residual over the step at the found code, worst of 20 | at most 0.6 | 0.51 | 0.88 | 0.58 | comparator_offset (extracted) | missed at ss_cold in 7 samples, open |
+| trim step at the found code, range of 20 | 0.5 to 1.5 mV | 0.85 to 1.18 | 0.54 to 0.62 | 0.30 to 1.63 | comparator_offset (extracted) | missed at ff_hot in 3 samples, open |
+| N+ parts farther than 20 um from a tie (LU.b) | 0 | 0 | | | lu_b (drawn core) | met |
+| co-simulated logic with a stand-in comparator, misses | 0 | 0 | 0 | 0 | cosim_smoke | met |
 
-The measured full scale is 1.55 V p-p at tt (660.5 codes/V in adc_dc, alpha 0.97). adc_dc prints 0.129 mW of
-analog supply power and 0.010 mW of reference power at tt, without the logic. The fit errors are larger than the
-first cut's schematic figures (0.30, 0.43 and 0.50 LSB), which is consistent with the comparator's
-decision-dependent threshold on the extracted core, and ff_hot leaves 0.6 LSB to the limit. The trim step on the extracted core is
-about 0.6 mV at tt against 1.2 mV on the schematic, because ip and in each carry 24 fF of wiring. The crossings of
-the supply and temperature ranges were run once on the first cut's schematics (`doc/crossings.rst`), and the
-redesigned sampler's stress at the crossings afterwards.
+The measured full scale is 1.55 V p-p at tt (658.9 codes/V in adc_dc). adc_dc prints 0.178 mW of analog supply
+power and 0.010 mW of reference power at tt without the logic (0.128 and 0.237 mW of supply power at ss_cold and
+ff_hot), against 0.129 mW at tt with the first drawn core; the share of the wider tail, the reset of the latch's
+inner nodes and the slower clear edges in that rise has not been separated. The trim's fingers were lengthened
+from 0.15 um to 0.18 um and the pre-amplifier's tail widened from 8 um to 9 um on the drawn core, which took the
+step from 0.57 mV to about 0.87 mV at tt; its step still grows 2.1 to 2.4 times from ss_cold to ff_hot, so the
+step row misses at ff_hot (`doc/trim.rst`). The crossings of the supply and temperature ranges were run on the
+first cut's schematics, and the block benches again on this core with no mismatch, where every row was met;
+adc_dc at the slowest crossing was not run again (`doc/crossings.rst`).
 
-The CI run took 25.4 minutes of wall time and 191 CPU-minutes on eight cores, in a clean clone with an empty HOME.
+The CI run took 26.4 minutes of wall time and 200 CPU-minutes on eight cores, in a clean clone with an empty HOME.
 The build (netlists, the co-simulation library and the layout) takes under two minutes. Of `signoff run` on the
-converter (25 minutes), the three adc_dc runs take about 13 minutes each and start first, and the 60 runs of
-comparator_offset take about 2.8 CPU-minutes each, against the plan's one. The core's configuration (DRC, LVS,
-three comparator_delay runs and two faults) runs beside it in about five minutes.
+converter (26 minutes), the three adc_dc runs start first and take 13 to 14 minutes each, and the 60 runs of
+comparator_offset take 2.5 to 2.8 minutes each, against the plan's one CPU-minute. The core's configuration (DRC, LVS,
+three comparator_delay runs and two faults) runs beside it in about four minutes.
 
 ## Sign-off
 
@@ -153,7 +160,7 @@ machine.
 | `benches/` | ngspice decks, the logic-driven offset bench and the half-step sign bench |
 | `scripts/` | the straight-line fit used by adc_dc, the LU.b measurement and the trim's transfer |
 | `tests/` | unit tests and the project's test inputs (`tests/cases/`) |
-| `doc/` | design review, logic, layout and crossings documents, failure log, and the layout picture with its script |
+| `doc/` | design review, logic, layout, trim and crossings documents, failure log, and the layout picture with its script |
 | `design/gen/` | the script that writes the cdac schematic, a regular array; the schematic says so |
 | `crossings/` | the configuration of the crossings and its make rules |
 | `signoff/` | the configurations, the locked rows and the pending list |
