@@ -36,7 +36,7 @@ def circuit(header, netlist, cells):
         "cdacn inn 0 1.9p",
         "xloadp loadp outp vdd 0 sg13g2_buf_1",
         "xloadn loadn outn vdd 0 sg13g2_buf_1",
-        ".option method=gear klu",
+        offset.OPTIONS,
         "",
     ]
     return lines

@@ -93,21 +93,21 @@ are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| differential step, hi8 alone | -0.4 to -0.368 V | -0.390 | -0.391 | -0.389 | cdac_pair | met |
-| differential step, lo8 alone | 0.368 to 0.4 V | 0.390 | 0.391 | 0.389 | cdac_pair | met |
-| common-mode move, hi8 and lo8 | within 1 mV | 0.039 | 0.047 | 0.032 | cdac_pair | met |
-| bit 8 settling to a quarter LSB | at most 2 ns | 0.68 | 0.92 | 0.59 | cdac_pair | met |
-| sampler on-resistance, 0 to 0.8 V | at most 1000 ohm | 499 | 712 | 442 | sampler_ron | met |
-| held difference lost on an input jump | at most 0.4 mV | 0.006 | 0.007 | 0.34 | sampler_hold | met |
-| sampler VGS, VGD, VDS | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress | met |
-| sampler VGB (channel not inverted), VDB, VSB | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress | met |
+| differential step, hi8 alone | -0.4 to -0.368 V | -0.390 | -0.391 | -0.389 | cdac_pair (schematic) | met |
+| differential step, lo8 alone | 0.368 to 0.4 V | 0.390 | 0.391 | 0.389 | cdac_pair (schematic) | met |
+| common-mode move, hi8 and lo8 | within 1 mV | 0.039 | 0.047 | 0.032 | cdac_pair (schematic) | met |
+| bit 8 settling to a quarter LSB | at most 2 ns | 0.68 | 0.92 | 0.59 | cdac_pair (schematic) | met |
+| sampler on-resistance, 0 to 0.8 V | at most 1000 ohm | 499 | 712 | 442 | sampler_ron (schematic) | met |
+| held difference lost on an input jump | at most 0.4 mV | 0.006 | 0.007 | 0.34 | sampler_hold (schematic) | met |
+| sampler VGS, VGD, VDS | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress (schematic) | met |
+| sampler VGB (channel not inverted), VDB, VSB | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress (schematic) | met |
 | comparator output held after the rising edge | at least 1 ns | 1.80 | 2.69 | 1.39 | comparator_delay (extracted) | met |
 | comparator output cleared before the next release | at least 0.1 ns | 2.52 | 2.32 | 2.58 | comparator_delay (extracted) | met |
-| input pair gm/gds at latch release | at least 10 | 32.4 | 48.6 | 14.6 | comparator_noise | met |
+| input pair gm/gds at latch release | at least 10 | 32.4 | 48.6 | 14.6 | comparator_noise (schematic pair at the extracted bias) | met |
 | residual over the step at the found code, worst of 20 | at most 0.6 | 0.51 | 0.88 | 0.58 | comparator_offset (extracted) | missed at ss_cold in 7 samples, open |
 | trim step at the found code, range of 20 | 0.5 to 1.5 mV | 0.85 to 1.18 | 0.54 to 0.62 | 0.30 to 1.63 | comparator_offset (extracted) | missed at ff_hot in 3 samples, open |
 | N+ parts farther than 20 um from a tie (LU.b) | 0 | 0 | | | lu_b (drawn core) | met |
-| co-simulated logic with a stand-in comparator, misses | 0 | 0 | 0 | 0 | cosim_smoke | met |
+| co-simulated logic with a stand-in comparator, misses | 0 | 0 | 0 | 0 | cosim_smoke (logic and kit buffers) | met |
 
 The measured full scale is 1.55 V p-p at tt (658.9 codes/V in adc_dc). adc_dc prints 0.178 mW of analog supply
 power and 0.010 mW of reference power at tt without the logic (0.128 and 0.237 mW of supply power at ss_cold and
