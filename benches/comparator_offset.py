@@ -20,8 +20,10 @@ STEP_LIMIT = 1e-3
 # or within two steps of a coarser bisection: at ss_cold one 40 uV from it was still resolving at
 # the read, and the plan allows slow decisions within about 1 mV of the threshold
 UNDECIDED_BAND = 0.2e-3
-OPTIONS = ".option method=gear klu"
-# reltol=1e-4 takes about twice as long, so it is used only to rerun a deck that stopped on its time step
+# at ff_hot the default reltol of 1e-3 moved a threshold by up to 0.75 mV with the decisions before it, and
+# misled the search by several codes; 3e-4 leaves under 0.1 mV and takes 1.4 times as long
+OPTIONS = ".option method=gear reltol=3e-4 klu"
+# reltol=1e-4 takes 1.3 times as long again, so it is used only to rerun a deck that stopped on its time step
 TIGHT_OPTIONS = ".option method=gear reltol=1e-4 klu"
 # a 60 ps step limit gave the offsets of a 20 ps one within the bisection's resolution,
 # and 80 ps left comparisons undecided
@@ -55,9 +57,19 @@ def kit_cells(workdir, names=KIT_CELLS):
     return path
 
 
-# ngspice does not expand $ROOT, so the logic's file is copied with the path written in
+# ngspice does not expand $ROOT, so the logic's file is copied with the path written in. The bench leaves
+# sample and the DAC's controls open, so their output buffers are left out, which saves a sixth of the run.
+OPEN_OUTPUTS = re.compile(r"^xout_(sample|hi\d|lo\d) ")
+OPEN_BUFFERS = 19
+
+
 def logic_file(workdir):
-    text = (ROOT / "design/lonca_logic.spice").read_text().replace("$ROOT", str(ROOT))
+    lines = (ROOT / "design/lonca_logic.spice").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    kept = [line for line in lines if not OPEN_OUTPUTS.match(line)]
+    if len(lines) - len(kept) != OPEN_BUFFERS:
+        raise OffsetError("the logic's wrapper has %d buffers on sample, hi and lo, not %d"
+                          % (len(lines) - len(kept), OPEN_BUFFERS))
+    text = "\n".join(kept) + "\n"
     library = ROOT / "build/cosim/lonca_cosim.so"
     if not library.is_file():
         raise OffsetError("no %s, run make cosim" % library)

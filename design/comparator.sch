@@ -107,11 +107,12 @@ C {lab_pin.sym} 1000 -120 0 0 {name=l17 lab=lat}
 N 1040 -200 1040 -150 {lab=vdd}
 N 1040 -90 1040 -80 {lab=lp}
 N 1040 -80 1160 -80 {lab=lp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -120 0 0 {name=MPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cross-coupled latch} 1170 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -120 0 0 {name=MPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled latch, 2u: the search's votes
+at ss_cold resolve before the rising edge} 1170 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1160 -120 0 1 {name=l18 lab=vdd}
 N 1160 -200 1160 -150 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -120 0 1 {name=MPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -120 0 1 {name=MPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -120 0 0 {name=l19 lab=vdd}
 N 1280 -200 1280 -150 {lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -120 0 1 {name=MPPB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -122,9 +123,9 @@ N 1420 -90 1420 -80 {lab=ln}
 N 1420 -80 1280 -80 {lab=ln}
 N 1160 -90 1160 -30 {lab=lp}
 N 1280 -90 1280 -30 {lab=ln}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 0 {name=MNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 0 {name=MNA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 0 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 1 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 1 {name=MNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=vss}
 N 1120 -120 1100 -120 {lab=ln}
 N 1100 -120 1100 0 {lab=ln}

@@ -151,6 +151,33 @@ Threshold that follows the decisions before it
    the same decisions after either history, so what is left of the memory is under 0.1 mV. These memory decks
    ran outside CI with ``signoff sim`` on the extracted core, and they are not committed.
 
+Late votes at the end of the search at ss_cold
+   In the CI run of commit d717c61 the residual exceeded 0.6 of the step in 7 of 20 samples at ss_cold, and
+   never at tt or ff_hot. The offsets of ss_cold samples 1 to 4 at their found codes and the next ones, with cal
+   high and with cal low, showed that the half step was right (0.28 mV against a 0.56 mV step in sample 2), but
+   that the search had dropped a code whose threshold with cal high was still on the keep side by 0.10 to
+   0.23 mV. In sample 2 the comparisons at code 38 (0.23 mV from the threshold) reached half the supply 3.06 ns
+   after the falling edge, 64 ps before the rising edge that the logic samples on, so the logic read them as
+   undecided, and an undecided vote counts as drop. The search then lands one code low whenever the last kept
+   threshold lies within that late band, about 0.25 mV or 0.45 of a step at ss_cold, which moves the residual
+   up to 0.95 of a step. No rule for the undecided votes can mend this, because a vote that does not resolve
+   carries no sign: keeping on a tie only moves the misses to the other side of the step. Attempts, each on the
+   extracted core with ss_cold samples 1 to 4:
+
+   - A shorter window through a smaller delay-line capacitor (7 and 8 fingers in place of 10): the window at
+     ss_cold fell only from 1.23 ns to 1.16 and 1.19 ns and the decision time from 2.07 ns to 2.04 and
+     2.05 ns, because the capacitor is a small part of the line's load. Not taken.
+   - Undecided votes counted as keep in the logic: the four samples ended on their best codes, but by the
+     argument above a sample whose last threshold lies just on the drop side would now land one code high.
+     Not taken.
+   - Cross-coupled latch devices (MPA, MPB, MNA, MNB) of 2 um in place of 1 um: the regeneration time constant
+     at ss_cold fell from about 0.27 ns to 0.18 ns (decisions at 1, 0.25 and 0.06 mV from the threshold of the
+     nominal core, 2.02, 2.29 and 2.48 ns before, 1.93, 2.11 and 2.23 ns after), the decision time at ss_cold
+     from 2.07 ns to 1.96 ns, and the four samples ended on the codes with the smallest residual, with the
+     search resolving a threshold 0.023 mV from zero. Kept. 3 um gave 1.95 ns and the same codes, for more
+     latch current and area, and was not taken.
+   The latch's layout rows grew with it, and the core's area rose from 8370 um2 to 8445 um2.
+
 Undecided comparisons on the threshold
    The offset bench stopped at any comparison with neither output high. In a bisection the input comes within
    microvolts of the threshold, and at ss_cold such a comparison is still resolving at the rising edge (62 uV
@@ -223,7 +250,24 @@ Offset deck stopped on its time step
    to 0.5 mV against the default tolerance (trimmed offsets of 0.51, 0.23, 0.51 and 0.30 mV became 0.008 mV),
    while the steps between codes moved by under 0.08 mV, and samples 5 and 9 left a comparison with both
    outputs high (a hanging latch), which the bench now reads as its bisection does. So the offset figures carry
-   a numerical uncertainty of up to about 0.5 mV that a study of the tolerances has not yet bounded.
+   a numerical uncertainty of up to about 0.5 mV that a study of the tolerances has not yet bounded. It is
+   bounded in the next entry.
+
+Thresholds that follow the decisions before them at ff_hot
+   At ff_hot the offsets of a sample did not repeat: one code's threshold differed by 0.11 mV between two frames of
+   one run (sample 3), and the CI run's steps at the found code of 0.30, 1.55 and 1.63 mV lay far from the others. A
+   bisection at the found code in which every point followed two comparisons at +2.5 mV, and another after -2.5 mV,
+   gave thresholds 0.34, 0.75 and 0.40 mV apart in ff_hot samples 1 to 3 with the default reltol of 1e-3, and 0.05,
+   0.14 and 0.05 mV apart with reltol=1e-4. A nominal core run node by node after the two histories showed no
+   difference above 0.02 mV at the start of amplification, so the memory was the integration's, not the circuit's.
+   With the default tolerance the search itself went astray: in one sample on the 2 um latch it ended 2.0 mV from
+   the threshold, against 0.05 mV with reltol=3e-4 (0.008 mV with 1e-4 and a 150 ps step limit). Fix: the offset
+   bench runs at reltol=3e-4, which leaves the histories under 0.1 mV apart (0.08 mV in samples 1 and 2) and the
+   trimmed offsets within 0.07 mV of those at 1e-4, and takes 1.4 times as long. To pay for it the bench leaves out
+   the logic wrapper's 19 output buffers on pins it leaves open (sample and the DAC's controls), which gave the same
+   figures and saved a sixth of the run (174 s to 144 s a sample at ff_hot). A 150 ps step limit saved another 8%
+   but moved the step at the found code by 0.08 mV, so the 60 ps limit stays. These runs were made outside CI with
+   ``signoff sim`` on the extracted core, from the ``comparator_offset`` bench's own functions.
 
 Safe operating limits
 ---------------------

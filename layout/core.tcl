@@ -168,8 +168,8 @@ set latch_n [segment n vss {
     {comp_mnhpba n 0.5 0.13 1 hqn clrb xhpb}
     {comp_mnhpb n 0.5 0.13 1 xhp hqn vss}
     {comp_mnhpa n 0.5 0.13 1 outp ln xhp}
-    {comp_mna n 1 0.13 1 lp ln sp}
-    {comp_mnb n 1 0.13 1 sn lp ln}
+    {comp_mna n 2 0.13 1 lp ln sp}
+    {comp_mnb n 2 0.13 1 sn lp ln}
     {comp_mnhna n 0.5 0.13 1 xhn lp outn}
     {comp_mnhnb n 0.5 0.13 1 vss hqp xhn}
     {comp_mnhnba n 0.5 0.13 1 xhnb clrb hqp}
@@ -181,8 +181,8 @@ set latch_p [segment p vdd {
     {comp_mphpb p 0.5 0.13 1 outp hqn vdd}
     {comp_mphpa p 1.5 0.13 1 vdd ln outp}
     {comp_mppa p 0.5 0.13 1 lp lat vdd}
-    {comp_mpa p 1 0.13 1 vdd ln lp}
-    {comp_mpb p 1 0.13 1 ln lp vdd}
+    {comp_mpa p 2 0.13 1 vdd ln lp}
+    {comp_mpb p 2 0.13 1 ln lp vdd}
     {comp_mppb p 0.5 0.13 1 vdd lat ln}
     {comp_mphna p 1.5 0.13 1 outn lp vdd}
     {comp_mphnb p 0.5 0.13 1 vdd hqp outn}

@@ -268,3 +268,31 @@ def test_late_decision_is_read_as_the_deck_reads_it():
     used[0][1:3] = [0.55, 0.3]
     with pytest.raises(offset.OffsetError, match="undecided"):
         offset.threshold(used, VDD, "residual")
+
+
+def fake_root(tmp_path, text):
+    (tmp_path / "design").mkdir(parents=True)
+    (tmp_path / "design/lonca_logic.spice").write_text(text)
+    (tmp_path / "build/cosim").mkdir(parents=True)
+    (tmp_path / "build/cosim/lonca_cosim.so").write_text("")
+    return tmp_path
+
+
+def test_open_outputs_lose_their_buffers_and_the_rest_stay(monkeypatch, tmp_path):
+    wrapper = (Path(__file__).resolve().parent.parent / "design/lonca_logic.spice").read_text()
+    monkeypatch.setattr(offset, "ROOT", fake_root(tmp_path / "root", wrapper))
+    (tmp_path / "run").mkdir()
+    text = offset.logic_file(tmp_path / "run").read_text()
+    assert "xout_sample" not in text and "xout_hi8" not in text and "xout_lo0" not in text
+    for name in ["xout_cal", "xout_comp_en"] + ["xout_trim%d" % k for k in range(6)]:
+        assert name + " " in text
+    assert "$ROOT" not in text and str(tmp_path / "root") in text
+
+
+def test_wrapper_with_other_buffers_fails(monkeypatch, tmp_path):
+    wrapper = (Path(__file__).resolve().parent.parent / "design/lonca_logic.spice").read_text()
+    changed = wrapper.replace("xout_lo0 lo0 a_lo0 vdd vss sg13g2_buf_2\n", "")
+    monkeypatch.setattr(offset, "ROOT", fake_root(tmp_path / "root", changed))
+    (tmp_path / "run").mkdir()
+    with pytest.raises(offset.OffsetError, match="18 buffers"):
+        offset.logic_file(tmp_path / "run")
