@@ -61,7 +61,8 @@ xlogic clk rst_n outp outn sample cal comp_en hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi
 + lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 trim5 trim4 trim3 trim2 trim1 trim0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid cal_done vdd 0 lonca_logic
 
-.option method=gear reltol=1e-4
+* reltol=3e-4 gave the codes, fit and power of 1e-4 at tt and ss_cold in 70% of the time
+.option method=gear reltol=3e-4
 
 * the top plates have no dc path before the logic first closes the samplers
 .ic v(xanalog.topp)={vcm} v(xanalog.topn)={vcm}
