@@ -364,3 +364,64 @@ again. Every row was met. The worst of each:
 comparator_offset with no mismatch found code 32 at every crossing, with trimmed offsets of 0.12 to 0.49 mV
 and steps at the found code of 0.56 mV (ss_bcs_cold) to 1.10 mV (ff_wcs_hot). The mismatch samples at the
 crossings were not run.
+
+Third run, with the 2 um latch
+------------------------------
+
+After the latch was widened and the offset bench moved to reltol=3e-4, ``make crossings`` ran on commit f5daf1e
+(its table adds local changes, which were documents and ``signoff/pending`` only) with the extracted core: the block benches at the five crossings with no mismatch, two at a time, and then adc_dc
+at ss_hot_low. Every row was met. The worst of each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+   * - decision_time
+     - 1.88 ns
+     - ss_bcs_cold
+   * - comparator_noise
+     - 0.247 mV rms
+     - ff_wcs_hot
+   * - comparator_output_hold
+     - 1.41 ns
+     - ff_wcs_hot
+   * - comparator_clear_margin
+     - 1.92 ns
+     - ss_hot_low
+   * - pair_saturated_release
+     - 19.7
+     - ff_wcs_hot
+   * - sampler_on_resistance
+     - 747 ohm
+     - ss_hot_low
+   * - sampler_hold_droop
+     - 0.334 mV
+     - ff_hot_low
+   * - sampler stress, largest of the six
+     - 1.48 V
+     - ss_cold_high, 1.32 V
+   * - cdac_settling
+     - 0.92 ns
+     - ss_cold_high, 1.08 V
+   * - cdac_cm_lo
+     - 0.056 mV
+     - ss_bcs_cold, 1.08 V
+   * - cosim_smoke
+     - 0
+     - every crossing
+   * - dc_linearity (adc_dc)
+     - 0.476 LSB
+     - ss_hot_low
+
+comparator_offset with no mismatch found code 32 at every crossing, with trimmed offsets of 0.10 to 0.38 mV,
+steps at the found code of 0.58 mV (ss_bcs_cold) to 1.10 mV (ff_wcs_hot) and residuals of 0.18 to 0.35 of the
+step. At ss_hot_low adc_dc calibrated in 42 clocks to code 32 and converted its eight inputs with a fit error of
+0.476 LSB, 657.1 codes/V, and 0.127 mW of analog supply power and 0.011 mW of reference power.
+
+The mismatch samples ran once at ff_wcs_hot, where the supply is high, the transistors fast and the trim step
+among the largest, by ``signoff sim crossings/lonca_crossings.toml comparator_offset --corner ff_wcs_hot
+--samples 20 -j 3`` on commit f5daf1e. Every offset row was met: trimmed offsets of 0.008 to 0.62 mV (at most
+1.5), residuals of at most 0.49 of the step, steps at the found code of 1.10 to 1.26 mV, offsets at code 32 of
+up to 4.45 mV, 42 calibration clocks in every sample, and no deck rerun at reltol=1e-4.

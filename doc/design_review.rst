@@ -162,18 +162,20 @@ files and the runs.
      - ``comparator_offset`` runs the logic's own calibration through d_cosim on each sample's core and
        measures the residual at the word that the logic found.
      - ``comparator_offset``, rows offset_trimmed, offset_untrimmed, trim_residual_ratio and trim_step_found, on
-       the extracted core once the comparator's memory of its last decision was mended. CI run of d717c61: the
-       trimmed offset is at most 0.49 mV in 60 samples; the calibration takes 42 clocks in every sample.
+       the extracted core once the comparator's memory of its last decision was mended. ``make signoff`` on
+       a9443c1: the trimmed offset is at most 0.52 mV in 60 samples, and the calibration takes 42 clocks in
+       every sample.
    * - V3
      - At ff_hot one sample's 31 to 32 carry step was 2.0 mV against a mean of 1.23 mV, so the trimmed offset
        reached 1.42 mV against the 1.5 mV limit.
      - high
      - Partly met. A segmented trim (fifteen four-unit segments and two binary bits) met the carries on the
        schematic but was not drawn. On the drawn core the fingers went to 0.3 um x 0.18 um and the tail to 9 um,
-       after four other sizings (``doc/failures.rst``). The worst trimmed offset leaves 1.0 mV to the limit. The
-       step grows 2.1 to 2.4 times from ss_cold to ff_hot, so it leaves the 0.5 to 1.5 mV window in 3 of 20
-       samples at ff_hot, and the residual exceeds 0.6 of the step in 7 of 20 samples at ss_cold; both rows stand
-       in ``signoff/pending``.
+       after four other sizings, and the latch to 2 um so that the search's last votes resolve before the
+       rising edge at ss_cold (``doc/failures.rst``). In ``make signoff`` on a9443c1 the worst trimmed offset
+       leaves 0.98 mV to the limit and the residual stays within 0.54 of the step. The mean step grows 2.1
+       times from ss_cold to ff_hot, and one ss_cold sample's 31 to 32 carry is 0.42 mV, so trim_step_found
+       stands in ``signoff/pending``.
      - ``comparator_offset`` rows trim_residual_ratio and trim_step_found, and the whole transfers and the fresh
        draw in ``doc/trim.rst``.
    * - V4

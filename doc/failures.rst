@@ -152,17 +152,17 @@ Threshold that follows the decisions before it
    ran outside CI with ``signoff sim`` on the extracted core, and they are not committed.
 
 Late votes at the end of the search at ss_cold
-   In the CI run of commit d717c61 the residual exceeded 0.6 of the step in 7 of 20 samples at ss_cold, and
-   never at tt or ff_hot. The offsets of ss_cold samples 1 to 4 at their found codes and the next ones, with cal
-   high and with cal low, showed that the half step was right (0.28 mV against a 0.56 mV step in sample 2), but
-   that the search had dropped a code whose threshold with cal high was still on the keep side by 0.10 to
-   0.23 mV. In sample 2 the comparisons at code 38 (0.23 mV from the threshold) reached half the supply 3.06 ns
-   after the falling edge, 64 ps before the rising edge that the logic samples on, so the logic read them as
-   undecided, and an undecided vote counts as drop. The search then lands one code low whenever the last kept
-   threshold lies within that late band, about 0.25 mV or 0.45 of a step at ss_cold, which moves the residual
-   up to 0.95 of a step. No rule for the undecided votes can mend this, because a vote that does not resolve
-   carries no sign: keeping on a tie only moves the misses to the other side of the step. Attempts, each on the
-   extracted core with ss_cold samples 1 to 4:
+   In the CI run of commit d717c61 the residual exceeded 0.6 of the step in 7 of 20 samples at ss_cold, and never at
+   tt or ff_hot. The offsets of ss_cold samples 1 to 4 at their found codes and the next ones, with cal high and
+   with cal low, showed that the half step was right (0.28 mV against a 0.56 mV step in sample 2), but that the
+   search had dropped a code whose threshold with cal high was still on the keep side by 0.10 to 0.23 mV. In sample
+   2 the comparisons at code 38 (0.23 mV from the threshold) reached half the supply 3.06 ns after the falling edge,
+   64 ps before the rising edge. The logic, which samples them through its own input buffers, dropped the code
+   although every vote had gone to keep by 0.6 ns after the edge, so it read them as undecided, and an undecided
+   vote counts as drop. The search then lands one code low whenever the last kept threshold lies within that late
+   band, about 0.25 mV or 0.45 of a step at ss_cold, which moves the residual up to 0.95 of a step. No rule for the
+   undecided votes can mend this, because a vote that does not resolve carries no sign: keeping on a tie only moves
+   the misses to the other side of the step. Attempts, each on the extracted core with ss_cold samples 1 to 4:
 
    - A shorter window through a smaller delay-line capacitor (7 and 8 fingers in place of 10): the window at
      ss_cold fell only from 1.23 ns to 1.16 and 1.19 ns and the decision time from 2.07 ns to 2.04 and
@@ -170,13 +170,16 @@ Late votes at the end of the search at ss_cold
    - Undecided votes counted as keep in the logic: the four samples ended on their best codes, but by the
      argument above a sample whose last threshold lies just on the drop side would now land one code high.
      Not taken.
-   - Cross-coupled latch devices (MPA, MPB, MNA, MNB) of 2 um in place of 1 um: the regeneration time constant
-     at ss_cold fell from about 0.27 ns to 0.18 ns (decisions at 1, 0.25 and 0.06 mV from the threshold of the
-     nominal core, 2.02, 2.29 and 2.48 ns before, 1.93, 2.11 and 2.23 ns after), the decision time at ss_cold
-     from 2.07 ns to 1.96 ns, and the four samples ended on the codes with the smallest residual, with the
-     search resolving a threshold 0.023 mV from zero. Kept. 3 um gave 1.95 ns and the same codes, for more
+   - Cross-coupled latch devices (MPA, MPB, MNA, MNB) of 2 um in place of 1 um: the regeneration time constant at
+     ss_cold, estimated from the nominal core's decisions at inputs of 1, 0.25 and 0.06 mV (2.02, 2.29 and 2.48 ns
+     before, 1.93, 2.11 and 2.23 ns after), fell from about 0.27 ns to 0.18 ns, the decision time at ss_cold from
+     2.07 ns to 1.96 ns, and the four samples ended on the codes with the smallest residual, with the search
+     resolving a threshold 0.023 mV from zero. Kept. 3 um gave 1.95 ns and also ended on the best codes, for more
      latch current and area, and was not taken.
-   The latch's layout rows grew with it, and the core's area rose from 8370 um2 to 8445 um2.
+
+   The latch's layout rows grew with it, and the core's area rose from 8370 um2 to 8445 um2. These runs were made
+   outside CI with ``signoff sim`` on the extracted core, with decks built from the offset bench's own functions,
+   at ngspice's default tolerance, before the bench moved to reltol=3e-4.
 
 Undecided comparisons on the threshold
    The offset bench stopped at any comparison with neither output high. In a bisection the input comes within

@@ -41,8 +41,8 @@ The trim capacitors sit right below the pair's drains and right above the latch 
 short rows only. The gates of a trim row are joined on Metal1 along the generators' gate straps and are taken up
 once, at the end next to the axis. The delay line and the bias branch sit beside the tail, whose bias they copy or
 set, so tg, vd and nref stay within two channels. The rest of the phase generator sits above the bias band, on the
-far side of the tail from the pair. The bounding box is 50.2 um x 166.6 um, and signoff reports an area
-(core.area_um2) of 8370 um².
+far side of the tail from the pair. The bounding box is 50.2 um x 168.1 um, and signoff reports an area
+(core.area_um2) of 8445 um².
 
 The trim's sizes are read from the variables at the top of the script: the finger count of each bit's capacitor
 (``trim_cap_fingers``), its finger width and length (``trim_cap_w``, ``trim_cap_l``), the fingers in one row
@@ -182,7 +182,7 @@ out of headroom before the release, and decided in 2.46 ns at ss_cold.
 Results
 -------
 
-``signoff run signoff/core.toml`` ends SIGNOFF PASS in the CI run of commit d717c61: zero errors in the kit's
+``signoff run signoff/core.toml`` ends SIGNOFF PASS in ``make signoff`` on commit a9443c1: zero errors in the kit's
 KLayout deck, an LVS match, decision_time met at every corner and both planted faults caught. The lu_b bench
 finds no far part. The figures of comparator_delay on the extracted core, from the same run of
 ``signoff/lonca.toml``, are:
@@ -197,28 +197,30 @@ finds no far part. The figures of comparator_delay on the extracted core, from t
      - output_hold_ns
      - clear_margin_ns
    * - tt
-     - 1.17
+     - 1.12
      - 0.80
-     - 0.65
-     - 1.80
-     - 2.52
+     - 0.64
+     - 1.82
+     - 2.50
    * - ss_cold
-     - 2.07
+     - 1.96
      - 1.23
      - 0.52
-     - 2.69
-     - 2.32
+     - 2.73
+     - 2.28
    * - ff_hot
-     - 0.80
+     - 0.78
      - 0.57
      - 0.69
-     - 1.39
-     - 2.58
+     - 1.41
+     - 2.57
 
-``signoff/core.toml``, which simulates the kit's buffers from their layout, gives 1.17 ns, 2.07 ns and 0.80 ns.
-comparator_noise gives 0.178 mV rms and a pair gm/gds of 48.6 at release at ss_cold, and 0.246 mV rms and 14.6
-at ff_hot. The hold time is shorter than on the first drawn core (4.07, 4.70 and 3.77 ns), because the outputs
-are now cleared in reset, after the delay line's reset, rather than at the next falling edge.
+``signoff/core.toml``, which simulates the kit's buffers from their layout, gives 1.12 ns, 1.96 ns and 0.78 ns.
+comparator_noise gives 0.178 mV rms and a pair gm/gds of 48.7 at release at ss_cold, and 0.246 mV rms and 14.9 at
+ff_hot. The cross-coupled latch devices are 2 um wide (1 um in the first drawn core), which took the decision time
+at ss_cold from 2.07 ns to 1.96 ns. The hold time is shorter than on the first drawn core (4.07, 4.70 and 3.77
+ns), because the outputs are now cleared in reset, after the delay line's reset, rather than at the next falling
+edge.
 
 The window tracks the integration because the delay node carries a similar share of wiring as ip and in:
 XMCDL has 10 fingers of the trim's size and XMPDL is a third of the tail (9 um). R1 is 9 um, so the tail current is

@@ -26,7 +26,7 @@ inversion) and falls where ip comes close to the inversion edge at the end of th
 The design points tried on the extracted core are listed in ``doc/failures.rst`` (trim step diluted on the
 extracted core). The kept one has fingers of 0.3 um x 0.18 um and a tail of 9 um (2.25 times its reference),
 which keeps the pre-amplifier's common mode at release within 0.07 V of the first drawn core's (0.65, 0.52 and
-0.69 V at tt, ss_cold and ff_hot) and the decision time at ss_cold at 2.07 ns.
+0.69 V at tt, ss_cold and ff_hot). With the 2 um latch the decision time at ss_cold is 1.96 ns.
 
 Figures of the offset bench
 ---------------------------
@@ -37,7 +37,15 @@ offset, the offset at 32, the step between the found code and its neighbour (``l
 from 0 to 63 and the residual over the local step. The rows offset_trimmed (the specification's),
 trim_residual_ratio (at most 0.6) and trim_step_found (0.5 to 1.5 mV) hold them for 20 samples at each corner.
 
-The CI run of commit d717c61 gave, for 20 mismatch samples at each corner:
+The search reads each vote at the rising edge, and a vote that has not resolved by then counts as drop. So
+the latch must resolve a difference much smaller than a step before the edge at ss_cold, or the search stops one
+code low whenever its last kept threshold lies inside the late band. The 2 um cross-coupled devices leave that
+band well under a tenth of a step (``doc/failures.rst``, late votes at the end of the search at ss_cold). The
+bench runs at reltol=3e-4, because the default tolerance gave thresholds that followed the decisions before
+them by up to 0.75 mV at ff_hot.
+
+``signoff run signoff/lonca.toml`` on commit a9443c1 (in the working tree, with ``make signoff``) gave, for 20
+mismatch samples at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -47,66 +55,68 @@ The CI run of commit d717c61 gave, for 20 mismatch samples at each corner:
      - ss_cold
      - ff_hot
    * - trimmed offset, worst (mV; at most 1.5)
-     - 0.45
-     - 0.49
-     - 0.49
+     - 0.51
+     - 0.29
+     - 0.52
    * - offset at code 32, worst (mV; reported)
-     - 8.67
-     - 7.27
-     - 9.14
+     - 4.45
+     - 4.45
+     - 4.92
    * - step at the found code (mV; 0.5 to 1.5)
-     - 0.85 to 1.18
-     - 0.54 to 0.62
-     - 0.30 to 1.63, three outside
+     - 0.77 to 0.97
+     - 0.42 to 0.63, one outside
+     - 1.08 to 1.32
    * - mean step from 0 to 63 (mV)
      - 0.86 to 0.88
-     - 0.56 to 0.57
-     - 1.16 to 1.19
+     - 0.54 to 0.57
+     - 1.14 to 1.17
    * - range about code 32, nearer end (mV)
-     - 26.6 to 27.6
-     - 17.0 to 17.7
-     - 35.5 to 36.8
+     - 26.8 to 27.7
+     - 16.3 to 17.6
+     - 35.2 to 36.6
    * - residual over the step, worst (at most 0.6)
-     - 0.51
-     - 0.88, seven over 0.6
-     - 0.58
+     - 0.53
+     - 0.54
+     - 0.44
    * - calibration clocks
      - 42
      - 42
      - 42
 
-The worst trimmed offset leaves at least 1.0 mV to the specification's limit, and the range covers the largest
-offset at code 32 more than twice over. Two of the trim's own figures miss:
-
-- At ff_hot the step at the found code leaves the window in three samples: 1.55 and 1.63 mV (samples 6 and 4),
-  and 0.30 mV (sample 3), which is far from every other step at ff_hot and is not analysed.
-- At ss_cold the logic's search ends one code from the code with the smallest residual in seven samples, which
-  leaves 0.60 to 0.88 of the step. At tt and ff_hot it never does. The cause is not analysed. At ss_cold a tenth
-  of the step is about 0.06 mV, and a comparison that close to the threshold is still resolving at the rising
-  edge there, so undecided votes near the end of the search are one candidate.
+The worst trimmed offset leaves at least 0.98 mV to the specification's limit, and the range covers the largest
+offset at code 32 more than three times over. The residual over the step is met at every corner. One of the
+trim's own figures misses: at ss_cold the search ended on code 31 in sample 4, where the step into code 32 is
+0.42 mV. The other 59 steps at the found code lie inside the window. Two ff_hot samples (9 and 12) stopped on a
+time step too small and were rerun at reltol=1e-4.
 
 The step is two fingers over the whole capacitance of ip, times the pre-amplifier's I/gm. Its mean rises from
-0.56 mV at ss_cold to 1.17 mV at ff_hot, 2.1 times, which leaves about 12% in each direction for mismatch inside
-a 3:1 window; the trim's own mismatch spreads the steps at ff_hot by more than that. Both rows stand in
-``signoff/pending``. Closing them needs a trim element whose capacitance does not follow the bias, or a
-pre-amplifier whose I/gm does not follow temperature.
+0.55 mV at ss_cold to 1.16 mV at ff_hot, 2.1 times, which leaves about 12% in each direction for mismatch
+inside a 3:1 window, and the 31 to 32 carry, where every finger switches, spreads the most. trim_step_found stands
+in ``signoff/pending``. Closing it with margin needs a trim element whose capacitance does not follow the bias,
+or a pre-amplifier whose I/gm does not follow temperature.
+
+The first drawn core's figures, from the CI run of commit d717c61 with the 1 um latch and the default
+tolerance, were a residual over the step of up to 0.88 at ss_cold (seven of 20 over 0.6) and steps at the
+found code of 0.30, 1.55 and 1.63 mV at ff_hot. The first is mended by the wider latch. The ff_hot misses went
+with the default tolerance, which moved thresholds with the decisions before them (``doc/failures.rst``), and in
+the run above, on the wider latch and at reltol=3e-4, every ff_hot step lies between 1.08 and 1.32 mV.
 
 Runs outside CI
 ---------------
 
-Each of these was run once on the design as committed, with the command given, on the extracted core. None of
-them is in CI. The half-step sign bench (``trim_sign``, known offsets of +0.3 and -0.3 step during a second
-search) was not run on this design.
+Each of these was run once on commit f5daf1e, which has the design and the offset bench of a9443c1, with the
+command given, on the extracted core. None of them is in CI.
 
 Whole transfers
 ~~~~~~~~~~~~~~~
 
-``scripts/trim_transfer.py`` bisects the offset at every code from 0 to 63 with cal low, each code in a 3 mV
-bracket about the last one's offset, to 12 uV. It ran as a
-command bench in a configuration that includes ``signoff/lonca.toml`` and adds a ``trim_transfer`` bench
-(``python3 scripts/trim_transfer.py --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --vdd $SIGNOFF_VDD
---dir $SIGNOFF_DIR``, cell core), with ``signoff sim ... trim_transfer --corner C --samples 2``, so its samples
-1 and 2 are CI's samples 1 and 2. Every transfer is monotonic, with no missing code.
+``scripts/trim_transfer.py`` bisects the offset at every code from 0 to 63 with cal low, each code in a bracket
+of 3 mV either side of the last one's offset, to 12 uV, with the offset bench's tolerance. It ran as a command
+bench in a configuration that includes ``signoff/lonca.toml`` and adds a ``trim_transfer`` bench (``python3
+scripts/trim_transfer.py --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --vdd $SIGNOFF_VDD --dir
+$SIGNOFF_DIR``, cell core), with ``signoff sim ... trim_transfer --corner ff_hot,ss_cold --samples 2``, so its
+samples 1 and 2 are those of the offset rows. Every transfer is monotonic, with no missing code. Both ff_hot
+decks stopped on their time step and were rerun at reltol=1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -117,35 +127,50 @@ command bench in a configuration that includes ``signoff/lonca.toml`` and adds a
      - Largest step (mV, into code)
      - Steps outside 0.5 to 1.5 mV
    * - ff_hot, 1
-     - 34.70, -39.12
-     - 1.13 (most codes)
-     - 1.46 (60)
+     - 35.95, -37.12
+     - 0.93 (60)
+     - 1.41 (62)
      - none
    * - ff_hot, 2
-     - 43.21, -30.25
-     - 1.00 (16, 48)
-     - 1.62 (32)
-     - one, 1.62 mV at the 31 to 32 carry
+     - 39.40, -32.89
+     - 1.04 (16)
+     - 1.51 (32)
+     - one, 1.51 mV at the 31 to 32 carry
    * - ss_cold, 1
-     - 16.24, -19.07
-     - 0.52 (8, 24 and seven more)
-     - 0.64 (48)
-     - none
+     - 17.59, -17.52
+     - 0.47 (4, 28, 48, 52, 60)
+     - 0.60 (6)
+     - ten, 0.47 to 0.49 mV into every code 4 above a multiple of 8, and into 16 and 48
    * - ss_cold, 2
-     - 21.18, -13.88
-     - 0.46 (60)
-     - 0.74 (32)
-     - one, 0.46 mV into code 60
+     - 19.60, -15.64
+     - 0.52 (16)
+     - 0.64 (32)
+     - none
 
-These ran on commit d717c61. Two of the four transfers stay inside the window, and the other two leave it once
-each, at ff_hot at the largest carry and at ss_cold at the 59 to 60 step.
+Two of the four transfers stay inside the window. In ss_cold sample 1 every step where bit 2 switches on and
+bits 0 and 1 off is 0.47 to 0.49 mV, so that sample's four bit-2 fingers weigh about 0.3 of a finger less than
+the three below them. A likely cause, not tested, is the fingers' threshold mismatch (about 9 mV for one
+0.3 um x 0.18 um finger in the kit's model), which moves a finger's capacitance most at ss_cold, where the
+fingers end the window near their inversion edge.
+The first drawn core's transfers (commit d717c61, 1 um latch, default tolerance) left the window at the ff_hot
+31 to 32 carry (1.62 mV) and at one ss_cold step (0.46 mV).
+
+Half-step sign
+~~~~~~~~~~~~~~
+
+``benches/trim_sign.py`` runs the logic's search once, then resets the logic and lets it search again with a
+known input difference of +0.3 and then -0.3 of the step at the found code, and measures the residual against
+that input at the code found each time. ``signoff sim signoff/lonca.toml trim_sign --corner tt,ss_cold,ff_hot
+--samples 0`` (the nominal core) found code 32 in all three searches at every corner, with residuals of 0.28 and
+0.30 of a step at tt, 0.29 and 0.29 at ss_cold, and 0.26 and 0.32 at ff_hot. With the half step of the wrong sign
+the search would end off centre, and one of the two known inputs would move it by a code.
 
 Fresh draw
 ~~~~~~~~~~
 
-``signoff sim signoff/lonca.toml comparator_offset --corner tt,ss_cold,ff_hot --seed 7 -j 5`` on commit d717c61
-drew 20 other mismatch samples at each corner (samples 70001 to 70020). No run failed; one ff_hot sample needed
-the bench's rerun with reltol=1e-4.
+``signoff sim signoff/lonca.toml comparator_offset --corner tt,ss_cold,ff_hot --seed 7 -j 5`` on commit f5daf1e
+drew 20 other mismatch samples at each corner (samples 70001 to 70020). No run failed; one ff_hot sample was
+rerun at reltol=1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -155,22 +180,25 @@ the bench's rerun with reltol=1e-4.
      - ss_cold
      - ff_hot
    * - trimmed offset, worst (mV; at most 1.5)
-     - 0.43
-     - 0.46
-     - 0.57
-   * - offset at code 32, worst (mV)
-     - 5.86
-     - 4.92
-     - 7.73
-   * - step at the found code (mV; 0.5 to 1.5)
-     - 0.81 to 1.12
-     - 0.498 to 0.83, two at 0.498
-     - 1.03 to 1.49
-   * - residual over the step, worst (at most 0.6)
-     - 0.49
-     - 0.83, six over 0.6
      - 0.48
+     - 0.24
+     - 0.62
+   * - offset at code 32, worst (mV)
+     - 4.45
+     - 3.98
+     - 4.92
+   * - step at the found code (mV; 0.5 to 1.5)
+     - 0.69 to 1.08
+     - 0.44 to 0.62, one outside
+     - 0.95 to 1.26
+   * - residual over the step, worst (at most 0.6)
+     - 0.57
+     - 0.45
+     - 0.52
 
-The fresh draw confirms the CI run's picture: the trimmed offset leaves at least 0.9 mV to the limit at every
-corner, and the residual over the step misses at ss_cold in six of 20 samples. The step misses the window by
-0.002 mV at ss_cold in two samples, and stays inside it at ff_hot in this draw.
+The fresh draw confirms the picture of the signoff run: the trimmed offset leaves at least 0.88 mV to the limit,
+the residual stays within 0.6 of the step at every corner, and the step leaves the window once, at ss_cold in
+sample 70009, where the search ended on code 39 and the 39 to 40 carry is 0.44 mV.
+
+The first drawn core's fresh draw (commit d717c61, 1 um latch, default tolerance) had six of 20 ss_cold residuals
+over 0.6 of the step and two ss_cold steps of 0.498 mV.

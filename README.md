@@ -54,24 +54,24 @@ sg13g2_buf_2.
 
 ## Results
 
-The figures below come from the CI run of commit d717c61 in a clean clone (`make test`, which runs `signoff run`
-on `signoff/core.toml` and `signoff/lonca.toml`). The core is extracted from its layout, the other blocks are
-schematics with junction areas and estimated wire loads, and the model rows have no model to run yet. The
-transient benches have no device noise.
+The figures below come from `make signoff` on commit a9443c1 in the working tree, which runs `signoff run` on
+`signoff/core.toml` and `signoff/lonca.toml` as `make test` does. The core is extracted from its layout, the
+other blocks are schematics with junction areas and estimated wire loads, and the model rows have no model to run
+yet. The transient benches have no device noise.
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, decision_time
 at every corner on the extracted core, and both planted faults caught (two gates of the pair exchanged in the
 layout, which fails lvs; the delay line's capacitor four times too large in the schematic and the layout, which
-fails decision_time). The core's area is 8370 um2 (50.2 um x 166.6 um). `signoff run signoff/lonca.toml` ends
+fails decision_time). The core's area is 8445 um2. `signoff run signoff/lonca.toml` ends
 SIGNOFF OPEN: every row that fails stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| decision time, 1 mV | at most 2.5 ns | 1.17 | 2.07 | 0.80 | comparator_delay | extracted core | met |
+| decision time, 1 mV | at most 2.5 ns | 1.12 | 1.96 | 0.78 | comparator_delay | extracted core | met |
 | comparator noise | at most 0.8 mV rms | 0.21 | 0.18 | 0.25 | comparator_noise (.noise estimate) | schematic pair at the extracted core's bias | met |
-| offset after trim search, worst of 20 samples | at most 1.5 mV | 0.45 | 0.49 | 0.49 | comparator_offset | extracted core | met |
-| offset before trim, worst of 20 (reported) | none | 8.67 | 7.27 | 9.14 | comparator_offset | extracted core | reported |
-| dc linearity, eight inputs | at most 3 LSB | 0.37 | 0.34 | 0.17 | adc_dc | extracted core, schematics | met |
+| offset after trim search, worst of 20 samples | at most 1.5 mV | 0.51 | 0.29 | 0.52 | comparator_offset | extracted core | met |
+| offset before trim, worst of 20 (reported) | none | 4.45 | 4.45 | 4.92 | comparator_offset | extracted core | reported |
+| dc linearity, eight inputs | at most 3 LSB | 0.37 | 0.48 | 0.17 | adc_dc | extracted core, schematics | met |
 | power, supply and reference | at most 0.4 mW | | | | adc_dc | | not built: the routed logic's power is missing |
 | SNDR near 4.9 MHz, stretch 55 dB | at least 53 dB | | | | model | model | not built |
 | model against transistors | at most 1 LSB | | | | agreement | model | not built |
@@ -82,11 +82,14 @@ SIGNOFF OPEN: every row that fails stands in `signoff/pending` with its reason.
 The offset bench runs the logic's own calibration through d_cosim on each mismatch sample's core and then
 bisects the input at the code that the logic found, at its neighbour, at 32, 0 and 63 (`doc/trim.rst`). The
 first drawn core's threshold followed its last decision by more than 0.5 mV, because the hold stage was cleared
-inside the amplification window and the latch's inner nodes were not reset; both are mended, and what is left is
-under 0.1 mV (`doc/failures.rst`). The same fix brought the dc linearity from 1.47, 1.29 and 2.41 LSB to the
-figures above. A deck that ngspice stops on its time step is rerun once with reltol=1e-4; no run of this CI run
-needed it. Runs with reltol=1e-4 moved some thresholds at their found codes by up to 0.5 mV, which is written
-down in `doc/failures.rst` as not settled.
+inside the amplification window and the latch's inner nodes were not reset; both are mended (`doc/failures.rst`).
+The search reads its votes at the rising edge, and at ss_cold a vote 0.23 mV from the threshold was still
+resolving there and counted as drop, so the search ended one code low in 7 of 20 samples. The cross-coupled
+latch devices were widened from 1 um to 2 um, which took the decision time at ss_cold from 2.07 ns to 1.96 ns
+and left no residual over 0.54 of the step. The bench runs at reltol=3e-4: with ngspice's default of 1e-3 the
+thresholds at ff_hot followed the decisions before them by up to 0.75 mV, which is where the earlier ff_hot
+steps of 0.30, 1.55 and 1.63 mV came from. Two ff_hot decks stopped on their time step and were rerun at
+reltol=1e-4.
 
 The project's own rows come from the reviews of the plan and from the same run. The cdac and sampler stress rows
 are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
@@ -101,29 +104,34 @@ are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
 | held difference lost on an input jump | at most 0.4 mV | 0.006 | 0.007 | 0.34 | sampler_hold (schematic) | met |
 | sampler VGS, VGD, VDS | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress (schematic) | met |
 | sampler VGB (channel not inverted), VDB, VSB | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress (schematic) | met |
-| comparator output held after the rising edge | at least 1 ns | 1.80 | 2.69 | 1.39 | comparator_delay (extracted) | met |
-| comparator output cleared before the next release | at least 0.1 ns | 2.52 | 2.32 | 2.58 | comparator_delay (extracted) | met |
-| input pair gm/gds at latch release | at least 10 | 32.4 | 48.6 | 14.6 | comparator_noise (schematic pair at the extracted bias) | met |
-| residual over the step at the found code, worst of 20 | at most 0.6 | 0.51 | 0.88 | 0.58 | comparator_offset (extracted) | missed at ss_cold in 7 samples, open |
-| trim step at the found code, range of 20 | 0.5 to 1.5 mV | 0.85 to 1.18 | 0.54 to 0.62 | 0.30 to 1.63 | comparator_offset (extracted) | missed at ff_hot in 3 samples, open |
+| comparator output held after the rising edge | at least 1 ns | 1.82 | 2.73 | 1.41 | comparator_delay (extracted) | met |
+| comparator output cleared before the next release | at least 0.1 ns | 2.50 | 2.28 | 2.57 | comparator_delay (extracted) | met |
+| input pair gm/gds at latch release | at least 10 | 32.7 | 48.7 | 14.9 | comparator_noise (schematic pair at the extracted bias) | met |
+| residual over the step at the found code, worst of 20 | at most 0.6 | 0.53 | 0.54 | 0.44 | comparator_offset (extracted) | met |
+| trim step at the found code, range of 20 | 0.5 to 1.5 mV | 0.77 to 0.97 | 0.42 to 0.63 | 1.08 to 1.32 | comparator_offset (extracted) | missed at ss_cold in 1 sample, open |
 | N+ parts farther than 20 um from a tie (LU.b) | 0 | 0 | | | lu_b (drawn core) | met |
 | co-simulated logic with a stand-in comparator, misses | 0 | 0 | 0 | 0 | cosim_smoke (logic and kit buffers) | met |
 
-The measured full scale is 1.55 V p-p at tt (658.9 codes/V in adc_dc). adc_dc prints 0.178 mW of analog supply
-power and 0.010 mW of reference power at tt without the logic (0.128 and 0.237 mW of supply power at ss_cold and
-ff_hot), against 0.129 mW at tt with the first drawn core; the share of the wider tail, the reset of the latch's
-inner nodes and the slower clear edges in that rise has not been separated. The trim's fingers were lengthened
-from 0.15 um to 0.18 um and the pre-amplifier's tail widened from 8 um to 9 um on the drawn core, which took the
-step from 0.57 mV to about 0.87 mV at tt; its step still grows 2.1 to 2.4 times from ss_cold to ff_hot, so the
-step row misses at ff_hot (`doc/trim.rst`). The crossings of the supply and temperature ranges were run on the
-first cut's schematics, and the block benches again on this core with no mismatch, where every row was met;
-adc_dc at the slowest crossing was not run again (`doc/crossings.rst`).
+The measured full scale is 1.55 V p-p at tt (658.9 codes/V in adc_dc). adc_dc prints 0.183 mW of analog supply
+power and 0.010 mW of reference power at tt without the logic (0.132 and 0.243 mW of supply power at ss_cold and
+ff_hot), against 0.178 mW with the 1 um latch and 0.129 mW with the first drawn core; the share of the wider
+tail, the reset of the latch's inner nodes, the slower clear edges and the wider latch in that rise has not been
+separated. The trim's fingers were lengthened from 0.15 um to 0.18 um and the pre-amplifier's tail widened from
+8 um to 9 um on the drawn core, which took the step from 0.57 mV to about 0.87 mV at tt; its mean step still
+grows 2.1 times from ss_cold to ff_hot, and the 31 to 32 carry at ss_cold fell to 0.42 mV in one sample, so the
+step row stays open (`doc/trim.rst`). The crossings of the supply and temperature ranges were run on the first
+cut's schematics, and again on the drawn core with the 2 um latch, where every row was met by the block benches,
+by adc_dc at the slowest crossing and by 20 mismatch samples of comparator_offset at ff_wcs_hot
+(`doc/crossings.rst`).
 
-The CI run took 26.4 minutes of wall time and 200 CPU-minutes on eight cores, in a clean clone with an empty HOME.
-The build (netlists, the co-simulation library and the layout) takes under two minutes. Of `signoff run` on the
-converter (26 minutes), the three adc_dc runs start first and take 13 to 14 minutes each, and the 60 runs of
-comparator_offset take 2.5 to 2.8 minutes each, against the plan's one CPU-minute. The core's configuration (DRC, LVS,
-three comparator_delay runs and two faults) runs beside it in about four minutes.
+`make signoff` on commit a9443c1 took 28.8 minutes for the converter's rows on eight cores, with the core's
+configuration (DRC, LVS, three comparator_delay runs and two faults, about four minutes) beside it. The three
+adc_dc runs started first and took 13.5 to 14.5 minutes each, the 60 runs of comparator_offset took 144 s each on
+average (289 s for each of the two that were rerun at reltol=1e-4), against the plan's one CPU-minute, and the
+six sampler_stress runs took 3.6 to 4.0 minutes each and started last. Commit f5daf1e runs adc_dc at
+reltol=3e-4, which gave the same codes, fit and power at tt and ss_cold in 587 s and 605 s against 843 s and
+871 s, and starts the stress runs first among the project's rows. The clean-clone time of this configuration is not
+measured yet.
 
 ## Sign-off
 
