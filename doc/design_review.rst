@@ -198,8 +198,9 @@ files and the runs.
      - high
      - The converter's rows come first in the locked file, the offset bench is held near one CPU-minute a
        sample, and the README gives the measured CI time with its breakdown.
-     - The CI run of d717c61: 26.4 minutes of wall time and 200 CPU-minutes on eight cores. The offset bench
-       takes 2.5 to 2.8 minutes a sample, not one.
+     - The CI run of 7c87ea8: 27.0 minutes of wall time on eight cores, with 211 CPU-minutes of simulation. The
+       offset bench takes 146 s a sample on average, not one minute, because the ff_hot thresholds need
+       reltol=3e-4; this stands in ``signoff/pending``.
    * - V7
      - The SDC's input delays for comp_p and comp_n are constants, so a slower extracted decision would pass
        decision_time while the timing still used the old arrival.

@@ -39,8 +39,9 @@ trim_residual_ratio (at most 0.6) and trim_step_found (0.5 to 1.5 mV) hold them 
 
 The search reads each vote at the rising edge, and a vote that has not resolved by then counts as drop. So
 the latch must resolve a difference much smaller than a step before the edge at ss_cold, or the search stops one
-code low whenever its last kept threshold lies inside the late band. The 2 um cross-coupled devices leave that
-band well under a tenth of a step (``doc/failures.rst``, late votes at the end of the search at ss_cold). The
+code low whenever its last kept threshold lies inside the late band. The 2 um cross-coupled devices narrow that
+band enough that no residual exceeds 0.54 of the step below (``doc/failures.rst``, late votes at the end of the
+search at ss_cold). The
 bench runs at reltol=3e-4, because the default tolerance gave thresholds that followed the decisions before
 them by up to 0.75 mV at ff_hot.
 
@@ -91,7 +92,7 @@ time step too small and were rerun at reltol=1e-4.
 
 The step is two fingers over the whole capacitance of ip, times the pre-amplifier's I/gm. Its mean rises from
 0.55 mV at ss_cold to 1.16 mV at ff_hot, 2.1 times, which leaves about 12% in each direction for mismatch
-inside a 3:1 window, and the 31 to 32 carry, where every finger switches, spreads the most. trim_step_found stands
+inside a 3:1 window, and the carries, where several fingers switch at once, spread the most. trim_step_found stands
 in ``signoff/pending``. Closing it with margin needs a trim element whose capacitance does not follow the bias,
 or a pre-amplifier whose I/gm does not follow temperature.
 

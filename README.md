@@ -54,8 +54,9 @@ sg13g2_buf_2.
 
 ## Results
 
-The figures below come from `make signoff` on commit a9443c1 in the working tree, which runs `signoff run` on
-`signoff/core.toml` and `signoff/lonca.toml` as `make test` does. The core is extracted from its layout, the
+The figures below come from the CI run of commit 7c87ea8 in a clean clone (`make test`, which runs `signoff run`
+on `signoff/core.toml` and `signoff/lonca.toml`). `make signoff` on commit a9443c1, with adc_dc at reltol=1e-4,
+gave the same values to the last printed digit. The core is extracted from its layout, the
 other blocks are schematics with junction areas and estimated wire loads, and the model rows have no model to run
 yet. The transient benches have no device noise.
 
@@ -124,14 +125,15 @@ cut's schematics, and again on the drawn core with the 2 um latch, where every r
 by adc_dc at the slowest crossing and by 20 mismatch samples of comparator_offset at ff_wcs_hot
 (`doc/crossings.rst`).
 
-`make signoff` on commit a9443c1 took 28.8 minutes for the converter's rows on eight cores, with the core's
-configuration (DRC, LVS, three comparator_delay runs and two faults, about four minutes) beside it. The three
-adc_dc runs started first and took 13.5 to 14.5 minutes each, the 60 runs of comparator_offset took 144 s each on
-average (289 s for each of the two that were rerun at reltol=1e-4), against the plan's one CPU-minute, and the
-six sampler_stress runs took 3.6 to 4.0 minutes each and started last. Commit f5daf1e runs adc_dc at
-reltol=3e-4, which gave the same codes, fit and power at tt and ss_cold in 587 s and 605 s against 843 s and
-871 s, and starts the stress runs first among the project's rows. The clean-clone time of this configuration is not
-measured yet.
+The CI run of commit 7c87ea8 took 27.0 minutes of wall time on eight cores, in a clean clone with an empty
+HOME, and its simulations took 211 CPU-minutes. The build (netlists, the co-simulation library and the layout)
+and the tests take under a minute. Of `signoff run` on the converter (26.7 minutes), the three adc_dc runs start
+first and take 10.7 to 11.3 minutes each at reltol=3e-4, the 60 runs of comparator_offset take 146 s each on
+average (118 to 279 s, the two longest being those rerun at reltol=1e-4), against the plan's one CPU-minute, and
+the six sampler_stress runs, which start first among the project's rows, take 3.3 to 3.6 minutes each and end
+the run. The core's configuration (DRC, LVS, three comparator_delay runs and two faults) runs beside it in about
+four minutes. `make signoff` on commit a9443c1, with adc_dc at reltol=1e-4 (13.5 to 14.5 minutes each) and the
+stress runs last, took 28.8 minutes for the converter.
 
 ## Sign-off
 
