@@ -21,9 +21,9 @@ STEP_LIMIT = 1e-3
 # the read, and the plan allows slow decisions within about 1 mV of the threshold
 UNDECIDED_BAND = 0.2e-3
 # at ff_hot the default reltol of 1e-3 moved a threshold by up to 0.75 mV with the decisions before it, and
-# misled the search by several codes; 3e-4 leaves under 0.1 mV and takes 1.4 times as long
+# misled the search by up to two codes; 3e-4 leaves under 0.1 mV and takes 1.4 times as long
 OPTIONS = ".option method=gear reltol=3e-4 klu"
-# reltol=1e-4 takes 1.3 times as long again, so it is used only to rerun a deck that stopped on its time step
+# reltol=1e-4 is slower again, so it is used only to rerun a deck that stopped on its time step
 TIGHT_OPTIONS = ".option method=gear reltol=1e-4 klu"
 # a 60 ps step limit gave the offsets of a 20 ps one within the bisection's resolution,
 # and 80 ps left comparisons undecided

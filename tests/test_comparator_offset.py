@@ -270,6 +270,9 @@ def test_late_decision_is_read_as_the_deck_reads_it():
         offset.threshold(used, VDD, "residual")
 
 
+WRAPPER = Path(__file__).resolve().parent.parent / "design/lonca_logic.spice"
+
+
 def fake_root(tmp_path, text):
     (tmp_path / "design").mkdir(parents=True)
     (tmp_path / "design/lonca_logic.spice").write_text(text)
@@ -279,7 +282,7 @@ def fake_root(tmp_path, text):
 
 
 def test_open_outputs_lose_their_buffers_and_the_rest_stay(monkeypatch, tmp_path):
-    wrapper = (Path(__file__).resolve().parent.parent / "design/lonca_logic.spice").read_text()
+    wrapper = WRAPPER.read_text()
     monkeypatch.setattr(offset, "ROOT", fake_root(tmp_path / "root", wrapper))
     (tmp_path / "run").mkdir()
     text = offset.logic_file(tmp_path / "run").read_text()
@@ -290,7 +293,7 @@ def test_open_outputs_lose_their_buffers_and_the_rest_stay(monkeypatch, tmp_path
 
 
 def test_wrapper_with_other_buffers_fails(monkeypatch, tmp_path):
-    wrapper = (Path(__file__).resolve().parent.parent / "design/lonca_logic.spice").read_text()
+    wrapper = WRAPPER.read_text()
     changed = wrapper.replace("xout_lo0 lo0 a_lo0 vdd vss sg13g2_buf_2\n", "")
     monkeypatch.setattr(offset, "ROOT", fake_root(tmp_path / "root", changed))
     (tmp_path / "run").mkdir()
