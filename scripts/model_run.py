@@ -108,14 +108,14 @@ def read_parameters(path):
     return parameters
 
 
-def ideal_parameters(alpha=0.97, offset_v=0.0, trim_step_v=0.0009, trim_zero_code=32.5):
-    # thresholds fall with the trim code, and cal high adds half a step, as on the transistors
+def ideal_parameters(alpha=0.97, threshold_v=0.0, trim_step_v=0.0009):
+    # thresholds fall with the trim code from threshold_v at code 32, and cal high adds half a step
     parameters = dict.fromkeys(SCALARS, 0.0)
     parameters.update(gain=1.0, dac_tau_s=1e-10, dac_settle_s=2e-9, decision_delay_s=1e-9)
     steps = [0.4 * alpha / 256] + [0.4 * alpha / 2 ** (8 - k) for k in range(1, 9)]
     parameters["weight_hi_v"] = [-step for step in steps]
     parameters["weight_lo_v"] = list(steps)
-    threshold = [offset_v - trim_step_v * (code - trim_zero_code) for code in range(64)]
+    threshold = [threshold_v - trim_step_v * (code - 32) for code in range(64)]
     parameters["threshold_cal0_v"] = threshold
     parameters["threshold_cal1_v"] = [value + trim_step_v / 2 for value in threshold]
     return parameters
@@ -166,9 +166,16 @@ def run_model(parameters, stimulus, folder, noise=False, mismatch=False, seed=1)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parameter_path = folder / "model.parameters"
+    write_parameters(parameters, parameter_path)
+    return run_parameter_file(parameter_path, stimulus, folder, noise, mismatch, seed)
+
+
+def run_parameter_file(parameter_path, stimulus, folder, noise=False, mismatch=False, seed=1):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    parameter_path = Path(parameter_path).resolve()
     output_path = folder / "model.out"
     executable = folder / "model.vvp"
-    write_parameters(parameters, parameter_path)
     output_path.unlink(missing_ok=True)
 
     if isinstance(stimulus, Sine):
