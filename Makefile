@@ -8,7 +8,7 @@ export OMP_NUM_THREADS := 1
 
 .PHONY: all netlists cosim convert test signoff clean
 
-all: netlists cosim layout convert
+all: netlists cosim layout extracted convert
 
 netlists: $(NETLISTS)
 
@@ -25,11 +25,11 @@ include rtl/cosim.mk
 include crossings/crossings.mk
 include layout/layout.mk
 
-convert: netlists cosim layout
+convert: netlists cosim layout extracted
 	signoff sim $(CONFIG) adc_dc --corner tt
 
 # the drawn core's run is short, so it goes beside the converter's and its log follows
-signoff: netlists cosim layout
+signoff: netlists cosim layout extracted
 	@mkdir -p build
 	signoff run $(CORE_CONFIG) > build/signoff-core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); converter=$$?; \
@@ -37,7 +37,7 @@ signoff: netlists cosim layout
 	cat build/signoff-core.log; \
 	test $$converter -eq 0 && test $$drawn -eq 0
 
-test: netlists cosim layout
+test: netlists cosim layout extracted
 	python3 -m pytest -q tests
 	$(MAKE) rtl-test
 	@echo "pending items (signoff/pending):"
