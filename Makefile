@@ -6,7 +6,7 @@ CONFIG := signoff/lonca.toml
 CORE_CONFIG := signoff/core.toml
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlists cosim convert test signoff clean
+.PHONY: all netlists cosim convert test signoff clean linearity
 
 all: netlists cosim layout convert
 
@@ -36,6 +36,10 @@ signoff: netlists cosim layout
 	wait $$core; drawn=$$?; \
 	cat build/signoff-core.log; \
 	test $$converter -eq 0 && test $$drawn -eq 0
+
+# the model's dnl and inl by code density, outside CI; PARAMETERS names a parameter file, else the ideal set
+linearity:
+	python3 scripts/linearity.py --folder build/linearity $(if $(PARAMETERS),--parameters $(PARAMETERS))
 
 test: netlists cosim layout
 	python3 -m pytest -q tests
