@@ -179,7 +179,7 @@ module lonca_model_tb;
         rst_n = 1'b1;
         @(posedge cal_done);
         cal_clocks = clocks;
-        if ($isunknown(trim_code)) $fatal(1, "trim word unknown at cal_done");
+        if (^trim_code === 1'bx) $fatal(1, "trim word unknown at cal_done");
         $fdisplay(output_file, "trim %0d", trim_code);
         $fdisplay(output_file, "cal_clocks %0d", cal_clocks);
 
@@ -190,7 +190,7 @@ module lonca_model_tb;
             @(negedge sample);
             @(posedge valid);
             #1;
-            if ($isunknown(data)) $fatal(1, "word %0d unknown", word);
+            if (^data === 1'bx) $fatal(1, "word %0d unknown", word);
             $fdisplay(output_file, "word %0d %.12e", data, held_input_v);
         end
 
