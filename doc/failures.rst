@@ -468,3 +468,20 @@ Array bench stops at ss with 1.32 V and -20 C
 Sampler stress is worst slow and cold at 1.32 V
    At ss_cold_high the sampler reached 2.035 V drain to bulk (XM23, XM39), 1.827 V gate to drain (XM9, XM25) and
    1.79 V on the link devices, above the figures at ff_hot. The causes are the three stress failures above.
+
+Model
+-----
+
+Icarus crashes on a queue in an automatic task
+   vvp stopped with a segmentation fault before time zero when the testbench gathered the dc inputs in a queue
+   declared inside an automatic task. Fix: the queue is a variable of the testbench module.
+
+Icarus string case
+   A ``case`` on a string chose the right branch and then stopped vvp with an operand width error, and strings
+   have no ``getc`` or ``compare``. Fix: the parameter names are matched with ``==`` and indexed with ``[i]``.
+
+Mismatch term counted the gain share
+   The first DAC mismatch term took the whole code-dependent error of each bit, and gave 0.49 mV against 0.32 mV
+   in the model's SNDR at unit_sigma 2% (mean of eight seeds, 1024 words). Bit 9 of a sine's code follows its
+   sign, so most of bit 8's error only scales the fundamental. Fix: each bit's term is weighted by the power of
+   that code bit less its mean and fundamental, which gives 0.33 mV.

@@ -1,0 +1,274 @@
+Real-number model
+=================
+
+The model runs the converter's own logic (``rtl/lonca_sar.sv``, unchanged) against a real-number description of
+the sampler, the two capacitor arrays, the comparator and the trim (``model/lonca_model.sv``). Its testbench
+(``model/lonca_model_tb.sv``) drives a 6.25 ns clock, releases rst_n, applies the input and writes the results.
+Both run in Icarus Verilog (``iverilog -g2012``, ``vvp``) with fixed seeds. The parameters are measured at each
+corner by block runs of the transistor circuits, so the model carries records that are too long for ngspice: the
+SNDR record, linearity by code density, and the calibration.
+
+Equations
+---------
+
+Sampler
+   At the falling edge of sample (the hold instant t\ :sub:`h`) the top plates hold
+
+   v\ :sub:`h` = gain · (x + a2 · x² + a3 · x³) + offset_v + n\ :sub:`ktc`,
+
+   where x is the input difference at t\ :sub:`h` − track_delay_s and n\ :sub:`ktc` is drawn from
+   N(0, ktc_v_rms). While cal is high the plates are shorted and v\ :sub:`h` is n\ :sub:`ktc` alone.
+
+Capacitor arrays
+   The top-plate difference is a charge sum over the lines that are high:
+
+   v\ :sub:`top` = v\ :sub:`h` + Σ\ :sub:`k` hi[k] · weight_hi_v[k] · (1 + e\ :sub:`hi`\ [k])
+   + Σ\ :sub:`k` lo[k] · weight_lo_v[k] · (1 + e\ :sub:`lo`\ [k]).
+
+   A line that rose since the last comparison contributes only 1 − exp(−dac_settle_s / dac_tau_s) of its move,
+   so the most recent move is still settling when it is compared.
+
+Comparator
+   At each falling edge of clk while comp_en is high,
+
+   d = v\ :sub:`top` − threshold(trim, cal) + n\ :sub:`comp`, with n\ :sub:`comp` drawn from
+   N(0, comp_noise_v_rms).
+
+   The threshold is threshold_cal1_v[trim] while cal is high and threshold_cal0_v[trim] otherwise. If
+   \|d\| < undecided_band_v neither output rises. Otherwise comp_p (d > 0) or comp_n rises decision_delay_s after
+   the falling edge. Both outputs clear 1.5 ns after the next rising edge, as the hold stage does, and a decision
+   that would arrive after that clear is lost. comp_p means topp − topn above the threshold.
+
+The trim search keeps a bit when comp_n wins more of the decided votes, so the thresholds must fall as the code
+rises. The search then ends at the largest code whose threshold with cal high lies above zero. A vote within the
+undecided band is no vote, so where that code's threshold lies inside the band the search ends below it.
+An undecided comparison in a conversion reads as 0.
+
+Capacitor mismatch
+------------------
+
+Each half array of n units draws one relative error from N(0, unit_sigma / √n) with the run's seed. Bits 8 to 1
+have halves A and B of 2\ :sup:`k−1` units on each side, and bit 0 is one unit a side. A hi[k] move is the p
+array's half A with the n array's half B, so e\ :sub:`hi`\ [k] = (e\ :sub:`pA`\ [k] + e\ :sub:`nB`\ [k]) / 2 and
+e\ :sub:`lo`\ [k] = (e\ :sub:`pB`\ [k] + e\ :sub:`nA`\ [k]) / 2, while e\ :sub:`hi`\ [0] = e\ :sub:`p0` and
+e\ :sub:`lo`\ [0] = e\ :sub:`n0`. The kit's cap_cmim mismatch model scales agauss(1, 0.01) by
+1 / √(area in um²) for one capacitor (IHP SG13G2 ngspice capacitor mismatch models, cap_cmim subcircuit), which
+gives unit_sigma = 0.67% for the 1.5 um x 1.5 um unit. Each half array in the netlist is one cap_cmim with m, so
+its copies share one draw and the transistor runs carry no array mismatch. Mismatch is therefore drawn here, and
+it is off in the agreement runs.
+
+Parameters
+----------
+
+The parameter file holds one ``name value`` line for each scalar and ``name[k] value`` for each array entry. A
+missing, unknown, repeated or garbled name stops the model with an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Meaning
+     - Source
+   * - gain
+     - V/V
+     - held top-plate difference over the input difference
+     - block run: DC inputs of 0 and ±0.72 V sampled on the assembled lonca_analog through the real hold edge
+   * - offset_v
+     - V
+     - held difference at zero input
+     - block run: the same DC inputs
+   * - a2
+     - 1/V
+     - second-order term of the sampler
+     - block run: the sampler tracking a 4.9 MHz sine
+   * - a3
+     - 1/V²
+     - third-order term of the sampler
+     - block run: the sampler tracking a 4.9 MHz sine
+   * - track_delay_s
+     - s
+     - lag of the held input behind the source
+     - block run: the sampler tracking a 4.9 MHz sine
+   * - ktc_v_rms
+     - V rms
+     - sampling noise of the held difference
+     - calculated: √(2kT/C) with C = 1.85 pF a side at the corner's temperature, since a transient has no device
+       noise
+   * - weight_hi_v[0..8]
+     - V
+     - top-plate difference when hi[k] rises alone after a zero sample (negative)
+     - block run: single-bit moves of the assembled lonca_analog
+   * - weight_lo_v[0..8]
+     - V
+     - top-plate difference when lo[k] rises alone after a zero sample (positive)
+     - block run: single-bit moves of the assembled lonca_analog
+   * - dac_tau_s
+     - s
+     - settling time constant of a move
+     - block run: the DAC's settling after a bit 8 move
+   * - dac_settle_s
+     - s
+     - time from a move to its comparison
+     - block run: half a clock period less the delay from the rising edge to the bottom plates moving
+   * - threshold_cal0_v[0..63]
+     - V
+     - comparator threshold at each trim code with cal low
+     - block run: the extracted core's threshold bisected at the trim codes with cal low
+   * - threshold_cal1_v[0..63]
+     - V
+     - comparator threshold at each trim code with cal high
+     - block run: the extracted core's threshold bisected at the trim codes with cal high
+   * - comp_noise_v_rms
+     - V rms
+     - comparator noise at the input
+     - block run: .noise during amplification, as comparator_noise takes it
+   * - undecided_band_v
+     - V
+     - input below which no output rises before the rising edge
+     - block run: the decision time against input
+   * - decision_delay_s
+     - s
+     - falling edge of clk to the comparator's output
+     - block run: the decision time against input, at inputs outside the band
+   * - unit_sigma
+     - 1
+     - relative σ of one unit capacitor
+     - kit: 0.67% for the 1.5 um x 1.5 um cap_cmim
+
+Every entry of both threshold tables must be given, including codes that a block run does not bisect.
+decision_delay_s must be shorter than one clock period and dac_tau_s must be positive.
+
+Running the model
+-----------------
+
+``scripts/model_run.py`` writes the parameter file, compiles the three sources with ``iverilog -g2012`` in the
+work folder, runs ``vvp`` there, and parses the output file. It keeps nothing outside the work folder. A compile
+error, a run error, a missing or garbled output line or a wrong number of words raises ``ModelError``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Returns
+   * - ``run_model(parameters, stimulus, folder, noise=False, mismatch=False, seed=1)``
+     - ``ModelResult`` with trim, cal_clocks, codes (numpy int array) and inputs (numpy array, V)
+   * - ``run_parameter_file(path, stimulus, folder, noise=False, mismatch=False, seed=1)``
+     - the same, from a parameter file
+   * - ``error_terms(parameters, amplitude_v)``
+     - error terms at the input in mV rms, their total and the SNDR that they give
+   * - ``full_scale_v(parameters)``
+     - measured full scale at the input, V p-p
+   * - ``read_parameters(path)``, ``write_parameters(parameters, path)``, ``format_parameters(parameters)``
+     - the parameter file and the dict (scalars as floats, arrays as lists)
+   * - ``ideal_parameters(alpha=0.97, threshold_v=0.0, trim_step_v=0.0009)``
+     - an ideal set (gain 1, binary weights of ±0.4·α V for bit 8, thresholds falling by one step a code from
+       threshold_v at code 32) for tests and linearity, not a measured one
+
+The stimulus is ``Sine(amplitude_v, frequency_hz, words, phase_rad=0.0)``, a differential sine of peak
+amplitude_v that starts at time zero, or ``DcInputs(values)``, one input difference for each conversion. Each
+value is applied at the start of its conversion's tracking.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Meaning
+   * - +parameters=FILE, +output=FILE
+     - parameter file and output file
+   * - +noise=0|1, +mismatch=0|1, +seed=N
+     - n\ :sub:`ktc` and n\ :sub:`comp` on, capacitor mismatch on, seed of both draws
+   * - +amplitude_v, +frequency_hz, +phase_rad, +words
+     - sine stimulus and the number of valid words to write
+   * - +dc_inputs=FILE
+     - one input difference a line, instead of the sine
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output line
+     - Meaning
+   * - trim N
+     - trim word at cal_done
+   * - cal_clocks N
+     - rising edges of clk from the release of rst_n to cal_done (42 for the logic as it stands)
+   * - word CODE VOLTS
+     - each valid word after cal_done (0 to 1023) and the input difference at its hold instant
+   * - end N
+     - number of words written
+
+The testbench stops with an error if cal_done has not risen within 200 clocks of reset release, or if the words
+have not come within two frames more than they need.
+
+Error terms
+-----------
+
+``error_terms`` gives each term referred to the input, so top-plate terms are divided by gain. The full scale is
+(1024 / 1022) · Σ\ :sub:`k` (weight_lo_v[k] − weight_hi_v[k]) / gain, because the first and last transitions of
+the transfer lie 1022 LSB apart, and LSB is the full scale over 1024.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Estimate
+   * - quantization
+     - LSB / √12
+   * - comparator_noise, ktc
+     - comp_noise_v_rms / gain, ktc_v_rms / gain
+   * - sampler_distortion
+     - rms of the harmonics a2·A²/2 and a3·A³/4 at peak amplitude A
+   * - dac_mismatch
+     - Σ\ :sub:`k` (weight_hi_v[k]² + weight_lo_v[k]²) · σ\ :sub:`k`\ ² · p\ :sub:`k`, square-rooted, where
+       σ\ :sub:`k` is the σ of e\ :sub:`hi`\ [k] and p\ :sub:`k` is the power of bit k + 1 of the ideal code of
+       the sine, less its mean and fundamental
+   * - dac_settling
+     - √(Σ\ :sub:`k` w\ :sub:`k`\ ² · r³ / 6) with r = exp(−dac_settle_s / dac_tau_s) and w\ :sub:`k` the mean
+       move of line k, because a decision sees its residue short by r·w\ :sub:`k` and errs by up to that much
+
+The mismatch of bit 8's halves mostly scales the fundamental, because bit 9 of a sine's code follows its sign, so
+only the share p\ :sub:`k` that is not fundamental counts. The terms are summed in power.
+
+SNDR scorer
+-----------
+
+``scripts/sndr.py`` scores the codes of a coherent sine with no window. The signal bin is given or is the largest
+bin other than DC. SNDR counts every other bin up to Nyquist, SFDR takes the largest of them, THD sums harmonics 2
+to 5 folded into the first Nyquist zone, and ENOB is (SNDR − 1.76) / 6.02. A record shorter than 64 samples, an
+empty, constant or non-finite record, a given bin that is not the largest, a harmonic that folds onto the signal
+or DC, and a signal whose neighbouring bins hold more than −40 dBc (not a whole number of cycles) are refused.
+``python3 scripts/sndr.py CODES [--bin N]`` prints signal_bin, sndr_db, sfdr_db, thd_db and enob.
+
+Linearity
+---------
+
+``make linearity`` (``scripts/linearity.py``) converts a ramp from 1% below to 1% above the measured full scale in
+32 steps a code and measures DNL and INL by code density. Codes 0 and 1023 hold the overrange and are left out,
+and INL is given at each code's lower transition with the end transitions at zero. Without
+``PARAMETERS=FILE`` it runs the ideal set with the kit's unit_sigma and mismatch on (seed 1). A record that does
+not reach both ends or has fewer than four samples a code is refused.
+
+Results
+-------
+
+These figures come from the model alone, with parameters set by hand, on commit d44a2a3. No parameter here is
+measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+   * - ideal set (α = 0.97), noise and mismatch off, 4096 words of a sine at bin 2007 and −0.5 dBFS
+     - SNDR 61.46 dB, against 61.47 dB from the error terms
+   * - budget set: α = 0.92, comparator noise 0.45 mV, kT/C 0.07 mV, a3 = −0.0117 (HD3 −57 dBc), unit_sigma
+       0.67%, dac_tau_s 0.133 ns, dac_settle_s 2 ns; noise and mismatch on, seeds 1 to 4, same record
+     - SNDR 54.43, 54.59, 54.51 and 54.81 dB, THD −57.0 to −57.7 dBc, trim 32 or 33, 42 calibration clocks,
+       against 54.42 dB from the error terms
+   * - the budget set with comparator noise 0.8 mV, seeds 1 to 4
+     - SNDR 52.88 to 53.21 dB, against 52.65 dB from the error terms
+   * - ``make linearity``, ideal set with unit_sigma 0.67%, seed 1
+     - DNL −0.13 to +0.22 LSB, INL within 0.17 LSB, no missing code
+
+The error-term estimates of mismatch, settling, comparator noise and kT/C agree with the model's SNDR within 25%
+each (``tests/test_model_run.py``).
