@@ -481,7 +481,7 @@ Icarus string case
    have no ``getc`` or ``compare``. Fix: the parameter names are matched with ``==`` and indexed with ``[i]``.
 
 Mismatch term counted the gain share
-   The first DAC mismatch term took the whole code-dependent error of each bit, and gave 0.49 mV against 0.32 mV
-   in the model's SNDR at unit_sigma 2% (mean of eight seeds, 1024 words). Bit 9 of a sine's code follows its
+   The first DAC mismatch term took the whole code-dependent error of each bit, and gave 0.49 mV against 0.35 mV
+   in the model's SNDR at unit_sigma 2% (rms over 24 seeds, 1024 words). Bit 9 of a sine's code follows its
    sign, so most of bit 8's error only scales the fundamental. Fix: each bit's term is weighted by the power of
    that code bit less its mean and fundamental, which gives 0.33 mV.
