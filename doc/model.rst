@@ -113,11 +113,11 @@ missing, unknown, repeated or garbled name stops the model with an error.
      - block run: half a clock period less the delay from the rising edge to the bottom plates moving
    * - threshold_cal0_v[0..63]
      - V
-     - comparator threshold at each trim code with cal low
+     - topp − topn at which the decision changes, at each trim code with cal low
      - block run: the extracted core's threshold bisected at the trim codes with cal low
    * - threshold_cal1_v[0..63]
      - V
-     - comparator threshold at each trim code with cal high
+     - topp − topn at which the decision changes, at each trim code with cal high
      - block run: the extracted core's threshold bisected at the trim codes with cal high
    * - comp_noise_v_rms
      - V rms
@@ -270,5 +270,5 @@ measured.
    * - ``make linearity``, ideal set with unit_sigma 0.67%, seed 1
      - DNL −0.13 to +0.22 LSB, INL within 0.17 LSB, no missing code
 
-The error-term estimates of mismatch, settling, comparator noise and kT/C agree with the model's SNDR within 25%
-each (``tests/test_model_run.py``).
+The error-term estimates of mismatch, settling, comparator noise and kT/C each agree with the model's SNDR within
+25%, and the budget set's SNDR with the total within 0.5 dB (``tests/test_model_run.py``).

@@ -236,6 +236,19 @@ def test_error_terms_against_the_model(tmp_path, changes, term, switches, seeds)
     assert model_run.error_terms(values, amplitude_v)[term] == pytest.approx(measured, rel=0.25)
 
 
+def test_budget_set_against_error_terms(tmp_path):
+    values = model_run.ideal_parameters(alpha=0.92)
+    amplitude_v = model_run.full_scale_v(values) / 2 * 10 ** (-0.5 / 20)
+    values.update(comp_noise_v_rms=0.45e-3, ktc_v_rms=0.07e-3, a3=-4 * 10 ** (-57 / 20) / amplitude_v**2,
+                  unit_sigma=0.0067, dac_tau_s=0.133e-9, dac_settle_s=2e-9)
+    terms = model_run.error_terms(values, amplitude_v)
+    assert terms["sampler_distortion"] == pytest.approx(amplitude_v * 10 ** (-57 / 20) / math.sqrt(2) * 1e3)
+    result = model_run.run_model(values, sine(amplitude_v), tmp_path, noise=True, mismatch=True, seed=1)
+    score = sndr.score(result.codes)
+    assert score.thd_db == pytest.approx(-57, abs=0.5)
+    assert score.sndr_db == pytest.approx(terms["sndr_db"], abs=0.5)
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "parameter gain missing"),
     ("volume 3.0\n", "unknown parameter volume"),
