@@ -162,6 +162,13 @@ def parse_output(text, words):
     return ModelResult(trim, cal_clocks, np.array(codes, dtype=int), np.array(inputs))
 
 
+def run_tool(command, folder):
+    try:
+        return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise ModelError(f"{command[0]} cannot run: {error}") from None
+
+
 def run_model(parameters, stimulus, folder, noise=False, mismatch=False, seed=1):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -200,7 +207,7 @@ def run_parameter_file(parameter_path, stimulus, folder, noise=False, mismatch=F
 
     compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(executable)]
     compile_command += [str(source) for source in SOURCES]
-    result = subprocess.run(compile_command, cwd=folder, capture_output=True, text=True)
+    result = run_tool(compile_command, folder)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")
 
@@ -208,7 +215,7 @@ def run_parameter_file(parameter_path, stimulus, folder, noise=False, mismatch=F
         "vvp", "-n", str(executable), f"+parameters={parameter_path}", f"+output={output_path}",
         f"+noise={int(bool(noise))}", f"+mismatch={int(bool(mismatch))}", f"+seed={int(seed)}",
     ] + stimulus_arguments
-    result = subprocess.run(run_command, cwd=folder, capture_output=True, text=True)
+    result = run_tool(run_command, folder)
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError(f"vvp failed ({result.returncode}):\n{result.stdout}{result.stderr}")

@@ -297,6 +297,12 @@ def test_compile_error_fails(tmp_path, monkeypatch):
         model_run.run_model(parameters(), model_run.DcInputs([0.0]), tmp_path)
 
 
+def test_missing_tool_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(model_run.ModelError, match="iverilog cannot run"):
+        model_run.run_model(parameters(), model_run.DcInputs([0.0]), tmp_path)
+
+
 GOOD_OUTPUT = "trim 35\ncal_clocks 42\nword 512 0.0\nword 709 3.0e-01\nend 2\n"
 
 
