@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import math
+import numbers
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -45,6 +46,10 @@ class ModelResult:
     inputs: np.ndarray
 
 
+def is_number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def check_parameters(parameters):
     missing = [name for name in SCALARS + list(ARRAYS) if name not in parameters]
     unknown = [name for name in parameters if name not in SCALARS and name not in ARRAYS]
@@ -52,13 +57,13 @@ def check_parameters(parameters):
         raise ModelError(f"parameters missing: {missing}, unknown: {unknown}")
     for name in SCALARS:
         value = parameters[name]
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not is_number(value):
             raise ModelError(f"parameter {name} is not a finite number: {value!r}")
     for name, length in ARRAYS.items():
         values = list(parameters[name])
         if len(values) != length:
             raise ModelError(f"parameter {name} has {len(values)} entries, {length} expected")
-        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        if not all(is_number(value) for value in values):
             raise ModelError(f"parameter {name} holds a value that is not a finite number")
 
 
@@ -184,6 +189,8 @@ def run_parameter_file(parameter_path, stimulus, folder, noise=False, mismatch=F
     output_path = folder / "model.out"
     executable = folder / "model.vvp"
     output_path.unlink(missing_ok=True)
+    if not 0 <= int(seed) < 1 << 30:
+        raise ModelError(f"seed {seed} lies outside 0 to 2**30 - 1")
 
     if isinstance(stimulus, Sine):
         words = int(stimulus.words)
