@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import math
+import numbers
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -45,6 +46,10 @@ class ModelResult:
     inputs: np.ndarray
 
 
+def is_number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def check_parameters(parameters):
     missing = [name for name in SCALARS + list(ARRAYS) if name not in parameters]
     unknown = [name for name in parameters if name not in SCALARS and name not in ARRAYS]
@@ -52,13 +57,13 @@ def check_parameters(parameters):
         raise ModelError(f"parameters missing: {missing}, unknown: {unknown}")
     for name in SCALARS:
         value = parameters[name]
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not is_number(value):
             raise ModelError(f"parameter {name} is not a finite number: {value!r}")
     for name, length in ARRAYS.items():
         values = list(parameters[name])
         if len(values) != length:
             raise ModelError(f"parameter {name} has {len(values)} entries, {length} expected")
-        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        if not all(is_number(value) for value in values):
             raise ModelError(f"parameter {name} holds a value that is not a finite number")
 
 
@@ -162,6 +167,13 @@ def parse_output(text, words):
     return ModelResult(trim, cal_clocks, np.array(codes, dtype=int), np.array(inputs))
 
 
+def run_tool(command, folder):
+    try:
+        return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise ModelError(f"{command[0]} cannot run: {error}") from None
+
+
 def run_model(parameters, stimulus, folder, noise=False, mismatch=False, seed=1):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -177,6 +189,8 @@ def run_parameter_file(parameter_path, stimulus, folder, noise=False, mismatch=F
     output_path = folder / "model.out"
     executable = folder / "model.vvp"
     output_path.unlink(missing_ok=True)
+    if not 0 <= int(seed) < 1 << 30:
+        raise ModelError(f"seed {seed} lies outside 0 to 2**30 - 1")
 
     if isinstance(stimulus, Sine):
         words = int(stimulus.words)
@@ -200,7 +214,7 @@ def run_parameter_file(parameter_path, stimulus, folder, noise=False, mismatch=F
 
     compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(executable)]
     compile_command += [str(source) for source in SOURCES]
-    result = subprocess.run(compile_command, cwd=folder, capture_output=True, text=True)
+    result = run_tool(compile_command, folder)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")
 
@@ -208,7 +222,7 @@ def run_parameter_file(parameter_path, stimulus, folder, noise=False, mismatch=F
         "vvp", "-n", str(executable), f"+parameters={parameter_path}", f"+output={output_path}",
         f"+noise={int(bool(noise))}", f"+mismatch={int(bool(mismatch))}", f"+seed={int(seed)}",
     ] + stimulus_arguments
-    result = subprocess.run(run_command, cwd=folder, capture_output=True, text=True)
+    result = run_tool(run_command, folder)
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError(f"vvp failed ({result.returncode}):\n{result.stdout}{result.stderr}")
