@@ -37,7 +37,8 @@ def main():
     inputs = adc_dc_post.read_case_inputs(CASES)
     measured, trim = transistor_codes(where["workdir"], where["header"], where["netlist"], where["vdd"])
 
-    parameters, figures = blocks.measure(**where)
+    # a dc input has no tracking error, and the model's noise is off, so the sine and noise runs are left out
+    parameters, figures = blocks.measure(**where, dynamic=False)
     model.print_parameters(parameters, figures)
     result = model_run.run_model(parameters, model_run.DcInputs(inputs), Path(where["workdir"]) / "dc",
                                  noise=False, mismatch=False)

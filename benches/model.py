@@ -48,8 +48,11 @@ def main():
     print("sfdr_db = %.3f" % score.sfdr_db)
     print("thd_db = %.3f" % score.thd_db)
     print("enob = %.3f" % score.enob)
-    for name, value in model_run.error_terms(parameters, amplitude).items():
+    terms = model_run.error_terms(parameters, amplitude)
+    estimate = terms.pop("sndr_db")
+    for name, value in terms.items():
         print("term_%s_mv = %.4f" % (name, value))
+    print("terms_sndr_db = %.3f" % estimate)
     print("sndr_db = %.3f" % score.sndr_db)
     return 0
 

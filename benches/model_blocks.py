@@ -23,10 +23,12 @@ HOLD_READ = 3.0e-9
 TRACK_CLOCKS = 6
 # the bootstrap capacitor recharges through the hold, so every sample follows a hold as long as the frame's
 FRAME_CLOCKS = 16
+# the bootstrap capacitor starts empty, so every run begins with one hold before its first sample
+WARMUP_CLOCKS = 10
 LINES = ["hi%d" % k for k in range(8, -1, -1)] + ["lo%d" % k for k in range(8, -1, -1)]
 DC_INPUTS = [-0.72, -0.36, 0.36, 0.72]
 SINE_HZ = 4.9e6
-SINE_HOLDS = 12
+SINE_HOLDS = 10
 # the sine runs at -0.5 dBFS of the measured full scale
 BACKOFF_DB = 0.5
 # the kit's cap_cmim mismatch is 1% over the square root of the area in um2, 2.25 um2 a unit
@@ -127,10 +129,9 @@ def differential_source(points_p, points_n):
 def hold_plan():
     """the dc inputs, each in a frame of its own, then a zero sample with every line alone up and down"""
     sample_rise, sample_fall, frames, reads = [], [], [], []
-    clock = 0
+    clock = WARMUP_CLOCKS
     for value in DC_INPUTS + [0.0]:
-        if clock:
-            sample_rise.append(clock)
+        sample_rise.append(clock)
         sample_fall.append(clock + TRACK_CLOCKS)
         frames.append((clock, value))
         reads.append(("dc%+.2f" % value, edge(clock + TRACK_CLOCKS) + HOLD_READ))
@@ -147,11 +148,11 @@ def hold_plan():
 
 def hold_deck(header, netlist, vdd, vcm):
     rises, falls, lines, frames, reads, stop = hold_plan()
-    sample = line_wave(rises, falls, vdd, level=1)
+    sample = line_wave(rises, falls, vdd)
     lines = {name: [(t, v * vdd) for t, v in wave] for name, wave in lines.items()}
     points_p, points_n = [], []
     for clock, value in frames:
-        start = edge(clock)
+        start = edge(clock) if points_p else 0
         if points_p:
             points_p.append((start, points_p[-1][1]))
             points_n.append((start, points_n[-1][1]))
@@ -215,7 +216,7 @@ def hold_figures(log, waves):
                              % (k, weights["hi%d" % k], weights["lo%d" % k]))
 
     # bit 8's settling to a quarter of the smallest step, from the line's edge
-    start = edge(FRAME_CLOCKS * len(DC_INPUTS) + TRACK_CLOCKS + 1) + LINE_DELAY
+    start = edge(WARMUP_CLOCKS + FRAME_CLOCKS * len(DC_INPUTS) + TRACK_CLOCKS + 1) + LINE_DELAY
     time, wave = waves["time"], waves["vd"]
     final = values["hi8_after"]
     quarter = abs(weights["hi0"]) / 4
@@ -239,9 +240,9 @@ def sine_deck(header, netlist, vdd, vcm, amplitude):
     # three clocks more than a frame spread the holds over the sine's phase, which a 100 ns frame
     # at 4.9 MHz would leave bunched near two points
     frame = FRAME_CLOCKS + 3
-    rises = [frame * i for i in range(1, SINE_HOLDS)]
-    falls = [frame * i + TRACK_CLOCKS for i in range(SINE_HOLDS)]
-    sample = line_wave(rises, falls, vdd, level=1)
+    rises = [WARMUP_CLOCKS + frame * i for i in range(SINE_HOLDS)]
+    falls = [clock + TRACK_CLOCKS for clock in rises]
+    sample = line_wave(rises, falls, vdd)
     stop = edge(falls[-1]) + HOLD_READ + 0.1e-9
     source = ["vinp_src vinp_s 0 sin({vcm} %g %g)" % (amplitude / 2, SINE_HZ), "rinp vinp_s vinp 50",
               "vinn_src vinn_s 0 sin({vcm} %g %g 0 0 180)" % (amplitude / 2, SINE_HZ), "rinn vinn_s vinn 50"]
@@ -466,8 +467,9 @@ def simulate(lines, workdir, name):
     return text
 
 
-def measure(workdir, header, netlist, vdd, vcm, vref, temperature):
-    """every parameter of the model at this corner, and the figures behind them"""
+def measure(workdir, header, netlist, vdd, vcm, vref, temperature, dynamic=True):
+    """every parameter of the model at this corner, and the figures behind them; without dynamic, the
+    sampler's distortion at the sine's frequency and the comparator's noise are left at zero and not run"""
     deck, _ = hold_deck(header, netlist, vdd, vcm)
     log = simulate(deck, workdir, "hold")
     hold = hold_figures(log, read_table(Path(workdir) / "hold.dat"))
@@ -476,15 +478,18 @@ def measure(workdir, header, netlist, vdd, vcm, vref, temperature):
     full_scale = model_run.full_scale_v(steps)
     amplitude = 10 ** (-BACKOFF_DB / 20) * full_scale / 2
 
-    deck, holds = sine_deck(header, netlist, vdd, vcm, amplitude)
-    track = tracking_figures(simulate(deck, workdir, "track"), holds, amplitude, hold["gain"])
+    track = {"a2": 0.0, "a3": 0.0, "track_delay_s": 0.0}
+    if dynamic:
+        deck, holds = sine_deck(header, netlist, vdd, vcm, amplitude)
+        track = tracking_figures(simulate(deck, workdir, "track"), holds, amplitude, hold["gain"])
 
     log = simulate(threshold_deck(header, netlist, vdd), workdir, "threshold")
     points, tables, delays = thresholds_from_log(log, vdd)
     band, regeneration, slow = undecided_band(delays)
 
-    log = simulate(noise_deck(header, netlist), workdir, "noise")
-    noise = measured(log, "noise_mv_rms") * 1e-3
+    noise = 0.0
+    if dynamic:
+        noise = measured(simulate(noise_deck(header, netlist), workdir, "noise"), "noise_mv_rms") * 1e-3
 
     alpha = -hold["weights"]["hi8"] / (vref / 2)
     side = UNITS_PER_SIDE * UNIT_CAP / alpha
@@ -513,12 +518,11 @@ def measure(workdir, header, netlist, vdd, vcm, vref, temperature):
         "sine_amplitude_v": amplitude,
         "held_fit_residual_mv": hold["fit_residual_v"] * 1e3,
         "dac_settle_quarter_ns": hold["dac_settle_quarter_s"] * 1e9,
-        "hd2_dbc": track["hd2_dbc"],
-        "hd3_dbc": track["hd3_dbc"],
-        "track_gain": track["track_gain"],
         "threshold_32_cal0_mv": points[0][32] * 1e3,
         "threshold_32_cal1_mv": points[1][32] * 1e3,
         "regeneration_ps": regeneration * 1e12,
         "decision_1mv_ns": slow * 1e9,
     }
+    if dynamic:
+        figures.update({name: track[name] for name in ("hd2_dbc", "hd3_dbc", "track_gain")})
     return parameters, figures

@@ -93,8 +93,8 @@ missing, unknown, repeated or garbled name stops the model with an error.
    * - ktc_v_rms
      - V rms
      - sampling noise of the held difference
-     - calculated: √(2kT/C) with C = 1.85 pF a side at the corner's temperature, since a transient has no device
-       noise
+     - calculated: √(2kT/C) with C the array's 1.84 pF a side over α, at the corner's temperature, since a
+       transient has no device noise
    * - weight_hi_v[0..8]
      - V
      - top-plate difference when hi[k] rises alone after a zero sample (negative)
@@ -138,6 +138,54 @@ missing, unknown, repeated or garbled name stops the model with an error.
 
 Every entry of both threshold tables must be given, including codes that a block run does not bisect.
 decision_delay_s must be shorter than one clock period and dac_tau_s must be positive.
+
+Block runs
+----------
+
+``benches/model_blocks.py`` measures the parameters at the corner of the run, on the same netlists as the
+converter's benches (the core extracted from its layout, the other cells from their schematics). Every line that
+the logic drives passes through a kit sg13g2_buf_2 and changes 0.2 ns after a rising edge of the 160 MHz clock,
+and every sample follows a hold of at least ten clocks, because the bootstrap capacitor recharges while the sampler
+holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit and stimulus
+     - Parameters
+   * - hold
+     - lonca_analog with the comparator off, inputs of −0.72, −0.36, +0.36, +0.72 and 0 V in frames of 16 clocks,
+       each held difference read 3 ns after the hold edge; after the zero sample every hi and lo line rises alone
+       for one clock
+     - gain and offset_v from a straight line through the five held differences; weight_hi_v and weight_lo_v as
+       the move of each line; dac_tau_s from the time that bit 8 takes to come within a quarter of bit 0's step,
+       t\ :sub:`q` / ln(\|weight_hi_v[8]\| / (\|weight_hi_v[0]\| / 4))
+   * - track
+     - the same assembly tracking a 4.9 MHz sine at −0.5 dBFS of the measured full scale, ten holds in frames of
+       19 clocks, so that the holds spread over the sine's phase
+     - a least-squares fit of the held values to the fundamental and harmonics 2 and 3 at the known frequency;
+       track_delay_s from the fundamental's phase, a2 = 2·H2 / (gain·A²) and a3 = 4·H3 / (gain·A³), each with the
+       sign of the part of its harmonic that a memoryless term would give
+   * - threshold
+     - the core alone, its inputs behind 1.9 pF from one 50 ohm source split by a differential source, comp_en high,
+       one comparison a clock read 0.6 ns after the rising edge
+     - each threshold by bisection: codes 0 and 63 coarsely (±45 mV, 5 steps), codes 30 to 34 with cal high and 31
+       to 33 with cal low finely (±2.5 mV, 7 steps, centred on the line through the others); the other codes of
+       both tables are interpolated
+   * - threshold (decision times)
+     - the same deck at code 32, cal low, 1 mV and 0.1 mV either side of the threshold
+     - decision_delay_s as the slower time at 1 mV from the falling edge; the regeneration constant τ from the
+       times at 0.1 mV and 1 mV, and undecided_band_v as the input whose decision would come 0.1 ns before the
+       rising edge
+   * - noise
+     - comparator_noise's own deck
+     - comp_noise_v_rms
+
+ktc_v_rms is calculated as √(2kT/C) with C the array's 1.84 pF a side divided by the measured α, because a
+transient has no device noise. The agreement bench leaves out the track and noise runs: a DC input has no tracking
+error, so a2, a3 and track_delay_s are zero there, and the model's noise is off. The static error of the held
+value is the straight line's residual, which the model bench prints (held_fit_residual_mv).
 
 Running the model
 -----------------

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model_blocks as blocks  # noqa: E402
 
 
-def held_samples(polynomial, delay=0.0, amplitude=0.7, count=16):
-    times = np.array([blocks.edge(7 * i + 6) + blocks.LINE_DELAY for i in range(count)])
+def held_samples(polynomial, delay=0.0, amplitude=0.7, count=10):
+    times = np.array([blocks.edge(blocks.WARMUP_CLOCKS + 19 * i + 6) + blocks.LINE_DELAY for i in range(count)])
     x = amplitude * np.sin(2 * np.pi * blocks.SINE_HZ * (times - delay))
     return times, polynomial(x)
 
@@ -163,7 +163,7 @@ def ideal_weights(alpha=0.97):
 
 
 def settling_wave(weights, tau, zero=1e-4):
-    start = blocks.edge(blocks.FRAME_CLOCKS * len(blocks.DC_INPUTS) + blocks.TRACK_CLOCKS + 1) + blocks.LINE_DELAY
+    start = blocks.edge(blocks.WARMUP_CLOCKS + blocks.FRAME_CLOCKS * len(blocks.DC_INPUTS) + blocks.TRACK_CLOCKS + 1) + blocks.LINE_DELAY
     time = np.linspace(start - 1e-9, start + blocks.PERIOD, 4001)
     wave = zero + weights["hi8"] * np.where(time > start, 1 - np.exp(-(time - start) / tau), 0)
     return {"time": time, "vd": wave}
@@ -225,7 +225,8 @@ def test_line_wave_starts_at_its_level_and_moves_at_the_edges():
 
 def test_hold_plan_reads_each_sample_after_a_whole_frame():
     rises, falls, lines, frames, reads, stop = blocks.hold_plan()
-    assert [clock for clock, _ in frames] == [blocks.FRAME_CLOCKS * i for i in range(len(blocks.DC_INPUTS) + 1)]
+    assert [clock for clock, _ in frames] == [blocks.WARMUP_CLOCKS + blocks.FRAME_CLOCKS * i for i in range(len(blocks.DC_INPUTS) + 1)]
     assert frames[-1][1] == 0.0
-    assert all(fall - rise == blocks.TRACK_CLOCKS for rise, fall in zip(rises, falls[1:]))
+    assert all(fall - rise == blocks.TRACK_CLOCKS for rise, fall in zip(rises, falls))
+    assert rises[0] == blocks.WARMUP_CLOCKS
     assert len(lines) == 18 and stop > reads[-1][1]
