@@ -37,9 +37,17 @@ signoff: netlists cosim layout extracted
 	cat build/signoff-core.log; \
 	test $$converter -eq 0 && test $$drawn -eq 0
 
-# the model's dnl and inl by code density, outside CI; PARAMETERS names a parameter file, else the ideal set
-linearity:
-	python3 scripts/linearity.py --folder build/linearity $(if $(PARAMETERS),--parameters $(PARAMETERS))
+# the model's dnl and inl by code density at the worst corner's measured parameters, outside CI;
+# PARAMETERS names another parameter file and skips the block runs
+LINEARITY_CORNER := ss_cold
+LINEARITY_RUN := build/linearity/run/spec/model/$(LINEARITY_CORNER)/sine/model.parameters
+linearity: netlists cosim layout extracted
+ifeq ($(PARAMETERS),)
+	signoff sim $(CONFIG) model --corner $(LINEARITY_CORNER) --out build/linearity/run
+	python3 scripts/linearity.py --folder build/linearity --parameters $(LINEARITY_RUN)
+else
+	python3 scripts/linearity.py --folder build/linearity --parameters $(PARAMETERS)
+endif
 
 test: netlists cosim layout extracted
 	python3 -m pytest -q tests
