@@ -29,14 +29,28 @@ TIGHT_OPTIONS = ".option method=gear reltol=1e-4 klu"
 # and 80 ps left comparisons undecided
 TIME_STEP = "60p"
 
-# measurements after cal_done: name, code, bracket centre and half width in volts, bisection steps
+# a higher code puts more capacitance on ip, which moves the threshold down
+TRIM_SIGN = -1
+
+# measurements after cal_done: name, code, bracket centre and half width in volts (deck expressions),
+# bisection steps. The found code's threshold lies within about one step of zero after the search, the
+# neighbour's one step beyond it in the trim's direction, and code 32's about (32 - found) local steps away,
+# with half of that distance again for the uneven carries. A residual past 2 mV, a step outside 0.1 to 2.6 mV
+# or a carry that far off leaves its bracket, and the run fails. Codes 0 and 63 are bracketed coarsely,
+# 5 to 65 mV from code 32, to about 1.9 mV.
 PLAN = [
-    ("residual", "found", "0", 4e-3, 9),
-    ("neighbour", "neighbour", "residual_centre", 2.5e-3, 8),
-    ("code32", "32", "0", 60e-3, 8),
-    ("code0", "0", "0", 80e-3, 8),
-    ("code63", "63", "0", 80e-3, 8),
+    ("residual", "found", "0", "2e-3", 8),
+    ("neighbour", "neighbour", "residual_centre + toward*1.35e-3", "1.25e-3", 7),
+    ("code32", "32", "residual_centre + (32 - found)*per_code", "0.5e-3 + 0.5*abs(32 - found)*spread", 5),
+    ("code0", "0", "code32_centre %+g" % (-TRIM_SIGN * 35e-3), "30e-3", 5),
+    ("code63", "63", "code32_centre %+g" % (TRIM_SIGN * 35e-3), "30e-3", 5),
 ]
+
+# the local step per code, taken no smaller than 0.5 mV where code 32's bracket is sized
+AFTER = {
+    "neighbour": ["let per_code = (neighbour_centre - residual_centre)/(neighbour - found)",
+                  "let spread = abs(per_code)", "if spread < 0.5e-3", "let spread = 0.5e-3", "end"],
+}
 
 
 class OffsetError(Exception):
@@ -153,7 +167,8 @@ def set_code(code, vdd):
 def measurement(name, code, centre, width, steps, vdd):
     """a bisection of the input difference about centre, one periodic comparison a cycle"""
     lines = set_code(code, vdd)
-    lines += ["let low = %s - %g" % (centre, width), "let high = %s + %g" % (centre, width),
+    width = width if isinstance(width, str) else "%g" % width
+    lines += ["let low = (%s) - (%s)" % (centre, width), "let high = (%s) + (%s)" % (centre, width),
               "let middle = (low + high)/2"] + set_input()
     for decision in range(SKIPPED + steps):
         lines += ["let cycle = cycle + 1"] + wait_until("t_cal + cycle*%g + %g" % (PERIOD, READ))
@@ -184,7 +199,8 @@ def calibration(vdd):
     lines += ['echo "logic_trim $&word5 $&word4 $&word3 $&word2 $&word1 $&word0"', "let found = 0"]
     for k in range(6):
         lines += ["if word%d > half" % k, "let found = found + %d" % 2 ** k, "end"]
-    lines += ["let neighbour = found + 1", "if found > 62", "let neighbour = found - 1", "end"]
+    lines += ["let neighbour = found + 1", "if found > 62", "let neighbour = found - 1", "end",
+              "let toward = %d*(neighbour - found)" % TRIM_SIGN]
     return lines
 
 
@@ -196,7 +212,7 @@ def control(vdd):
              + "".join(" v(logic%d) v(trim%d)" % (k, k) for k in range(6))]
     lines += calibration(vdd)
     for name, code, centre, width, steps in PLAN:
-        lines += measurement(name, code, centre, width, steps, vdd)
+        lines += measurement(name, code, centre, width, steps, vdd) + AFTER.get(name, [])
     lines += [".endc", ".end"]
     return lines
 

@@ -32,9 +32,38 @@ Figures of the offset bench
 ---------------------------
 
 ``comparator_offset`` runs the logic's calibration on each mismatch sample's core, then bisects the input
-difference at the code that the logic found, at its next code, at 32, at 0 and at 63. It prints the trimmed
+difference at the code that the logic found, at its next code, at 32, at 0 and at 63, each from a bracket set by
+what the run has measured before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Bracket
+     - Comparisons
+     - Resolution
+   * - found
+     - 0 +- 2 mV
+     - 8
+     - 16 uV
+   * - neighbour
+     - 0.1 to 2.6 mV from the found code's threshold, in the trim's direction
+     - 7
+     - 20 uV
+   * - 32
+     - (32 - found) local steps from the found code's threshold, +- (0.5 mV + half that distance)
+     - 5
+     - 31 uV at code 32, 3% of the distance beyond
+   * - 0 and 63
+     - 5 to 65 mV from code 32's threshold
+     - 5 each
+     - 1.9 mV
+
+A higher code moves the threshold down. Each bisection starts with one comparison that is not used, as the
+logic's own search does. A threshold outside its bracket fails the run. The bench prints the trimmed
 offset, the offset at 32, the step between the found code and its neighbour (``local_step_mv``), the mean step
-from 0 to 63 and the residual over the local step. The rows offset_trimmed (the specification's),
+from 0 to 63 (``trim_step_mv``), the nearer end's distance from code 32 (``trim_range_mv``), which shows that the
+range covers the offset spread, and the residual over the local step. The rows offset_trimmed (the specification's),
 trim_residual_ratio (at most 0.6) and trim_step_found (0.5 to 1.5 mV) hold them for 20 samples at each corner.
 
 The search reads each vote at the rising edge, and a vote that has not resolved by then counts as drop. So

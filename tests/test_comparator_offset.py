@@ -34,20 +34,33 @@ def bisection(name, threshold, centre, width, steps, swapped=False):
     return lines, middle
 
 
+def after(name, variables):
+    """the deck's own lines after a measurement, evaluated as the deck evaluates them"""
+    if name == "neighbour":
+        variables["per_code"] = ((variables["neighbour_centre"] - variables["residual_centre"])
+                                 / (variables["neighbour"] - variables["found"]))
+        variables["spread"] = max(abs(variables["per_code"]), 0.5e-3)
+
+
+def bracket(centre, width, variables):
+    return (eval(centre, {"abs": abs}, variables), eval(width, {"abs": abs}, variables))
+
+
 def log_with(code=29, thresholds=None, release=20.0055e-9, done=281.59e-9, pins=None, cal=LOW, extra=""):
     neighbour = code + 1 if code < 63 else code - 1
-    values = {"residual": 0.25e-3, "neighbour": -0.65e-3, "code32": 2.5e-3, "code0": 30e-3, "code63": -27e-3}
-    values.update(thresholds or {})
     codes = {"residual": code, "neighbour": neighbour, "code32": 32, "code0": 0, "code63": 63}
+    # an even trim of 0.9 mV a code, 0.25 mV above zero at the found code
+    values = {name: 0.25e-3 + (wanted - code) * offset.TRIM_SIGN * 0.9e-3 for name, wanted in codes.items()}
+    values.update(thresholds or {})
     codes.update(pins or {})
     lines = ["release_time %.6g" % release, "cal_done_time %.6g" % done, "logic_trim %s" % levels(code)]
-    centre = 0.0
-    for name, _, centre_name, width, steps in offset.PLAN:
+    variables = {"found": code, "neighbour": neighbour, "toward": offset.TRIM_SIGN * (neighbour - code)}
+    for name, _, centre, width, steps in offset.PLAN:
         lines.append("frame %s pins %s cal %s" % (name, levels(codes[name]), cal))
-        decisions, middle = bisection(name, values[name], centre if centre_name != "0" else 0.0, width, steps)
+        decisions, middle = bisection(name, values[name], *bracket(centre, width, variables), steps)
         lines += decisions
-        if name == "residual":
-            centre = middle
+        variables[name + "_centre"] = middle
+        after(name, variables)
     return "\n".join(lines) + "\n" + extra
 
 
@@ -60,11 +73,37 @@ def test_known_offsets_give_each_figure():
     assert result["trim_code"] == 29
     assert result["cal_clocks"] == 42
     assert result["offset_trimmed_mv"] == pytest.approx(0.25, abs=0.02)
-    assert result["offset_untrimmed_mv"] == pytest.approx(2.5, abs=0.3)
-    assert result["trim_step_mv"] == pytest.approx(57.0 / 63, abs=0.02)
-    assert result["trim_range_mv"] == pytest.approx(27.5, abs=0.8)
-    assert result["local_step_mv"] == pytest.approx(0.9, abs=0.04)
-    assert result["residual_step_ratio"] == pytest.approx(0.25 / 0.9, abs=0.03)
+    assert result["offset_untrimmed_mv"] == pytest.approx(2.45, abs=0.1)
+    assert result["trim_step_mv"] == pytest.approx(0.9, abs=0.03)
+    assert result["trim_range_mv"] == pytest.approx(27.9, abs=1.0)
+    assert result["local_step_mv"] == pytest.approx(0.9, abs=0.02)
+    assert result["residual_step_ratio"] == pytest.approx(0.25 / 0.9, abs=0.02)
+
+
+def test_brackets_follow_the_found_code_and_hold_its_thresholds():
+    # steps of 0.5 and 1.5 mV, found codes at both ends and at 32, residuals of either sign
+    for code, residual, step in ((29, 0.25e-3, 0.9e-3), (40, -0.7e-3, 1.5e-3), (63, -0.3e-3, 1.2e-3),
+                                 (32, 0.4e-3, 0.5e-3), (12, -0.2e-3, 0.5e-3)):
+        per_code = offset.TRIM_SIGN * step
+        neighbour = code + 1 if code < 63 else code - 1
+        thresholds = {"residual": residual, "neighbour": residual + (neighbour - code) * per_code,
+                      "code32": residual + (32 - code) * per_code * 1.3,
+                      "code0": residual + (0 - code) * per_code, "code63": residual + (63 - code) * per_code}
+        result = figures(offset.summarize(log_with(code=code, thresholds=thresholds), VDD))
+        assert result["offset_trimmed_mv"] == pytest.approx(abs(residual) * 1e3, abs=0.01)
+        assert result["local_step_mv"] == pytest.approx(step * 1e3, abs=0.02)
+        assert result["offset_untrimmed_mv"] == pytest.approx(abs(thresholds["code32"]) * 1e3, rel=0.03, abs=0.2)
+        assert result["trim_step_mv"] == pytest.approx(step * 1e3, abs=0.04)
+
+
+def test_neighbour_on_the_wrong_side_leaves_its_bracket():
+    with pytest.raises(offset.OffsetError, match="neighbour lies outside"):
+        offset.summarize(log_with(thresholds={"neighbour": 1.15e-3}), VDD)
+
+
+def test_code32_far_off_the_local_step_leaves_its_bracket():
+    with pytest.raises(offset.OffsetError, match="code32 lies outside"):
+        offset.summarize(log_with(thresholds={"code32": -8e-3}), VDD)
 
 
 def test_bisection_resolves_a_threshold_of_either_sign():
@@ -82,10 +121,13 @@ def test_swapped_outputs_leave_the_bracket():
 
 
 def test_range_is_the_nearer_end_in_either_order():
-    near_low = figures(offset.summarize(log_with(thresholds={"code32": -5e-3, "code0": 20e-3, "code63": -35e-3}), VDD))
-    near_high = figures(offset.summarize(log_with(thresholds={"code32": 5e-3, "code0": 20e-3, "code63": -35e-3}), VDD))
-    assert near_low["trim_range_mv"] == pytest.approx(25.0, abs=0.8)
-    assert near_high["trim_range_mv"] == pytest.approx(15.0, abs=0.8)
+    near_low = figures(offset.summarize(log_with(code=32, thresholds={"neighbour": -0.6e-3, "code32": 0.25e-3,
+                                                                        "code0": 20e-3, "code63": -35e-3}), VDD))
+    near_high = figures(offset.summarize(log_with(code=32, thresholds={"neighbour": -0.6e-3, "code32": 0.25e-3,
+                                                                         "code0": 35e-3, "code63": -20e-3}), VDD))
+    assert near_low["trim_range_mv"] == pytest.approx(19.75, abs=1.0)
+    assert near_high["trim_range_mv"] == pytest.approx(20.25, abs=1.0)
+    assert near_low["trim_step_mv"] == pytest.approx(55.0 / 63, abs=0.03)
 
 
 def test_local_step_follows_the_neighbour_and_the_top_code_looks_down():
@@ -214,11 +256,11 @@ def sign_log(code=33, residual=0.2e-3, neighbour=-0.7e-3, codes=None, thresholds
     thresholds = thresholds or {"toward": residual, "away": residual}
     fractions = fractions or dict(trim_sign.CASES)
     lines = ["logic_trim %s" % levels(code)]
-    for name, wanted, value, centre, width, steps in (
-            ("residual", code, residual, 0.0, 4e-3, offset.PLAN[0][4]),
-            ("neighbour", code + 1, neighbour, residual, 2.5e-3, offset.PLAN[1][4])):
+    variables = {"found": code, "neighbour": code + 1, "toward": offset.TRIM_SIGN}
+    for (name, _, centre, width, steps), wanted, value in zip(offset.PLAN[:2], (code, code + 1), (residual, neighbour)):
         lines.append("frame %s pins %s cal %s" % (name, levels(wanted), LOW))
-        lines += bisection(name, value, centre, width, steps)[0]
+        decisions, variables[name + "_centre"] = bisection(name, value, *bracket(centre, width, variables), steps)
+        lines += decisions
     for name, _ in trim_sign.CASES:
         known = residual + fractions[name] * (neighbour - residual)
         lines += ["known %s %.9g" % (name, known), "found %s %s" % (name, levels(codes[name])),
