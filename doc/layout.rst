@@ -163,15 +163,40 @@ magicrc). The folder is emptied because Magic would load a ``core.mag`` left the
      - What it does
    * - ``signoff extract signoff/core.toml core``
      - extraction and LVS in a few seconds, writes ``build/extracted/core.spice``
+   * - ``make extracted``
+     - the extraction above with the parallel fingers of each device in one instance,
+       ``build/extracted/core_merged.spice`` (``scripts/merge_devices.py``)
    * - ``signoff run -j 2 signoff/core.toml``
      - the kit's KLayout DRC, LVS, extraction, decision_time at every corner on the extracted core, and the
        planted faults
    * - ``$PYTHON_EXE doc/core_layout.py build/layout/core.gds doc/core_layout.png 420``
      - the picture below
 
-``signoff/core.toml`` takes the leaf subcircuits from the comparator, trim and phase generator netlists. In
-``signoff/lonca.toml`` the core has its layout, so every bench that holds the core simulates the extracted
-netlist (capacitance only).
+``signoff/core.toml`` takes the leaf subcircuits from the comparator, trim and phase generator netlists, and
+simulates Magic's extraction, which has one instance for each finger. In ``signoff/lonca.toml`` the core has its
+layout and the merged extraction (``extracted``), so every bench that holds the core simulates the extracted
+netlist (capacitance only) with 255 MOS instances in place of 380. signoff accepts it only where it matches the
+schematic and keeps at least half of Magic's capacitance.
+
+``scripts/merge_devices.py`` joins the transistor fingers of one model, width and length whose gate and bulk are
+the same nets and whose drain and source are the same pair in either order. They become one instance with m set
+to the number of fingers and the mean junction areas, so the totals of ad, as, pd and ps stay. Every capacitor
+and other element is left as it is. Two forms of the kit's model were not taken:
+
+- One instance with the summed width and ng fingers, as the schematics have it. The kit's lv MOS model divides
+  its outer fringe capacitance (cfrw) by ng, so the pair's 12 um device in six fingers has 16.3 fF of gate
+  capacitance against 18.3 fF in six instances (an AC deck of the model alone at tt). With every finger merged
+  so, the nominal core at tt decided in 1.077 ns against 1.119 ns, with a trim step of 0.947 mV against
+  0.869 mV.
+- Merged gate capacitors. The kit draws l and w once an instance, so a merged bank of the trim carries one draw
+  for all its fingers. The step from code 31 to 32 then spread with a standard deviation of 0.52 to 0.57 mV over
+  8 samples at tt (0.18 mV with one instance a finger), and one sample's transfer was not monotonic. Gate
+  capacitors (drain on source) therefore stay finger by finger.
+
+A merged transistor carries one draw of l and w for all its fingers, as a schematic device with ng fingers
+carries one of l. Its threshold and mobility are drawn with the spread of the whole device, which one instance a
+finger gives on average. ``signoff/core.toml`` stays on Magic's extraction, because its
+faults rebuild only the layout and the netlists.
 
 The planted fault ``tests/faults/core_lvs_swapped_gates.patch`` exchanges the gates of the two centre fingers of
 the pair in the script, and must fail lvs. The planted fault ``tests/faults/core_delay_cap_fourfold.patch`` draws

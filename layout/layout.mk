@@ -12,8 +12,7 @@ build/layout/core.gds: layout/core.tcl
 	@grep -q "^core:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS written"; exit 1; }
 
-# the converter's benches simulate the core with the parallel fingers of each device in one instance,
-# which the kit's MOS subcircuits take as w the total width and ng the finger count
+# the converter's benches simulate the core with the parallel transistor fingers as copies of one instance
 extracted: build/extracted/core_merged.spice
 
 build/extracted/core_merged.spice: build/layout/core.gds $(NETLISTS) design/core.spice $(CORE_CONFIG) scripts/merge_devices.py

@@ -6,12 +6,12 @@ import sys
 from pathlib import Path
 
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)
-SUMMED = ("w", "ad", "as", "pd", "ps")
+AREAS = ("ad", "as", "pd", "ps")
 ELEMENT_LETTERS = set("cdlmqrvxie")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?$", re.I)
-MARK = "* parallel MOS fingers merged by scripts/merge_devices.py"
+MARK = "* parallel MOS fingers as copies of one instance (m), by scripts/merge_devices.py"
 
 
 class MergeError(Exception):
@@ -57,9 +57,10 @@ class Device:
         self.model = model
         self.parameters = parameters
         self.where = where
-        self.fingers = int(round(self.number("ng", 1)))
-        if self.fingers < 1:
-            raise MergeError("%s: ng of %s is %d" % (where, name, self.fingers))
+        self.copies = self.number("m", 1)
+        if self.copies != int(self.copies) or self.copies < 1:
+            raise MergeError("%s: m of %s is %g" % (where, name, self.copies))
+        self.copies = int(self.copies)
 
     def number(self, key, default=None):
         if key not in self.parameters:
@@ -70,11 +71,10 @@ class Device:
 
     def key(self):
         drain, gate, source, bulk = self.nodes
-        fixed = tuple(sorted((k, v.lower()) for k, v in self.parameters.items() if k not in SUMMED + ("ng", "l")))
-        # fingers of another width are kept apart, so that the narrow-width physics of each stays
-        finger = round(self.number("w") / self.fingers * 1e12)
+        fixed = tuple(sorted((k, v.lower()) for k, v in self.parameters.items() if k not in AREAS + ("w", "l", "m")))
+        width = round(self.number("w") * 1e12)
         length = round(self.number("l") * 1e12)
-        return (self.model.lower(), length, finger, gate, bulk, frozenset((drain, source)), fixed)
+        return (self.model.lower(), length, width, gate, bulk, frozenset((drain, source)), fixed)
 
 
 def mos_device(body, where):
@@ -99,19 +99,22 @@ def mos_device(body, where):
     device = Device(positional[0], positional[1:5], model, parameters, where)
     device.number("w")
     device.number("l")
-    for key in SUMMED:
+    for key in AREAS:
         device.number(key, 0.0)
     return device
 
 
+# copies (m) of one finger rather than ng fingers, because the kit's lv model divides its fringe capacitance by
+# ng, which moved the trim step by 5% against the netlist of one instance a finger
 def merged_line(group):
+    """one instance with m the number of copies, each with the mean junction areas, so that the totals stay"""
     first = group[0]
-    fingers = sum(device.fingers for device in group)
+    copies = sum(device.copies for device in group)
     parameters = dict(first.parameters)
-    for key in SUMMED:
+    for key in AREAS:
         if any(key in device.parameters for device in group):
-            parameters[key] = spice_number(sum(device.number(key, 0.0) for device in group))
-    parameters["ng"] = str(fingers)
+            parameters[key] = spice_number(sum(device.copies * device.number(key, 0.0) for device in group) / copies)
+    parameters["m"] = str(copies)
     text = " ".join([first.name] + first.nodes + [first.model])
     return text + " " + " ".join("%s=%s" % item for item in parameters.items())
 
@@ -142,6 +145,10 @@ def merge(text, source="netlist"):
         devices += 1
         device.raw = raw
         key = (cell,) + device.key()
+        # gate capacitors (drain on source) stay finger by finger, because the kit draws l and w once an
+        # instance and a merged bank would carry one draw for all its fingers
+        if device.nodes[0] == device.nodes[2]:
+            key += (device.name,)
         if key not in groups:
             groups[key] = []
             output.append(key)

@@ -26,18 +26,20 @@ def parameters(tokens):
     return dict(token.split("=") for token in tokens if "=" in token)
 
 
-def test_parallel_fingers_merge_with_summed_width_and_areas():
+def test_parallel_fingers_become_copies_with_the_mean_areas():
     text, before, after = merge(PARALLEL)
     assert (before, after) == (3, 1)
     [device] = devices(text)
     assert device[:6] == ["X0", "a", "g", "b", "vss", "sg13_lv_nmos"]
     values = parameters(device)
-    assert merge_devices.value(values["w"], "w") == pytest.approx(0.9e-6)
-    assert values["ng"] == "3"
+    assert values["m"] == "3"
+    assert "ng" not in values
+    assert merge_devices.value(values["w"], "w") == pytest.approx(0.3e-6)
     assert merge_devices.value(values["l"], "l") == pytest.approx(0.13e-6)
-    assert merge_devices.value(values["ad"], "ad") == pytest.approx(171e-15)
-    assert merge_devices.value(values["as"], "as") == pytest.approx(0.1e-12)
-    assert merge_devices.value(values["pd"], "pd") == pytest.approx(2.04e-6)
+    assert merge_devices.value(values["ad"], "ad") == pytest.approx(57e-15)
+    assert merge_devices.value(values["as"], "as") == pytest.approx(0.1e-12 / 3)
+    assert merge_devices.value(values["pd"], "pd") == pytest.approx(0.68e-6)
+    assert merge_devices.value(values["ps"], "ps") == pytest.approx(1.2e-6 / 3)
     assert values["pre_layout"] == "0"
     assert "C0 a vss 1.5e-15" in text.splitlines()
 
@@ -45,15 +47,22 @@ def test_parallel_fingers_merge_with_summed_width_and_areas():
 def test_swapped_drain_and_source_merge():
     text, before, after = merge(PARALLEL.replace("X1 a g b", "X1 b g a"))
     assert (before, after) == (3, 1)
-    assert parameters(devices(text)[0])["ng"] == "3"
+    assert parameters(devices(text)[0])["m"] == "3"
 
 
-def test_existing_finger_counts_add():
-    text, _, after = merge(PARALLEL.replace("w=0.3u l=0.13u pre_layout=0\nX1", "w=0.6u l=0.13u pre_layout=0 ng=2\nX1"))
+def test_existing_copies_add_and_weigh_the_areas():
+    text, _, after = merge(PARALLEL.replace("w=0.3u l=0.13u pre_layout=0\nX1", "w=0.3u l=0.13u pre_layout=0 m=2\nX1"))
     assert after == 1
     values = parameters(devices(text)[0])
-    assert values["ng"] == "4"
-    assert merge_devices.value(values["w"], "w") == pytest.approx(1.2e-6)
+    assert values["m"] == "4"
+    assert merge_devices.value(values["as"], "as") == pytest.approx(0.2e-12 / 4)
+
+
+def test_gate_capacitor_fingers_stay_apart():
+    capacitors = PARALLEL.replace("X0 a g b", "X0 a g a").replace("X1 a g b", "X1 a g a").replace("X2 a g b", "X2 a g a")
+    text, before, after = merge(capacitors)
+    assert (before, after) == (3, 3)
+    assert text == "\n".join([merge_devices.MARK] + capacitors.splitlines()) + "\n"
 
 
 @pytest.mark.parametrize("change", [
@@ -65,7 +74,7 @@ def test_existing_finger_counts_add():
     ("X1 a g b vss sg13_lv_nmos", "X1 a g b vss sg13_lv_pmos"),
     ("w=0.3u l=0.13u pre_layout=0\nX2", "w=0.5u l=0.13u pre_layout=0\nX2"),
 ])
-def test_other_length_gate_bulk_pair_model_or_finger_width_stays_apart(change):
+def test_other_length_gate_bulk_pair_model_or_width_stays_apart(change):
     text, before, after = merge(PARALLEL.replace(*change, 1))
     assert (before, after) == (3, 2)
     assert {device[0] for device in devices(text)} == {"X0", "X1"}
@@ -85,7 +94,7 @@ def test_continuation_lines_are_joined():
     split = split.replace("C0 a vss 1.5e-15", "C0 a vss\n+ 1.5e-15")
     text, before, after = merge(split)
     assert (before, after) == (3, 1)
-    assert merge_devices.value(parameters(devices(text)[0])["ad"], "ad") == pytest.approx(171e-15)
+    assert merge_devices.value(parameters(devices(text)[0])["ad"], "ad") == pytest.approx(57e-15)
     assert "C0 a vss\n+ 1.5e-15" in text
 
 
@@ -104,6 +113,7 @@ def test_other_elements_are_kept_unchanged():
     "X1 a g b vss sg13_lv_nmos ad= pd=0.68u as=0 ps=0 w=0.3u l=0.13u pre_layout=0",
     "X1 a g b vss sg13_lv_nmos w=0.3u l=0.13u vdd",
     "%% a g b vss sg13_lv_nmos w=0.3u l=0.13u",
+    "X1 a g b vss sg13_lv_nmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.13u m=1.5",
 ])
 def test_garbled_line_fails(garbled):
     netlist = PARALLEL.replace("X1 a g b vss sg13_lv_nmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.13u pre_layout=0", garbled)
