@@ -14,7 +14,7 @@ RELEASE = 20e-9
 READ = 0.6e-9
 # the comparison right after a code change is not used, as in the logic's own search
 SKIPPED = 1
-KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_mux2_2")
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_2")
 STEP_LIMIT = 1e-3
 # a comparison with neither output risen is taken as below only this close to the threshold found,
 # or within two steps of a coarser bisection: at ss_cold one 40 uV from it was still resolving at
@@ -76,6 +76,48 @@ def kit_cells(workdir, names=KIT_CELLS):
 OPEN_OUTPUTS = re.compile(r"^xout_(sample|hi\d|lo\d) ")
 OPEN_BUFFERS = 19
 
+# after cal_done the bench drives the trim and comp_en. It selects them in the logic's digital domain, ahead of
+# the wrapper's own output buffers, because seven kit multiplexers at the pins cost a fifth of the run.
+SELECTED = ["comp_en"] + ["trim%d" % k for k in range(5, -1, -1)]
+BENCH_PORTS = ["select", "enable"] + ["code%d" % k for k in range(5, -1, -1)]
+
+
+def selection():
+    lines = ["abench [%s] [%s] logic_in" % (" ".join(BENCH_PORTS), " ".join("d_" + name for name in BENCH_PORTS)),
+             "aselect_n d_select d_select_n bench_inverter"]
+    for name, source in zip(SELECTED, BENCH_PORTS[1:]):
+        lines += ["akeep_%s [d_%s d_select_n] d_%s_keep bench_and" % (name, name, name),
+                  "aset_%s [d_%s d_select] d_%s_set bench_and" % (name, source, name),
+                  "aor_%s [d_%s_keep d_%s_set] d_%s_bench bench_or" % (name, name, name, name)]
+    lines += [".model bench_inverter d_inverter rise_delay=1p fall_delay=1p",
+              ".model bench_and d_and rise_delay=1p fall_delay=1p",
+              ".model bench_or d_or rise_delay=1p fall_delay=1p"]
+    return lines
+
+
+def select_in_logic(lines):
+    """the wrapper with the bench's ports first and comp_en and the trim taken through the selection"""
+    headers = [k for k, line in enumerate(lines) if line.startswith(".subckt lonca_logic ")]
+    ends = [k for k, line in enumerate(lines) if line.strip() == ".ends"]
+    drives = [k for k, line in enumerate(lines) if line.startswith("adrive ")]
+    if len(headers) != 1 or len(ends) != 1 or len(drives) != 1:
+        raise OffsetError("the logic's wrapper has no single .subckt lonca_logic, adrive and .ends")
+    lines = list(lines)
+    lines[headers[0]] = lines[headers[0]].replace("lonca_logic ", "lonca_logic %s " % " ".join(BENCH_PORTS), 1)
+
+    # the drive's inputs are its first bracket, which may run over continuation lines
+    end = drives[0]
+    while "]" not in lines[end]:
+        end += 1
+    replaced = 0
+    for k in range(drives[0], end + 1):
+        for name in SELECTED:
+            lines[k], count = re.subn(r"\bd_%s\b" % name, "d_%s_bench" % name, lines[k])
+            replaced += count
+    if replaced != len(SELECTED):
+        raise OffsetError("the logic's drive has %d of comp_en and the trim, not %d" % (replaced, len(SELECTED)))
+    return lines[:ends[0]] + selection() + lines[ends[0]:]
+
 
 def logic_file(workdir):
     lines = (ROOT / "design/lonca_logic.spice").read_text().replace("$ROOT", str(ROOT)).splitlines()
@@ -83,7 +125,7 @@ def logic_file(workdir):
     if len(lines) - len(kept) != OPEN_BUFFERS:
         raise OffsetError("the logic's wrapper has %d buffers on sample, hi and lo, not %d"
                           % (len(lines) - len(kept), OPEN_BUFFERS))
-    text = "\n".join(kept) + "\n"
+    text = "\n".join(select_in_logic(kept)) + "\n"
     library = ROOT / "build/cosim/lonca_cosim.so"
     if not library.is_file():
         raise OffsetError("no %s, run make cosim" % library)
@@ -109,22 +151,16 @@ def circuit(header, netlist, cells, logic, vdd):
         "vreset reset_source 0 0",
         "rreset reset_source rst_n 50",
         "",
-        "xlogic clk rst_n outp outn sample cal logic_en",
+        "xlogic %s clk rst_n outp outn sample cal comp_en" % " ".join(BENCH_PORTS),
         "+ hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0",
-        "+ logic5 logic4 logic3 logic2 logic1 logic0",
+        "+ trim5 trim4 trim3 trim2 trim1 trim0",
         "+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid cal_done vdd 0 lonca_logic",
         "",
         "* after cal_done the bench drives the trim and holds comp_en high for periodic comparisons",
-        "vselect select_level 0 0",
-        "rselect select_level select 10k",
-        "venable enable_level 0 {vdd}",
-        "renable enable_level enable 10k",
-        "xmux_en comp_en logic_en enable select vdd 0 sg13g2_mux2_2",
+        "vselect select 0 0",
+        "venable enable 0 {vdd}",
     ]
-    for k in range(6):
-        lines += ["vcode%d code_level%d 0 0" % (k, k),
-                  "rcode%d code_level%d code%d 10k" % (k, k, k),
-                  "xmux%d trim%d logic%d code%d select vdd 0 sg13g2_mux2_2" % (k, k, k, k)]
+    lines += ["vcode%d code%d 0 0" % (k, k) for k in range(6)]
     lines += [
         "",
         "* both inputs from one 50 ohm source, split by d only while an offset is measured",
@@ -195,7 +231,7 @@ def calibration(vdd):
              "let t_cal = floor((t_done - %g)/%g)*%g + %g" % (EDGE, PERIOD, PERIOD, EDGE),
              "let cycle = 0"]
     lines += wait_until("t_done + 0.5n")
-    lines += read_values([("word%d" % k, "v(logic%d)" % k) for k in range(6)])
+    lines += read_values([("word%d" % k, "v(trim%d)" % k) for k in range(6)])
     lines += ['echo "logic_trim $&word5 $&word4 $&word3 $&word2 $&word1 $&word0"', "let found = 0"]
     for k in range(6):
         lines += ["if word%d > half" % k, "let found = found + %d" % 2 ** k, "end"]
@@ -209,7 +245,7 @@ def control(vdd):
     # time and moved no offset by more than the bisection's resolution
     lines = [".control", "set xtrtol=7", "let half = %g" % (vdd / 2),
              "save v(outp) v(outn) v(comp_en) v(cal) v(cal_done) v(rst_n)"
-             + "".join(" v(logic%d) v(trim%d)" % (k, k) for k in range(6))]
+             + "".join(" v(trim%d)" % k for k in range(6))]
     lines += calibration(vdd)
     for name, code, centre, width, steps in PLAN:
         lines += measurement(name, code, centre, width, steps, vdd) + AFTER.get(name, [])

@@ -24,7 +24,7 @@ def search_again(name, fraction, vdd):
     lines += ["let t_cal = floor((t - %g)/%g)*%g + %g" % (offset.EDGE, offset.PERIOD, offset.PERIOD, offset.EDGE),
               "let cycle = 0"]
     lines += offset.wait_until("t + 0.5n")
-    lines += offset.read_values([("word%d" % k, "v(logic%d)" % k) for k in range(6)])
+    lines += offset.read_values([("word%d" % k, "v(trim%d)" % k) for k in range(6)])
     lines += ['echo "found %s $&word5 $&word4 $&word3 $&word2 $&word1 $&word0"' % name, "let found_%s = 0" % name]
     for k in range(6):
         lines += ["if word%d > half" % k, "let found_%s = found_%s + %d" % (name, name, 2 ** k), "end"]
@@ -35,7 +35,7 @@ def search_again(name, fraction, vdd):
 def control(vdd):
     lines = [".control", "set xtrtol=7", "let half = %g" % (vdd / 2),
              "save v(outp) v(outn) v(comp_en) v(cal) v(cal_done) v(rst_n)"
-             + "".join(" v(logic%d) v(trim%d)" % (k, k) for k in range(6))]
+             + "".join(" v(trim%d)" % k for k in range(6))]
     lines += offset.calibration(vdd)
     for name, code, centre, width, steps in offset.PLAN[:2]:
         lines += offset.measurement(name, code, centre, width, steps, vdd)

@@ -341,3 +341,27 @@ def test_wrapper_with_other_buffers_fails(monkeypatch, tmp_path):
     (tmp_path / "run").mkdir()
     with pytest.raises(offset.OffsetError, match="18 buffers"):
         offset.logic_file(tmp_path / "run")
+
+
+def test_bench_selects_comp_en_and_the_trim_ahead_of_the_buffers(monkeypatch, tmp_path):
+    monkeypatch.setattr(offset, "ROOT", fake_root(tmp_path / "root", WRAPPER.read_text()))
+    (tmp_path / "run").mkdir()
+    text = offset.logic_file(tmp_path / "run").read_text()
+    assert text.startswith(".subckt lonca_logic select enable code5 code4 code3 code2 code1 code0 clk rst_n ")
+    drive = text[text.index("adrive "):text.index("]", text.index("adrive "))]
+    for name in ["comp_en"] + ["trim%d" % k for k in range(6)]:
+        assert "d_%s_bench" % name in drive
+        assert "aor_%s [d_%s_keep d_%s_set] d_%s_bench" % (name, name, name, name) in text
+    assert "akeep_trim3 [d_trim3 d_select_n]" in text and "aset_trim3 [d_code3 d_select]" in text
+    assert "aset_comp_en [d_enable d_select]" in text
+    assert "+ d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0\n" in text
+    assert text.index(".model bench_or") < text.index(".ends")
+
+
+def test_wrapper_whose_drive_lacks_a_trim_bit_fails(monkeypatch, tmp_path):
+    changed = WRAPPER.read_text().replace(" d_trim2 d_trim1 d_trim0]\n+ [a_sample", " d_trim1 d_trim0]\n+ [a_sample")
+    assert changed != WRAPPER.read_text()
+    monkeypatch.setattr(offset, "ROOT", fake_root(tmp_path / "root", changed))
+    (tmp_path / "run").mkdir()
+    with pytest.raises(offset.OffsetError, match="6 of comp_en and the trim, not 7"):
+        offset.logic_file(tmp_path / "run")
