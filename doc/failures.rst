@@ -468,3 +468,58 @@ Array bench stops at ss with 1.32 V and -20 C
 Sampler stress is worst slow and cold at 1.32 V
    At ss_cold_high the sampler reached 2.035 V drain to bulk (XM23, XM39), 1.827 V gate to drain (XM9, XM25) and
    1.79 V on the link devices, above the figures at ff_hot. The causes are the three stress failures above.
+
+CI budget
+---------
+
+CI must fit 200 CPU-minutes and 30 minutes of wall time on eight cores once the model and agreement benches are
+added. In the CI run of commit 7c87ea8 the 60 runs of ``comparator_offset`` took 146 s each of its 211
+CPU-minutes, adc_dc 11 minutes a corner and sampler_stress 3.5 minutes a run. The tries below were run outside
+CI with ``signoff sim``, two simulations at a time, on the extracted core. A time is the wall time of one
+single-threaded ngspice run, which is its CPU time.
+
+One instance a finger
+   Magic's extraction holds 380 instances of the kit's MOS subcircuits, one a finger, 278 of them the trim's
+   fingers and drivers, and the simulation time follows the number of instances. On that netlist the offset
+   bench took 122 to 140 s a sample at tt (3 samples, commit 04c2a39). Fix: the converter's configuration
+   simulates the extraction with the parallel transistor fingers as copies of one instance (m) and the gate
+   capacitors finger by finger, 255 instances (``doc/layout.rst``). With no mismatch at tt the merged core gives
+   the figures of Magic's netlist: a decision in 1.119 ns, a trimmed offset of 0.242 mV at code 32, a local
+   step of 0.872 mV against 0.869 mV and a mean step of 0.873 mV. comparator_delay takes 47 s against 63 s, and
+   the transfer deck of ``scripts/trim_transfer.py`` at five codes 35 to 48 s against 49 to 68 s.
+
+Fingers merged into ng
+   The first merge made every device one instance with the summed width and ng fingers (131 instances), which
+   ran the offset bench in 52 to 73 s a sample. The kit's lv model divides its fringe capacitance by ng, so
+   the nominal core decided in 1.077 ns against 1.119 ns at tt, its common mode at release rose from 0.645 V to
+   0.704 V, and the trim step rose from 0.869 mV to 0.947 mV (ff_hot steps of 1.26 to 1.40 mV in 3 samples).
+   The merged trim capacitors also carried one draw of l and w for a whole bank. With the transfer deck at
+   codes 30 to 34 over 8 samples at tt, the step from 31 to 32 had a standard deviation of 0.57 mV (ng) and
+   0.52 mV (m), against 0.18 mV with one instance a finger, and one transfer was not monotonic. Not taken.
+   With the capacitors kept finger by finger it was 0.12 mV (ng) and 0.10 mV (m), and copies keep the nominal
+   figures, so that form was kept.
+
+Bisections wider than the run needs
+   The offset bench bisected codes 32, 0 and 63 in brackets of 60 and 80 mV about zero and its neighbour in 2.5 mV
+   either side of the found code, 46 comparisons after cal_done. Fix: each bracket is set from what the run has
+   measured (``doc/trim.rst``), 35 comparisons, with the found code's and the neighbour's resolution kept, code
+   32's resolution finer, and codes 0 and 63 to 1.9 mV. On the ng-merged core, 3 samples at each corner, the
+   time fell from 59 to 73 s to 52 to 58 s a sample, the found codes and trimmed offsets were the same (one
+   ff_hot residual 0.016 mV apart, one bisection step), and the local steps differed by up to 0.037 mV at
+   ff_hot, 0.022 mV at tt and 0.017 mV at ss_cold, which is the memory of earlier decisions at reltol=3e-4 (see
+   thresholds that follow the decisions before them at ff_hot).
+
+Kit multiplexers at the trim pins
+   The bench took the trim and comp_en from the logic or from its own sources through seven kit mux2_2 cells, 84
+   transistors that were evaluated at every time step. Fix: the bench selects them in the logic's digital
+   domain, ahead of the wrapper's own output buffers, as the converter drives the pins. With the merged core
+   and the new brackets, a run with no mismatch at tt took 100 s with the multiplexers.
+
+   With both fixes the bench takes 58 to 66 s a sample at tt, 56 to 60 s at ss_cold and 65 to 74 s at ff_hot
+   (3 samples each, commit 4079ade, merged core), 64 s on average, against 88 to 99 s, 88 to 94 s and 100 to
+   107 s for the bench of commit 04c2a39 on the same core and samples. No deck was rerun at reltol=1e-4. The
+   found codes were the same in all nine samples, the trimmed offsets the same but one (0.117 and 0.133 mV, one
+   bisection step), the residual ratios within 0.018, and the local steps within 0.003 mV at tt, 0.017 mV at
+   ss_cold and 0.056 mV at ff_hot, the last again the memory of earlier decisions. Codes 0 and 63 are now read
+   to 1.9 mV: the nearer end lay 26.6, 17.2 and 35.9 mV from code 32, against 26.6 to 27.4, 16.8 to 17.7 and
+   35.4 to 36.5 mV with the finer bisection.

@@ -59,8 +59,9 @@ what the run has measured before it:
      - 5 each
      - 1.9 mV
 
-A higher code moves the threshold down. Each bisection starts with one comparison that is not used, as the
-logic's own search does. A threshold outside its bracket fails the run. The bench prints the trimmed
+A higher code moves the threshold down. After cal_done the bench selects the trim and comp_en in the logic's
+digital domain, ahead of the wrapper's own output buffers, so the pins are driven as in the converter. Each
+bisection starts with one comparison that is not used, as the logic's own search does. A threshold outside its bracket fails the run. The bench prints the trimmed
 offset, the offset at 32, the step between the found code and its neighbour (``local_step_mv``), the mean step
 from 0 to 63 (``trim_step_mv``), the nearer end's distance from code 32 (``trim_range_mv``), which shows that the
 range covers the offset spread, and the residual over the local step. The rows offset_trimmed (the specification's),
