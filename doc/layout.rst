@@ -195,7 +195,9 @@ and other element is left as it is. Two forms of the kit's model were not taken:
 
 A merged transistor carries one draw of l and w for all its fingers, as a schematic device with ng fingers
 carries one of l. Its threshold and mobility are drawn with the spread of the whole device, which one instance a
-finger gives on average. ``signoff/core.toml`` stays on Magic's extraction, because its
+finger gives on average. For one side of the pair the 2 nm draw of l is worth about 0.55 mV at the input against
+0.22 mV over six separate fingers (a DC deck of the model alone at tt), which widens the pair's offset spread by
+about 6% beside its threshold draw of 1.4 mV. ``signoff/core.toml`` stays on Magic's extraction, because its
 faults rebuild only the layout and the netlists.
 
 The planted fault ``tests/faults/core_lvs_swapped_gates.patch`` exchanges the gates of the two centre fingers of
