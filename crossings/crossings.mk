@@ -9,7 +9,7 @@ CROSSINGS_OUT := build/crossings
 
 # Each block's shortest bench at every crossing, nominal devices, two runs at a time, then the converter once at
 # the slowest crossing. The table is written even when a run fails, and the target fails afterwards.
-crossings: netlists cosim layout
+crossings: netlists cosim layout extracted
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
 	status=0; \
