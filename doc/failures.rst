@@ -518,9 +518,8 @@ Kit multiplexers at the trim pins
    With both fixes the bench takes 58 to 66 s a sample at tt, 56 to 60 s at ss_cold and 65 to 74 s at ff_hot
    (3 samples each, commit 4079ade, merged core), 64 s on average, against 88 to 99 s, 88 to 94 s and 100 to
    107 s for the bench of commit 04c2a39 on the same core and samples. Twelve samples at ff_hot took 63 to 82 s,
-   72 s on average. No deck was rerun at reltol=1e-4. The
-   found codes were the same in all nine samples, the trimmed offsets the same but one (0.117 and 0.133 mV, one
-   bisection step), the residual ratios within 0.018, and the local steps within 0.003 mV at tt, 0.017 mV at
+   72 s on average. No deck was rerun at reltol=1e-4. The found codes were the same in all nine samples, the
+   trimmed offsets the same but one (0.117 and 0.133 mV, one bisection step), the residual ratios within 0.018, and the local steps within 0.003 mV at tt, 0.017 mV at
    ss_cold and 0.056 mV at ff_hot, the last again the memory of earlier decisions. Codes 0 and 63 are now read
    to 1.9 mV: the nearer end lay 26.6, 17.2 and 35.9 mV from code 32, against 26.6 to 27.4, 16.8 to 17.7 and
    35.4 to 36.5 mV with the finer bisection.
