@@ -486,7 +486,10 @@ One instance a finger
    capacitors finger by finger, 255 instances (``doc/layout.rst``). With no mismatch at tt the merged core gives
    the figures of Magic's netlist: a decision in 1.119 ns, a trimmed offset of 0.242 mV at code 32, a local
    step of 0.872 mV against 0.869 mV and a mean step of 0.873 mV. comparator_delay takes 47 s against 63 s, and
-   the transfer deck of ``scripts/trim_transfer.py`` at five codes 35 to 48 s against 49 to 68 s.
+   the transfer deck of ``scripts/trim_transfer.py`` at five codes 35 to 48 s against 49 to 68 s. adc_dc takes
+   7.6, 7.8 and 7.3 minutes at tt, ss_cold and ff_hot, against 10.7 to 11.3 minutes in CI, with the same fit
+   errors (0.37, 0.48 and 0.17 LSB), and sampler_stress 2.8 to 3.0 minutes a run at tt against 3.7 to 3.9
+   minutes, with its six peaks unchanged to 0.1 mV at both supplies (commit 4079ade).
 
 Fingers merged into ng
    The first merge made every device one instance with the summed width and ng fingers (131 instances), which
