@@ -287,16 +287,19 @@ C {lab_pin.sym} 1280 50 0 1 {name=l61 lab=sn}
 C {lab_pin.sym} 1220 150 0 1 {name=l62 lab=lt}
 C {lab_pin.sym} 2140 230 0 1 {name=l63 lab=hqn}
 C {lab_pin.sym} 2840 230 0 1 {name=l64 lab=hqp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 40 2 1 {name=MNSP l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pulls sp and sn to one level while the pre-amp is reset,
-so the latch keeps no memory of the last decision; long
-and narrow, because it works against the precharged latch} 760 -40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1060 10 0 1 {name=l65 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 40 0 0 {name=MNEQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {transmission gate that shorts sp and sn while the pre-amp
+is reset, so the latch keeps no memory of the last decision,
+with no path to ground from the precharged latch; the nmos
+acts while both rise from ground, the pmos once they float
+near vdd less a threshold, where the nmos is cut off; 1u
+each leaves under 0.01 mV between them at the falling edge} 760 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 10 0 1 {name=l65 lab=sn}
 C {lab_pin.sym} 1060 40 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1020 40 0 0 {name=l67 lab=ampb}
 N 1060 70 1160 70 {lab=sp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 40 2 0 {name=MNSN l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 10 0 0 {name=l68 lab=vss}
-C {lab_pin.sym} 1380 40 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 1420 40 0 1 {name=l70 lab=ampb}
-N 1280 70 1380 70 {lab=sn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 170 0 0 {name=MPEQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 140 0 1 {name=l68 lab=sn}
+C {lab_pin.sym} 1060 170 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 1020 170 0 0 {name=l70 lab=amp}
+C {lab_pin.sym} 1060 200 0 1 {name=l71 lab=sp}

@@ -155,13 +155,11 @@ foreach unit $pair_units {
 lappend units {comp_dummy_b p 2 0.2 1 cs cs cs}
 set pair [segment p cs $units]
 set latch_inputs [segment n vss {
-    {comp_mnsp n 0.3 1.0 1 sp ampb vss}
     {comp_mnr1 n 0.5 0.13 1 ip ampb vss}
     {comp_mni1 n 2 0.13 2 sp ip lt}
     {comp_mnlt n 2 0.13 2 lt lat vss}
     {comp_mni2 n 2 0.13 2 sn in lt}
     {comp_mnr2 n 0.5 0.13 1 vss ampb in}
-    {comp_mnsn n 0.3 1.0 1 vss ampb sn}
 }]
 set latch_n [segment n vss {
     {comp_mnhpbb n 0.5 0.13 1 xhpb outp vss}
@@ -169,11 +167,15 @@ set latch_n [segment n vss {
     {comp_mnhpb n 0.5 0.13 1 xhp hqn vss}
     {comp_mnhpa n 0.5 0.13 1 outp ln xhp}
     {comp_mna n 2 0.13 1 lp ln sp}
+    {comp_mneq n 1 0.13 1 sp ampb sn}
     {comp_mnb n 2 0.13 1 sn lp ln}
     {comp_mnhna n 0.5 0.13 1 xhn lp outn}
     {comp_mnhnb n 0.5 0.13 1 vss hqp xhn}
     {comp_mnhnba n 0.5 0.13 1 xhnb clrb hqp}
     {comp_mnhnbb n 0.5 0.13 1 vss outn xhnb}
+}]
+set equalizer [segment p vdd {
+    {comp_mpeq p 1 0.13 1 sp amp sn}
 }]
 set latch_p [segment p vdd {
     {comp_mphpbb p 0.5 0.13 1 hqn outp vdd}
@@ -323,6 +325,7 @@ set pair_row [llength $floorplan]
 lappend floorplan [list {} [list $pair] {}]
 foreach row $trim_rows { lappend floorplan [list [lrange $row 0 0] {} [lrange $row 1 1]] }
 lappend floorplan [list {} [list $latch_inputs] {}]
+lappend floorplan [list {} [list $equalizer] {}]
 lappend floorplan [list {} [list $latch_n] {}]
 lappend floorplan [list {} [list $latch_p] {}]
 lappend floorplan {{} {} {}}
