@@ -145,7 +145,8 @@ Threshold that follows the decisions before it
      resized trim and tail of the next failure as well). Fix: the same NMOS at 0.3 um / 1.0 um (MNSP, MNSN;
      0.15 um / 0.4 um and 0.15 um / 0.6 um broke the kit's M1.b spacing in the layout) draws about a quarter of
      that current, holds sp and sn at one level set against the latch's NMOS in every reset, and gives 2.07 ns
-     at ss_cold.
+     at ss_cold. MNSP and MNSN were later replaced by a transmission gate between sp and sn, because they
+   conducted through the whole reset (Static current in reset, below).
 
    After both, at tt and ss_cold, runs of six decisions at +2.5 mV or -2.5 mV followed by 0 and +-0.1 mV give
    the same decisions after either history, so what is left of the memory is under 0.1 mV. These memory decks
@@ -191,6 +192,28 @@ Undecided comparisons on the threshold
    bisection; anywhere else it still fails. At ss_cold comparisons 40 uV from the threshold were still
    unresolved 0.6 ns after the edge, so two steps of the residual's bisection (about 16 uV) were too narrow a
    band, and at code 0 one comparison less than two of its 0.6 mV steps from the threshold was undecided.
+
+Static current in reset
+   Held in reset with comp_en low, the extracted core drew 62.8 uA at tt (core_idle, commit 04c2a39). MNSP and
+   MNSN pulled sp and sn to ground while the precharge PMOS held lp and ln at vdd, and the latch NMOS, whose gates
+   sit on lp and ln, conducted between them. The comparator is in reset for about 69% of a frame, so this was
+   about 53 uW of the converter's 183 uW of supply power at tt. An NMOS alone between sp and sn on ampb
+   (1 um / 0.13 um) took the current away but brought the memory back. sp and sn float up to about 0.8 V at tt,
+   where that NMOS has 0.4 V of gate drive against a threshold raised by its body effect, and 33 mV of the last
+   decision was left between them at the falling edge. The threshold bisected after five decisions at +2.5 mV lay
+   1.13 mV from the one after five decisions at -2.5 mV. Fix: a transmission gate between sp and sn, MNEQ on
+   ampb and MPEQ on amp (1 um / 0.13 um each). The NMOS shorts them while both rise from ground and the PMOS once
+   they float near vdd less a threshold, which leaves under 0.01 mV between them at the falling edge at tt.
+
+   The held core now draws 0.004 uA at tt, 0.0002 uA at ss_cold and 0.20 uA at ff_hot (core_idle, commit
+   28c4a23), against the core_idle_current row's 1 uA. With the nominal core at trim code 32, the two bisected
+   thresholds lie 0.070 mV apart at tt and 0.008 mV apart at ss_cold (nine steps of 7.8 uV, reltol=1e-4). The
+   decision time on the extracted core is 1.15 ns at tt, 1.98 ns at ss_cold and 0.81 ns at ff_hot (1.12, 1.96
+   and 0.78 ns before). comparator_offset at tt with four samples gave trimmed offsets of 0.008 to 0.38 mV,
+   residual ratios up to 0.44 and steps at the found code of 0.87 to 0.95 mV, and adc_dc at tt gives 0.137 mW of
+   analog supply power, against 0.183 mW before, with a fit error of 0.37 LSB. These runs were made outside CI
+   with ``signoff sim`` on the extracted core of commit 28c4a23, and the memory and node-voltage decks are not
+   committed.
 
 Logic and co-simulation
 -----------------------

@@ -32,8 +32,12 @@ same margin at both ends. A row places its segments across the axis, to the left
    * - trim capacitors, two rows
      - the gate capacitors on ip to the left of the axis and their mirror image on in to the right, in rows of at
        most 33 fingers, bit 5 nearest the axis
-   * - latch inputs, latch NMOS, latch PMOS
-     - reset devices, latch inputs and latch tail; latch and hold-stage NMOS; latch and hold-stage PMOS
+   * - latch inputs
+     - the reset devices of ip and in, the latch inputs and the latch tail
+   * - equalizer
+     - MPEQ, the PMOS half of the transmission gate between sp and sn, alone on the axis
+   * - latch NMOS, latch PMOS
+     - the latch and hold-stage NMOS with MNEQ on the axis, then the latch and hold-stage PMOS
    * - trim drivers, four rows
      - the drivers of tp to the left and of tn to the right, one empty row below the latch
 
@@ -41,8 +45,9 @@ The trim capacitors sit right below the pair's drains and right above the latch 
 short rows only. The gates of a trim row are joined on Metal1 along the generators' gate straps and are taken up
 once, at the end next to the axis. The delay line and the bias branch sit beside the tail, whose bias they copy or
 set, so tg, vd and nref stay within two channels. The rest of the phase generator sits above the bias band, on the
-far side of the tail from the pair. The bounding box is 50.2 um x 168.1 um, and signoff reports an area
-(core.area_um2) of 8445 um².
+far side of the tail from the pair. MPEQ has a row of its own, because in the latch PMOS row it took sp and sn
+down past the latch NMOS and raised the wiring on lp and ln from 10.2 fF to 14.9 fF. The bounding box is
+52.6 um x 176.3 um, and signoff reports an area (core.area_um2) of 9277 um².
 
 The trim's sizes are read from the variables at the top of the script: the finger count of each bit's capacitor
 (``trim_cap_fingers``), its finger width and length (``trim_cap_w``, ``trim_cap_l``), the fingers in one row
@@ -102,10 +107,10 @@ that it couples equally into ip and in.
 Of the 24.2 fF on ip, about 9 fF lie within the trim's own device cells (0.14 fF a finger, from the gate
 contacts and straps over the n-well and beside the source and drain contacts of the 65 fingers), and 2 fF within
 the pair's six fingers. The wiring between the cells, the cs shields included, is about 13 fF. The 7.85 fF on vd
-include the gate straps of the 12 fingers of MCDL. These figures are from the first drawn core; with the
-trim's fingers at 0.18 um, MCDL at ten fingers and the reset devices of sp and sn, the extraction gives 24.9 fF
-on ip and on in, 7.6 fF on vd, 9.59 fF and 9.48 fF on lp and ln, and 6.55 fF and 6.45 fF on sp and sn
-(``signoff run signoff/core.toml --only drawn`` on the committed script).
+include the gate straps of the 12 fingers of MCDL. These figures are from the first drawn core. With the
+trim's fingers at 0.18 um, MCDL at ten fingers, the 2 um latch and the transmission gate between sp and sn,
+the extraction gives 25.17 fF on ip and 25.19 fF on in, 7.52 fF on vd, 10.97 fF and 10.90 fF on lp and ln, and
+11.73 fF and 11.81 fF on sp and sn (``signoff extract signoff/core.toml core`` on commit 28c4a23).
 
 Matching
 --------
@@ -120,11 +125,13 @@ dummy (gate, source and drain on cs) at each end. The fingers read, left to righ
 Both centroids lie on the axis, and the row is its own mirror image with A and B exchanged. In the channel below
 the pair, ip and in take two tracks between two cs shields, so both see cs on one side and each other on the
 other. The latch, the hold stage and the reset devices are drawn as mirror images about the same axis, and the
-trim's gate capacitors on ip and on in are mirror images about the axis, bit for bit.
+trim's gate capacitors on ip and on in are mirror images about the axis, bit for bit. The two devices of the
+transmission gate between sp and sn (MNEQ, MPEQ) are single fingers centred on the axis, with sp on the left
+diffusion and sn on the right, so each is its own mirror image.
 
 The latch is the most sensitive part. At ff_hot the extracted core decided wrongly at -1 mV with lp and ln
 differing by 0.2 fF (2%), and adding 0.13 fF to ln alone made it decide right. The shields and the alternating
-order bring lp and ln within 1.1%, and sp and sn within 1.9%.
+order bring lp and ln within 0.7%, and sp and sn within 0.7%.
 
 Ties
 ----
@@ -164,8 +171,8 @@ magicrc). The folder is emptied because Magic would load a ``core.mag`` left the
    * - ``signoff extract signoff/core.toml core``
      - extraction and LVS in a few seconds, writes ``build/extracted/core.spice``
    * - ``signoff run -j 2 signoff/core.toml``
-     - the kit's KLayout DRC, LVS, extraction, decision_time at every corner on the extracted core, and the
-       planted faults
+     - the kit's KLayout DRC, LVS, extraction, decision_time and core_idle_current at every corner on the
+       extracted core, and the planted faults
    * - ``$PYTHON_EXE doc/core_layout.py build/layout/core.gds doc/core_layout.png 420``
      - the picture below
 
@@ -182,10 +189,10 @@ out of headroom before the release, and decided in 2.46 ns at ss_cold.
 Results
 -------
 
-``signoff run signoff/core.toml`` ends SIGNOFF PASS in ``make signoff`` on commit a9443c1: zero errors in the kit's
-KLayout deck, an LVS match, decision_time met at every corner and both planted faults caught. The lu_b bench
-finds no far part. The figures of comparator_delay on the extracted core, from the same run of
-``signoff/lonca.toml``, are:
+``signoff run -j 2 signoff/core.toml`` ends SIGNOFF PASS on commit 28c4a23: zero errors in the kit's KLayout
+deck, an LVS match, decision_time and core_idle_current met at every corner and both planted faults caught. The
+lu_b bench finds no far part (2.87 um at most). The figures of comparator_delay on the extracted core, from
+``signoff sim signoff/lonca.toml comparator_delay`` at each corner on the same commit, are:
 
 .. list-table::
    :header-rows: 1
@@ -197,25 +204,27 @@ finds no far part. The figures of comparator_delay on the extracted core, from t
      - output_hold_ns
      - clear_margin_ns
    * - tt
-     - 1.12
-     - 0.80
+     - 1.15
+     - 0.82
      - 0.64
-     - 1.82
-     - 2.50
+     - 1.77
+     - 2.59
    * - ss_cold
-     - 1.96
-     - 1.23
+     - 1.98
+     - 1.27
      - 0.52
-     - 2.73
-     - 2.28
+     - 2.63
+     - 2.44
    * - ff_hot
-     - 0.78
-     - 0.57
+     - 0.81
+     - 0.59
      - 0.69
-     - 1.41
-     - 2.57
+     - 1.38
+     - 2.63
 
-``signoff/core.toml``, which simulates the kit's buffers from their layout, gives 1.12 ns, 1.96 ns and 0.78 ns.
+``signoff/core.toml``, which simulates the kit's buffers from their layout, gives 1.15 ns, 1.98 ns and 0.81 ns.
+Held in reset with comp_en low, the core draws 0.004 uA at tt, 0.0002 uA at ss_cold and 0.20 uA at ff_hot
+(core_idle). The following noise figures are from commit a9443c1, before the transmission gate between sp and sn.
 comparator_noise gives 0.178 mV rms and a pair gm/gds of 48.7 at release at ss_cold, and 0.246 mV rms and 14.9 at
 ff_hot. The cross-coupled latch devices are 2 um wide (1 um in the first drawn core), which took the decision time
 at ss_cold from 2.07 ns to 1.96 ns. The hold time is shorter than on the first drawn core (4.07, 4.70 and 3.77
