@@ -205,15 +205,16 @@ Static current in reset
    ampb and MPEQ on amp (1 um / 0.13 um each). The NMOS shorts them while both rise from ground and the PMOS once
    they float near vdd less a threshold, which leaves under 0.01 mV between them at the falling edge at tt.
 
-   The held core now draws 0.004 uA at tt, 0.0002 uA at ss_cold and 0.20 uA at ff_hot (core_idle, commit
-   28c4a23), against the core_idle_current row's 1 uA. With the nominal core at trim code 32, the two bisected
-   thresholds lie 0.070 mV apart at tt and 0.008 mV apart at ss_cold (nine steps of 7.8 uV, reltol=1e-4). The
-   decision time on the extracted core is 1.15 ns at tt, 1.98 ns at ss_cold and 0.81 ns at ff_hot (1.12, 1.96
-   and 0.78 ns before). comparator_offset at tt with four samples gave trimmed offsets of 0.008 to 0.38 mV,
-   residual ratios up to 0.44 and steps at the found code of 0.87 to 0.95 mV, and adc_dc at tt gives 0.137 mW of
-   analog supply power, against 0.183 mW before, with a fit error of 0.37 LSB. These runs were made outside CI
-   with ``signoff sim`` on the extracted core of commit 28c4a23, and the memory and node-voltage decks are not
-   committed.
+   The held core now draws 0.004 uA at tt, 0.0002 uA at ss_cold and 0.20 uA at ff_hot (core_idle, commit 28c4a23),
+   against the core_idle_current row's 1 uA. With the nominal core at trim code 32, the two bisected thresholds
+   lie 0.070 mV apart at tt and 0.008 mV apart at ss_cold (nine steps of 7.8 uV, reltol=1e-4), against 0.031 mV at
+   tt with the ground switches (the same deck on commit 04c2a39), and the 0.07 mV left at tt was not traced
+   further. The decision time on the extracted core is 1.15 ns at tt, 1.98 ns at ss_cold and 0.81 ns at ff_hot
+   (1.12, 1.96 and 0.78 ns before). comparator_offset at tt with four samples gave trimmed offsets of 0.008 to
+   0.38 mV, residual ratios up to 0.44 and steps at the found code of 0.87 to 0.95 mV, and adc_dc at tt gives
+   0.137 mW of analog supply power, against 0.183 mW before, with a fit error of 0.37 LSB. These runs were made
+   outside CI with ``signoff sim`` on the extracted core of commit 28c4a23, and the memory and node-voltage decks
+   are not committed.
 
 Logic and co-simulation
 -----------------------

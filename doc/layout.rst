@@ -184,13 +184,16 @@ The planted fault ``tests/faults/core_lvs_swapped_gates.patch`` exchanges the ga
 the pair in the script, and must fail lvs. The planted fault ``tests/faults/core_delay_cap_fourfold.patch`` draws
 and netlists XMCDL with 40 fingers instead of 10, so LVS still matches, and must fail decision_time. With it the
 first drawn core (48 fingers instead of 12) decided wrongly at -1 mV at tt and ff_hot, because ip and in run
-out of headroom before the release, and decided in 2.46 ns at ss_cold.
+out of headroom before the release, and decided in 2.46 ns at ss_cold. The planted fault
+``tests/faults/core_idle_ground_switches.patch`` puts the ground switches of sp and sn (MNSP, MNSN) back beside
+the transmission gate in the schematic and the layout, so LVS still matches, and must fail core_idle_current.
+With it the held core draws 62.8 uA at tt.
 
 Results
 -------
 
 ``signoff run -j 2 signoff/core.toml`` ends SIGNOFF PASS on commit 28c4a23: zero errors in the kit's KLayout
-deck, an LVS match, decision_time and core_idle_current met at every corner and both planted faults caught. The
+deck, an LVS match, decision_time and core_idle_current met at every corner and the planted faults caught. The
 lu_b bench finds no far part (2.87 um at most). The figures of comparator_delay on the extracted core, from
 ``signoff sim signoff/lonca.toml comparator_delay`` at each corner on the same commit, are:
 
