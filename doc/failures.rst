@@ -212,7 +212,8 @@ Static current in reset
    further. The decision time on the extracted core is 1.15 ns at tt, 1.98 ns at ss_cold and 0.81 ns at ff_hot
    (1.12, 1.96 and 0.78 ns before). comparator_offset at tt with four samples gave trimmed offsets of 0.008 to
    0.38 mV, residual ratios up to 0.44 and steps at the found code of 0.87 to 0.95 mV, and adc_dc at tt gives
-   0.137 mW of analog supply power, against 0.183 mW before, with a fit error of 0.37 LSB. These runs were made
+   0.137 mW of analog supply power, against 0.183 mW before, with a fit error of 0.37 LSB (0.105 mW and 0.48 LSB
+   at ss_cold, 0.180 mW and 0.54 LSB at ff_hot, against 0.132 mW and 0.243 mW before). These runs were made
    outside CI with ``signoff sim`` on the extracted core of commit 28c4a23, and the memory and node-voltage decks
    are not committed.
 
