@@ -301,5 +301,19 @@ N 1060 70 1160 70 {lab=sp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 170 0 0 {name=MPEQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 140 0 1 {name=l68 lab=sn}
 C {lab_pin.sym} 1060 170 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 1020 170 0 0 {name=l70 lab=amp}
+C {lab_pin.sym} 1020 170 0 0 {name=l70 lab=amp_local}
 C {lab_pin.sym} 1060 200 0 1 {name=l71 lab=sp}
+T {amp again from ampb, beside the latch,
+so that no amp line passes ip and in} 860 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPINV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MNINV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 400 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 920 370 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 920 500 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 920 530 0 1 {name=l75 lab=vss}
+N 920 430 920 470 {lab=amp_local}
+C {lab_pin.sym} 920 450 0 1 {name=l76 lab=amp_local}
+N 880 400 860 400 {lab=ampb}
+N 860 400 860 500 {lab=ampb}
+N 860 500 880 500 {lab=ampb}
+C {lab_pin.sym} 860 450 0 0 {name=l77 lab=ampb}

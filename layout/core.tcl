@@ -175,7 +175,15 @@ set latch_n [segment n vss {
     {comp_mnhnbb n 0.5 0.13 1 vss outn xhnb}
 }]
 set equalizer [segment p vdd {
-    {comp_mpeq p 1 0.13 1 sp amp sn}
+    {comp_mpeq p 1 0.13 1 sp amp_local sn}
+}]
+
+# amp made again from ampb beside the equalizer, so that no amp line passes ip and in
+set equalizer_pull_down [segment n vss {
+    {comp_mninv n 0.3 0.13 1 amp_local ampb vss}
+}]
+set equalizer_pull_up [segment p vdd {
+    {comp_mpinv p 0.5 0.13 1 vdd ampb amp_local}
 }]
 set latch_p [segment p vdd {
     {comp_mphpbb p 0.5 0.13 1 hqn outp vdd}
@@ -325,7 +333,7 @@ set pair_row [llength $floorplan]
 lappend floorplan [list {} [list $pair] {}]
 foreach row $trim_rows { lappend floorplan [list [lrange $row 0 0] {} [lrange $row 1 1]] }
 lappend floorplan [list {} [list $latch_inputs] {}]
-lappend floorplan [list {} [list $equalizer] {}]
+lappend floorplan [list [list $equalizer_pull_down] [list $equalizer] [list $equalizer_pull_up]]
 lappend floorplan [list {} [list $latch_n] {}]
 lappend floorplan [list {} [list $latch_p] {}]
 lappend floorplan {{} {} {}}
