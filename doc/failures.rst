@@ -197,25 +197,54 @@ Static current in reset
    Held in reset with comp_en low, the extracted core drew 62.8 uA at tt (core_idle, commit 04c2a39). MNSP and
    MNSN pulled sp and sn to ground while the precharge PMOS held lp and ln at vdd, and the latch NMOS, whose gates
    sit on lp and ln, conducted between them. The comparator is in reset for about 69% of a frame, so this was
-   about 53 uW of the converter's 183 uW of supply power at tt. An NMOS alone between sp and sn on ampb
-   (1 um / 0.13 um) took the current away but brought the memory back. sp and sn float up to about 0.8 V at tt,
-   where that NMOS has 0.4 V of gate drive against a threshold raised by its body effect, and 33 mV of the last
-   decision was left between them at the falling edge. The threshold bisected after five decisions at +2.5 mV lay
-   1.13 mV from the one after five decisions at -2.5 mV. Fix: a transmission gate between sp and sn, MNEQ on
-   ampb and MPEQ on amp (1 um / 0.13 um each). The NMOS shorts them while both rise from ground and the PMOS once
-   they float near vdd less a threshold, which leaves under 0.01 mV between them at the falling edge at tt.
+   about 53 uW of the converter's 183 uW of supply power at tt. Attempts, each on the extracted core:
 
-   The held core now draws 0.004 uA at tt, 0.0002 uA at ss_cold and 0.20 uA at ff_hot (core_idle, commit 28c4a23),
-   against the core_idle_current row's 1 uA. With the nominal core at trim code 32, the two bisected thresholds
-   lie 0.070 mV apart at tt and 0.008 mV apart at ss_cold (nine steps of 7.8 uV, reltol=1e-4), against 0.031 mV at
-   tt with the ground switches (the same deck on commit 04c2a39), and the 0.07 mV left at tt was not traced
-   further. The decision time on the extracted core is 1.15 ns at tt, 1.98 ns at ss_cold and 0.81 ns at ff_hot
-   (1.12, 1.96 and 0.78 ns before). comparator_offset at tt with four samples gave trimmed offsets of 0.008 to
-   0.38 mV, residual ratios up to 0.44 and steps at the found code of 0.87 to 0.95 mV, and adc_dc at tt gives
-   0.137 mW of analog supply power, against 0.183 mW before, with a fit error of 0.37 LSB (0.105 mW and 0.48 LSB
-   at ss_cold, 0.180 mW and 0.54 LSB at ff_hot, against 0.132 mW and 0.243 mW before). These runs were made
-   outside CI with ``signoff sim`` on the extracted core of commit 28c4a23, and the memory and node-voltage decks
-   are not committed.
+   - An NMOS alone between sp and sn on ampb (1 um / 0.13 um) took the current away but brought the memory back.
+     sp and sn float up to about 0.8 V at tt, where that NMOS has 0.4 V of gate drive against a threshold raised
+     by its body effect, and 33 mV of the last decision was left between them at the falling edge. The threshold
+     bisected after five decisions at +2.5 mV lay 1.13 mV from the one after five decisions at -2.5 mV.
+   - A transmission gate between sp and sn, MNEQ on ampb and MPEQ on the phase generator's amp (1 um / 0.13 um
+     each, commit 28c4a23). The NMOS shorts sp and sn while both rise from ground and the PMOS once they float
+     near vdd less a threshold, which left under 0.01 mV between them at the falling edge at tt. The amp line to
+     MPEQ ran past ip and in (0.96 fF to each) and the tail gate (1.50 fF against 0.75 fF), which lengthened the
+     window at ss_cold from 1.23 ns to 1.27 ns and the decision time from 1.96 ns to 1.98 ns. The mean trim step
+     at ss_cold was 0.526 to 0.546 mV in four samples, against 0.546 to 0.566 mV with the ground switches.
+   - The same transmission gate with MPEQ driven by an inverter on ampb beside it (MNINV, MPINV), kept. No amp
+     line passes ip and in, and the window at ss_cold is 1.23 ns again.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ground switches
+        - amp line
+        - local inverter
+      * - held core's supply current, tt (uA)
+        - 62.8
+        - 0.0042
+        - 0.0043
+      * - thresholds after +2.5 mV and -2.5 mV, apart, tt and ss_cold (mV)
+        - 0.031 and not run
+        - 0.070 and 0.008
+        - 0.063 and 0.031
+      * - decision time, ss_cold (ns)
+        - 1.96
+        - 1.98
+        - 1.94
+      * - mean trim step, ss_cold, four samples (mV)
+        - 0.546 to 0.566
+        - 0.526 to 0.546
+        - 0.536 to 0.546
+
+   The memory figures come from a deck that bisects the threshold of the nominal core at trim code 32, after five
+   decisions at +2.5 mV or -2.5 mV, in nine steps of 7.8 uV at reltol=1e-4. The 0.06 mV left at tt was not traced
+   further. The four offset samples of each design are not the same draws, because the extracted netlist's device
+   order changed. With the kept design (commit 6cf74f8) the held core draws 0.0043 uA at tt, 0.0002 uA at ss_cold
+   and 0.20 uA at ff_hot against the core_idle_current row's 1 uA, and the decision time is 1.13 ns at tt, 1.94 ns
+   at ss_cold and 0.79 ns at ff_hot. At ss_cold, comparator_offset with four samples gave trimmed offsets of 0.04
+   to 0.18 mV, residual ratios up to 0.35 and steps at the found code of 0.52 to 0.58 mV. OFFSET_TT ADC_TT These
+   runs were made outside CI with ``signoff sim`` on the extracted core, and the memory and node-voltage decks are
+   not committed.
 
 Logic and co-simulation
 -----------------------

@@ -35,7 +35,8 @@ same margin at both ends. A row places its segments across the axis, to the left
    * - latch inputs
      - the reset devices of ip and in, the latch inputs and the latch tail
    * - equalizer
-     - MPEQ, the PMOS half of the transmission gate between sp and sn, alone on the axis
+     - MPEQ, the PMOS half of the transmission gate between sp and sn, on the axis, with the inverter that
+       drives its gate from ampb split to either side (MNINV to the left, MPINV to the right)
    * - latch NMOS, latch PMOS
      - the latch and hold-stage NMOS with MNEQ on the axis, then the latch and hold-stage PMOS
    * - trim drivers, four rows
@@ -46,8 +47,9 @@ short rows only. The gates of a trim row are joined on Metal1 along the generato
 once, at the end next to the axis. The delay line and the bias branch sit beside the tail, whose bias they copy or
 set, so tg, vd and nref stay within two channels. The rest of the phase generator sits above the bias band, on the
 far side of the tail from the pair. MPEQ has a row of its own, because in the latch PMOS row it took sp and sn
-down past the latch NMOS and raised the wiring on lp and ln from 10.2 fF to 14.9 fF. The bounding box is
-52.6 um x 176.3 um, and signoff reports an area (core.area_um2) of 9277 um².
+down past the latch NMOS and raised the wiring on lp and ln from 10.2 fF to 14.9 fF. Its gate is driven by its
+own inverter rather than by the phase generator's amp, whose line ran past ip, in and the tail gate. The bounding
+box is 53.3 um x 179.3 um, and signoff reports an area (core.area_um2) of 9558 um².
 
 The trim's sizes are read from the variables at the top of the script: the finger count of each bit's capacitor
 (``trim_cap_fingers``), its finger width and length (``trim_cap_w``, ``trim_cap_l``), the fingers in one row
@@ -109,8 +111,8 @@ contacts and straps over the n-well and beside the source and drain contacts of 
 the pair's six fingers. The wiring between the cells, the cs shields included, is about 13 fF. The 7.85 fF on vd
 include the gate straps of the 12 fingers of MCDL. These figures are from the first drawn core. With the
 trim's fingers at 0.18 um, MCDL at ten fingers, the 2 um latch and the transmission gate between sp and sn,
-the extraction gives 25.17 fF on ip and 25.19 fF on in, 7.52 fF on vd, 10.97 fF and 10.90 fF on lp and ln, and
-11.73 fF and 11.81 fF on sp and sn (``signoff extract signoff/core.toml core`` on commit 28c4a23).
+the extraction gives 24.66 fF on ip and 24.65 fF on in, 7.52 fF on vd, 10.80 fF and 10.73 fF on lp and ln, and
+13.35 fF and 13.48 fF on sp and sn (``signoff extract signoff/core.toml core`` on commit 6cf74f8).
 
 Matching
 --------
@@ -131,7 +133,7 @@ diffusion and sn on the right, so each is its own mirror image.
 
 The latch is the most sensitive part. At ff_hot the extracted core decided wrongly at -1 mV with lp and ln
 differing by 0.2 fF (2%), and adding 0.13 fF to ln alone made it decide right. The shields and the alternating
-order bring lp and ln within 0.7%, and sp and sn within 0.7%.
+order bring lp and ln within 0.7%, and sp and sn within 0.9%.
 
 Ties
 ----
@@ -187,12 +189,12 @@ first drawn core (48 fingers instead of 12) decided wrongly at -1 mV at tt and f
 out of headroom before the release, and decided in 2.46 ns at ss_cold. The planted fault
 ``tests/faults/core_idle_ground_switches.patch`` puts the ground switches of sp and sn (MNSP, MNSN) back beside
 the transmission gate in the schematic and the layout, so LVS still matches, and must fail core_idle_current.
-With it the held core draws 62.8 uA at tt.
+With it the held core draws 44 to 77 uA over the three corners.
 
 Results
 -------
 
-``signoff run -j 2 signoff/core.toml`` ends SIGNOFF PASS on commit 28c4a23: zero errors in the kit's KLayout
+``signoff run -j 2 signoff/core.toml`` ends SIGNOFF PASS on commit 6cf74f8: zero errors in the kit's KLayout
 deck, an LVS match, decision_time and core_idle_current met at every corner and the planted faults caught. The
 lu_b bench finds no far part (2.87 um at most). The figures of comparator_delay on the extracted core, from
 ``signoff sim signoff/lonca.toml comparator_delay`` at each corner on the same commit, are:
@@ -207,26 +209,26 @@ lu_b bench finds no far part (2.87 um at most). The figures of comparator_delay 
      - output_hold_ns
      - clear_margin_ns
    * - tt
-     - 1.15
-     - 0.82
-     - 0.64
-     - 1.77
-     - 2.59
+     - 1.13
+     - 0.80
+     - 0.62
+     - 1.80
+     - 2.53
    * - ss_cold
-     - 1.98
-     - 1.27
-     - 0.52
-     - 2.63
-     - 2.44
+     - 1.94
+     - 1.23
+     - 0.50
+     - 2.67
+     - 2.35
    * - ff_hot
-     - 0.81
-     - 0.59
-     - 0.69
-     - 1.38
-     - 2.63
+     - 0.79
+     - 0.57
+     - 0.67
+     - 1.40
+     - 2.58
 
-``signoff/core.toml``, which simulates the kit's buffers from their layout, gives 1.15 ns, 1.98 ns and 0.81 ns.
-Held in reset with comp_en low, the core draws 0.004 uA at tt, 0.0002 uA at ss_cold and 0.20 uA at ff_hot
+``signoff/core.toml``, which simulates the kit's buffers from their layout, gives 1.13 ns, 1.94 ns and 0.79 ns.
+Held in reset with comp_en low, the core draws 0.0043 uA at tt, 0.0002 uA at ss_cold and 0.20 uA at ff_hot
 (core_idle). The following noise figures are from commit a9443c1, before the transmission gate between sp and sn.
 comparator_noise gives 0.178 mV rms and a pair gm/gds of 48.7 at release at ss_cold, and 0.246 mV rms and 14.9 at
 ff_hot. The cross-coupled latch devices are 2 um wide (1 um in the first drawn core), which took the decision time
