@@ -293,7 +293,7 @@ is reset, so the latch keeps no memory of the last decision,
 with no path to ground from the precharged latch; the nmos
 acts while both rise from ground, the pmos once they float
 near vdd less a threshold, where the nmos is cut off; 1u
-each leaves under 0.01 mV between them at the falling edge} 760 280 0 0 0.2 0.2 {}
+each leaves under 0.01 mV between them at the falling edge} 1000 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 10 0 1 {name=l65 lab=sn}
 C {lab_pin.sym} 1060 40 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1020 40 0 0 {name=l67 lab=ampb}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1060 170 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1020 170 0 0 {name=l70 lab=amp_local}
 C {lab_pin.sym} 1060 200 0 1 {name=l71 lab=sp}
 T {amp again from ampb, beside the latch,
-so that no amp line passes ip and in} 860 330 0 0 0.2 0.2 {}
+so that no amp line passes ip and in} 640 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPINV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MNINV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 400 0 1 {name=l72 lab=vdd}

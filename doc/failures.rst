@@ -242,9 +242,12 @@ Static current in reset
    order changed. With the kept design (commit 6cf74f8) the held core draws 0.0043 uA at tt, 0.0002 uA at ss_cold
    and 0.20 uA at ff_hot against the core_idle_current row's 1 uA, and the decision time is 1.13 ns at tt, 1.94 ns
    at ss_cold and 0.79 ns at ff_hot. At ss_cold, comparator_offset with four samples gave trimmed offsets of 0.04
-   to 0.18 mV, residual ratios up to 0.35 and steps at the found code of 0.52 to 0.58 mV. OFFSET_TT ADC_TT These
-   runs were made outside CI with ``signoff sim`` on the extracted core, and the memory and node-voltage decks are
-   not committed.
+   to 0.18 mV, residual ratios up to 0.35 and steps at the found code of 0.52 to 0.58 mV. At tt, with four
+   samples, it gave trimmed offsets of 0.12 to 0.24 mV, residual ratios up to 0.37 and steps at the found code of
+   0.65 to 0.93 mV. adc_dc gives 0.138 mW of analog supply power at tt, against 0.183 mW with the ground switches,
+   and a fit error of 0.37 LSB. With the amp line it gave 0.105 mW at ss_cold and 0.180 mW at ff_hot, against
+   0.132 mW and 0.243 mW. These runs were made outside CI with ``signoff sim`` on the extracted core, and the
+   memory and node-voltage decks are not committed.
 
 Logic and co-simulation
 -----------------------
