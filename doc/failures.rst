@@ -145,7 +145,8 @@ Threshold that follows the decisions before it
      resized trim and tail of the next failure as well). Fix: the same NMOS at 0.3 um / 1.0 um (MNSP, MNSN;
      0.15 um / 0.4 um and 0.15 um / 0.6 um broke the kit's M1.b spacing in the layout) draws about a quarter of
      that current, holds sp and sn at one level set against the latch's NMOS in every reset, and gives 2.07 ns
-     at ss_cold.
+     at ss_cold. MNSP and MNSN were later replaced by a transmission gate between sp and sn, because they
+   conducted through the whole reset (Static current in reset, below).
 
    After both, at tt and ss_cold, runs of six decisions at +2.5 mV or -2.5 mV followed by 0 and +-0.1 mV give
    the same decisions after either history, so what is left of the memory is under 0.1 mV. These memory decks
@@ -191,6 +192,62 @@ Undecided comparisons on the threshold
    bisection; anywhere else it still fails. At ss_cold comparisons 40 uV from the threshold were still
    unresolved 0.6 ns after the edge, so two steps of the residual's bisection (about 16 uV) were too narrow a
    band, and at code 0 one comparison less than two of its 0.6 mV steps from the threshold was undecided.
+
+Static current in reset
+   Held in reset with comp_en low, the extracted core drew 62.8 uA at tt (core_idle, commit 04c2a39). MNSP and
+   MNSN pulled sp and sn to ground while the precharge PMOS held lp and ln at vdd, and the latch NMOS, whose gates
+   sit on lp and ln, conducted between them. The comparator is in reset for about 69% of a frame, so this was
+   about 53 uW of the converter's 183 uW of supply power at tt. Attempts, each on the extracted core:
+
+   - An NMOS alone between sp and sn on ampb (1 um / 0.13 um) took the current away but brought the memory back.
+     sp and sn float up to about 0.8 V at tt, where that NMOS has 0.4 V of gate drive against a threshold raised
+     by its body effect, and 33 mV of the last decision was left between them at the falling edge. The threshold
+     bisected after five decisions at +2.5 mV lay 1.13 mV from the one after five decisions at -2.5 mV.
+   - A transmission gate between sp and sn, MNEQ on ampb and MPEQ on the phase generator's amp (1 um / 0.13 um
+     each, commit 28c4a23). The NMOS shorts sp and sn while both rise from ground and the PMOS once they float
+     near vdd less a threshold, which left under 0.01 mV between them at the falling edge at tt. The amp line to
+     MPEQ ran past ip and in (0.96 fF to each) and the tail gate (1.50 fF against 0.75 fF), which lengthened the
+     window at ss_cold from 1.23 ns to 1.27 ns and the decision time from 1.96 ns to 1.98 ns. The mean trim step
+     at ss_cold was 0.526 to 0.546 mV in four samples, against 0.546 to 0.566 mV with the ground switches.
+   - The same transmission gate with MPEQ driven by an inverter on ampb beside it (MNINV, MPINV), kept. No amp
+     line passes ip and in, and the window at ss_cold is 1.23 ns again.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ground switches
+        - amp line
+        - local inverter
+      * - held core's supply current, tt (uA)
+        - 62.8
+        - 0.0042
+        - 0.0043
+      * - thresholds after +2.5 mV and -2.5 mV, apart, tt and ss_cold (mV)
+        - 0.031 and not run
+        - 0.070 and 0.008
+        - 0.063 and 0.031
+      * - decision time, ss_cold (ns)
+        - 1.96
+        - 1.98
+        - 1.94
+      * - mean trim step, ss_cold, four samples (mV)
+        - 0.546 to 0.566
+        - 0.526 to 0.546
+        - 0.536 to 0.546
+
+   The memory figures come from a deck that bisects the threshold of the nominal core at trim code 32, after five
+   decisions at +2.5 mV or -2.5 mV, in nine steps of 7.8 uV at reltol=1e-4. The 0.06 mV left at tt was not traced
+   further. The four offset samples of each design are not the same draws, because the extracted netlist's device
+   order changed. With the kept design (commit 6cf74f8) the held core draws 0.0043 uA at tt, 0.0002 uA at ss_cold
+   and 0.20 uA at ff_hot against the core_idle_current row's 1 uA, and the decision time is 1.13 ns at tt, 1.94 ns
+   at ss_cold and 0.79 ns at ff_hot. At ss_cold, comparator_offset with four samples gave trimmed offsets of 0.04
+   to 0.18 mV, residual ratios up to 0.35 and steps at the found code of 0.52 to 0.58 mV. At tt, with four
+   samples, it gave trimmed offsets of 0.12 to 0.24 mV, residual ratios up to 0.37 and steps at the found code of
+   0.65 to 0.93 mV. adc_dc gives 0.138 mW of analog supply power at tt, against 0.183 mW with the ground switches,
+   and a fit error of 0.37 LSB. With the amp line it gave 0.105 mW at ss_cold and 0.180 mW at ff_hot, against
+   0.132 mW and 0.243 mW. These runs were made outside CI with ``signoff sim`` on the extracted core, and the
+   memory and node-voltage decks are not committed.
 
 Logic and co-simulation
 -----------------------
