@@ -28,7 +28,7 @@ WARMUP_CLOCKS = 10
 LINES = ["hi%d" % k for k in range(8, -1, -1)] + ["lo%d" % k for k in range(8, -1, -1)]
 DC_INPUTS = [-0.72, -0.36, 0.36, 0.72]
 SINE_HZ = 4.9e6
-SINE_HOLDS = 10
+SINE_HOLDS = 9
 # the sine runs at -0.5 dBFS of the measured full scale
 BACKOFF_DB = 0.5
 # the kit's cap_cmim mismatch is 1% over the square root of the area in um2, 2.25 um2 a unit

@@ -221,3 +221,65 @@ files and the runs.
      - Not adopted. signoff's DRC runs the kit's rules for these spacings with the specification's values,
        and the project writes no check that signoff makes.
      - signoff's drc on the core. The deviation stands in ``signoff/pending`` and in the layout's document.
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A comparison is sampled by several flops (hi and lo of one line, and the score through its adder), so a
+       comparison still resolving at the rising edge at ss_cold can move both halves of a bit or garble the
+       score.
+     - high
+     - hi alone takes each comparison in conversion, with lo decoded from hi and the bit pointer, and one
+       registered vote pair in calibration.
+     - Not built yet (``signoff/pending``, logic-one-capture).
+   * - W2
+     - With the model, agreement, faults and logic added, CI would take about 285 CPU-minutes, because the
+       offset bench took 146 s a sample on a core of 383 model instances.
+     - high
+     - The converter's benches simulate the core with parallel transistor fingers as copies of one instance
+       (the trim's gate capacitors stay finger by finger), the offset bench takes its brackets from what the
+       run has measured and selects the trim in the logic's digital domain.
+     - The CI run of 65014e7, with its time and breakdown in the README.
+   * - W3
+     - The power row would get no typical figure for the logic, and the ungated logic would take the macro to
+       about 0.5 mW.
+     - high
+     - An OpenSTA power step on the routed logic with a VCD of conversion frames, and clock gating.
+     - Not built yet (``signoff/pending``). The transistor part fell from 0.193 mW to 0.148 mW at tt with the
+       fix of W7.
+   * - W4
+     - Gain taken from a single-bit move and from the converter differ by about 1.8 LSB at the ends, and a
+       0.1 mV error in the model's comparator moves its trim code by one.
+     - high
+     - The model's block runs take gain and offset from DC inputs sampled through the real hold edge, the
+       weights from single moves of the assembled converter, and the thresholds bisected near the codes where
+       the search ends.
+     - ``agreement`` (model_agreement) at every corner, with both trim codes and both fits printed.
+   * - W5
+     - The trim step at the found code missed its 0.5 mV floor at ss_cold in 1 of 60 samples.
+     - low
+     - None. No further attempt was made; the row is met on the merged netlist of the core with the
+       transmission gate, with 0.02 mV to spare at ss_cold.
+     - ``comparator_offset`` (trim_step_found).
+   * - W6
+     - The drawn core is far larger than planned, now 53.3 um x 179.3 um (9558 um2).
+     - low
+     - The datasheet gives the area; a compact redraw comes with the drawn macro.
+     - signoff's area figure.
+   * - W7
+     - The core held in reset drew 64 uA at tt through the ground switches of the latch's inner nodes, in
+       series with the precharged latch.
+     - high
+     - A transmission gate shorts sp and sn in reset, with no path to ground.
+     - ``core_idle`` (core_idle_current) at every corner, a planted fault that puts the ground switches back,
+       and the offset rows, which would show a memory of the last decision.

@@ -526,6 +526,17 @@ Sampler stress is worst slow and cold at 1.32 V
    At ss_cold_high the sampler reached 2.035 V drain to bulk (XM23, XM39), 1.827 V gate to drain (XM9, XM25) and
    1.79 V on the link devices, above the figures at ff_hot. The causes are the three stress failures above.
 
+XSPICE time-step tolerance in the converter's deck
+   The CI run of commit 65014e7 took 33.9 minutes of wall time and 231 CPU-minutes on eight cores, against 28.6
+   minutes and 195 CPU-minutes for the same benches in the run of commit 0f27e3c, so the budget held only on a
+   quiet machine. adc_dc took 9.5 to 10.2 minutes a corner and the agreement bench, which runs the same deck,
+   13.1 to 13.5 minutes. With XSPICE devices in a deck ngspice cuts its truncation-error tolerance to 1 unless
+   xtrtol is set, as the offset bench already found. Fix: adc_dc's control block sets xtrtol=7. adc_dc at tt and
+   ff_hot then took 4.2 and 4.4 minutes, two runs at a time, against 7.6 and 7.3 minutes on a quiet machine, with
+   the same codes, fit error and trim code at tt, analog power 0.1377 mW against 0.1380 mW, and at ff_hot one code
+   of eight one count higher (fit error 0.440 against 0.419 LSB). The model's sine run keeps nine holds in place
+   of ten (the fit of three harmonics needs nine).
+
 Model
 -----
 
@@ -542,6 +553,18 @@ Mismatch term counted the gain share
    in the model's SNDR at unit_sigma 2% (rms over 24 seeds, 1024 words). Bit 9 of a sine's code follows its
    sign, so most of bit 8's error only scales the fundamental. Fix: each bit's term is weighted by the power of
    that code bit less its mean and fundamental, which gives 0.33 mV.
+
+Block-run holds too short for the bootstrap
+   The first sine block run held for one clock between samples, and the held values showed HD2 and HD3 near
+   -28 dBc at tt, because the bootstrap capacitor recharges while the sampler holds. Fix: every sample in the
+   block runs follows a hold of at least ten clocks, as in a conversion, and the sine's frames are 19 clocks
+   long so that ten holds spread over its phase (HD3 -67 dBc at tt).
+
+First block-run sample from an empty bootstrap
+   The first sample of each block run came straight from the operating point, with the bootstrap capacitor not
+   yet charged, and the sample line's first level was written low where the line starts high, so the line
+   ramped for 38 ns. That sample alone lost 4 mV at -0.72 V and set the sine fit's HD2 to -51 dBc. Fix: the
+   sample line starts low, so every run begins with a hold of ten clocks, and the line's first level is given.
 
 CI budget
 ---------

@@ -162,8 +162,8 @@ holds.
        the move of each line; dac_tau_s from the time that bit 8 takes to come within a quarter of bit 0's step,
        t\ :sub:`q` / ln(\|weight_hi_v[8]\| / (\|weight_hi_v[0]\| / 4))
    * - track
-     - the same assembly tracking a 4.9 MHz sine at −0.5 dBFS of the measured full scale, ten holds in frames of
-       19 clocks, so that the holds spread over the sine's phase
+     - the same assembly tracking a 4.9 MHz sine at −0.5 dBFS of the measured full scale, nine holds in frames of
+X
      - a least-squares fit of the held values to the fundamental and harmonics 2 and 3 at the known frequency;
        track_delay_s from the fundamental's phase, a2 = 2·H2 / (gain·A²) and a3 = 4·H3 / (gain·A³), each with the
        sign of the part of its harmonic that a memoryless term would give
@@ -290,17 +290,64 @@ or DC, and a signal whose neighbouring bins hold more than −40 dBc (not a whol
 Linearity
 ---------
 
-``make linearity`` (``scripts/linearity.py``) converts a ramp from 1% below to 1% above the measured full scale in
-32 steps a code and measures DNL and INL by code density. Codes 0 and 1023 hold the overrange and are left out,
-and INL is given at each code's lower transition with the end transitions at zero. Without
-``PARAMETERS=FILE`` it runs the ideal set with the kit's unit_sigma and mismatch on (seed 1). A record that does
-not reach both ends or has fewer than four samples a code is refused.
+``make linearity`` runs the model bench at ss_cold, the corner of the lowest SNDR, and then
+``scripts/linearity.py`` with the parameters that the run measured. It converts a ramp from 1% below to 1% above
+the measured full scale in 32 steps a code, with capacitor mismatch on (seed 1) and noise off, and measures DNL
+and INL by code density. Codes 0 and 1023 hold the overrange and are left out, and INL is given at each code's
+lower transition with the end transitions at zero. ``make linearity PARAMETERS=FILE`` skips the block runs and
+takes the parameter file given. A record that does not reach both ends or has fewer than four samples a code is
+refused.
 
 Results
 -------
 
-These figures come from the model alone, with parameters set by hand, on commit d44a2a3. No parameter here is
-measured.
+The model bench and the agreement bench in the CI run of commit 65014e7 gave these figures, with parameters
+measured at each corner on the extracted core and the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR, 4096 words at bin 2007, −0.5 dBFS, noise and mismatch on (seed 1)
+     - 59.50 dB
+     - 58.76 dB
+     - 59.55 dB
+   * - SNDR from the error terms
+     - 59.47 dB
+     - 58.78 dB
+     - 59.50 dB
+   * - measured full scale
+     - 1.553 V p-p
+     - 1.558 V p-p
+     - 1.548 V p-p
+   * - sampler HD3 at the block run's sine
+     - −67.1 dBc
+     - −63.6 dBc
+     - −69.4 dBc
+   * - comparator noise, quantization, kT/C, distortion, mismatch (mV rms)
+     - 0.21, 0.44, 0.07, 0.23, 0.11
+     - 0.18, 0.44, 0.06, 0.34, 0.11
+     - 0.25, 0.44, 0.07, 0.18, 0.11
+   * - undecided band
+     - under 1 nV
+     - 69 uV
+     - under 1 nV
+   * - model against transistors, eight DC inputs (largest code difference)
+     - 1
+     - 1
+     - 0
+   * - trim code, transistors and model
+     - 32, 32
+     - 32, 32
+     - 32, 32
+
+<<LINEARITY>>
+
+The figures below come from the model alone, with parameters set by hand, on commit d44a2a3. No parameter here
+is measured.
 
 .. list-table::
    :header-rows: 1

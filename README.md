@@ -36,14 +36,18 @@ amplifier, so no stability or start-up row applies. A double-tail latch is relea
 line that is fed from the same tail bias, so the window tracks C/I. A NAND hold stage keeps the decision from the
 latch through the next rising edge of clk and is cleared in reset, after the delay line has been reset, so that its
 outputs never move while the next comparison amplifies. The nodes between the latch and its input devices are
-emptied while the pre-amplifier is reset, so the latch keeps no memory of the last decision. The offset trim is a
+shorted together by a transmission gate while the pre-amplifier is reset, so the latch keeps no memory of the last
+decision, and the core held in reset draws only leakage. The offset trim is a
 6-bit array of PMOS gate capacitors (fingers of 0.3 um x 0.18 um) on ip (code) and in (complement and one fixed
 unit), so code 32 is balanced. While cal is high, one more unit on in shifts the
 threshold by half a trim step, so the search leaves a residual centred on zero.
 
 The comparator, trim and phase generator form the core, which is drawn by `layout/core.tcl` (Magic) with a
 common-centroid input pair, mirrored ip and in, and the trim's capacitors beside the pair's drains
-(`doc/layout.rst`). Every bench that holds the core simulates its extracted netlist (capacitance only).
+(`doc/layout.rst`). Every bench that holds the core simulates its extracted netlist (capacitance only). The
+converter's benches take Magic's extraction with the parallel transistor fingers of each device as copies of one
+instance (`make extracted`, `scripts/merge_devices.py`), while the core's own configuration takes Magic's
+netlist as it is.
 
 ![core layout](doc/core_layout.png)
 
@@ -52,45 +56,57 @@ plates, runs the trim search with five votes per bit on the transistors, and con
 ngspice it runs through d_cosim on a Verilator build, and every line to the analog blocks passes through a kit
 sg13g2_buf_2.
 
+A real-number model (`model/lonca_model.sv`, described in `doc/model.rst`) runs the same `lonca_sar` in Icarus
+Verilog against the equations of the sampler, the two arrays and the comparator with its trim. Its parameters are
+measured at each corner by block runs of the transistor circuits (`benches/model_blocks.py`): the held
+difference's gain and offset from DC inputs on the assembled converter, the weight of every hi and lo line from
+single moves after a zero sample, the sampler's distortion and delay while it tracks a 4.9 MHz sine, the
+extracted core's thresholds at the trim codes, its noise and its undecided band. The model converts 4096 samples
+of a coherent sine for the SNDR, and the same eight DC inputs as the transistors for the agreement.
+
 ## Results
 
-The figures below come from the CI run of commit 7c87ea8 in a clean clone (`make test`, which runs `signoff run`
-on `signoff/core.toml` and `signoff/lonca.toml`). `make signoff` on commit a9443c1, with adc_dc at reltol=1e-4,
-gave the same values to the last printed digit. The core is extracted from its layout, the
-other blocks are schematics with junction areas and estimated wire loads, and the model rows have no model to run
-yet. The transient benches have no device noise.
+The figures below come from the CI run of commit 65014e7 in a clean clone (`make test`, which runs `signoff run`
+on `signoff/core.toml` and `signoff/lonca.toml`). The core is extracted from its layout, the other blocks are
+schematics with junction areas and estimated wire loads, and the SNDR and agreement rows come from the model with
+parameters measured in that run. The transient benches have no device noise.
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, decision_time
-at every corner on the extracted core, and both planted faults caught (two gates of the pair exchanged in the
-layout, which fails lvs; the delay line's capacitor four times too large in the schematic and the layout, which
-fails decision_time). The core's area is 8445 um2. `signoff run signoff/lonca.toml` ends
-SIGNOFF OPEN: every row that fails stands in `signoff/pending` with its reason.
+and the idle current at every corner on the extracted core, and three planted faults caught (two gates of the pair
+exchanged in the layout, which fails lvs; the delay line's capacitor four times too large in the schematic and the
+layout, which fails decision_time; the ground switches of the latch's inner nodes put back, which fails the idle
+current). The core's area is 9558 um2. `signoff run signoff/lonca.toml` ends SIGNOFF OPEN: every row that fails
+stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| decision time, 1 mV | at most 2.5 ns | 1.12 | 1.96 | 0.78 | comparator_delay | extracted core | met |
+| decision time, 1 mV | at most 2.5 ns | 1.13 | 1.94 | 0.79 | comparator_delay | extracted core | met |
 | comparator noise | at most 0.8 mV rms | 0.21 | 0.18 | 0.25 | comparator_noise (.noise estimate) | schematic pair at the extracted core's bias | met |
-| offset after trim search, worst of 20 samples | at most 1.5 mV | 0.51 | 0.29 | 0.52 | comparator_offset | extracted core | met |
-| offset before trim, worst of 20 (reported) | none | 4.45 | 4.45 | 4.92 | comparator_offset | extracted core | reported |
-| dc linearity, eight inputs | at most 3 LSB | 0.37 | 0.48 | 0.17 | adc_dc | extracted core, schematics | met |
+| offset after trim search, worst of 20 samples | at most 1.5 mV | 0.38 | 0.29 | 0.49 | comparator_offset | extracted core | met |
+| offset before trim, worst of 20 (reported) | none | 5.37 | 3.55 | 7.22 | comparator_offset | extracted core | reported |
+| dc linearity, eight inputs | at most 3 LSB | 0.37 | 0.30 | 0.42 | adc_dc | extracted core, schematics | met |
 | power, supply and reference | at most 0.4 mW | | | | adc_dc | | not built: the routed logic's power is missing |
-| SNDR near 4.9 MHz, stretch 55 dB | at least 53 dB | | | | model | model | not built |
-| model against transistors | at most 1 LSB | | | | agreement | model | not built |
-| calibration clocks | at most 64 | | | | logic | logic bench | not built (the co-simulated logic takes 42) |
+| SNDR near 4.9 MHz (stretch 55 dB, also met) | at least 53 dB | 59.5 | 58.8 | 59.6 | model | model, parameters from block runs on the extracted core and schematics | met |
+| model against transistors, eight DC inputs | at most 1 LSB | 1 | 1 | 0 | agreement | model against extracted core and schematics | met |
+| calibration clocks | at most 64 | | | | logic | logic bench | not built (the co-simulated logic and the model both take 42) |
 | logic bench failures, unknown outputs after reset | 0 | | | | logic | logic bench | not built |
 | setup and hold slack, route violations | at least 0 ns, 0 | | | | flow | routed logic | not built |
 
+The model bench prints each error term at the input with the SNDR. At ss_cold, the worst corner, they are 0.44 mV
+rms of quantization, 0.18 mV of comparator noise, 0.06 mV of kT/C, 0.34 mV of sampler distortion (HD3 of
+-63.6 dBc) and 0.11 mV of capacitor mismatch, which give 58.8 dB, as the model's record does. The agreement bench
+found the same trim code (32) on the transistors and in the model at every corner, and gains within 0.11% of each
+other (658.9 and 659.4 codes/V at tt). A planted fault that draws the sampler's bootstrap capacitors at a tenth of
+their area takes the model's SNDR to 48.6, 36.2 and 56.7 dB (HD3 of -48.8, -36.5 and -59.1 dBc), below 53 dB at
+tt and ss_cold, so CI catches it.
+
 The offset bench runs the logic's own calibration through d_cosim on each mismatch sample's core and then
-bisects the input at the code that the logic found, at its neighbour, at 32, 0 and 63 (`doc/trim.rst`). The
-first drawn core's threshold followed its last decision by more than 0.5 mV, because the hold stage was cleared
-inside the amplification window and the latch's inner nodes were not reset; both are mended (`doc/failures.rst`).
-The search reads its votes at the rising edge, and at ss_cold a vote 0.23 mV from the threshold was still
-resolving there and counted as drop, so the search ended one code low in 7 of 20 samples. The cross-coupled
-latch devices were widened from 1 um to 2 um, which took the decision time at ss_cold from 2.07 ns to 1.96 ns
-and left no residual over 0.54 of the step. The bench runs at reltol=3e-4: with ngspice's default of 1e-3 the
-thresholds at ff_hot followed the decisions before them by up to 0.75 mV, which is where the earlier ff_hot
-steps of 0.30, 1.55 and 1.63 mV came from. Two ff_hot decks stopped on their time step and were rerun at
-reltol=1e-4.
+bisects the input at the code that the logic found, at its neighbour and at 32, in brackets set by what the run has
+already measured, and at 0 and 63 coarsely (`doc/trim.rst`). The latch's inner nodes are shorted together in reset
+in place of being pulled to ground, which removed 45 uW of static current at tt and left the thresholds after
+opposite decision histories 0.063 mV apart at tt and 0.031 mV at ss_cold (`doc/failures.rst`). With the merged
+netlist and the new core, the trim step at the found code lies within 0.5 to 1.5 mV in all 60 samples, though at
+ss_cold with 0.02 mV to spare.
 
 The project's own rows come from the reviews of the plan and from the same run. The cdac and sampler stress rows
 are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
@@ -105,35 +121,23 @@ are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
 | held difference lost on an input jump | at most 0.4 mV | 0.006 | 0.007 | 0.34 | sampler_hold (schematic) | met |
 | sampler VGS, VGD, VDS | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress (schematic) | met |
 | sampler VGB (channel not inverted), VDB, VSB | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress (schematic) | met |
-| comparator output held after the rising edge | at least 1 ns | 1.82 | 2.73 | 1.41 | comparator_delay (extracted) | met |
-| comparator output cleared before the next release | at least 0.1 ns | 2.50 | 2.28 | 2.57 | comparator_delay (extracted) | met |
-| input pair gm/gds at latch release | at least 10 | 32.7 | 48.7 | 14.9 | comparator_noise (schematic pair at the extracted bias) | met |
-| residual over the step at the found code, worst of 20 | at most 0.6 | 0.53 | 0.54 | 0.44 | comparator_offset (extracted) | met |
-| trim step at the found code, range of 20 | 0.5 to 1.5 mV | 0.77 to 0.97 | 0.42 to 0.63 | 1.08 to 1.32 | comparator_offset (extracted) | missed at ss_cold in 1 sample, open |
+| comparator output held after the rising edge | at least 1 ns | 1.80 | 2.66 | 1.40 | comparator_delay (extracted) | met |
+| comparator output cleared before the next release | at least 0.1 ns | 2.53 | 2.35 | 2.58 | comparator_delay (extracted) | met |
+| core supply current held in reset | at most 1 uA | 0.0043 | 0.0002 | 0.20 | core_idle (extracted, signoff/core.toml) | met |
+| input pair gm/gds at latch release | at least 10 | 35.2 | 50.1 | 17.6 | comparator_noise (schematic pair at the extracted bias) | met |
+| residual over the step at the found code, worst of 20 | at most 0.6 | 0.48 | 0.56 | 0.47 | comparator_offset (extracted) | met |
+| trim step at the found code, range of 20 | 0.5 to 1.5 mV | 0.72 to 1.05 | 0.52 to 0.56 | 1.05 to 1.28 | comparator_offset (extracted) | met |
 | N+ parts farther than 20 um from a tie (LU.b) | 0 | 0 | | | lu_b (drawn core) | met |
 | co-simulated logic with a stand-in comparator, misses | 0 | 0 | 0 | 0 | cosim_smoke (logic and kit buffers) | met |
 
-The measured full scale is 1.55 V p-p at tt (658.9 codes/V in adc_dc). adc_dc prints 0.183 mW of analog supply
-power and 0.010 mW of reference power at tt without the logic (0.132 and 0.243 mW of supply power at ss_cold and
-ff_hot), against 0.178 mW with the 1 um latch and 0.129 mW with the first drawn core; the share of the wider
-tail, the reset of the latch's inner nodes, the slower clear edges and the wider latch in that rise has not been
-separated. The trim's fingers were lengthened from 0.15 um to 0.18 um and the pre-amplifier's tail widened from
-8 um to 9 um on the drawn core, which took the step from 0.57 mV to about 0.87 mV at tt; its mean step still
-grows 2.1 times from ss_cold to ff_hot, and the 31 to 32 carry at ss_cold fell to 0.42 mV in one sample, so the
-step row stays open (`doc/trim.rst`). The crossings of the supply and temperature ranges were run on the first
-cut's schematics, and again on the drawn core with the 2 um latch, where every row was met by the block benches,
-by adc_dc at the slowest crossing and by 20 mismatch samples of comparator_offset at ff_wcs_hot
-(`doc/crossings.rst`).
+The measured full scale is 1.55 V p-p at tt (658.9 codes/V in adc_dc, 1.553 V in the model's block runs). adc_dc
+prints 0.138 mW of analog supply power and 0.010 mW of reference power at tt without the logic (0.105 and
+0.181 mW of supply power at ss_cold and ff_hot), against 0.183 mW before the latch's inner nodes lost their path
+to ground. The trim's mean step still grows about twofold from ss_cold to ff_hot, because it follows the pair's
+I/gm (`doc/trim.rst`). The crossings of the supply and temperature ranges were last run on the drawn core with
+the 2 um latch and the ground switches (`doc/crossings.rst`), not on the core with the transmission gate.
 
-The CI run of commit 7c87ea8 took 27.0 minutes of wall time on eight cores, in a clean clone with an empty
-HOME, and its simulations took 211 CPU-minutes. The build (netlists, the co-simulation library and the layout)
-and the tests take under a minute. Of `signoff run` on the converter (26.7 minutes), the three adc_dc runs start
-first and take 10.7 to 11.3 minutes each at reltol=3e-4, the 60 runs of comparator_offset take 146 s each on
-average (118 to 279 s, the two longest being those rerun at reltol=1e-4), against the plan's one CPU-minute, and
-the six sampler_stress runs, which start first among the project's rows, take 3.3 to 3.6 minutes each and end
-the run. The core's configuration (DRC, LVS, three comparator_delay runs and two faults) runs beside it in about
-four minutes. `make signoff` on commit a9443c1, with adc_dc at reltol=1e-4 (13.5 to 14.5 minutes each) and the
-stress runs last, took 28.8 minutes for the converter.
+<<TIME>>
 
 ## Sign-off
 
@@ -149,8 +153,10 @@ run ends SIGNOFF OPEN, and that list gives the reason for each.
 | --- | --- |
 | `make` | netlists the xschem cells, builds the co-simulation library of the logic and the core's layout, and converts the eight dc inputs at tt |
 | `make layout` | draws the core with Magic into `build/layout/core.gds` |
+| `make extracted` | extracts the core and writes the netlist with merged fingers that the converter's benches simulate |
 | `make test` | unit tests of the measurements, the RTL smoke test, the pending list, and `signoff run` on both configurations (what CI runs) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
+| `make linearity` | the model's DNL and INL by code density with the parameters of a model run at ss_cold, outside CI (`doc/model.rst`) |
 | `signoff sim signoff/lonca.toml BENCH --corner tt` | one bench at one corner |
 
 CI runs `.ci/run`, which installs pytest and calls `make test`. The tools it uses (ngspice 45, xschem, Verilator,
@@ -167,10 +173,11 @@ machine.
 | `design/comparator_loads.spice` | estimated wire loads of the comparator's port nets, for the schematic comparator in comparator_noise |
 | `layout/` | `core.tcl`, the Magic script that draws the core, and its make rules |
 | `rtl/` | `lonca_sar.sv`, the state machine, its co-simulation wrapper and build |
-| `benches/` | ngspice decks, the logic-driven offset bench and the half-step sign bench |
-| `scripts/` | the straight-line fit used by adc_dc, the LU.b measurement and the trim's transfer |
+| `benches/` | ngspice decks, the logic-driven offset bench, the half-step sign bench, the model's block runs, and the model and agreement benches |
+| `model/` | the real-number model and its testbench |
+| `scripts/` | the straight-line fit used by adc_dc, the LU.b measurement, the trim's transfer, the finger merge, the model's runner, the SNDR scorer and the linearity |
 | `tests/` | unit tests and the project's test inputs (`tests/cases/`) |
-| `doc/` | design review, logic, layout, trim and crossings documents, failure log, and the layout picture with its script |
+| `doc/` | design review, logic, layout, trim, model and crossings documents, failure log, and the layout picture with its script |
 | `design/gen/` | the script that writes the cdac schematic, a regular array; the schematic says so |
 | `crossings/` | the configuration of the crossings and its make rules |
 | `signoff/` | the configurations, the locked rows and the pending list |
