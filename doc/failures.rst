@@ -526,17 +526,6 @@ Sampler stress is worst slow and cold at 1.32 V
    At ss_cold_high the sampler reached 2.035 V drain to bulk (XM23, XM39), 1.827 V gate to drain (XM9, XM25) and
    1.79 V on the link devices, above the figures at ff_hot. The causes are the three stress failures above.
 
-XSPICE time-step tolerance in the converter's deck
-   The CI run of commit 65014e7 took 33.9 minutes of wall time and 231 CPU-minutes on eight cores, against 28.6
-   minutes and 195 CPU-minutes for the same benches in the run of commit 0f27e3c, so the budget held only on a
-   quiet machine. adc_dc took 9.5 to 10.2 minutes a corner and the agreement bench, which runs the same deck,
-   13.1 to 13.5 minutes. With XSPICE devices in a deck ngspice cuts its truncation-error tolerance to 1 unless
-   xtrtol is set, as the offset bench already found. Fix: adc_dc's control block sets xtrtol=7. adc_dc at tt and
-   ff_hot then took 4.2 and 4.4 minutes, two runs at a time, against 7.6 and 7.3 minutes on a quiet machine, with
-   the same codes, fit error and trim code at tt, analog power 0.1377 mW against 0.1380 mW, and at ff_hot one code
-   of eight one count higher (fit error 0.440 against 0.419 LSB). The model's sine run keeps nine holds in place
-   of ten (the fit of three harmonics needs nine).
-
 Model
 -----
 
@@ -623,3 +612,14 @@ Kit multiplexers at the trim pins
    ss_cold and 0.056 mV at ff_hot, the last again the memory of earlier decisions. Codes 0 and 63 are now read
    to 1.9 mV: the nearer end lay 26.6, 17.2 and 35.9 mV from code 32, against 26.6 to 27.4, 16.8 to 17.7 and
    35.4 to 36.5 mV with the finer bisection.
+
+XSPICE time-step tolerance in the converter's deck
+   The CI run of commit 65014e7 took 33.9 minutes of wall time and 231 CPU-minutes on eight cores, against 28.6
+   minutes and 195 CPU-minutes for the same benches in the run of commit 0f27e3c, so the budget held only on a
+   quiet machine. adc_dc took 9.5 to 10.2 minutes a corner and the agreement bench, which runs the same deck,
+   13.1 to 13.5 minutes. With XSPICE devices in a deck ngspice cuts its truncation-error tolerance to 1 unless
+   xtrtol is set, as the offset bench already found. Fix: adc_dc's control block sets xtrtol=7. adc_dc at tt and
+   ff_hot then took 4.2 and 4.4 minutes, two runs at a time, against 7.6 and 7.3 minutes on a quiet machine, with
+   the same codes, fit error and trim code at tt, analog power 0.1377 mW against 0.1380 mW, and at ff_hot one code
+   of eight one count higher (fit error 0.440 against 0.419 LSB). The model's sine run keeps nine holds in place
+   of ten (the fit of three harmonics needs nine).

@@ -163,7 +163,7 @@ holds.
        t\ :sub:`q` / ln(\|weight_hi_v[8]\| / (\|weight_hi_v[0]\| / 4))
    * - track
      - the same assembly tracking a 4.9 MHz sine at −0.5 dBFS of the measured full scale, nine holds in frames of
-X
+       19 clocks, so that the holds spread over the sine's phase
      - a least-squares fit of the held values to the fundamental and harmonics 2 and 3 at the known frequency;
        track_delay_s from the fundamental's phase, a2 = 2·H2 / (gain·A²) and a3 = 4·H3 / (gain·A³), each with the
        sign of the part of its harmonic that a memoryless term would give
