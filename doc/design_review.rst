@@ -249,7 +249,7 @@ Review of the drawn core
      - The converter's benches simulate the core with parallel transistor fingers as copies of one instance
        (the trim's gate capacitors stay finger by finger), the offset bench takes its brackets from what the
        run has measured and selects the trim in the logic's digital domain.
-     - The CI run of 65014e7, with its time and breakdown in the README.
+     - The CI run of 0434a9e, with its time and breakdown in the README: 27.4 minutes and 186 CPU-minutes.
    * - W3
      - The power row would get no typical figure for the logic, and the ungated logic would take the macro to
        about 0.5 mW.

@@ -622,4 +622,5 @@ XSPICE time-step tolerance in the converter's deck
    ff_hot then took 4.2 and 4.4 minutes, two runs at a time, against 7.6 and 7.3 minutes on a quiet machine, with
    the same codes, fit error and trim code at tt, analog power 0.1377 mW against 0.1380 mW, and at ff_hot one code
    of eight one count higher (fit error 0.440 against 0.419 LSB). The model's sine run keeps nine holds in place
-   of ten (the fit of three harmonics needs nine).
+   of ten (the fit of three harmonics needs nine). The CI run of commit 0434a9e then took 27.4 minutes and 186
+   CPU-minutes, with fit errors of 0.37, 0.48 and 0.44 LSB.

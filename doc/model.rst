@@ -301,7 +301,7 @@ refused.
 Results
 -------
 
-The model bench and the agreement bench in the CI run of commit 65014e7 gave these figures, with parameters
+The model bench and the agreement bench in the CI run of commit 0434a9e gave these figures, with parameters
 measured at each corner on the extracted core and the schematics.
 
 .. list-table::
@@ -314,10 +314,10 @@ measured at each corner on the extracted core and the schematics.
    * - SNDR, 4096 words at bin 2007, −0.5 dBFS, noise and mismatch on (seed 1)
      - 59.50 dB
      - 58.76 dB
-     - 59.55 dB
+     - 59.56 dB
    * - SNDR from the error terms
      - 59.47 dB
-     - 58.78 dB
+     - 58.77 dB
      - 59.50 dB
    * - measured full scale
      - 1.553 V p-p
@@ -338,13 +338,15 @@ measured at each corner on the extracted core and the schematics.
    * - model against transistors, eight DC inputs (largest code difference)
      - 1
      - 1
-     - 0
+     - 1
    * - trim code, transistors and model
      - 32, 32
      - 32, 32
      - 32, 32
 
-<<LINEARITY>>
+``make linearity`` on commit 0434a9e (the model bench at ss_cold, then a ramp of 32 steps a code with
+capacitor mismatch drawn with seed 1 and noise off) gave DNL from −0.12 to +0.22 LSB, INL within 0.74 LSB and no
+missing code.
 
 The figures below come from the model alone, with parameters set by hand, on commit d44a2a3. No parameter here
 is measured.

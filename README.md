@@ -66,7 +66,7 @@ of a coherent sine for the SNDR, and the same eight DC inputs as the transistors
 
 ## Results
 
-The figures below come from the CI run of commit 65014e7 in a clean clone (`make test`, which runs `signoff run`
+The figures below come from the CI run of commit 0434a9e in a clean clone (`make test`, which runs `signoff run`
 on `signoff/core.toml` and `signoff/lonca.toml`). The core is extracted from its layout, the other blocks are
 schematics with junction areas and estimated wire loads, and the SNDR and agreement rows come from the model with
 parameters measured in that run. The transient benches have no device noise.
@@ -84,10 +84,10 @@ stands in `signoff/pending` with its reason.
 | comparator noise | at most 0.8 mV rms | 0.21 | 0.18 | 0.25 | comparator_noise (.noise estimate) | schematic pair at the extracted core's bias | met |
 | offset after trim search, worst of 20 samples | at most 1.5 mV | 0.38 | 0.29 | 0.49 | comparator_offset | extracted core | met |
 | offset before trim, worst of 20 (reported) | none | 5.37 | 3.55 | 7.22 | comparator_offset | extracted core | reported |
-| dc linearity, eight inputs | at most 3 LSB | 0.37 | 0.30 | 0.42 | adc_dc | extracted core, schematics | met |
+| dc linearity, eight inputs | at most 3 LSB | 0.37 | 0.48 | 0.44 | adc_dc | extracted core, schematics | met |
 | power, supply and reference | at most 0.4 mW | | | | adc_dc | | not built: the routed logic's power is missing |
 | SNDR near 4.9 MHz (stretch 55 dB, also met) | at least 53 dB | 59.5 | 58.8 | 59.6 | model | model, parameters from block runs on the extracted core and schematics | met |
-| model against transistors, eight DC inputs | at most 1 LSB | 1 | 1 | 0 | agreement | model against extracted core and schematics | met |
+| model against transistors, eight DC inputs | at most 1 LSB | 1 | 1 | 1 | agreement | model against extracted core and schematics | met |
 | calibration clocks | at most 64 | | | | logic | logic bench | not built (the co-simulated logic and the model both take 42) |
 | logic bench failures, unknown outputs after reset | 0 | | | | logic | logic bench | not built |
 | setup and hold slack, route violations | at least 0 ns, 0 | | | | flow | routed logic | not built |
@@ -95,10 +95,11 @@ stands in `signoff/pending` with its reason.
 The model bench prints each error term at the input with the SNDR. At ss_cold, the worst corner, they are 0.44 mV
 rms of quantization, 0.18 mV of comparator noise, 0.06 mV of kT/C, 0.34 mV of sampler distortion (HD3 of
 -63.6 dBc) and 0.11 mV of capacitor mismatch, which give 58.8 dB, as the model's record does. The agreement bench
-found the same trim code (32) on the transistors and in the model at every corner, and gains within 0.11% of each
-other (658.9 and 659.4 codes/V at tt). A planted fault that draws the sampler's bootstrap capacitors at a tenth of
-their area takes the model's SNDR to 48.6, 36.2 and 56.7 dB (HD3 of -48.8, -36.5 and -59.1 dBc), below 53 dB at
-tt and ss_cold, so CI catches it.
+found the same trim code (32) on the transistors and in the model at every corner, and gains within 0.07% of each
+other (658.9 and 659.4 codes/V at tt), but one of the eight codes differs by one at every corner, so the row is
+met with no count to spare. A planted fault that draws the sampler's bootstrap capacitors at a tenth of
+their area takes the model's SNDR to 48.4, 36.0 and 56.4 dB at tt, ss_cold and ff_hot, below 53 dB at tt and
+ss_cold, so CI catches it.
 
 The offset bench runs the logic's own calibration through d_cosim on each mismatch sample's core and then
 bisects the input at the code that the logic found, at its neighbour and at 32, in brackets set by what the run has
@@ -137,7 +138,17 @@ to ground. The trim's mean step still grows about twofold from ss_cold to ff_hot
 I/gm (`doc/trim.rst`). The crossings of the supply and temperature ranges were last run on the drawn core with
 the 2 um latch and the ground switches (`doc/crossings.rst`), not on the core with the transmission gate.
 
-<<TIME>>
+The CI run of commit 0434a9e took 27.4 minutes of wall time on eight cores, in a clean clone with an empty HOME,
+and 186 CPU-minutes. The build (netlists, the co-simulation library, the layout and its merged extraction) and the
+tests take about a minute. The converter's rows took 21.7 minutes and its planted fault 5.3 minutes after them. Of
+the runs, the three agreement runs took 9.2 to 9.5 minutes each, the three model runs 5.6 to 7.6 minutes, the three
+adc_dc runs 6.1 to 6.5 minutes, the 60 comparator_offset runs 73 s each on average (58 to 90 s), the six
+sampler_stress runs 3.0 to 3.8 minutes, and every other bench under a minute a run. The fault reruns the model
+bench at the three corners, and the core's configuration (DRC, LVS, comparator_delay, core_idle and three faults)
+runs beside the converter's in about six minutes. On a two-core machine the same work would take about 95
+minutes. The margin is thin: the same benches before the converter's deck set xtrtol took 28.6 minutes and 195
+CPU-minutes in one run and 33.9 minutes and 231 CPU-minutes in another (commits 0f27e3c and 65014e7), and the
+offset bench's 73 s a sample is just over its budget of 72 s (`signoff/pending`).
 
 ## Sign-off
 
