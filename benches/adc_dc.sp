@@ -72,7 +72,7 @@ xlogic clk rst_n outp outn sample cal comp_en hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi
 + i(vdd_src) i(vrefp_src)
 
 .control
-* with XSPICE devices ngspice cuts trtol to 1 unless told otherwise, which doubles the run
+* with XSPICE devices ngspice cuts trtol to 1 unless told otherwise, which made this run about 1.7 times as long
 set xtrtol=7
 run
 let qdd = integ(-i(vdd_src))

@@ -162,7 +162,7 @@ def hold_deck(header, netlist, vdd, vcm):
     deck += [".tran 0.1n %g" % stop, ".save v(xanalog.topp) v(xanalog.topn)",
              ".control", "run", "let vd = v(xanalog.topp) - v(xanalog.topn)"]
     for name, instant in reads:
-        deck.append("meas tran %s find vd at=%g" % (name.replace("+", "p").replace("-", "m").replace(".", "_"), instant))
+        deck.append("meas tran %s find vd at=%g" % (measure_name(name), instant))
     deck += ["linearize vd", "set wr_singlescale", "set wr_vecnames", "wrdata hold.dat vd", ".endc", ".end"]
     return deck, reads
 
