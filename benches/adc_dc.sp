@@ -7,7 +7,7 @@ lonca adc_dc: calibration from reset, then eight dc inputs at 10 MS/s
 * clock edges rise at tclk_start + n tclk; t_first is the first converted frame's cycle 0
 * and follows from the logic's fixed calibration length
 .param tclk=6.25n tframe={16*tclk} tclk_start=1n
-.param t_first={tclk_start + 44*tclk}
+.param t_first={tclk_start + 45*tclk}
 .param t_hold={6*tclk + 1n} t_edge=0.2n full_end=0.72
 .param t_stop={t_first + 8*tframe + 2*tclk}
 .csparam t_stop={t_stop}

@@ -20,11 +20,11 @@ rreset rst_source rst_n 50
 * conversion: outp at odd edges after cal_done, outn at even ones (code 682).
 vcal_p outp_cal 0 pwl(0 0 96.925n 0 97.025n {vdd} 134.425n {vdd} 134.525n 0
 + 171.925n 0 172.025n {vdd} 209.425n {vdd} 209.525n 0 246.925n 0 247.025n {vdd} 284.425n {vdd} 284.525n 0)
-vconvert_p outp_source outp_cal pulse(0 {vdd} 284.425n 100p 100p 6.15n {2*period})
+vconvert_p outp_source outp_cal pulse(0 {vdd} 290.675n 100p 100p 6.15n {2*period})
 routp outp_source outp 1k
 vcal_n outn_cal 0 pwl(0 0 59.425n 0 59.525n {vdd} 96.925n {vdd} 97.025n 0 134.425n 0 134.525n {vdd}
 + 171.925n {vdd} 172.025n 0 209.425n 0 209.525n {vdd} 246.925n {vdd} 247.025n 0)
-vconvert_n outn_source outn_cal pulse(0 {vdd} 290.675n 100p 100p 6.15n {2*period})
+vconvert_n outn_source outn_cal pulse(0 {vdd} 296.925n 100p 100p 6.15n {2*period})
 routn outn_source outn 1k
 
 xlogic clk rst_n outp outn sample cal comp_en hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0
@@ -107,7 +107,7 @@ let code = 512*(v_data9 gt $&half) + 256*(v_data8 gt $&half) + 128*(v_data7 gt $
 + + 64*(v_data6 gt $&half) + 32*(v_data5 gt $&half) + 16*(v_data4 gt $&half) + 8*(v_data3 gt $&half)
 + + 4*(v_data2 gt $&half) + 2*(v_data1 gt $&half) + (v_data0 gt $&half)
 
-let failures = (cal_clocks ne 42) + (trim_code ne 42) + (first_valid_clocks ne 16)
+let failures = (cal_clocks ne 43) + (trim_code ne 42) + (first_valid_clocks ne 16)
 + + (valid_period_clocks ne 16) + (code ne 682)
 
 echo "cal_clocks = $&cal_clocks"

@@ -1,4 +1,4 @@
-COSIM_SOURCES := rtl/lonca_cosim.v rtl/lonca_sar.sv
+COSIM_SOURCES := rtl/lonca_cosim.v rtl/lonca_sar.sv rtl/sim/sg13g2_lgcp_1.v
 COSIM_PORTS := VL_DATA(8,in,3,0) VL_DATA(16,monitor,11,0) VL_DATA(,out,26,0)
 RTL_TEST_DIR := build/rtl-test
 
@@ -19,9 +19,9 @@ build/cosim/lonca_cosim.so: $(COSIM_SOURCES)
 	test "$$ports" = "$(COSIM_PORTS) " || { echo "unexpected d_cosim port order: $$ports"; rm -f $@; exit 1; }
 
 rtl-test: $(RTL_TEST_DIR)/lonca_sar_tb
-	verilator --lint-only -Wall rtl/lonca_sar.sv
+	verilator --lint-only -Wall --top-module lonca_sar rtl/lonca_sar.sv rtl/sim/sg13g2_lgcp_1.v
 	vvp -N $(RTL_TEST_DIR)/lonca_sar_tb
 
-$(RTL_TEST_DIR)/lonca_sar_tb: tests/rtl/lonca_sar_tb.sv rtl/lonca_sar.sv
+$(RTL_TEST_DIR)/lonca_sar_tb: tests/rtl/lonca_sar_tb.sv rtl/lonca_sar.sv rtl/sim/sg13g2_lgcp_1.v
 	mkdir -p $(RTL_TEST_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ tests/rtl/lonca_sar_tb.sv rtl/lonca_sar.sv
+	iverilog -g2012 -Wall -Wno-timescale -o $@ tests/rtl/lonca_sar_tb.sv rtl/lonca_sar.sv rtl/sim/sg13g2_lgcp_1.v

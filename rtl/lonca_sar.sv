@@ -26,12 +26,20 @@ module lonca_sar (
     localparam logic [3:0] VOTE_LAST = 4'd5;
     localparam logic [3:0] TRACK_LAST = 4'd5;
     localparam logic [3:0] FRAME_LAST = 4'd15;
+    localparam logic [2:0] FINISH = 3'd7;
 
-    // reset synchroniser
+    // reset synchroniser, clocked only until it has released
     logic reset_meta;
     logic reset_sync_n;
+    logic sync_clk;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    sg13g2_lgcp_1 sync_gate (
+        .CLK(clk),
+        .GATE(!reset_sync_n),
+        .GCLK(sync_clk)
+    );
+
+    always_ff @(posedge sync_clk or negedge rst_n) begin
         if (!rst_n) begin
             reset_meta <= 1'b0;
             reset_sync_n <= 1'b0;
@@ -41,120 +49,147 @@ module lonca_sar (
         end
     end
 
-    // comparator result
-    logic decided_p;
-    logic decided_n;
-    logic decision;
-
-    assign decided_p = comp_p && !comp_n;
-    assign decided_n = comp_n && !comp_p;
-
-    // an undecided comparison converts as 0
-    assign decision = decided_p;
-
-    // frame counter and bit pointer
+    // frame counter, the only register on the free-running clock
     mode_t mode;
     logic [3:0] cycle;
     logic [2:0] trim_bit;
 
+    logic converting;
     logic settle_done;
     logic vote_done;
     logic search_done;
-    logic bit_cycle;
-    logic [3:0] line;
+    logic frame_last;
 
+    assign converting = mode == CONVERT;
     assign settle_done = mode == SETTLE && cycle == SETTLE_LAST;
     assign vote_done = mode == SEARCH && cycle == VOTE_LAST;
-    assign search_done = vote_done && trim_bit == 3'd0;
-    assign bit_cycle = mode == CONVERT && cycle > TRACK_LAST && cycle < FRAME_LAST;
-    assign line = 4'd14 - cycle;
+    assign search_done = mode == SEARCH && trim_bit == FINISH;
+    assign frame_last = cycle == FRAME_LAST;
 
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            mode <= START;
             cycle <= 4'd0;
+        end else if (mode == START || settle_done || vote_done || search_done) begin
+            cycle <= 4'd0;
+        end else begin
+            cycle <= cycle + 4'd1;
+        end
+    end
+
+    // calibration registers, clocked until the search has finished
+    logic cal_clk;
+
+    sg13g2_lgcp_1 cal_gate (
+        .CLK(clk),
+        .GATE(!converting),
+        .GCLK(cal_clk)
+    );
+
+    always_ff @(posedge cal_clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            mode <= START;
             trim_bit <= 3'd0;
         end else begin
             case (mode)
-                START: begin
-                    mode <= SETTLE;
-                    cycle <= 4'd0;
-                end
+                START: mode <= SETTLE;
                 SETTLE: begin
                     if (settle_done) begin
                         mode <= SEARCH;
-                        cycle <= 4'd0;
                         trim_bit <= 3'd5;
-                    end else begin
-                        cycle <= cycle + 4'd1;
-                    end
-                end
-                SEARCH: begin
-                    if (search_done) begin
-                        mode <= CONVERT;
-                        cycle <= 4'd0;
-                    end else if (vote_done) begin
-                        cycle <= 4'd0;
-                        trim_bit <= trim_bit - 3'd1;
-                    end else begin
-                        cycle <= cycle + 4'd1;
                     end
                 end
                 default: begin
-                    cycle <= cycle + 4'd1;
+                    if (search_done) begin
+                        mode <= CONVERT;
+                    end else if (vote_done) begin
+                        trim_bit <= trim_bit - 3'd1;
+                    end
                 end
             endcase
         end
     end
 
-    // calibration search
+    // vote pair: the only flops that take a comparison during calibration
+    logic vote_p;
+    logic vote_n;
+    logic vote_counted;
+
+    always_ff @(posedge cal_clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            vote_p <= 1'b0;
+            vote_n <= 1'b0;
+            vote_counted <= 1'b0;
+        end else begin
+            vote_p <= comp_p;
+            vote_n <= comp_n;
+            vote_counted <= mode == SEARCH && cycle != 4'd0;
+        end
+    end
+
+    // trim search
+    // the vote of a window's last comparison is added one clock later, in the
+    // next window's first cycle, whose own comparison is dropped anyway.
     logic signed [3:0] score;
     logic signed [3:0] score_next;
-    logic keep;
+    logic decide;
+    logic [2:0] decided_bit;
 
-    // the comparison right after a trim change is not counted
     always_comb begin
         score_next = score;
-        if (cycle != 4'd0) begin
-            if (decided_n) begin
+        if (vote_counted) begin
+            if (vote_n && !vote_p) begin
                 score_next = score + 4'sd1;
-            end else if (decided_p) begin
+            end else if (vote_p && !vote_n) begin
                 score_next = score - 4'sd1;
             end
         end
     end
 
-    assign keep = score_next > 4'sd0;
+    assign decide = mode == SEARCH && cycle == 4'd0 && trim_bit != 3'd5;
+    assign decided_bit = trim_bit + 3'd1;
 
-    always_ff @(posedge clk or negedge reset_sync_n) begin
+    always_ff @(posedge cal_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             score <= 4'sd0;
             trim <= 6'd0;
         end else if (mode == START) begin
             trim <= 6'b100000;
         end else if (mode == SEARCH) begin
-            if (vote_done) begin
+            if (decide) begin
                 score <= 4'sd0;
-                trim[trim_bit] <= keep;
-                if (trim_bit != 3'd0) begin
-                    trim[trim_bit - 3'd1] <= 1'b1;
-                end
+                trim[decided_bit] <= score_next > 4'sd0;
             end else begin
                 score <= score_next;
+            end
+            if (vote_done && trim_bit != 3'd0) begin
+                trim[trim_bit - 3'd1] <= 1'b1;
             end
         end
     end
 
     assign trim_code = trim;
 
-    // analog controls
-    always_ff @(posedge clk or negedge reset_sync_n) begin
+    // analog controls and valid, clocked during calibration and at cycles 0, 5 and 15 of a frame
+    logic control_clk;
+    logic control_enable;
+
+    assign control_enable = !converting || cycle == 4'd0 || cycle == TRACK_LAST || frame_last;
+
+    sg13g2_lgcp_1 control_gate (
+        .CLK(clk),
+        .GATE(control_enable),
+        .GCLK(control_clk)
+    );
+
+    always_ff @(posedge control_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             sample <= 1'b0;
             cal <= 1'b0;
             comp_en <= 1'b0;
             cal_done <= 1'b0;
+            valid <= 1'b0;
         end else begin
+            valid <= 1'b0;
             case (mode)
                 START: begin
                     sample <= 1'b1;
@@ -178,42 +213,70 @@ module lonca_sar (
                     if (cycle == TRACK_LAST) begin
                         sample <= 1'b0;
                         comp_en <= 1'b1;
-                    end else if (cycle == FRAME_LAST) begin
+                    end else if (frame_last) begin
                         sample <= 1'b1;
                         comp_en <= 1'b0;
+                        valid <= 1'b1;
                     end
                 end
             endcase
         end
     end
 
-    // dac lines, which also hold D9 to D1
-    always_ff @(posedge clk or negedge reset_sync_n) begin
-        if (!reset_sync_n) begin
-            hi <= 9'd0;
-            lo <= 9'd0;
-        end else if (mode == CONVERT) begin
-            if (bit_cycle) begin
-                hi[line] <= decision;
-                lo[line] <= !decision;
-            end else if (cycle == FRAME_LAST) begin
-                hi <= 9'd0;
-                lo <= 9'd0;
+    // dac lines: hi[k] is the only flop that takes its comparison, and lo[k] is
+    // decoded from it and the bit pointer moved[k]. both flops of a line share one
+    // gated clock, which passes only the edge that takes the decision and the edge
+    // that ends the frame, so lo can only glitch for their clock-to-q difference.
+    logic decision;
+    logic [8:0] moved;
+    logic [8:0] line_clk;
+
+    // an undecided comparison converts as 0
+    assign decision = comp_p && !comp_n;
+
+    for (genvar k = 0; k < 9; k++) begin : lines
+        logic line_enable;
+        logic taken;
+        logic passed;
+
+        assign line_enable = converting && (cycle == 4'd14 - 4'(k) || frame_last);
+
+        sg13g2_lgcp_1 line_gate (
+            .CLK(clk),
+            .GATE(line_enable),
+            .GCLK(line_clk[k])
+        );
+
+        always_ff @(posedge line_clk[k] or negedge reset_sync_n) begin
+            if (!reset_sync_n) begin
+                taken <= 1'b0;
+                passed <= 1'b0;
+            end else begin
+                taken <= decision && !frame_last;
+                passed <= !frame_last;
             end
         end
+
+        assign hi[k] = taken;
+        assign moved[k] = passed;
     end
 
-    // output word
-    always_ff @(posedge clk or negedge reset_sync_n) begin
+    assign lo = moved & ~hi;
+
+    // output word, clocked at the end of each frame
+    logic data_clk;
+
+    sg13g2_lgcp_1 data_gate (
+        .CLK(clk),
+        .GATE(converting && frame_last),
+        .GCLK(data_clk)
+    );
+
+    always_ff @(posedge data_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             data <= 10'd0;
-            valid <= 1'b0;
         end else begin
-            valid <= 1'b0;
-            if (mode == CONVERT && cycle == FRAME_LAST) begin
-                data <= {hi, decision};
-                valid <= 1'b1;
-            end
+            data <= {hi, decision};
         end
     end
 

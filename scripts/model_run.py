@@ -10,7 +10,7 @@ from typing import Sequence
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model" / "lonca_model.sv", ROOT / "model" / "lonca_model_tb.sv", ROOT / "rtl" / "lonca_sar.sv"]
+SOURCES = [ROOT / "model" / "lonca_model.sv", ROOT / "model" / "lonca_model_tb.sv", ROOT / "rtl" / "lonca_sar.sv", ROOT / "rtl" / "sim" / "sg13g2_lgcp_1.v"]
 
 SCALARS = [
     "gain", "offset_v", "a2", "a3", "track_delay_s", "ktc_v_rms", "dac_tau_s", "dac_settle_s",

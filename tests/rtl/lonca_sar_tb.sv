@@ -195,7 +195,7 @@ module lonca_sar_tb;
         end
         check(cal_done === 1'b1, {name, ": cal_done rises"});
         check(cal_clocks <= 64, {name, ": calibration within 64 clocks"});
-        check(cal_clocks == 42, {name, ": calibration takes 42 clocks"});
+        check(cal_clocks == 43, {name, ": calibration takes 43 clocks"});
         $display("%s: cal_clocks = %0d, trim_code = %0d", name, cal_clocks, trim_code);
     endtask
 
@@ -225,14 +225,14 @@ module lonca_sar_tb;
     task automatic check_calibration_timeline(input string name);
         int errors;
         errors = 0;
-        for (int edge_count = 1; edge_count <= 42; edge_count++) begin
+        for (int edge_count = 1; edge_count <= 43; edge_count++) begin
             @(posedge clk);
             #0.1;
             if (edge_count <= 2) begin
                 if ({sample, cal, comp_en} != 3'b000) errors++;
             end else if (edge_count <= 5) begin
                 if ({sample, cal, comp_en} != 3'b110) errors++;
-            end else if (edge_count <= 41) begin
+            end else if (edge_count <= 42) begin
                 if ({sample, cal, comp_en} != 3'b011) errors++;
                 if ({hi, lo} != '0) errors++;
             end else begin
@@ -253,7 +253,8 @@ module lonca_sar_tb;
             release_reset();
             check_calibration_timeline("offset -7.7 mV");
         join
-        check(cal_clocks == 42, "offset -7.7 mV: cal_done at the 42nd edge");
+        #0.1;
+        check(cal_clocks == 43, "offset -7.7 mV: cal_done at the 43rd edge");
         check(trim_code == 6'd40, "offset -7.7 mV: trim code 40");
         check(trim == trim_code, "trim output equals trim_code");
         check_first_frame("offset -7.7 mV");
