@@ -75,11 +75,24 @@ meas tran next_neg when v(xdut2.lat)=$&half rise=1 from=edge_neg
 let hold = min(clear_pos - edge_pos, clear_neg - edge_neg)*1e9
 let margin = min(next_pos - clear_pos, next_neg - clear_neg)*1e9
 
+* the comparator's outputs against the clock's falling edge, for the logic's input delays
+meas tran fall_pos when v(clk)=$&half fall=3
+meas tran fall_neg when v(clk)=$&half fall=3
+let lead_pos = (start_pos - fall_pos)*1e9
+let lead_neg = (start_neg - fall_neg)*1e9
+let arrival = max(done_pos - fall_pos, done_neg - fall_neg)*1e9
+
 let delay_pos = (done_pos - start_pos)*1e9
 let delay_neg = (done_neg - start_neg)*1e9
 let worst = max(delay_pos, delay_neg)
 let cm = max((ip_pos + in_pos)/2, (ip_neg + in_neg)/2)
 let window = (release_pos - start_pos)*1e9
+
+* amplification must start in the low half that is measured
+if lead_pos < 0 | lead_pos > 3 | lead_neg < 0 | lead_neg > 3
+  echo "error: amplification did not start after the third falling edge"
+  quit 1
+end
 
 * a wrong output would otherwise pass as a fast decision
 if wrong_pos > $&half
@@ -95,6 +108,8 @@ echo "t_decision_neg_ns = $&delay_neg"
 echo "t_decision_ns = $&worst"
 echo "cm_release_v = $&cm"
 echo "t_window_ns = $&window"
+echo "amplify_start_ns = $&lead_pos"
+echo "arrival_after_fall_ns = $&arrival"
 echo "output_hold_ns = $&hold"
 echo "clear_margin_ns = $&margin"
 .endc
