@@ -14,18 +14,18 @@ rinp inp_source vinp 50
 vinn_source inn_source 0 {vcm}
 rinn inn_source vinn 50
 
-* hold 10 ns to charge the bootstrap, track 30 ns, then hi8 rises at 45 ns.
+* hold 10 ns to charge the bootstrap, track 15 ns, then hi8 rises at 30 ns.
 * the second pair's lo8 pulses for 0.3 ns from the same instant, the glitch that
 * lo = moved & ~hi can make when both flops of a line take a 1
-vsample sample_source 0 pulse(0 {vdd} 10n 100p 100p 30n 200n)
+vsample sample_source 0 pulse(0 {vdd} 10n 100p 100p 15n 200n)
 rsample sample_source sample_in 50
 xbuffer_sample sample sample_in vdd vss sg13g2_buf_2
-vhi8 hi8_source 0 pulse(0 {vdd} 45n 100p 100p 15n 200n)
+vhi8 hi8_source 0 pulse(0 {vdd} 30n 100p 100p 15n 200n)
 rhi8 hi8_source hi8_in 50
 xbuffer_hi8 hi8 hi8_in vdd vss sg13g2_buf_2
 vlow low 0 0
 xbuffer_lo8 lo8 low vdd vss sg13g2_buf_2
-vglitch glitch_source 0 pulse(0 {vdd} 45n 100p 100p 0.2n 200n)
+vglitch glitch_source 0 pulse(0 {vdd} 30n 100p 100p 0.2n 200n)
 rglitch glitch_source glitch_in 50
 xbuffer_glitch lo8g glitch_in vdd vss sg13g2_buf_2
 
@@ -70,15 +70,15 @@ cw_topng topng vss 12f
 .save v(topp) v(topn) v(toppg) v(topng) v(lo8g) v(xcdacp_g.plate_b8)
 
 .control
-tran 5p 60n
+tran 5p 40n
 linearize v(topp) v(topn) v(toppg) v(topng) v(lo8g) v(xcdacp_g.plate_b8)
 
 * the dac's budget ends 2.8 ns after the edge (0.8 ns to the plates, 2.0 ns of settling)
 let lsb = ref / 512
 let step = 5p
-let edge = floor(45n / step)
-let budget = floor(47.8n / step)
-if time[length(time) - 1] < 59.9n
+
+let budget = floor(32.8n / step)
+if time[length(time) - 1] < 39.9n
   echo "error: cdac_glitch stopped early"
   quit 1
 end
