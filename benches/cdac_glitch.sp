@@ -1,6 +1,7 @@
 cdac glitch: hi8 rising with and without a lo8 pulse at the same edge
 
 .csparam ref={vref}
+.csparam half={vdd/2}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -67,11 +68,17 @@ cw_topng topng vss 12f
 
 .option method=gear reltol=1e-4 gmin=1e-15
 .ic v(topp)=0.4 v(topn)=0.4 v(toppg)=0.4 v(topng)=0.4
-.save v(topp) v(topn) v(toppg) v(topng) v(lo8g) v(xcdacp_g.plate_b8)
+.save v(topp) v(topn) v(toppg) v(topng) v(lo8g) v(xcdacp_g.plate_b8) v(hi8_in) v(xcdacp.plate_a8)
 
 .control
 tran 5p 40n
-linearize v(topp) v(topn) v(toppg) v(topng) v(lo8g) v(xcdacp_g.plate_b8)
+linearize v(topp) v(topn) v(toppg) v(topng) v(lo8g) v(xcdacp_g.plate_b8) v(hi8_in) v(xcdacp.plate_a8)
+
+* kit buffer and driver, from the line's edge to a 10% move of the bottom plate
+let plate_level = 0.9 * ref
+meas tran line_edge when v(hi8_in)=$&half rise=1
+meas tran plate_move when v(xcdacp.plate_a8)=$&plate_level fall=1
+let line_to_plate_ns = (plate_move - line_edge)*1e9
 
 * the dac's budget ends 2.8 ns after the edge (0.8 ns to the plates, 2.0 ns of settling)
 let lsb = ref / 512
@@ -94,6 +101,7 @@ if glitch_v < 0.1
   quit 1
 end
 
+echo "line_to_plate_ns = $&line_to_plate_ns"
 echo "glitch_line_v = $&glitch_v"
 echo "glitch_plate_v = $&plate_v"
 echo "glitch_kick_lsb = $&kick_lsb"
