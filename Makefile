@@ -51,7 +51,7 @@ endif
 
 test: netlists cosim layout extracted
 	python3 -m pytest -q tests
-	$(MAKE) rtl-test
+	$(MAKE) logic-bench
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 	$(MAKE) signoff

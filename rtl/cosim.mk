@@ -1,8 +1,8 @@
 COSIM_SOURCES := rtl/lonca_cosim.v rtl/lonca_sar.sv rtl/sim/sg13g2_lgcp_1.v
 COSIM_PORTS := VL_DATA(8,in,3,0) VL_DATA(16,monitor,11,0) VL_DATA(,out,26,0)
-RTL_TEST_DIR := build/rtl-test
+LOGIC_BENCH_DIR := build/logic
 
-.PHONY: cosim rtl-test
+.PHONY: cosim logic-bench
 
 cosim: build/cosim/lonca_cosim.so
 
@@ -18,10 +18,7 @@ build/cosim/lonca_cosim.so: $(COSIM_SOURCES)
 	@ports="$$(grep -h '^VL_DATA' build/cosim/lonca_cosim_obj_dir/inputs.h build/cosim/lonca_cosim_obj_dir/outputs.h | tr '\n' ' ')"; \
 	test "$$ports" = "$(COSIM_PORTS) " || { echo "unexpected d_cosim port order: $$ports"; rm -f $@; exit 1; }
 
-rtl-test: $(RTL_TEST_DIR)/lonca_sar_tb
+# the logic bench and reset test in Icarus, as signoff's logic bench runs them
+logic-bench:
 	verilator --lint-only -Wall --top-module lonca_sar rtl/lonca_sar.sv rtl/sim/sg13g2_lgcp_1.v
-	vvp -N $(RTL_TEST_DIR)/lonca_sar_tb
-
-$(RTL_TEST_DIR)/lonca_sar_tb: tests/rtl/lonca_sar_tb.sv rtl/lonca_sar.sv rtl/sim/sg13g2_lgcp_1.v
-	mkdir -p $(RTL_TEST_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ tests/rtl/lonca_sar_tb.sv rtl/lonca_sar.sv rtl/sim/sg13g2_lgcp_1.v
+	python3 benches/logic.py --folder $(LOGIC_BENCH_DIR)
