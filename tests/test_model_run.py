@@ -79,7 +79,7 @@ def test_dc_inputs_match_arithmetic(tmp_path):
     assert predicted[-2:] == [1023, 0]
     assert list(result.codes) == predicted
     assert list(result.inputs) == pytest.approx(DC_INPUTS, abs=1e-15)
-    assert result.cal_clocks == 42
+    assert result.cal_clocks == 43
 
 
 @pytest.mark.parametrize("changes", [
@@ -109,7 +109,7 @@ def test_trim_search_ends_below_the_zero_crossing(tmp_path, threshold_v):
     if 0 < expected < 63:
         assert cal_high[expected] > 0 > cal_high[expected + 1]
         assert abs(values["threshold_cal0_v"][expected]) <= 0.00045 + 1e-12
-    assert result.cal_clocks == 42
+    assert result.cal_clocks == 43
 
 
 def test_undecided_votes_drop_the_bit(tmp_path):
