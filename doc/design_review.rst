@@ -72,14 +72,15 @@ First review
      - medium
      - Decision time designed to 2.1 ns at ss_cold, undecided comparisons are no vote, and the SDC takes the
        measured arrival.
-     - ``comparator_offset`` runs the logic's search with undecided votes. The logic bench case and the
-       setup_slack row are not run yet.
+     - ``comparator_offset`` runs the logic's search with undecided votes, and the logic bench's undecided
+       check leaves comparisons inside the model's band in calibration and conversion. The setup_slack row is not
+       run yet.
    * - R10
      - The first frame after calibration raises valid with leftover bits.
      - medium
      - valid stays low in the first frame after calibration or reset.
-     - ``adc_dc`` takes only valid words after cal_done, and the RTL smoke test checks the first frame. The
-       logic bench row is not run yet.
+     - ``adc_dc`` takes only valid words after cal_done, and the logic bench checks valid at every edge after
+       each calibration and reset.
    * - R11
      - Ungated logic at 160 MHz draws about 300 uW, so the macro would exceed 0.4 mW.
      - medium
@@ -241,7 +242,9 @@ Review of the drawn core
      - high
      - hi alone takes each comparison in conversion, with lo decoded from hi and the bit pointer, and one
        registered vote pair in calibration.
-     - Not built yet (``signoff/pending``, logic-one-capture).
+     - The logic bench checks lo against moved and not hi before and after every rising edge, and a
+       calibration of 43 clocks. The flow's list of the flops in the fanout of comp_p and comp_n is not built
+       yet.
    * - W2
      - With the model, agreement, faults and logic added, CI would take about 285 CPU-minutes, because the
        offset bench took 146 s a sample on a core of 383 model instances.

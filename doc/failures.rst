@@ -266,6 +266,11 @@ Icarus built-ins
    ``$isunknown`` flagged a wide concatenation of known values, and ``$countones`` returned 13 for zero. Fix: the
    testbench uses an XOR reduction against ``1'bx`` and a counting loop.
 
+Power-up reset without a falling edge in Icarus
+   With rst_n declared low from time zero, Icarus raised no falling edge on it, so every output of
+   ``lonca_sar`` stayed unknown until the first rising clock edge (3.125 ns). Fix: the logic bench and the reset
+   test start rst_n unknown and pull it low at 1 ns, which resets every flop before any clock edge.
+
 Benches
 -------
 

@@ -2,9 +2,10 @@ Logic
 =====
 
 ``lonca_sar`` is the converter's only state machine. It releases reset through a two-flop synchroniser, runs the
-trim search, and then converts in frames of 16 clocks. All flops are reset asynchronously by the synchronised
-reset. The frame counter and bit pointer (``mode``, ``cycle`` and ``trim_bit``) are kept apart from the other
-registers, so that clock gating can later leave only them on the free-running clock.
+trim search, and then converts in frames of 16 clocks. Every flop is reset asynchronously, the synchroniser's by
+rst_n and the others by the synchronised reset. Only the frame counter (``cycle``) runs on the free-running clock.
+Every other register is placed behind one of the kit's clock-gate cells (sg13g2_lgcp_1), which passes the clock
+only in the cycles where that group can change. The logic holds 57 flops and 13 clock gates.
 
 Ports
 -----
@@ -52,12 +53,19 @@ Ports
 Calibration
 -----------
 
-Both samplers and the short are closed for three clocks, so that both top plates settle at the input common mode.
-The samplers then open with the short still closed and the DAC at rest, which is the comparator's state at D9. The
-trim word starts at 32. For bits 5 to 0 the bit is set, the comparison in the clock that follows the change is
-dropped, and five comparisons are counted. The bit is kept when comp_n wins more of the decided comparisons than
-comp_p, and cleared on a tie or a comp_p majority. A comparison with neither output high is undecided and is no
-vote. cal and sample change at the 42nd rising edge after rst_n rises, which is also cycle 0 of the first frame.
+The synchroniser releases the state machine at the second rising edge after rst_n rises. At the third, sample and
+cal rise, so both samplers and the short are closed for three clocks and both top plates settle at the input
+common mode. The samplers then open with the short still closed and the DAC at rest, which is the comparator's
+state at D9, and comp_en rises. The trim word starts at 32. For bits 5 to 0 the bit is set and six comparisons
+follow. The first of them follows the change and is dropped. The bit is kept when comp_n wins more of the other
+five than comp_p, and cleared on a tie or a comp_p majority. A comparison with neither output high is undecided
+and is no vote.
+
+Each comparison is taken by the vote pair (vote_p and vote_n) and added to the score one clock later. The last
+vote of a bit is therefore counted in the first cycle of the next bit, whose own comparison is dropped anyway. A
+pair with both flops high is no vote. cal_done rises, and sample, cal and comp_en change, at the 43rd rising edge
+after rst_n rises (two synchroniser edges, one start edge, three settling clocks, six bits of six clocks, and the
+last vote's clock). That edge is also cycle 0 of the first frame.
 
 Conversion
 ----------
@@ -86,8 +94,68 @@ Conversion
      - 1
      - the previous decision raises hi or lo of the next bit, D8 to D0
 
-An undecided comparison converts as 0. valid stays low in the first frame after reset or calibration, so every
-valid word comes from a whole conversion.
+An undecided comparison converts as 0. valid rises only at the end of a frame that started after cal_done, so
+the first valid word appears 16 clocks after cal_done and every valid word comes from a whole conversion.
+
+One flop per comparison
+-----------------------
+
+A comparison still resolving at the rising edge can be read differently by two flops, so each comparison is
+taken by exactly one flop, or by the vote pair in calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Taken by
+     - Decoded from it
+   * - calibration
+     - vote_p and vote_n
+     - the score's step, one clock later
+   * - D9 to D1
+     - hi[k] of the line decided in that cycle
+     - lo[k] = moved[k] and not hi[k]
+   * - D0
+     - data[0]
+     -
+
+moved[k] is a flop of line k that is set at the edge taking the line's decision and cleared at the frame's last
+edge. Both flops of a line share one gated clock that passes only those two edges, so lo can glitch only for the
+difference of their clock-to-q delays, and hi and lo of a line are never both high.
+
+Clock gating
+------------
+
+Each group below has its own sg13g2_lgcp_1. The cell latches its enable while clk is low and passes clk while the
+latched enable is high, so an enable computed after a rising edge takes effect at the next one. ``rtl/sim``
+holds the cell's simulation model, written from its Liberty function.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Registers
+     - Rising edges passed
+   * - reset synchroniser
+     - reset_meta, reset_sync_n
+     - until the reset is released
+   * - frame counter
+     - cycle
+     - every edge (no gate)
+   * - calibration
+     - mode, trim_bit, vote_p, vote_n, score, trim
+     - until the first frame starts
+   * - controls
+     - sample, cal, comp_en, cal_done, valid
+     - every edge during calibration, and the edges that end cycles 0, 5 and 15 of a frame
+   * - line k (nine cells)
+     - hi[k], moved[k]
+     - the edges that end cycles 14 - k and 15
+   * - output word
+     - data
+     - the edge that ends cycle 15
+
+mode stays at its conversion state until the next reset, because its clock is stopped once conversion starts.
 
 Timing constraints
 ------------------
@@ -109,4 +177,87 @@ cal_done). ``design/lonca_logic.spice`` loads each analog input with a kit buffe
 every bridge delay, and drives each line to the analog blocks through an sg13g2_buf_2. The d_cosim delay of 200 ps
 stands for a flop's clock-to-q and is the same at every corner. The ``cosim_smoke`` bench drives the co-simulated
 logic from a stand-in comparator at every corner and counts its misses against the expected calibration length
-(42 clocks), trim code, valid timing and code.
+(43 clocks), trim code, valid timing and code.
+
+Testbenches
+-----------
+
+The ``logic`` bench of ``signoff/lonca.toml`` is a command bench with no corner. ``benches/logic.py`` builds two
+Icarus simulations from the sources in its run folder, so that a patched copy of the project is what runs, and
+prints their figures. It fails when a simulation cannot be built or run, stops on its clock limit, or leaves out a
+summary line. ``make logic-bench`` runs it after a Verilator lint of the RTL.
+
+``tests/rtl/logic_bench.sv`` runs ``lonca_sar`` inside the real-number model (``model/lonca_model.sv``) with
+parameters set in the bench: gain 0.98, sampler offset -0.35 mV, binary weights with alpha 0.97, a trim step of
+0.9 mV, an undecided band of 0.3 mV, and neither noise nor mismatch. The comparator's offset is written into the
+model's thresholds before each calibration. The expected trim word is the largest code whose threshold still
+decides comp_n outside the band, so that the offset is not over-corrected. The ideal code is
+floor(residue / LSB) + 512, clipped to 0 and 1023, where the residue is the held input less the threshold at the
+trim word and the LSB is the sum of the weights over 1022. A DC case closer to a transition than the band and
+0.05 LSB fails as a case, because its code would depend on rounding. A scripted comparator with the model's
+timing takes the model's place for one calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Cases
+   * - calibration_length
+     - every calibration ends at the 43rd rising edge after release
+   * - calibration_timeline
+     - sample, cal, comp_en, the lines, valid and cal_done at every edge of every calibration
+   * - trim_word
+     - offsets of -7.7 mV, +40 mV and -40 mV (the last two beyond the trim's range, so 63 and 0), and the first
+       word after each
+   * - codes
+     - 0, +-1, +100, -250, +-510 and +-511 LSB, and half an LSB beyond each end transition
+   * - over_range
+     - +-0.9 V and +-1.5 V, which must give 1023 and 0
+   * - undecided
+     - D9 and D0 left inside the band (codes 511 and 612), the threshold of trial code 40 inside the band
+       (trim 39), and 36 scripted comparisons with ties, undecided ones and dropped first comparisons of the other
+       sign (trim 19)
+   * - reset_restart
+     - reset asserted in D5 of a conversion and 20 clocks into a search, then the next calibration (+12.4 mV
+       and -2.3 mV) and its first word
+   * - clock_stop
+     - clock held low for 3 us in D5 and in tracking, held high for 3 us in D2 and D0, held high and low for 2 us
+       in a search, and the words and trim word after each
+   * - valid_timing
+     - sample, cal and comp_en at every edge of every frame, and valid only at the end of a frame after the first
+   * - lines
+     - 0.1 ns before and after every rising edge, lo equals moved and not hi, hi lies within moved, and hi and lo
+       are never both high, with moved computed by the bench from the frame position
+   * - reset_outputs
+     - every output low while rst_n is low
+
+The bench prints a PASS or FAIL line for each case, the first ten failures of each monitor, a count for each
+check, ``failures`` and ``cal_clocks`` (the largest over its calibrations, each of which is also printed). It
+stops with an error after 4000 clocks.
+
+``tests/rtl/logic_reset.sv`` is a four-state reset test of two copies of the logic with a stand-in comparator.
+The first powers up with clk low and running, has its clock held low and then high for 1 us in reset, and then
+gets reset 20 clocks into a search with clk high, and in a conversion followed by a clock stopped for 0.5 us.
+The second powers up with clk held high for 1 us, so its clock gates keep their unknown enable until the first
+falling edge. rst_n starts unknown and falls at 1 ns, because Icarus raises no falling edge for a signal that is
+low from time zero. Output bits that are unknown or high-impedance are counted 0.1 ns before and after every half
+period of the 160 MHz grid, from the first clock edge in reset onwards, and their sum is ``unknown_outputs``.
+The test stops with an error after 6000 half periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - failures
+     - cal_clocks
+     - unknown_outputs
+   * - ``signoff sim signoff/lonca.toml logic --corner tt``, commit ae5d4c2, RTL with the model in Icarus
+     - 0
+     - 43 (in each of 8 calibrations)
+     - 0
+   * - the same with ``tests/faults/logic_vote_swapped.patch`` applied to a copy
+     - 8 (trim_word 3, reset_restart 2, undecided 2, clock_stop 1)
+     - 43
+     - 0
+
+Both simulations take about 0.5 s of CPU.
