@@ -97,6 +97,7 @@ module logic_reset;
     // unknown output bits, counted from the first clock edge in reset
     bit [COPIES-1:0] counting;
     int unknown[COPIES];
+    int unknown_instants[COPIES];
     int instants[COPIES];
 
     for (genvar copy = 0; copy < COPIES; copy++) begin : starts
@@ -113,7 +114,8 @@ module logic_reset;
             for (int k = 0; k < OUTPUT_BITS; k++)
                 if (outputs[copy][k] === 1'bx || outputs[copy][k] === 1'bz) bits++;
             if (bits > 0) begin
-                if (unknown[copy] == 0 || instants[copy] <= REPORT_LINES)
+                unknown_instants[copy]++;
+                if (unknown_instants[copy] <= REPORT_LINES)
                     $display("unknown: %s, %0d bits (%b) at %.3f ns, rst_n %b", copy_names[copy], bits, outputs[copy],
                              $realtime, rst_n[copy]);
                 unknown[copy] += bits;
