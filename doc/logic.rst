@@ -251,11 +251,11 @@ The test stops with an error after 6000 half periods.
      - failures
      - cal_clocks
      - unknown_outputs
-   * - ``signoff sim signoff/lonca.toml logic --corner tt``, commit ae5d4c2, RTL with the model in Icarus
+   * - ``signoff sim signoff/lonca.toml logic --corner tt``, commit db8dfcf, RTL with the model in Icarus
      - 0
      - 43 (in each of 8 calibrations)
      - 0
-   * - the same with ``tests/faults/logic_vote_swapped.patch`` applied to a copy
+   * - the same with ``tests/faults/logic_vote_swapped.patch`` applied to a copy of that commit
      - 8 (trim_word 3, reset_restart 2, undecided 2, clock_stop 1)
      - 43
      - 0
