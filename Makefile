@@ -8,7 +8,7 @@ export OMP_NUM_THREADS := 1
 
 .PHONY: all netlists cosim convert test signoff clean linearity
 
-all: netlists cosim layout extracted convert
+all: netlists cosim layout extracted flow convert
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,7 @@ clean:
 include rtl/cosim.mk
 include crossings/crossings.mk
 include layout/layout.mk
+include flow/flow.mk
 
 convert: netlists cosim layout extracted
 	signoff sim $(CONFIG) adc_dc --corner tt
@@ -49,9 +50,16 @@ else
 	python3 scripts/linearity.py --folder build/linearity --parameters $(PARAMETERS)
 endif
 
+# the flow runs beside the tests, and signoff starts only once it has finished, because the flow
+# bench and adc_dc read its results
 test: netlists cosim layout extracted
-	python3 -m pytest -q tests
-	$(MAKE) rtl-test
+	@mkdir -p build
+	$(MAKE) flow > build/flow-run.log 2>&1 & flow=$$!; \
+	python3 -m pytest -q tests; tests=$$?; \
+	$(MAKE) rtl-test; rtl=$$?; \
+	wait $$flow; routed=$$?; \
+	cat build/flow-run.log; \
+	test $$tests -eq 0 && test $$rtl -eq 0 && test $$routed -eq 0
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 	$(MAKE) signoff
