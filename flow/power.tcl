@@ -68,18 +68,23 @@ foreach instance [get_cells *] {
     puts "error: the clock gate [get_full_name $instance] drives $net, which has no activity in the VCD"
     exit 1
   }
-  set pending [list [list $net {*}[dict get $annotated $net]]]
+  set pending [list [list [get_nets -of_objects $output] {*}[dict get $annotated $net]]]
   while { [llength $pending] > 0 } {
     lassign [lindex $pending 0] net density duty
     set pending [lrange $pending 1 end]
-    foreach load [get_pins -of_objects [get_nets $net] -filter "direction == input"] {
+    foreach load [get_pins -of_objects $net -filter "direction == input"] {
       set_power_activity -pins $load -density $density -duty $duty
       set instance [get_cells -of_objects $load]
       if { [is_tree_cell $instance] } {
         set out [get_pins -of_objects $instance -filter "direction == output"]
-        set out_duty [expr { [string match "*_inv_*" [get_property [get_property $instance liberty_cell] name]] ? 1.0 - $duty : $duty }]
+        set cell_name [get_property [get_property $instance liberty_cell] name]
+        set out_duty [expr { [string match "*_inv_*" $cell_name] ? 1.0 - $duty : $duty }]
         set_power_activity -pins $out -density $density -duty $out_duty
-        lappend pending [list [get_full_name [get_nets -of_objects $out]] $density $out_duty]
+        set out_net [get_nets -quiet -of_objects $out]
+        # a tree cell can be left with no load
+        if { $out_net != "" && $out_net != "NULL" } {
+          lappend pending [list $out_net $density $out_duty]
+        }
       } elseif { [get_property $load is_clock] } {
         lappend gated_flops [get_full_name $load]
       }
