@@ -1,7 +1,7 @@
 # comparator outputs, from comparator_delay on the extracted core: latest arrival after the falling
 # edge at ss_cold plus half a period, and earliest clearing after the rising edge at ff_hot
 set comparator_arrival_max 5.75
-set comparator_arrival_min 1.39
+set comparator_arrival_min 1.35
 
 # lines to the analog blocks: 0.8 ns from the rising edge to the bottom plates moving at ss_cold,
 # of which 0.3 ns is left for the kit buffer and the array's driver
