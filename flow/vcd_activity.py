@@ -29,6 +29,8 @@ def read_header(tokens, scope):
         token = tokens[index]
         if token == "$enddefinitions":
             return timescale, bits, index + 2
+        if "$end" not in tokens[index:]:
+            raise VcdError(f"{token} without $end")
         end = tokens.index("$end", index)
         body = tokens[index + 1:end]
         if token == "$timescale":
