@@ -29,6 +29,11 @@ export BUFFER_PORTS_ARGS = -inputs
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 60
 
+# the stock arguments without dummy loads and without the delay buffers that balance the free clock against
+# the gated trees, which cost 0.11 mW at tt and 0.11 ns of latency at the slow corner; repair takes the skew
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load -no_insertion_delay
+
 # repair after the tree is built, with the SDC sourced again because SDC_FILE is unset by then
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LONCA_FLOW)/post_cts.tcl
