@@ -19,7 +19,7 @@ export HOLD_SLACK_MARGIN = 0.05
 override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 
 # floorplan
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 50
 export PLACE_DENSITY = 0.60
 
 # each output line already goes through the macro's own kit buffer, so the flow adds none
