@@ -624,3 +624,45 @@ XSPICE time-step tolerance in the converter's deck
    of eight one count higher (fit error 0.440 against 0.419 LSB). The model's sine run keeps nine holds in place
    of ten (the fit of three harmonics needs nine). The CI run of commit 0434a9e then took 27.4 minutes and 186
    CPU-minutes, with fit errors of 0.37, 0.48 and 0.44 LSB.
+
+Flow
+----
+
+Figures are from the logic's stock flow with NUM_CORES=2 (routed netlist, OpenRCX parasitics, slow and fast
+Liberty) and from its typical power step.
+
+Comparator paths through the calibration score
+   On the RTL before clock gating (flow at commit e84f4c5) comp_p reached trim[1] through the score's adder and
+   missed setup by 0.70 ns at the slow corner, and hi[8] through the bit decoder by 0.54 ns. Fix: the clock-gated
+   RTL takes each comparison in one flop (hi, D0 and a vote pair), and the comparator paths now meet setup. The
+   ``comparator_capture_flops`` row holds the count at 12.
+
+Output buffers on the analog lines
+   The flow's buffer_ports put a buffer (0.14 ns at the slow corner) after every output flop, ahead of the macro's
+   own kit buffer, and hi[0] arrived 0.91 ns after the rising edge against 0.5 ns (commit e84f4c5). Fix:
+   BUFFER_PORTS_ARGS = -inputs. The lines still missed by 0.35 ns.
+
+Dummy loads and balancing buffers in the clock tree
+   The stock tree builder added a dummy load and four delay buffers on the free clock to match the gated trees.
+   They drew 0.041 mW of the logic's 0.452 mW at tt and added 0.11 ns to the worst output path at the slow corner
+   (flow of commit e8f9737). Fix: CTS_ARGS with -dont_use_dummy_load and -no_insertion_delay, which gave 0.340 mW
+   and a setup slack of -0.889 ns against -1.000 ns (commit e533891). Hold still passes with 0.108 ns at the fast
+   corner.
+
+DAC lines later than their budget (open)
+   The lines to the analog blocks must arrive 0.5 ns after the rising edge at clk. On the clock-gated RTL lo[5]
+   arrived 1.39 ns after it at the slow corner, and lo[1] 0.57 ns after it at the fast corner (commit e533891). The
+   clock reached the flop 0.86 ns after the edge at the slow corner, through the input's root and branch buffers, a
+   clock gate and two levels of buffers that the tree builder puts below each gate for its two flops (0.30 ns).
+   The flop then took 0.30 ns and the lo decoder 0.23 ns. An ungated flop behind a two-level tree would still
+   need about 0.65 ns. Not fixed: at 50% utilization (commit 73607ac) lo[1] misses by 0.933 ns at the slow corner
+   and 0.092 ns at the fast corner, so setup_slack fails. Either the budget counts the logic's clock
+   insertion delay, or the lines are driven from flops on an early, ungated branch of the clock, with lo taken
+   from its own flop.
+
+Logic power over its plan (open)
+   The routed logic draws 0.338 mW at tt with the frames' activity (commit 73607ac), against 0.1 mW planned, so the
+   macro is about 0.49 mW with the transistors' 0.148 mW, over the 0.4 mW row. The clock tree, the thirteen clock
+   gates and the four free-running flops take about half of it. OpenSTA gives a flop clocked every cycle 9 to
+   10 uW with the typical Liberty, about twice what the Liberty's clock-pin energies (11 fJ rising and 21 fJ
+   falling at the smallest slew) give at 160 MHz, and this has not been explained.

@@ -89,15 +89,140 @@ Conversion
 An undecided comparison converts as 0. valid stays low in the first frame after reset or calibration, so every
 valid word comes from a whole conversion.
 
-Timing constraints
-------------------
+Flow and timing
+---------------
 
-The comparator outputs rise only inside the low half of clk and are cleared in the high half, after the delay
-line's reset (at least 1.4 ns after the rising edge at ff_hot on the extracted core). The SDC of the logic's flow
-must bound them from both sides. The maximum input delay is their latest arrival at ss_cold, from
-``comparator_delay``. The minimum input delay is their earliest change after the rising edge, which is that
-clearing, measured on the extracted core at ff_hot. Using the late arrival for both would hide a hold miss behind the clock tree. The flow and its SDC are
-not built yet, so this rule is listed in ``signoff/pending``.
+The logic is placed and routed by the kit's stock OpenROAD flow (platform ihp-sg13g2), which ``make flow``
+starts through ``flow/run.sh`` after a short Icarus run has written the VCD for the power step. Every result goes
+under ``build/flow``. ``make test`` runs the flow beside pytest and the RTL test, and starts signoff only once it
+has finished, because the ``flow`` bench and ``adc_dc`` read its results. The design's settings are in
+``flow/config.mk``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNERS
+     - slow fast (1.08 V 125 C and 1.32 V -40 C Liberty)
+     - repair sees both corners, with a hold margin of 50 ps
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - the RTL is SystemVerilog
+   * - DONT_USE_CELLS
+     - the platform's list without sg13g2_lgcp_1
+     - the RTL instantiates the clock gate, and synthesis takes it from the Liberty
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, ``flow/post_cts.tcl``
+     - repair runs once the tree is built, with the SDC read again, then detailed placement
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 60 um
+     - the Liberty's fanout limit of 8 holds for the tree too
+   * - CTS_ARGS
+     - the stock arguments with no dummy loads and no balancing delay buffers
+     - both added latency and power (see the failures page)
+   * - BUFFER_PORTS_ARGS
+     - -inputs
+     - each output line already passes through the macro's kit buffer
+   * - MAKE_TRACKS, FASTROUTE_TCL
+     - 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5, layer adjustment 0.3
+     - tracks on the cells' grid
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decap cells
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 50%, 0.60
+     - a small die that still routes clean in under a minute
+
+``flow/lonca_sar.sdc`` times clk at 6.25 ns with a derate of 0.95 early and 1.05 late. Each input is driven by
+the kit buffer that precedes it in the macro (sg13g2_buf_2 for clk, sg13g2_buf_1 for the others), and each output
+is loaded with 0.010 pF, a kit buffer's input and its wire. The values that other benches compare are plain
+``set`` lines at the top of the file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Delay (ns)
+     - Source
+   * - comp_p, comp_n
+     - max 5.75, min 1.35
+     - the max is the latest arrival after the falling edge at ss_cold plus half a period (comparator_arrival row,
+       2.625 ns), the min the earliest change after the rising edge at ff_hot (comparator_output_hold row), both on
+       the extracted core
+   * - sample, cal, comp_en, hi, lo, trim
+     - max 5.75, min 0
+     - 0.8 ns from the rising edge to the bottom plates moving at ss_cold, of which 0.3 ns is left for the kit
+       buffer and the array's driver
+   * - data, valid, cal_done, trim_code
+     - max 3.125, min 0
+     - half a period for the user side
+   * - rst_n
+     - false path
+     - the two-flop synchroniser takes the release, and the synchronised reset is timed by recovery and removal
+
+Using the late arrival for both comparator bounds would hide a hold miss behind the clock tree, so the minimum
+comes from the clearing of the held outputs. ``tests/test_flow.py`` holds both values against the comparator rows.
+
+After the final report the flow writes ``6_corner_slack.rpt``, the worst setup and hold path of each corner on
+the extracted parasitics, which the ``flow`` bench reads together with the router's log. The bench also traces the
+routed netlist from comp_p and comp_n through combinational cells and lists the flops whose D pin is reached
+(``comparator_capture_flops``). On the clock-gated RTL these are the nine hi flops, D0 and the vote pair.
+
+Power step
+----------
+
+The power step runs OpenSTA on the routed netlist and its SPEF with the kit's typical Liberty
+(sg13g2_stdcell_typ_1p20V_25C). The activity comes from ``flow/frames_tb.sv``, which runs the RTL through
+calibration against a stand-in comparator (offset 4.3 mV, 1 mV trim step) and then dumps 32 whole conversion
+frames (3.2 us from a rising edge that starts a valid frame) of a 7-cycle sine of 480 LSB amplitude.
+OpenSTA's own VCD reader annotates only top-level ports, so ``flow/vcd_activity.py`` turns every bit of the
+design's scope into a density and duty, and ``flow/power.tcl`` sets them on the driver of the net of the same
+name. STA gives every pin of a clock network the free clock's activity, so the step copies each clock gate's
+VCD activity down its tree of buffers to the flops behind it, and fails when a gate's output has no VCD activity
+or a flop behind a gate is left with other activity. ``build/flow/power.rpt`` names the Liberty, the VCD, its
+window and the annotated nets, and ``build/flow/logic_power_mw`` is read by ``adc_dc``.
+
+Flow results
+------------
+
+From ``make flow`` at commit 73607ac, on the routed netlist with the flow's extracted parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - worst setup slack (lo[1])
+     - -0.933 ns
+     - -0.092 ns
+   * - worst hold slack
+     - 0.221 ns
+     - 0.086 ns
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - router's violations
+     - 0
+   * - standard cells (without fill)
+     - 352: 59 flops, 13 clock gates, 46 clock buffers, 43 repair buffers, 191 other
+   * - standard-cell area
+     - 6,305 um²
+   * - die, core
+     - 138.7 um × 138.7 um (19,250 um²), 10,533 um²
+   * - flops that take a comparison
+     - 12: lines[8:0].taken (hi), data[0], vote_p, vote_n
+   * - power at tt (typical Liberty, 32 frames)
+     - 0.338 mW, of which 0.151 mW in the clock network
+   * - nets with VCD activity
+     - 81 of 371, with the 13 gated trees and the 55 flops behind them set from their gates
+   * - run time with two cores
+     - 92 s of wall time, 113 s of CPU time, and 0.2 s for the power step
 
 Co-simulation
 -------------
