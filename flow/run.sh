@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# runs the stock flow on the logic, then the typical power step; everything goes under build/flow
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$(pwd)
