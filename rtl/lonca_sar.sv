@@ -28,18 +28,24 @@ module lonca_sar (
     localparam logic [3:0] FRAME_LAST = 4'd15;
     localparam logic [2:0] FINISH = 3'd7;
 
-    // reset synchroniser, clocked only until it has released
-    logic reset_meta;
-    logic reset_sync_n;
-    logic sync_clk;
+    // calibration clock, running from reset until the search has finished
+    mode_t mode;
+    logic converting;
+    logic cal_clk;
 
-    sg13g2_lgcp_1 sync_gate (
+    assign converting = mode == CONVERT;
+
+    sg13g2_lgcp_1 cal_gate (
         .CLK(clk),
-        .GATE(!reset_sync_n),
-        .GCLK(sync_clk)
+        .GATE(!converting),
+        .GCLK(cal_clk)
     );
 
-    always_ff @(posedge sync_clk or negedge rst_n) begin
+    // reset synchroniser
+    logic reset_meta;
+    logic reset_sync_n;
+
+    always_ff @(posedge cal_clk or negedge rst_n) begin
         if (!rst_n) begin
             reset_meta <= 1'b0;
             reset_sync_n <= 1'b0;
@@ -50,17 +56,14 @@ module lonca_sar (
     end
 
     // frame counter, the only register on the free-running clock
-    mode_t mode;
     logic [3:0] cycle;
     logic [2:0] trim_bit;
 
-    logic converting;
     logic settle_done;
     logic vote_done;
     logic search_done;
     logic frame_last;
 
-    assign converting = mode == CONVERT;
     assign settle_done = mode == SETTLE && cycle == SETTLE_LAST;
     assign vote_done = mode == SEARCH && cycle == VOTE_LAST;
     assign search_done = mode == SEARCH && trim_bit == FINISH;
@@ -76,15 +79,7 @@ module lonca_sar (
         end
     end
 
-    // calibration registers, clocked until the search has finished
-    logic cal_clk;
-
-    sg13g2_lgcp_1 cal_gate (
-        .CLK(clk),
-        .GATE(!converting),
-        .GCLK(cal_clk)
-    );
-
+    // calibration registers
     always_ff @(posedge cal_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             mode <= START;
