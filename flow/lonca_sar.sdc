@@ -3,10 +3,17 @@
 set comparator_arrival_max 5.75
 set comparator_arrival_min 1.35
 
-# lines to the analog blocks: 0.8 ns from the rising edge to the bottom plates moving at ss_cold,
-# of which 0.3 ns is left for the kit buffer and the array's driver
-set analog_output_max 5.75
+# lines to the analog blocks, at the slow corner: the arrays settle for 2.0 ns before amplification
+# starts 0.6 ns after the falling edge (comparator_delay), and the kit buffer and driver take
+# 0.45 ns to move a plate (cdac_glitch), so a line must arrive 3.125 + 0.6 - 2.0 - 0.45 = 1.275 ns
+# after the rising edge
+set analog_output_max 4.975
 set analog_output_min 0
+
+# comparator controls (trim, cal, comp_en) need only be settled before amplification starts, less
+# the kit buffer's delay, so they arrive within half a period
+set control_output_max 3.125
+set control_output_min 0
 
 # user-side outputs get half a period
 set user_output_max 3.125
@@ -35,11 +42,14 @@ set_input_delay -clock clk 0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
 # outputs
-set analog_outputs [get_ports {sample cal comp_en hi[*] lo[*] trim[*]}]
+set analog_outputs [get_ports {sample hi[*] lo[*]}]
+set control_outputs [get_ports {cal comp_en trim[*]}]
 set user_outputs [get_ports {data[*] valid cal_done trim_code[*]}]
 
 set_output_delay -clock clk -max $analog_output_max $analog_outputs
 set_output_delay -clock clk -min $analog_output_min $analog_outputs
+set_output_delay -clock clk -max $control_output_max $control_outputs
+set_output_delay -clock clk -min $control_output_min $control_outputs
 set_output_delay -clock clk -max $user_output_max $user_outputs
 set_output_delay -clock clk -min $user_output_min $user_outputs
 

@@ -229,12 +229,16 @@ module lonca_sar (
     // an undecided comparison converts as 0
     assign decision = comp_p && !comp_n;
 
+    // the decision reaches a line's D pin only in its own cycle, so that the
+    // stopped flops' master latches do not follow every comparison
     for (genvar k = 0; k < 9; k++) begin : lines
+        logic line_select;
         logic line_enable;
         logic taken;
         logic passed;
 
-        assign line_enable = converting && (cycle == 4'd14 - 4'(k) || frame_last);
+        assign line_select = converting && cycle == 4'd14 - 4'(k);
+        assign line_enable = line_select || converting && frame_last;
 
         sg13g2_lgcp_1 line_gate (
             .CLK(clk),
@@ -247,7 +251,7 @@ module lonca_sar (
                 taken <= 1'b0;
                 passed <= 1'b0;
             end else begin
-                taken <= decision && !frame_last;
+                taken <= decision && line_select;
                 passed <= !frame_last;
             end
         end
