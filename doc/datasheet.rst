@@ -1,0 +1,516 @@
+Lonca datasheet
+===============
+
+Lonca is a 10-bit, 10 MS/s differential successive-approximation ADC hard macro for IHP SG13G2, on a 1.2 V core
+with sg13_lv devices. It is made for a wearable biopotential recorder that multiplexes many electrode channels
+into one converter. A conversion takes 16 cycles of a 160 MHz clock, six of tracking and ten bit cycles. Each
+time reset is released, the converter's own logic searches a 6-bit capacitive trim of the comparator's offset on
+the transistors, and the code found stays in place for every conversion that follows.
+
+.. code-block:: text
+
+    vinp ──┐                      ┌── cdac p ── 17 drivers ──┐
+           ├─ sampler ── topp ────┤                          ├── vrefp (0.8 V), vrefn (0 V)
+    vinn ──┘  (+ cal short) topn ─┼── cdac n ── 17 drivers ──┘
+                                  │            ▲ hi[8:0], lo[8:0]
+                                  └─ core: comparator + trim + phasegen ─ outp/outn ─┐
+                                             ▲ trim[5:0], cal, comp_en, clk          │
+                                             └──────────── lonca_sar (SystemVerilog) ◄┘
+                                                            sample, cal, data[9:0], valid, cal_done
+
+The inputs are sampled on the top plates of two binary-weighted arrays of 512 cap_cmim units (1.5 um x 1.5 um)
+through bootstrapped transmission gates. Every decision moves one half of a bit in each array in opposite
+directions, so the comparator always decides at the sampled common mode of 0.4 V. The comparator is a two-phase
+dynamic comparator with a PMOS input pair, a double-tail latch and a hold stage. Its offset is trimmed by PMOS
+gate capacitors on its integration nodes.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp, vinn
+     - analog in
+     - differential input, 0.4 V common mode, 1.6 V p-p nominal full scale
+   * - vrefp, vrefn
+     - analog in
+     - references, 0.8 V and 0 V (vrefn is not vss)
+   * - clk
+     - in
+     - 160 MHz conversion clock
+   * - rst_n
+     - in
+     - active-low reset, asynchronous; calibration starts when it is released
+   * - data[9:0]
+     - out
+     - result, offset binary, updated with valid
+   * - valid
+     - out
+     - high for one clock per conversion
+   * - cal_done
+     - out
+     - high once the trim search has finished
+   * - trim_code[5:0]
+     - out
+     - trim word found by the search
+   * - vdd, vss
+     - supply
+     - 1.2 V core supply and ground
+
+Operating conditions
+--------------------
+
+Every figure on this page is given at the three corners below, with vrefp at 0.8 V, vrefn at 0 V and the inputs
+at a 0.4 V common mode. The clock is driven through 50 ohm with 100 ps edges, each input through 50 ohm, and each
+reference through 10 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 °C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - −20 °C
+     - worst case
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 85 °C
+     - best case
+
+Conversion
+----------
+
+A conversion is a frame of 16 clocks. The input is sampled on the rising edge of cycle 6, when the samplers open,
+and its result appears on data with valid at cycle 0 of the next frame, ten clocks (62.5 ns) later. valid stays
+low in the first frame after calibration, so every valid word comes from a whole conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Samplers
+     - Comparator
+     - Action
+   * - 0
+     - closed
+     - reset
+     - previous result on data, valid high, every array line returns to rest, tracking starts
+   * - 1 to 5
+     - closed
+     - reset
+     - tracking (37.5 ns in all)
+   * - 6
+     - open
+     - enabled
+     - sampling edge, D9 decided in the low half of the clock
+   * - 7 to 15
+     - open
+     - enabled
+     - the previous decision moves the arrays after the rising edge, D8 to D0 decided in the low half
+
+The code is offset binary. Code 512 lies at zero input, and one LSB is the measured full scale over 1024. An input
+beyond the range gives code 0 or 1023.
+
+Calibration
+-----------
+
+The trim search runs once after each release of rst_n and takes 43 clocks (269 ns), against the specification's
+limit of 64. No conversion is made while it runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - Action
+   * - 2
+     - reset synchroniser
+   * - 3
+     - samplers and top-plate short closed, both plates settle at the input common mode
+   * - 36
+     - trim bits 5 to 0, each set for one comparison that is dropped and five that are counted; the bit is kept
+       when comp_n wins more of the decided comparisons
+   * - 2
+     - last vote registered and scored, cal_done asserted, first frame starts
+
+The trim word starts at 32, the balanced code. While cal is high, one more trim unit shifts the threshold by half
+a step, so the offset left after the search lies within half a step of zero.
+
+Performance
+-----------
+
+The figures below come from the CI run of commit db697cb in a clean clone (``make test``). They will be replaced
+by the figures of the final run. The core (comparator, trim and phase generator) is simulated from its extracted
+layout (capacitance only), the sampler, the arrays and the kit's buffer cells from their schematics, and the logic
+runs through d_cosim. The transient benches have no device noise.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Status
+   * - decision time at 1 mV, from amplification start (ns)
+     - at most 2.5
+     - 1.13
+     - 1.94
+     - 0.79
+     - extracted core (comparator_delay)
+     - met
+   * - offset after the trim search, worst of 20 samples (mV)
+     - at most 1.5
+     - 0.38
+     - 0.29
+     - 0.49
+     - extracted core (comparator_offset)
+     - met
+   * - offset before the trim, worst of 20 samples (mV)
+     - reported
+     - 5.37
+     - 3.55
+     - 7.22
+     - extracted core (comparator_offset)
+     - reported
+   * - comparator noise at the input (mV rms)
+     - at most 0.8
+     - 0.21
+     - 0.18
+     - 0.25
+     - .noise estimate, schematic pair at the extracted core's bias (comparator_noise)
+     - met
+   * - eight DC inputs, error after a straight-line fit (LSB)
+     - at most 3
+     - 0.37
+     - 0.48
+     - 0.44
+     - transistors, extracted core and schematics (adc_dc)
+     - met
+   * - SNDR, 4.9 MHz sine at −0.5 dBFS (dB)
+     - at least 53, stretch 55
+     - 59.50
+     - 58.76
+     - 59.56
+     - model, parameters from block runs of the extracted core and schematics
+     - met
+   * - model against transistors, eight DC inputs (LSB)
+     - at most 1
+     - 1
+     - 1
+     - 1
+     - model against the extracted core and schematics (agreement)
+     - met
+   * - supply and reference power at 10 MS/s (mW)
+     - at most 0.4 at tt
+     - 0.138 without the logic
+     -
+     -
+     - transistors (adc_dc), the routed logic's power missing
+     - not built
+   * - calibration clocks
+     - at most 64
+     - 43 by design
+     -
+     -
+     - logic bench
+     - not built
+   * - logic bench failures, unknown outputs after reset
+     - 0
+     -
+     -
+     -
+     - logic bench, Icarus
+     - not built
+   * - setup and hold slack (ns), route violations
+     - at least 0, 0
+     -
+     -
+     -
+     - routed logic
+     - not built
+
+The drawn core's own configuration gives the decision time at 1.13, 1.94 and 0.79 ns with the kit's buffer cells
+from their layout, zero DRC errors in the kit's KLayout deck and an LVS match.
+
+.. list-table:: Rows of the project
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - differential step, hi8 alone (V)
+     - −0.4 to −0.368
+     - −0.390
+     - −0.391
+     - −0.389
+     - schematic (cdac_pair)
+   * - differential step, lo8 alone (V)
+     - 0.368 to 0.4
+     - 0.390
+     - 0.391
+     - 0.389
+     - schematic (cdac_pair)
+   * - common-mode move, hi8 or lo8 alone (mV)
+     - within ±1
+     - 0.039
+     - 0.047
+     - 0.032
+     - schematic (cdac_pair)
+   * - bit 8 settling to a quarter LSB (ns)
+     - at most 2
+     - 0.68
+     - 0.92
+     - 0.59
+     - schematic (cdac_pair)
+   * - sampler on-resistance, 0 to 0.8 V (ohm)
+     - at most 1000
+     - 499
+     - 712
+     - 442
+     - schematic (sampler_ron)
+   * - held difference lost on an input jump (mV)
+     - at most 0.4
+     - 0.006
+     - 0.007
+     - 0.34
+     - schematic (sampler_hold)
+   * - largest sampler VGS, VGD, VDS, VGB, VDB, VSB (V)
+     - at most 1.6
+     - 1.43
+     - 1.48
+     - 1.42
+     - schematic (sampler_stress)
+   * - comparator output held after the rising edge (ns)
+     - at least 1
+     - 1.80
+     - 2.66
+     - 1.40
+     - extracted core (comparator_delay)
+   * - comparator output cleared before the next release (ns)
+     - at least 0.1
+     - 2.53
+     - 2.35
+     - 2.58
+     - extracted core (comparator_delay)
+   * - core supply current held in reset (uA)
+     - at most 1
+     - 0.0043
+     - 0.0002
+     - 0.20
+     - extracted core (core_idle)
+   * - input pair gm/gds at latch release
+     - at least 10
+     - 35.2
+     - 50.1
+     - 17.6
+     - schematic pair at the extracted bias (comparator_noise)
+   * - residual over the step at the found code, worst of 20
+     - at most 0.6
+     - 0.48
+     - 0.56
+     - 0.47
+     - extracted core (comparator_offset)
+   * - trim step at the found code, range of 20 (mV)
+     - 0.5 to 1.5
+     - 0.72 to 1.05
+     - 0.52 to 0.56
+     - 1.05 to 1.28
+     - extracted core (comparator_offset)
+   * - N+ parts farther than 20 um from a tie (LU.b)
+     - 0
+     - 0
+     -
+     -
+     - drawn core (lu_b)
+   * - co-simulated logic with a stand-in comparator, misses
+     - 0
+     - 0
+     - 0
+     - 0
+     - logic and kit buffers (cosim_smoke)
+
+The cdac and sampler stress rows are run at 1.08 V and 1.32 V at every corner, and the table gives the worse. Every
+row of both tables is met in that run.
+
+Full scale
+----------
+
+The top-plate parasitics attenuate every array step by α, so the measured full scale is about 3% below the nominal
+1.6 V p-p (2·vrefp). The model bench measures α and the full scale on the assembled converter at each corner, and
+adc_dc's straight-line fit gives the gain in codes per volt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - nominal full scale (V p-p)
+     - 1.600
+     - 1.600
+     - 1.600
+   * - measured full scale, model's block runs (V p-p)
+     - 1.553
+     - 1.558
+     - 1.548
+   * - α, bit 8 alone on the assembled converter
+     - 0.970
+     - 0.973
+     - 0.967
+   * - gain, adc_dc's fit (codes/V)
+     - 658.9
+     - 657.1
+     - 660.8
+   * - 1024 / gain (V p-p)
+     - 1.554
+     - 1.558
+     - 1.550
+
+The SNDR sine runs at −0.5 dBFS of the measured full scale (0.733, 0.735 and 0.731 V peak).
+
+Power
+-----
+
+The power of each block comes from ``power_blocks``, which wires the blocks of the converter and the co-simulated
+logic as adc_dc does, with a 0 V sensing source in the supply of each block and in each array's vrefp. It runs the
+calibration and then converts a DC input of +0.29 V. Each figure is the average over the first five frames
+after cal_done (``signoff sim signoff/lonca.toml power_blocks --corner tt`` on commit 07924cd, extracted core
+and schematics, last code 703). The reference power is the charge drawn from vrefp times 0.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Supply
+     - Power at tt (uW)
+     - Share
+   * - core: comparator, trim and phase generator
+     - vdd
+     - 116.3
+     - 84.5%
+   * - kit buffers of the logic (27 outputs, 4 input loads)
+     - vdd
+     - 7.5
+     - 5.5%
+   * - sampler and its gate drivers
+     - vdd
+     - 2.8
+     - 2.0%
+   * - array drivers, p and n
+     - vdd
+     - 0.3 and 0.7
+     - 0.7%
+   * - array charge, p and n
+     - vrefp
+     - 4.8 and 5.2
+     - 7.3%
+   * - sum of the blocks
+     -
+     - 137.7
+     - 100%
+   * - adc_dc, eight DC inputs, CI run of db697cb
+     - vdd and vrefp
+     - 137.7 (127.8 and 9.9)
+     -
+
+The sum matches adc_dc's figure to 0.01 uW, though adc_dc converts eight other inputs. The clock source
+delivers another 0.75 uW into the core's and the logic's clock inputs, which neither figure counts. The power of
+the logic itself (its flops and gates on sg13g2_stdcell, from an OpenSTA step on the routed netlist with the
+typical Liberty) is not given yet, because the logic's flow is being built. Its budget is about 100 uW with clock
+gating (Lonca architecture, Budgets).
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um²)
+     - Basis
+   * - core (comparator, trim, phase generator)
+     - 9,558
+     - drawn, 53.3 um x 179.3 um, signoff's area figure in the CI run of db697cb
+   * - two capacitor arrays
+     - about 8,600
+     - estimate: 1024 units of 1.5 um x 1.5 um (2,304 um² of MIM) at a 2.9 um pitch, which allows the kit's
+       0.6 um Metal5 enclosure of MIM on each side and a Metal5 space; the 104 driver devices and the routing come on top
+   * - sampler
+     - about 2,000
+     - estimate: four cap_cmim of 16 um and 10 um square (712 um² of MIM), 43 devices with 86 um of gate width
+       and two isolated p-wells
+   * - logic
+     - not yet given
+     - the logic's stock OpenROAD flow is being built
+   * - macro
+     - not yet given
+     - no macro is drawn; the blocks above sum to about 20,000 um² before the logic and the routing between them
+
+Plots
+-----
+
+Each plot is drawn by the script of the same name in ``doc/plots``, from the run named in its caption.
+
+.. figure:: plots/model_spectrum.png
+
+   Output spectrum of the model at ss_cold: 4096 words of a 4.9 MHz sine (2007 cycles) at −0.5 dBFS of the
+   measured full scale, with noise and capacitor mismatch on (seed 1) and no window, scored by
+   ``scripts/sndr.py``. SNDR 58.76 dB, SFDR 63.35 dB, ENOB 9.47. The largest spur is the sampler's third
+   harmonic, folded to 4.70 MHz. Model, with the parameters that ``signoff sim signoff/lonca.toml model --corner
+   ss_cold`` measured on commit db697cb (extracted core and schematics), which are those of the CI run.
+
+.. figure:: plots/dnl_inl.png
+
+   DNL and INL of the model at ss_cold by code density: a ramp 1% beyond both ends of the measured full scale,
+   32 samples a code, capacitor mismatch on (seed 1), noise off (``make linearity`` with the parameter file of the
+   run above). DNL lies within −0.12 and +0.22 LSB, INL within 0.74 LSB, and no code is missing. The S-shaped
+   bow is mostly the sampler's third-order term, which alone gives about 0.6 LSB. Model.
+
+.. figure:: plots/trim_offset.png
+
+   Offset of the nominal extracted core against the trim code with cal low, at tt, ss_cold and ff_hot: the
+   topp − topn at which the decision changes, bisected at every code to 12 uV by ``scripts/trim_transfer.py``
+   (``signoff sim signoff/lonca.toml trim_transfer --corner tt,ss_cold,ff_hot --samples 0`` on commit 07924cd).
+   A step must lie within 0.5 to 1.5 mV. The steps are 0.79 to 0.93 mV at tt (mean 0.86 mV), 0.52 to 0.56 mV at
+   ss_cold (0.54 mV) and 1.13 to 1.32 mV at ff_hot (1.15 mV), so every transfer is monotonic and inside the
+   window. The range is narrowest at ss_cold, +17.3 mV at code 0 and −16.7 mV at code 63. Extracted core, kit
+   buffers from their schematics.
+
+.. figure:: plots/decision_time.png
+
+   Decision time of the nominal extracted core at ss_cold against the input difference, trim code 32, cal low,
+   inputs behind 50 ohm and 1.9 pF as in comparator_delay, the third comparison after start
+   (``signoff sim signoff/lonca.toml decision_sweep --corner ss_cold`` on commit 07924cd). Amplification starts
+   0.67 ns after the falling clock edge, and the logic reads the decision at the next rising edge, 3.12 ns after
+   the falling edge. At 1 mV the decision takes 1.94 ns from amplification start (2.61 ns from the falling edge),
+   and leaves 0.51 ns before that edge. Within about 50 uV of the threshold the decision comes after the edge,
+   so the logic reads it as undecided, which converts as 0 and is no vote during calibration. The times at
+   ±100 uV differ by 50 ps, which puts the nominal core's threshold about 15 uV above zero, so +10 uV was decided
+   as inp below inn.
+   Extracted core, kit buffers from their schematics.
+
+.. figure:: core_layout.png
+
+   The drawn core, 53.3 um x 179.3 um, from ``layout/core.tcl`` as of commit 6cf74f8 (unchanged to db697cb),
+   drawn by ``doc/core_layout.py`` on commit 0fdc49f.
