@@ -64,7 +64,7 @@ Pins
 Operating conditions
 --------------------
 
-Every figure on this page is given at the three corners below, with vrefp at 0.8 V, vrefn at 0 V and the inputs
+The figures on this page are given at the corners below, with vrefp at 0.8 V, vrefn at 0 V and the inputs
 at a 0.4 V common mode. The clock is driven through 50 ohm with 100 ps edges, each input through 50 ohm, and each
 reference through 10 ohm.
 
@@ -153,8 +153,7 @@ a step, so the offset left after the search lies within half a step of zero.
 Performance
 -----------
 
-The figures below come from the CI run of commit db697cb in a clean clone (``make test``). They will be replaced
-by the figures of the final run. The core (comparator, trim and phase generator) is simulated from its extracted
+The figures below come from the CI run of commit db697cb in a clean clone (``make test``). The core (comparator, trim and phase generator) is simulated from its extracted
 layout (capacitance only), the sampler, the arrays and the kit's buffer cells from their schematics, and the logic
 runs through d_cosim. The transient benches have no device noise.
 
@@ -394,51 +393,61 @@ Power
 
 The power of each block comes from ``power_blocks``, which wires the blocks of the converter and the co-simulated
 logic as adc_dc does, with a 0 V sensing source in the supply of each block and in each array's vrefp. It runs the
-calibration and then converts a DC input of +0.29 V. Each figure is the average over the first five frames
-after cal_done (``signoff sim signoff/lonca.toml power_blocks --corner tt`` on commit 07924cd, extracted core
-and schematics, last code 703). The reference power is the charge drawn from vrefp times 0.8 V.
+calibration and then converts a DC input of +0.29 V. Each figure is the average over the first five frames after
+cal_done (``signoff sim signoff/lonca.toml power_blocks`` at each corner on commit 07924cd, extracted core and
+schematics). The reference power is the charge drawn from vrefp times 0.8 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Supply
-     - Power at tt (uW)
-     - Share
+     - tt (uW)
+     - ss_cold (uW)
+     - ff_hot (uW)
    * - core: comparator, trim and phase generator
      - vdd
      - 116.3
-     - 84.5%
+     - 85.6
+     - 156.5
    * - kit buffers of the logic (27 outputs, 4 input loads)
      - vdd
      - 7.5
-     - 5.5%
+     - 5.9
+     - 10.6
    * - sampler and its gate drivers
      - vdd
      - 2.8
-     - 2.0%
+     - 2.2
+     - 3.6
    * - array drivers, p and n
      - vdd
-     - 0.3 and 0.7
-     - 0.7%
+     - 0.3, 0.7
+     - 0.2, 0.6
+     - 0.4, 0.9
    * - array charge, p and n
      - vrefp
-     - 4.8 and 5.2
-     - 7.3%
+     - 4.8, 5.2
+     - 5.2, 5.7
+     - 4.4, 4.8
    * - sum of the blocks
      -
      - 137.7
-     - 100%
+     - 105.4
+     - 181.2
    * - adc_dc, eight DC inputs, CI run of db697cb
      - vdd and vrefp
-     - 137.7 (127.8 and 9.9)
-     -
+     - 137.7
+     - 105.2
+     - 181.4
 
-The sum matches adc_dc's figure to 0.01 uW, though adc_dc converts eight other inputs. The clock source
-delivers another 0.75 uW into the core's and the logic's clock inputs, which neither figure counts. The power of
-the logic itself (its flops and gates on sg13g2_stdcell, from an OpenSTA step on the routed netlist with the
-typical Liberty) is not given yet, because the logic's flow is being built. Its budget is about 100 uW with clock
-gating (Lonca architecture, Budgets).
+The core draws 84% of the power at tt. The sums match adc_dc's figures within 0.3%, though adc_dc converts
+eight other inputs, and each of adc_dc's figures includes its reference power (9.9, 10.8 and 9.0 uW). Every run
+ended on the code that adc_dc gives for the same input (703, 702 and 703). The clock source delivers another
+0.6 to 0.8 uW into the core's and the logic's clock inputs, which neither figure counts. The power of the logic
+itself (its flops and gates on sg13g2_stdcell, from an OpenSTA step on the routed netlist with the typical
+Liberty) is not given yet, because the logic's flow is being built. Its budget is about 100 uW with clock gating
+(Lonca architecture, Budgets).
 
 Area
 ----
