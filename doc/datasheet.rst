@@ -349,7 +349,7 @@ from their layout, zero DRC errors in the kit's KLayout deck and an LVS match.
      - logic and kit buffers (cosim_smoke)
 
 The cdac and sampler stress rows are run at 1.08 V and 1.32 V at every corner, and the table gives the worse. Every
-row of both tables is met in that run.
+row of this table is met in that run.
 
 Full scale
 ----------
