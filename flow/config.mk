@@ -13,13 +13,13 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.02
 
 # the RTL instantiates the kit's clock gate, which the platform lists as dont-use
 override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 
 # floorplan
-export CORE_UTILIZATION = 50
+export CORE_UTILIZATION = 70
 export PLACE_DENSITY = 0.60
 
 # each output line already goes through the macro's own kit buffer, so the flow adds none
@@ -29,10 +29,13 @@ export BUFFER_PORTS_ARGS = -inputs
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 60
 
-# the stock arguments without dummy loads and without the delay buffers that balance the free clock against
-# the gated trees, which cost 0.11 mW at tt and 0.11 ns of latency at the slow corner; repair takes the skew
+# trees only for the calibration and word clocks, which drive more than eight flops. clk and the gated
+# clocks below it each drive at most eight gates or flops by construction in the RTL, and a tree there
+# would add 0.3 ns to the lines and 0.04 mW at tt. no dummy loads and no delay buffers that balance the
+# gated trees against clk, which cost 0.11 mW and 0.11 ns.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
-  -sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load -no_insertion_delay
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load -no_insertion_delay \
+  -buf_list sg13g2_buf_2 -root_buf sg13g2_buf_2 -clk_nets "cal_clk data_clk"
 
 # repair after the tree is built, with the SDC sourced again because SDC_FILE is unset by then
 export SKIP_CTS_REPAIR_TIMING = 1

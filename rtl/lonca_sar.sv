@@ -55,8 +55,14 @@ module lonca_sar (
         end
     end
 
-    // frame counter, the only register on the free-running clock
+    // frame counter, the only register on the free-running clock. it counts in gray
+    // code, so that one bit changes a clock and the decoders below switch less.
+    function automatic logic [3:0] gray(input logic [3:0] count);
+        return count ^ (count >> 1);
+    endfunction
+
     logic [3:0] cycle;
+    logic [3:0] position;
     logic [2:0] trim_bit;
 
     logic settle_done;
@@ -64,10 +70,11 @@ module lonca_sar (
     logic search_done;
     logic frame_last;
 
-    assign settle_done = mode == SETTLE && cycle == SETTLE_LAST;
-    assign vote_done = mode == SEARCH && cycle == VOTE_LAST;
+    assign position = {cycle[3], ^cycle[3:2], ^cycle[3:1], ^cycle};
+    assign settle_done = mode == SETTLE && cycle == gray(SETTLE_LAST);
+    assign vote_done = mode == SEARCH && cycle == gray(VOTE_LAST);
     assign search_done = mode == SEARCH && trim_bit == FINISH;
-    assign frame_last = cycle == FRAME_LAST;
+    assign frame_last = cycle == gray(FRAME_LAST);
 
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
@@ -75,7 +82,7 @@ module lonca_sar (
         end else if (mode == START || settle_done || vote_done || search_done) begin
             cycle <= 4'd0;
         end else begin
-            cycle <= cycle + 4'd1;
+            cycle <= gray(position + 4'd1);
         end
     end
 
@@ -168,7 +175,7 @@ module lonca_sar (
     logic control_clk;
     logic control_enable;
 
-    assign control_enable = !converting || cycle == 4'd0 || cycle == TRACK_LAST || frame_last;
+    assign control_enable = !converting || cycle == 4'd0 || cycle == gray(TRACK_LAST) || frame_last;
 
     sg13g2_lgcp_1 control_gate (
         .CLK(clk),
@@ -205,7 +212,7 @@ module lonca_sar (
                     end
                 end
                 default: begin
-                    if (cycle == TRACK_LAST) begin
+                    if (cycle == gray(TRACK_LAST)) begin
                         sample <= 1'b0;
                         comp_en <= 1'b1;
                     end else if (frame_last) begin
@@ -217,6 +224,27 @@ module lonca_sar (
             endcase
         end
     end
+
+    // bit-cycle clocks for the line and word gates, stopped while tracking. the
+    // lines are split over two of them so that no clock net drives more than
+    // eight gates or flops.
+    logic bit_cycles;
+    logic upper_clk;
+    logic lower_clk;
+
+    assign bit_cycles = converting && position > TRACK_LAST;
+
+    sg13g2_lgcp_1 upper_gate (
+        .CLK(clk),
+        .GATE(bit_cycles),
+        .GCLK(upper_clk)
+    );
+
+    sg13g2_lgcp_1 lower_gate (
+        .CLK(clk),
+        .GATE(bit_cycles),
+        .GCLK(lower_clk)
+    );
 
     // dac lines: hi[k] is the only flop that takes its comparison, and lo[k] is
     // decoded from it and the bit pointer moved[k]. both flops of a line share one
@@ -237,14 +265,22 @@ module lonca_sar (
         logic taken;
         logic passed;
 
-        assign line_select = converting && cycle == 4'd14 - 4'(k);
+        assign line_select = converting && cycle == gray(4'd14 - 4'(k));
         assign line_enable = line_select || converting && frame_last;
 
-        sg13g2_lgcp_1 line_gate (
-            .CLK(clk),
-            .GATE(line_enable),
-            .GCLK(line_clk[k])
-        );
+        if (k > 3) begin : upper
+            sg13g2_lgcp_1 line_gate (
+                .CLK(upper_clk),
+                .GATE(line_enable),
+                .GCLK(line_clk[k])
+            );
+        end else begin : lower
+            sg13g2_lgcp_1 line_gate (
+                .CLK(lower_clk),
+                .GATE(line_enable),
+                .GCLK(line_clk[k])
+            );
+        end
 
         always_ff @(posedge line_clk[k] or negedge reset_sync_n) begin
             if (!reset_sync_n) begin
@@ -266,7 +302,7 @@ module lonca_sar (
     logic data_clk;
 
     sg13g2_lgcp_1 data_gate (
-        .CLK(clk),
+        .CLK(lower_clk),
         .GATE(converting && frame_last),
         .GCLK(data_clk)
     );

@@ -195,3 +195,17 @@ def test_sdc_comparator_delays_match_rows():
     half_period = sdc_value("clk_period") / 2
     assert sdc_value("comparator_arrival_max") == pytest.approx(row_limit("comparator_arrival", "max") + half_period)
     assert sdc_value("comparator_arrival_min") == pytest.approx(row_limit("comparator_output_hold", "min"))
+
+
+# the lines' output delay leaves the arrays their settling before amplification starts
+def test_sdc_line_delay_matches_rows():
+    period = sdc_value("clk_period")
+    arrival = period / 2 + row_limit("comparator_amplify_start", "min") - row_limit("cdac_settling", "max") \
+        - row_limit("line_to_plate", "max")
+    assert sdc_value("analog_output_max") == pytest.approx(period - arrival)
+
+
+def test_sdc_controls_arrive_before_amplification():
+    period = sdc_value("clk_period")
+    latest = period / 2 + row_limit("comparator_amplify_start", "min") - row_limit("line_to_plate", "max")
+    assert period - sdc_value("control_output_max") <= latest
