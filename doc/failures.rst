@@ -654,20 +654,27 @@ Dummy loads and balancing buffers in the clock tree
    and a setup slack of -0.889 ns against -1.000 ns (commit e533891). Hold still passes with 0.108 ns at the fast
    corner.
 
-DAC lines later than their budget (open)
-   The lines to the analog blocks must arrive 0.5 ns after the rising edge at clk. On the clock-gated RTL lo[5]
-   arrived 1.39 ns after it at the slow corner, and lo[1] 0.57 ns after it at the fast corner (commit e533891). The
-   clock reached the flop 0.86 ns after the edge at the slow corner, through the input's root and branch buffers, a
-   clock gate and two levels of buffers that the tree builder puts below each gate for its two flops (0.30 ns).
-   The flop then took 0.30 ns and the lo decoder 0.23 ns. An ungated flop behind a two-level tree would still
-   need about 0.65 ns. Not fixed: at 50% utilization (commit 73607ac) lo[1] misses by 0.933 ns at the slow corner
-   and 0.092 ns at the fast corner, so setup_slack fails. Either the budget counts the logic's clock
-   insertion delay, or the lines are driven from flops on an early, ungated branch of the clock, with lo taken
-   from its own flop.
+DAC lines later than their budget
+   The lines to the analog blocks had to arrive 0.5 ns after the rising edge at clk. On the clock-gated RTL lo[5]
+   arrived 1.39 ns after it at the slow corner (commit e533891). The clock reached the flop 0.86 ns after the edge,
+   through the root and branch buffers, a clock gate and two levels of buffers that the tree builder put below
+   each gate for its two flops (0.30 ns). The flop then took 0.30 ns and the lo decoder 0.23 ns. Fix, in three
+   parts. The budget was taken from measured times in place of the plan's 0.8 ns: amplification starts 0.6 ns
+   after the falling edge at ss_cold, the arrays need their 2.0 ns of settling, and the kit buffer and driver take
+   0.45 ns, so hi, lo and sample may arrive 1.275 ns after the edge, and the comparator's controls (cal, comp_en,
+   trim) within half a period. Rows of the project's own hold each of these times (comparator_amplify_start,
+   line_to_plate, cdac_settling), and a test holds the SDC to them. The trees were then built only for the two
+   gated clocks that drive more than eight flops, and the RTL keeps every other clock net at eight sinks or fewer
+   (the line gates sit below two bit-cycle gates). At commit 8e6bf85 the worst setup slack is 0.052 ns at the slow
+   corner, on comp_n to hi[0].
 
-Logic power over its plan (open)
-   The routed logic draws 0.338 mW at tt with the frames' activity (commit 73607ac), against 0.1 mW planned, so the
-   macro is about 0.49 mW with the transistors' 0.148 mW, over the 0.4 mW row. The clock tree, the thirteen clock
-   gates and the four free-running flops take about half of it. OpenSTA gives a flop clocked every cycle 9 to
-   10 uW with the typical Liberty, about twice what the Liberty's clock-pin energies (11 fJ rising and 21 fJ
-   falling at the smallest slew) give at 160 MHz, and this has not been explained.
+Logic power over its plan
+   The routed logic drew 0.338 mW at tt with the frames' activity (commit 73607ac), against 0.1 mW planned, so
+   the macro was about 0.48 mW with the transistors' 0.138 mW, over the 0.4 mW row. The clock tree, the
+   thirteen clock gates and the four free-running flops took about half of it. Tries: smaller clock buffers at 70%
+   utilization (0.324 mW), trees only where a net has more than eight sinks (0.287 to 0.275 mW), a stopped line
+   flop's D pin held low outside its cycle (0.271 mW), and the line gates below two bit-cycle gates with no tree on
+   clk (0.253 mW). Fix: the frame counter counts in Gray code, so that one bit changes a clock and its decoders and
+   their buffers switch less. The logic then draws 0.208 mW and the macro 0.346 mW at tt (commit 8e6bf85). OpenSTA
+   adds a flop's clock-pin entry without a ``when`` condition to its state-dependent entries, which about doubles
+   a flop's figure (doc/logic.rst), and the figure is kept as OpenSTA gives it.

@@ -3,9 +3,10 @@ Logic
 
 ``lonca_sar`` is the converter's only state machine. It releases reset through a two-flop synchroniser, runs the
 trim search, and then converts in frames of 16 clocks. Every flop is reset asynchronously, the synchroniser's by
-rst_n and the others by the synchronised reset. Only the frame counter (``cycle``) runs on the free-running clock.
+rst_n and the others by the synchronised reset. Only the frame counter (``cycle``) runs on the free-running clock,
+and it counts in Gray code, so that one of its bits changes at each edge and the decoders behind it switch less.
 Every other register is placed behind one of the kit's clock-gate cells (sg13g2_lgcp_1), which passes the clock
-only in the cycles where that group can change. The logic holds 57 flops and 13 clock gates.
+only in the cycles where that group can change. The logic holds 57 flops and 14 clock gates.
 
 Ports
 -----
@@ -133,29 +134,40 @@ holds the cell's simulation model, written from its Liberty function.
 .. list-table::
    :header-rows: 1
 
-   * - Group
-     - Registers
+   * - Gate
+     - Clocked from
+     - Registers or gates behind it
      - Rising edges passed
-   * - reset synchroniser
-     - reset_meta, reset_sync_n
-     - until the reset is released
-   * - frame counter
+   * - (none)
+     - clk
      - cycle
-     - every edge (no gate)
-   * - calibration
-     - mode, trim_bit, vote_p, vote_n, score, trim
-     - until the first frame starts
-   * - controls
+     - every edge
+   * - cal_gate
+     - clk
+     - reset_meta, reset_sync_n, mode, trim_bit, vote_p, vote_n, score, trim
+     - from reset until the first frame starts
+   * - control_gate
+     - clk
      - sample, cal, comp_en, cal_done, valid
      - every edge during calibration, and the edges that end cycles 0, 5 and 15 of a frame
-   * - line k (nine cells)
+   * - upper_gate, lower_gate
+     - clk
+     - the line gates of lines 8 to 4, and of lines 3 to 0 with data_gate
+     - the edges that end cycles 6 to 15
+   * - line gate of line k (nine cells)
+     - upper_gate or lower_gate
      - hi[k], moved[k]
      - the edges that end cycles 14 - k and 15
-   * - output word
+   * - data_gate
+     - lower_gate
      - data
      - the edge that ends cycle 15
 
-mode stays at its conversion state until the next reset, because its clock is stopped once conversion starts.
+No clock net drives more than eight gates or flops except those of cal_gate and data_gate, so the flow builds a
+tree only for those two and the lines' clocks pass through two gates and no buffer. mode stays at its conversion
+state until the next reset, because its clock is stopped once conversion starts. The synchroniser runs from
+cal_gate, which is open whenever mode is not at its conversion state, and so from every reset until the search
+has finished.
 
 Flow and timing
 ---------------
@@ -174,7 +186,7 @@ has finished, because the ``flow`` bench and ``adc_dc`` read its results. The de
      - Reason
    * - CORNERS
      - slow fast (1.08 V 125 C and 1.32 V -40 C Liberty)
-     - repair sees both corners, with a hold margin of 50 ps
+     - repair sees both corners, with a hold margin of 20 ps
    * - SYNTH_HDL_FRONTEND
      - slang
      - the RTL is SystemVerilog
@@ -188,8 +200,10 @@ has finished, because the ``flow`` bench and ``adc_dc`` read its results. The de
      - 8, 60 um
      - the Liberty's fanout limit of 8 holds for the tree too
    * - CTS_ARGS
-     - the stock arguments with no dummy loads and no balancing delay buffers
-     - both added latency and power (see the failures page)
+     - the stock arguments with sg13g2_buf_2 only, trees for cal_clk and data_clk only, no dummy loads and no
+       balancing delay buffers
+     - every other clock net drives eight sinks or fewer, and the trees added latency and power (see the failures
+       page)
    * - BUFFER_PORTS_ARGS
      - -inputs
      - each output line already passes through the macro's kit buffer
@@ -200,8 +214,8 @@ has finished, because the ``flow`` bench and ``adc_dc`` read its results. The de
      - sg13g2_fill_1, sg13g2_fill_2
      - no decap cells
    * - CORE_UTILIZATION, PLACE_DENSITY
-     - 50%, 0.60
-     - a small die that still routes clean in under a minute
+     - 70%, 0.60
+     - a small die with short clock and decoder nets that still routes clean
 
 ``flow/lonca_sar.sdc`` times clk at 6.25 ns with a derate of 0.95 early and 1.05 late. Each input is driven by
 the kit buffer that precedes it in the macro (sg13g2_buf_2 for clk, sg13g2_buf_1 for the others), and each output
@@ -219,10 +233,14 @@ is loaded with 0.010 pF, a kit buffer's input and its wire. The values that othe
      - the max is the latest arrival after the falling edge at ss_cold plus half a period (comparator_arrival row,
        2.625 ns), the min the earliest change after the rising edge at ff_hot (comparator_output_hold row), both on
        the extracted core
-   * - sample, cal, comp_en, hi, lo, trim
-     - max 5.75, min 0
-     - 0.8 ns from the rising edge to the bottom plates moving at ss_cold, of which 0.3 ns is left for the kit
-       buffer and the array's driver
+   * - sample, hi, lo
+     - max 4.975, min 0
+     - at ss_cold amplification starts at least 0.6 ns after the falling edge (comparator_amplify_start row), the
+       arrays get their 2.0 ns of settling (cdac_settling row) and the kit buffer and driver take at most 0.45 ns to
+       move a plate (line_to_plate row), so a line must arrive 1.275 ns after the rising edge
+   * - cal, comp_en, trim
+     - max 3.125, min 0
+     - the comparator's controls need only be settled when amplification starts, less the kit buffer's delay
    * - data, valid, cal_done, trim_code
      - max 3.125, min 0
      - half a period for the user side
@@ -231,7 +249,15 @@ is loaded with 0.010 pF, a kit buffer's input and its wire. The values that othe
      - the two-flop synchroniser takes the release, and the synchronised reset is timed by recovery and removal
 
 Using the late arrival for both comparator bounds would hide a hold miss behind the clock tree, so the minimum
-comes from the clearing of the held outputs. ``tests/test_flow.py`` holds both values against the comparator rows.
+comes from the clearing of the held outputs. ``tests/test_flow.py`` holds the comparator delays and the lines'
+output delay against the rows that they come from.
+
+lo[k] = moved[k] and not hi[k] can pulse high for the difference of the two flops' clock-to-q delays when both
+take a 1 at the same edge. The slow Liberty gives the two flops' clock-to-q within about 0.1 ns of each other at
+these loads, and the gate's inverted input adds about 0.06 ns. The ``cdac_glitch`` bench raises hi8 with a
+0.3 ns pulse on lo8 at the same edge and compares the top plates with hi8 rising alone. The difference is 57 LSB
+0.5 ns after the edge at ss_cold and under 0.001 LSB at the end of the DAC's budget, 2.8 ns after the edge
+(``cdac_lo_glitch`` row).
 
 After the final report the flow writes ``6_corner_slack.rpt``, the worst setup and hold path of each corner on
 the extracted parasitics, which the ``flow`` bench reads together with the router's log. The bench also traces the
@@ -255,7 +281,7 @@ window and the annotated nets, and ``build/flow/logic_power_mw`` is read by ``ad
 Flow results
 ------------
 
-From ``make flow`` at commit 73607ac, on the routed netlist with the flow's extracted parasitics.
+From ``make flow`` at commit 8e6bf85, on the routed netlist with the flow's extracted parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -263,12 +289,12 @@ From ``make flow`` at commit 73607ac, on the routed netlist with the flow's extr
    * - Figure
      - Slow corner
      - Fast corner
-   * - worst setup slack (lo[1])
-     - -0.933 ns
-     - -0.092 ns
+   * - worst setup slack
+     - 0.052 ns (comp_n to hi[0])
+     - 0.329 ns
    * - worst hold slack
-     - 0.221 ns
-     - 0.086 ns
+     - 0.071 ns
+     - 0.029 ns
 
 .. list-table::
    :header-rows: 1
@@ -278,19 +304,24 @@ From ``make flow`` at commit 73607ac, on the routed netlist with the flow's extr
    * - router's violations
      - 0
    * - standard cells (without fill)
-     - 352: 59 flops, 13 clock gates, 46 clock buffers, 43 repair buffers, 191 other
+     - 328: 59 flops, 14 clock gates, 8 clock buffers, 4 hold buffers, 243 other
    * - standard-cell area
-     - 6,305 um²
+     - 5,625 um²
    * - die, core
-     - 138.7 um × 138.7 um (19,250 um²), 10,533 um²
+     - 123.3 um × 123.3 um (15,214 um²), 7,631 um²
    * - flops that take a comparison
      - 12: lines[8:0].taken (hi), data[0], vote_p, vote_n
    * - power at tt (typical Liberty, 32 frames)
-     - 0.338 mW, of which 0.151 mW in the clock network
+     - 0.208 mW: 0.102 mW sequential, 0.058 mW clock network, 0.048 mW combinational
    * - nets with VCD activity
-     - 81 of 371, with the 13 gated trees and the 55 flops behind them set from their gates
+     - 77 of 338, with the gated trees and the 65 flops behind them set from their gates
    * - run time with two cores
-     - 92 s of wall time, 113 s of CPU time, and 0.2 s for the power step
+     - 79 s of wall time, 95 s of CPU time
+
+OpenSTA adds a flop's clock-pin internal power without a ``when`` condition to its state-dependent entries. On
+one sg13g2_dfrbpq_1 clocked at 160 MHz it gives 10.3 uW, and 5.2 uW when that entry is removed from a copy of the
+typical Liberty, which is what the Liberty's clock-pin energies give. The power step keeps the kit's Liberty as it
+is, so its figure for the flops is likely about twice too high.
 
 Co-simulation
 -------------
