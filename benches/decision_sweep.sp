@@ -1,4 +1,5 @@
 decision_sweep: core decision time against input difference, both signs
+* written by benches/gen/decision_sweep.py
 
 .csparam half={vdd/2}
 

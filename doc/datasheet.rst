@@ -150,12 +150,46 @@ limit of 64. No conversion is made while it runs.
 The trim word starts at 32, the balanced code. While cal is high, one more trim unit shifts the threshold by half
 a step, so the offset left after the search lies within half a step of zero.
 
+Logic timing
+------------
+
+The logic is routed by the kit's stock OpenROAD flow and timed at the slow (1.08 V, 125 °C) and fast (1.32 V,
+−40 °C) Liberty corners with a 5% derate. Its SDC takes the comparator's and the arrays' times from the
+transistor benches, and rows of the project's own hold each of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Delay from the rising edge of clk
+     - Basis
+   * - comp_p, comp_n in
+     - at most 5.75 ns, at least 1.35 ns
+     - a 1 mV decision 2.60 ns after the falling edge at ss_cold, and the held outputs clearing 1.40 ns after the
+       rising edge at ff_hot, both on the extracted core
+   * - sample, hi, lo out
+     - by 1.275 ns
+     - amplification starts 0.66 ns after the falling edge at ss_cold (0.6 ns held), the arrays get 2.0 ns of
+       settling, and the kit buffer and driver take 0.42 ns (0.45 ns held)
+   * - cal, comp_en, trim out
+     - by 3.125 ns
+     - settled before amplification starts
+   * - data, valid, cal_done, trim_code out
+     - by 3.125 ns
+     - half a period for the user's logic
+
+Each comparison is taken by exactly one flop, so a comparison still resolving at the rising edge converts as
+either value and never moves both halves of a bit. lo[k] is decoded from hi[k] and the line's moved flop, which
+share one gated clock, and a 0.3 ns pulse on lo at the edge where hi rises settles inside the DAC's budget.
+
 Performance
 -----------
 
-The figures below come from the CI run of commit db697cb in a clean clone (``make test``). The core (comparator, trim and phase generator) is simulated from its extracted
+The figures below come from the CI run of commit cd1afe3 in a clean clone (``make test``), in which both
+configurations ended SIGNOFF PASS. The core (comparator, trim and phase generator) is simulated from its extracted
 layout (capacitance only), the sampler, the arrays and the kit's buffer cells from their schematics, and the logic
-runs through d_cosim. The transient benches have no device noise.
+runs through d_cosim. The logic's own rows come from its bench around the model in Icarus and from its routed
+netlist. The transient benches have no device noise.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -204,9 +238,9 @@ runs through d_cosim. The transient benches have no device noise.
      - met
    * - SNDR, 4.9 MHz sine at −0.5 dBFS (dB)
      - at least 53, stretch 55
-     - 59.50
-     - 58.76
-     - 59.56
+     - 59.47
+     - 58.86
+     - 59.48
      - model, parameters from block runs of the extracted core and schematics
      - met
    * - model against transistors, eight DC inputs (LSB)
@@ -216,34 +250,41 @@ runs through d_cosim. The transient benches have no device noise.
      - 1
      - model against the extracted core and schematics (agreement)
      - met
-   * - supply and reference power at 10 MS/s (mW)
+   * - supply, reference and logic power at 10 MS/s (mW)
      - at most 0.4 at tt
-     - 0.138 without the logic
+     - 0.346
      -
      -
-     - transistors (adc_dc), the routed logic's power missing
-     - not built
+     - transistors (adc_dc, 0.138) and routed logic (OpenSTA with the typical Liberty, 0.208)
+     - met
    * - calibration clocks
      - at most 64
-     - 43 by design
+     - 43
      -
      -
-     - logic bench
-     - not built
+     - logic bench, RTL in the model
+     - met
    * - logic bench failures, unknown outputs after reset
      - 0
+     - 0, 0
      -
      -
-     -
-     - logic bench, Icarus
-     - not built
-   * - setup and hold slack (ns), route violations
-     - at least 0, 0
-     -
+     - logic bench and reset test, Icarus
+     - met
+   * - setup and hold slack at the slow and fast Liberty, 5% derate (ns)
+     - at least 0
+     - 0.052, 0.029
      -
      -
      - routed logic
-     - not built
+     - met
+   * - route violations
+     - 0
+     - 0
+     -
+     -
+     - routed logic
+     - met
 
 The drawn core's own configuration gives the decision time at 1.13, 1.94 and 0.79 ns with the kit's buffer cells
 from their layout, zero DRC errors in the kit's KLayout deck and an LVS match.
@@ -281,6 +322,18 @@ from their layout, zero DRC errors in the kit's KLayout deck and an LVS match.
      - 0.92
      - 0.59
      - schematic (cdac_pair)
+   * - top plates 2.8 ns after hi8 rises with a 0.3 ns pulse on lo8, against hi8 alone (LSB)
+     - at most 0.25
+     - 7e-7
+     - 7e-7
+     - 1.3e-5
+     - schematic (cdac_glitch)
+   * - kit buffer and driver, line edge to a 10% plate move (ns)
+     - at most 0.45
+     - 0.27
+     - 0.42
+     - 0.18
+     - schematic (cdac_glitch)
    * - sampler on-resistance, 0 to 0.8 V (ohm)
      - at most 1000
      - 499
@@ -299,11 +352,23 @@ from their layout, zero DRC errors in the kit's KLayout deck and an LVS match.
      - 1.48
      - 1.42
      - schematic (sampler_stress)
-   * - comparator output held after the rising edge (ns)
-     - at least 1
+   * - comparator output held after the rising edge, the SDC's minimum input delay (ns)
+     - at least 1.35
      - 1.80
      - 2.66
      - 1.40
+     - extracted core (comparator_delay)
+   * - 1 mV decision after the falling edge, the SDC's maximum input delay less half a period (ns)
+     - at most 2.625
+     - 1.53
+     - 2.60
+     - 1.07
+     - extracted core (comparator_delay)
+   * - start of amplification after the falling edge (ns)
+     - at least 0.6
+     -
+     - 0.66
+     -
      - extracted core (comparator_delay)
    * - comparator output cleared before the next release (ns)
      - at least 0.1
@@ -347,6 +412,12 @@ from their layout, zero DRC errors in the kit's KLayout deck and an LVS match.
      - 0
      - 0
      - logic and kit buffers (cosim_smoke)
+   * - flops that take a comparison
+     - exactly 12
+     - 12
+     -
+     -
+     - routed logic (flow)
 
 The cdac and sampler stress rows are run at 1.08 V and 1.32 V at every corner, and the table gives the worse. Every
 row of this table is met in that run.
@@ -435,19 +506,34 @@ schematics). The reference power is the charge drawn from vrefp times 0.8 V.
      - 137.7
      - 105.4
      - 181.2
-   * - adc_dc, eight DC inputs, CI run of db697cb
+   * - adc_dc, eight DC inputs, CI run of cd1afe3
      - vdd and vrefp
-     - 137.7
+     - 137.6
      - 105.2
-     - 181.4
+     - 181.5
+   * - logic (routed, OpenSTA, typical Liberty)
+     - vdd
+     - 208.0
+     -
+     -
+   * - macro, adc_dc's power_mw
+     -
+     - 345.6
+     -
+     - 
 
 The core draws 84% of the power at tt. The sums match adc_dc's figures within 0.3%, though adc_dc converts
 eight other inputs, and each of adc_dc's figures includes its reference power (9.9, 10.8 and 9.0 uW). Every run
 ended on the code that adc_dc gives for the same input (703, 702 and 703). The clock source delivers another
-0.6 to 0.8 uW into the core's and the logic's clock inputs, which neither figure counts. The power of the logic
-itself (its flops and gates on sg13g2_stdcell, from an OpenSTA step on the routed netlist with the typical
-Liberty) is not given yet, because the logic's flow is being built. Its budget is about 100 uW with clock gating
-(Lonca architecture, Budgets).
+0.6 to 0.8 uW into the core's and the logic's clock inputs, which neither figure counts.
+
+The logic's power comes from an OpenSTA step at the end of its flow, on the routed netlist and its parasitics,
+with the kit's typical Liberty (1.20 V, 25 °C) and the activity of 32 conversion frames from an Icarus run of the
+RTL (``make flow`` in the CI run of cd1afe3). Of its 0.208 mW, 0.102 mW is in the flops and clock gates,
+0.058 mW in the clock nets and 0.048 mW in the other cells. Only the four flops of the frame counter and the
+first level of clock gates run at 160 MHz. OpenSTA adds a flop's clock-pin entry without a state condition to
+its state-dependent entries, which about doubles a flop's figure, so the logic's figure is high rather than low.
+The figure is given at tt only, where the power row is held.
 
 Area
 ----
@@ -470,11 +556,12 @@ Area
      - estimate: four cap_cmim of 16 um and 10 um square (712 um² of MIM), 43 devices with 86 um of gate width
        and two isolated p-wells
    * - logic
-     - not yet given
-     - the logic's stock OpenROAD flow is being built
+     - 15,214
+     - routed, 123.3 um x 123.3 um die with a 7,631 um² core and 5,625 um² of standard cells (328 cells), from
+       the stock flow in the CI run of cd1afe3
    * - macro
      - not yet given
-     - no macro is drawn; the blocks above sum to about 20,000 um² before the logic and the routing between them
+     - no macro is drawn; the blocks above sum to about 35,400 um² before the routing between them
 
 Plots
 -----
@@ -485,15 +572,15 @@ Each plot is drawn by the script of the same name in ``doc/plots``, from the run
 
    Output spectrum of the model at ss_cold: 4096 words of a 4.9 MHz sine (2007 cycles) at −0.5 dBFS of the
    measured full scale, with noise and capacitor mismatch on (seed 1) and no window, scored by
-   ``scripts/sndr.py``. SNDR 58.76 dB, SFDR 63.35 dB, ENOB 9.47. The largest spur is the sampler's third
-   harmonic, folded to 4.70 MHz. Model, with the parameters that ``signoff sim signoff/lonca.toml model --corner
-   ss_cold`` measured on commit db697cb (extracted core and schematics), which are those of the CI run.
+   ``scripts/sndr.py``. SNDR 58.86 dB, SFDR 63.70 dB, ENOB 9.49. The largest spur is the sampler's third
+   harmonic, folded to 4.70 MHz. Model, with the parameters that the CI run of cd1afe3 measured at ss_cold
+   (extracted core and schematics), run again by ``doc/plots/model_spectrum.py`` on that commit's logic.
 
 .. figure:: plots/dnl_inl.png
 
    DNL and INL of the model at ss_cold by code density: a ramp 1% beyond both ends of the measured full scale,
    32 samples a code, capacitor mismatch on (seed 1), noise off (``make linearity`` with the parameter file of the
-   run above). DNL lies within −0.12 and +0.22 LSB, INL within 0.74 LSB, and no code is missing. The S-shaped
+   CI run of cd1afe3 at ss_cold). DNL lies within −0.12 and +0.22 LSB, INL within 0.74 LSB, and no code is missing. The S-shaped
    bow is mostly the sampler's third-order term, which alone gives about 0.6 LSB. Model.
 
 .. figure:: plots/trim_offset.png

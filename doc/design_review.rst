@@ -30,7 +30,7 @@ First review
        comparator gates and wiring, so the model's gain is 2% high and its code 9 LSB off at +0.72 V.
      - high
      - The model's gain and half-array weights come from single-bit moves of the assembled converter.
-     - model_agreement row. Not run yet, because the model is not built.
+     - model_agreement row, met at every corner (1 LSB in the CI run of cd1afe3).
    * - R3
      - A ``.noise`` run with the phases held in amplify lets ip and in rise to the pair's source, so gm is
        near zero and the noise is orders too large.
@@ -65,7 +65,7 @@ First review
      - Holding the top-plate parasitic under 5% leaves a switch whose distortion costs 1.4 dB of SNDR.
      - high
      - The parasitic may reach 8% and the sampler is budgeted at -57 dBc.
-     - sndr row. Not run yet, because the model is not built.
+     - sndr row, met at every corner (58.86 dB at ss_cold in the CI run of cd1afe3).
    * - R9
      - At ss_cold the last trim decisions can arrive after the clock edge and a stale output repeats in
        every vote.
@@ -73,8 +73,8 @@ First review
      - Decision time designed to 2.1 ns at ss_cold, undecided comparisons are no vote, and the SDC takes the
        measured arrival.
      - ``comparator_offset`` runs the logic's search with undecided votes, and the logic bench's undecided
-       check leaves comparisons inside the model's band in calibration and conversion. The setup_slack row is not
-       run yet.
+       check leaves comparisons inside the model's band in calibration and conversion. setup_slack with the
+       comparator's input delay of 5.75 ns from its arrival at ss_cold (comparator_arrival row).
    * - R10
      - The first frame after calibration raises valid with leftover bits.
      - medium
@@ -84,8 +84,9 @@ First review
    * - R11
      - Ungated logic at 160 MHz draws about 300 uW, so the macro would exceed 0.4 mW.
      - medium
-     - Clock gating, so that only the frame counter and bit pointer run every cycle.
-     - flow bench and the power row. Not run yet, because the flow is not built.
+     - Clock gating with the kit's sg13g2_lgcp_1, so that only the four flops of the frame counter run every
+       cycle, and the frame counter in Gray code.
+     - flow bench (logic_power_mw) and the power row, which holds the macro's total.
 
 Second review
 -------------
@@ -123,13 +124,14 @@ Second review
        which gave the comparator a memory of its last decision; ``doc/failures.rst``). The SDC's minimum input
        delay is to come from the earliest output change at ff_hot on the extracted core.
      - ``comparator_delay`` rows comparator_output_hold (at least 1 ns) and comparator_clear_margin (at least
-       0.1 ns), on the extracted core; figures in the README. The SDC and hold_slack are not built yet.
+       0.1 ns), on the extracted core, and the SDC's minimum input delay of 1.35 ns, which the first row holds;
+       hold_slack on the routed logic.
    * - C4
      - The co-simulated logic draws no current, so the power row covered the transistors alone.
      - medium
      - ``adc_dc`` prints power_mw only as the sum of its transistor figure and the routed logic's power, and
        prints none when the logic's figure is missing.
-     - power row. Open until the flow gives the logic's power.
+     - power row, with the routed logic's power from the flow's OpenSTA step.
 
 Review of the first cut
 -----------------------
@@ -208,7 +210,8 @@ files and the runs.
      - high
      - ``comparator_delay`` prints the outputs' latest arrival and earliest change, and rows hold them
        against the committed SDC.
-     - Part of the logic's flow, not built yet (listed in ``signoff/pending``).
+     - Rows comparator_arrival and comparator_output_hold, which hold the values of ``flow/lonca_sar.sdc``,
+       and ``tests/test_flow.py``, which compares the SDC with those rows.
    * - V8
      - Once the core is drawn its cells lose their estimated wire loads, but comparator_noise keeps a
        schematic comparator, which would then run without them.
@@ -243,8 +246,9 @@ Review of the drawn core
      - hi alone takes each comparison in conversion, with lo decoded from hi and the bit pointer, and one
        registered vote pair in calibration.
      - The logic bench checks lo against moved and not hi before and after every rising edge, and a
-       calibration of 43 clocks. The flow's list of the flops in the fanout of comp_p and comp_n is not built
-       yet.
+       calibration of 43 clocks. The flow bench lists the flops in the fanout of comp_p and comp_n on the routed
+       netlist (row comparator_capture_flops: the nine hi flops, D0 and the vote pair). The ``cdac_glitch`` bench
+       shows a 0.3 ns pulse on lo settled inside the DAC's budget (row cdac_lo_glitch).
    * - W2
      - With the model, agreement, faults and logic added, CI would take about 285 CPU-minutes, because the
        offset bench took 146 s a sample on a core of 383 model instances.
@@ -258,8 +262,8 @@ Review of the drawn core
        about 0.5 mW.
      - high
      - An OpenSTA power step on the routed logic with a VCD of conversion frames, and clock gating.
-     - Not built yet (``signoff/pending``). The transistor part fell from 0.193 mW to 0.148 mW at tt with the
-       fix of W7.
+     - The flow bench prints the logic's power with its Liberty and VCD, and adc_dc's power_mw adds it to the
+       transistors' 0.138 mW (reference included) at tt. The datasheet gives power by block.
    * - W4
      - Gain taken from a single-bit move and from the converter differ by about 1.8 LSB at the ends, and a
        0.1 mV error in the model's comparator moves its trim code by one.

@@ -146,7 +146,7 @@ Threshold that follows the decisions before it
      0.15 um / 0.4 um and 0.15 um / 0.6 um broke the kit's M1.b spacing in the layout) draws about a quarter of
      that current, holds sp and sn at one level set against the latch's NMOS in every reset, and gives 2.07 ns
      at ss_cold. MNSP and MNSN were later replaced by a transmission gate between sp and sn, because they
-   conducted through the whole reset (Static current in reset, below).
+     conducted through the whole reset (Static current in reset, below).
 
    After both, at tt and ss_cold, runs of six decisions at +2.5 mV or -2.5 mV followed by 0 and +-0.1 mV give
    the same decisions after either history, so what is left of the memory is under 0.1 mV. These memory decks

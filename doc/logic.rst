@@ -407,12 +407,12 @@ The test stops with an error after 6000 half periods.
      - failures
      - cal_clocks
      - unknown_outputs
-   * - ``signoff sim signoff/lonca.toml logic --corner tt``, commit db8dfcf, RTL with the model in Icarus
+   * - the CI run of commit cd1afe3, RTL with the model in Icarus
      - 0
      - 43 (in each of 8 calibrations)
      - 0
-   * - the same with ``tests/faults/logic_vote_swapped.patch`` applied to a copy of that commit
-     - 8 (trim_word 3, reset_restart 2, undecided 2, clock_stop 1)
+   * - the same run's planted fault, ``tests/faults/logic_vote_swapped.patch``
+     - 8
      - 43
      - 0
 

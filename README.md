@@ -52,9 +52,14 @@ netlist as it is.
 ![core layout](doc/core_layout.png)
 
 The logic (`rtl/lonca_sar.sv`, described in `doc/logic.rst`) releases reset through a synchroniser, shorts the top
-plates, runs the trim search with five votes per bit on the transistors, and converts in frames of 16 clocks. In
-ngspice it runs through d_cosim on a Verilator build, and every line to the analog blocks passes through a kit
-sg13g2_buf_2.
+plates, runs the trim search with five votes per bit on the transistors, and converts in frames of 16 clocks.
+Each comparison is taken by exactly one flop: hi[k] in conversion, with lo[k] decoded from it and the line's
+moved flop, and a vote pair in calibration, whose vote the score adds one clock later, so calibration takes 43
+clocks. Every register but the four of the Gray-coded frame counter sits behind one of the kit's clock-gate cells
+(sg13g2_lgcp_1). In ngspice the logic runs through d_cosim on a Verilator build, and every line to the analog
+blocks passes through a kit sg13g2_buf_2. The kit's stock OpenROAD flow routes it with an SDC whose comparator
+input delays and line output delays come from the extracted core's and the arrays' measured times, and an
+OpenSTA step gives its power at tt with the typical Liberty and a VCD of conversion frames.
 
 A real-number model (`model/lonca_model.sv`, described in `doc/model.rst`) runs the same `lonca_sar` in Icarus
 Verilog against the equations of the sampler, the two arrays and the comparator with its trim. Its parameters are
@@ -66,17 +71,22 @@ of a coherent sine for the SNDR, and the same eight DC inputs as the transistors
 
 ## Results
 
-The figures below come from the CI run of commit 0434a9e in a clean clone (`make test`, which runs `signoff run`
-on `signoff/core.toml` and `signoff/lonca.toml`). The core is extracted from its layout, the other blocks are
-schematics with junction areas and estimated wire loads, and the SNDR and agreement rows come from the model with
-parameters measured in that run. The transient benches have no device noise.
+The figures below come from the CI run of commit cd1afe3 in a clean clone (`make test`, which runs the logic's
+flow and then `signoff run` on `signoff/core.toml` and `signoff/lonca.toml`). The core is extracted from its
+layout, the other blocks are schematics with junction areas and estimated wire loads, and the SNDR and agreement
+rows come from the model with parameters measured in that run. The logic's rows come from its bench around the
+model in Icarus and from its routed netlist. The transient benches have no device noise. `doc/datasheet.rst`
+gives the same figures as a reference manual, with power by block, area and plots.
 
-`signoff run signoff/core.toml` ends SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, decision_time
-and the idle current at every corner on the extracted core, and three planted faults caught (two gates of the pair
-exchanged in the layout, which fails lvs; the delay line's capacitor four times too large in the schematic and the
-layout, which fails decision_time; the ground switches of the latch's inner nodes put back, which fails the idle
-current). The core's area is 9558 um2. `signoff run signoff/lonca.toml` ends SIGNOFF OPEN: every row that fails
-stands in `signoff/pending` with its reason.
+Both configurations end SIGNOFF PASS. `signoff run signoff/core.toml` finds zero errors in the kit's DRC deck, an
+LVS match, decision_time and the idle current met at every corner on the extracted core, and its three planted
+faults caught (two gates of the pair exchanged in the layout, which fails lvs; the delay line's capacitor four
+times too large in the schematic and the layout, which fails decision_time; the ground switches of the latch's
+inner nodes put back, which fails the idle current). The core's area is 9558 um2. `signoff run
+signoff/lonca.toml` meets all 39 of its row items and catches its two planted faults (the sampler's bootstrap
+capacitors drawn at a tenth of their area, which fails sndr; the calibration's votes counted with comp_p and
+comp_n exchanged, which fails logic_bench). `signoff/pending` keeps only items of the project's own, none of which
+is a row.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -85,29 +95,32 @@ stands in `signoff/pending` with its reason.
 | offset after trim search, worst of 20 samples | at most 1.5 mV | 0.38 | 0.29 | 0.49 | comparator_offset | extracted core | met |
 | offset before trim, worst of 20 (reported) | none | 5.37 | 3.55 | 7.22 | comparator_offset | extracted core | reported |
 | dc linearity, eight inputs | at most 3 LSB | 0.37 | 0.48 | 0.44 | adc_dc | extracted core, schematics | met |
-| power, supply and reference | at most 0.4 mW | | | | adc_dc | | not built: the routed logic's power is missing |
-| SNDR near 4.9 MHz (stretch 55 dB, also met) | at least 53 dB | 59.5 | 58.8 | 59.6 | model | model, parameters from block runs on the extracted core and schematics | met |
+| power, supply, reference and logic | at most 0.4 mW | 0.346 | | | adc_dc and flow | transistors (0.138 mW) and routed logic (0.208 mW, typical Liberty) | met |
+| SNDR near 4.9 MHz (stretch 55 dB, also met) | at least 53 dB | 59.47 | 58.86 | 59.48 | model | model, parameters from block runs on the extracted core and schematics | met |
 | model against transistors, eight DC inputs | at most 1 LSB | 1 | 1 | 1 | agreement | model against extracted core and schematics | met |
-| calibration clocks | at most 64 | | | | logic | logic bench | not built (the co-simulated logic and the model both take 42) |
-| logic bench failures, unknown outputs after reset | 0 | | | | logic | logic bench | not built |
-| setup and hold slack, route violations | at least 0 ns, 0 | | | | flow | routed logic | not built |
+| calibration clocks | at most 64 | 43 | | | logic | logic bench, RTL in the model | met |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic | logic bench and reset test, Icarus | met |
+| setup and hold slack (slow and fast Liberty, 5% derate) | at least 0 ns | 0.052, 0.029 | | | flow | routed logic | met |
+| route violations | 0 | 0 | | | flow | routed logic | met |
 
-The model bench prints each error term at the input with the SNDR. At ss_cold, the worst corner, they are 0.44 mV
-rms of quantization, 0.18 mV of comparator noise, 0.06 mV of kT/C, 0.34 mV of sampler distortion (HD3 of
--63.6 dBc) and 0.11 mV of capacitor mismatch, which give 58.8 dB, as the model's record does. The agreement bench
-found the same trim code (32) on the transistors and in the model at every corner, and gains within 0.07% of each
-other (658.9 and 659.4 codes/V at tt), but one of the eight codes differs by one at every corner, so the row is
-met with no count to spare. A planted fault that draws the sampler's bootstrap capacitors at a tenth of
-their area takes the model's SNDR to 48.4, 36.0 and 56.4 dB at tt, ss_cold and ff_hot, below 53 dB at tt and
-ss_cold, so CI catches it.
+The model bench prints each error term at the input with the SNDR. The agreement bench found the same trim code
+(32) on the transistors and in the model at every corner, and one of the eight codes differs by one at every
+corner, so that row is met with no count to spare. The planted sampler fault takes the model's SNDR to 36.0 dB at
+ss_cold and below 53 dB at two of the three corners (36.0 to 56.4 dB), and the planted logic fault leaves 8 of
+the logic bench's checks failing.
 
 The offset bench runs the logic's own calibration through d_cosim on each mismatch sample's core and then
 bisects the input at the code that the logic found, at its neighbour and at 32, in brackets set by what the run has
-already measured, and at 0 and 63 coarsely (`doc/trim.rst`). The latch's inner nodes are shorted together in reset
-in place of being pulled to ground, which removed 45 uW of static current at tt and left the thresholds after
-opposite decision histories 0.063 mV apart at tt and 0.031 mV at ss_cold (`doc/failures.rst`). With the merged
-netlist and the new core, the trim step at the found code lies within 0.5 to 1.5 mV in all 60 samples, though at
-ss_cold with 0.02 mV to spare.
+already measured, and at 0 and 63 coarsely (`doc/trim.rst`). The trim step at the found code lies within 0.5 to
+1.5 mV in all 60 samples, though at ss_cold with 0.02 mV to spare.
+
+The logic takes each comparison in exactly one flop. The flow bench traces the routed netlist from comp_p and
+comp_n and finds 12 flops (the nine hi flops, D0 and the vote pair). Its worst setup path is comp_n to hi[0] at
+the slow corner, with the comparator's input delay of 5.75 ns, the latest 1 mV decision at ss_cold on the extracted
+core. The logic's 0.208 mW comes from OpenSTA with the typical Liberty and the activity of 32 conversion frames;
+OpenSTA adds a flop's unconditional clock-pin entry to its state-dependent ones, which about doubles a flop's
+figure (`doc/logic.rst`), and the figure is kept as it is. Before clock gating and the Gray-coded frame counter
+the logic drew 0.338 mW (`doc/failures.rst`).
 
 The project's own rows come from the reviews of the plan and from the same run. The cdac and sampler stress rows
 are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
@@ -118,11 +131,15 @@ are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
 | differential step, lo8 alone | 0.368 to 0.4 V | 0.390 | 0.391 | 0.389 | cdac_pair (schematic) | met |
 | common-mode move, hi8 and lo8 | within 1 mV | 0.039 | 0.047 | 0.032 | cdac_pair (schematic) | met |
 | bit 8 settling to a quarter LSB | at most 2 ns | 0.68 | 0.92 | 0.59 | cdac_pair (schematic) | met |
+| top plates 2.8 ns after hi8 rises with a 0.3 ns pulse on lo8, against hi8 alone | at most 0.25 LSB | 7e-7 | 7e-7 | 1.3e-5 | cdac_glitch (schematic) | met |
+| kit buffer and driver, line edge to plate move | at most 0.45 ns | 0.27 | 0.42 | 0.18 | cdac_glitch (schematic) | met |
 | sampler on-resistance, 0 to 0.8 V | at most 1000 ohm | 499 | 712 | 442 | sampler_ron (schematic) | met |
 | held difference lost on an input jump | at most 0.4 mV | 0.006 | 0.007 | 0.34 | sampler_hold (schematic) | met |
 | sampler VGS, VGD, VDS | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress (schematic) | met |
 | sampler VGB (channel not inverted), VDB, VSB | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress (schematic) | met |
-| comparator output held after the rising edge | at least 1 ns | 1.80 | 2.66 | 1.40 | comparator_delay (extracted) | met |
+| comparator output held after the rising edge (the SDC's minimum input delay) | at least 1.35 ns | 1.80 | 2.66 | 1.40 | comparator_delay (extracted) | met |
+| 1 mV decision after the falling edge (the SDC's maximum input delay less half a period) | at most 2.625 ns | 1.53 | 2.60 | 1.07 | comparator_delay (extracted) | met |
+| start of amplification after the falling edge | at least 0.6 ns | | 0.66 | | comparator_delay (extracted) | met |
 | comparator output cleared before the next release | at least 0.1 ns | 2.53 | 2.35 | 2.58 | comparator_delay (extracted) | met |
 | core supply current held in reset | at most 1 uA | 0.0043 | 0.0002 | 0.20 | core_idle (extracted, signoff/core.toml) | met |
 | input pair gm/gds at latch release | at least 10 | 35.2 | 50.1 | 17.6 | comparator_noise (schematic pair at the extracted bias) | met |
@@ -130,25 +147,27 @@ are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
 | trim step at the found code, range of 20 | 0.5 to 1.5 mV | 0.72 to 1.05 | 0.52 to 0.56 | 1.05 to 1.28 | comparator_offset (extracted) | met |
 | N+ parts farther than 20 um from a tie (LU.b) | 0 | 0 | | | lu_b (drawn core) | met |
 | co-simulated logic with a stand-in comparator, misses | 0 | 0 | 0 | 0 | cosim_smoke (logic and kit buffers) | met |
+| flops that take a comparison on the routed logic | exactly 12 | 12 | | | flow (routed logic) | met |
 
 The measured full scale is 1.55 V p-p at tt (658.9 codes/V in adc_dc, 1.553 V in the model's block runs). adc_dc
-prints 0.138 mW of analog supply power and 0.010 mW of reference power at tt without the logic (0.105 and
-0.181 mW of supply power at ss_cold and ff_hot), against 0.183 mW before the latch's inner nodes lost their path
-to ground. The trim's mean step still grows about twofold from ss_cold to ff_hot, because it follows the pair's
-I/gm (`doc/trim.rst`). The crossings of the supply and temperature ranges were last run on the drawn core with
-the 2 um latch and the ground switches (`doc/crossings.rst`), not on the core with the transmission gate.
+prints 0.138 mW of analog power at tt, of which 0.010 mW is reference power (0.105 and 0.181 mW at ss_cold and
+ff_hot), and the core draws 0.116 mW of it (`doc/datasheet.rst`). The trim's mean step still grows about twofold
+from ss_cold to ff_hot, because it follows the pair's I/gm (`doc/trim.rst`). The crossings of the supply and
+temperature ranges were last run on the drawn core with the 2 um latch and the ground switches
+(`doc/crossings.rst`), not on the core with the transmission gate.
 
-The CI run of commit 0434a9e took 27.4 minutes of wall time on eight cores, in a clean clone with an empty HOME,
-and 186 CPU-minutes. The build (netlists, the co-simulation library, the layout and its merged extraction) and the
-tests take about a minute. The converter's rows took 21.7 minutes and its planted fault 5.3 minutes after them. Of
-the runs, the three agreement runs took 9.2 to 9.5 minutes each, the three model runs 5.6 to 7.6 minutes, the three
-adc_dc runs 6.1 to 6.5 minutes, the 60 comparator_offset runs 73 s each on average (58 to 90 s), the six
-sampler_stress runs 3.0 to 3.8 minutes, and every other bench under a minute a run. The fault reruns the model
-bench at the three corners, and the core's configuration (DRC, LVS, comparator_delay, core_idle and three faults)
-runs beside the converter's in about six minutes. On a two-core machine the same work would take about 95
-minutes. The margin is thin: the same benches before the converter's deck set xtrtol took 28.6 minutes and 195
-CPU-minutes in one run and 33.9 minutes and 231 CPU-minutes in another (commits 0f27e3c and 65014e7), and the
-offset bench's 73 s a sample is just over its budget of 72 s (`signoff/pending`).
+The CI run of commit cd1afe3 took 26.1 minutes of wall time on eight cores, in a clean clone with an empty HOME,
+and 170 CPU-minutes. The build (netlists, the co-simulation library, the layout and its merged extraction), the
+unit tests and the logic bench, with the logic's flow beside them (73 s of wall time, 1.5 CPU-minutes), took
+1.5 minutes before signoff started. The converter's rows took 19.6 minutes and its two planted faults 5.1 minutes
+after them. Of the runs, the three agreement runs took about 8.2 minutes each, the three model runs about
+6.2 minutes, the three adc_dc runs 5.4 to 5.6 minutes, the 60 comparator_offset runs 66 s each on average (54 to
+78 s), the six sampler_stress runs 2.8 to 3.0 minutes, and every other bench under a minute a run (the logic and
+flow benches a few seconds). The model fault reruns the model bench at the three corners and the logic fault the
+logic bench once, and the core's configuration (DRC, LVS, comparator_delay, core_idle and three faults) runs beside
+the converter's in about five minutes. On a two-core machine the same work would take about 90 minutes. Earlier
+runs of the same benches before the converter's deck set xtrtol took 28.6 and 33.9 minutes, so the wall-time
+margin is about four minutes.
 
 ## Sign-off
 
@@ -162,17 +181,19 @@ run ends SIGNOFF OPEN, and that list gives the reason for each.
 
 | command | what it does |
 | --- | --- |
-| `make` | netlists the xschem cells, builds the co-simulation library of the logic and the core's layout, and converts the eight dc inputs at tt |
+| `make` | netlists the xschem cells, builds the co-simulation library of the logic and the core's layout, routes the logic, and converts the eight dc inputs at tt |
+| `make flow` | the logic's VCD of conversion frames, its stock OpenROAD flow with the slow and fast Liberty, and its power at tt (`build/flow`) |
+| `make logic-bench` | a Verilator lint of the logic, its self-checking bench around the model and its reset test |
 | `make layout` | draws the core with Magic into `build/layout/core.gds` |
 | `make extracted` | extracts the core and writes the netlist with merged fingers that the converter's benches simulate |
-| `make test` | unit tests of the measurements, the RTL smoke test, the pending list, and `signoff run` on both configurations (what CI runs) |
+| `make test` | the flow beside the unit tests and the logic bench, the pending list, and `signoff run` on both configurations (what CI runs) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make linearity` | the model's DNL and INL by code density with the parameters of a model run at ss_cold, outside CI (`doc/model.rst`) |
 | `signoff sim signoff/lonca.toml BENCH --corner tt` | one bench at one corner |
 
 CI runs `.ci/run`, which installs pytest and calls `make test`. The tools it uses (ngspice 45, xschem, Verilator,
-Icarus Verilog, Magic, KLayout and signoff) and the IHP SG13G2 PDK under `$PDK_ROOT` come with the design
-machine.
+Icarus Verilog, Yosys, OpenROAD, OpenSTA, Magic, KLayout and signoff), the stock OpenROAD flow under
+`$FLOW_HOME` and the IHP SG13G2 PDK under `$PDK_ROOT` come with the design machine.
 
 ## Layout of the sources
 
@@ -183,12 +204,13 @@ machine.
 | `design/lonca_logic.spice` | the logic as seen from ngspice: d_cosim with bridges and kit buffers |
 | `design/comparator_loads.spice` | estimated wire loads of the comparator's port nets, for the schematic comparator in comparator_noise |
 | `layout/` | `core.tcl`, the Magic script that draws the core, and its make rules |
-| `rtl/` | `lonca_sar.sv`, the state machine, its co-simulation wrapper and build |
-| `benches/` | ngspice decks, the logic-driven offset bench, the half-step sign bench, the model's block runs, and the model and agreement benches |
+| `rtl/` | `lonca_sar.sv`, the state machine, its co-simulation wrapper and build, and the simulation model of the kit's clock gate |
+| `flow/` | the logic's flow settings, SDC, run script, VCD testbench and power step |
+| `benches/` | ngspice decks, the logic-driven offset bench, the half-step sign bench, the model's block runs, the model and agreement benches, the logic and flow benches, and the datasheet's decision sweep and power by block |
 | `model/` | the real-number model and its testbench |
 | `scripts/` | the straight-line fit used by adc_dc, the LU.b measurement, the trim's transfer, the finger merge, the model's runner, the SNDR scorer and the linearity |
-| `tests/` | unit tests and the project's test inputs (`tests/cases/`) |
-| `doc/` | design review, logic, layout, trim, model and crossings documents, failure log, and the layout picture with its script |
+| `tests/` | unit tests, the logic bench and reset test (`tests/rtl/`), the planted faults (`tests/faults/`) and the project's test inputs (`tests/cases/`) |
+| `doc/` | the datasheet, design review, logic, layout, trim, model and crossings documents, failure log, the layout picture with its script, and the datasheet's plots with theirs (`doc/plots/`) |
 | `design/gen/` | the script that writes the cdac schematic, a regular array; the schematic says so |
 | `crossings/` | the configuration of the crossings and its make rules |
 | `signoff/` | the configurations, the locked rows and the pending list |
