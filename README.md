@@ -212,5 +212,6 @@ Icarus Verilog, Yosys, OpenROAD, OpenSTA, Magic, KLayout and signoff), the stock
 | `tests/` | unit tests, the logic bench and reset test (`tests/rtl/`), the planted faults (`tests/faults/`) and the project's test inputs (`tests/cases/`) |
 | `doc/` | the datasheet, design review, logic, layout, trim, model and crossings documents, failure log, the layout picture with its script, and the datasheet's plots with theirs (`doc/plots/`) |
 | `design/gen/` | the script that writes the cdac schematic, a regular array; the schematic says so |
+| `benches/gen/` | the script that writes the decision sweep's deck, 18 cores that differ only in their input; the deck says so |
 | `crossings/` | the configuration of the crossings and its make rules |
 | `signoff/` | the configurations, the locked rows and the pending list |
