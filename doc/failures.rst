@@ -678,3 +678,9 @@ Logic power over its plan
    their buffers switch less. The logic then draws 0.208 mW and the macro 0.346 mW at tt (commit 8e6bf85). OpenSTA
    adds a flop's clock-pin entry without a ``when`` condition to its state-dependent entries, which about doubles
    a flop's figure (doc/logic.rst), and the figure is kept as OpenSTA gives it.
+
+Clock gate driving a renamed net
+   With the line gates' clock chosen by a wire inside the generate loop (``k > 3 ? upper_clk : lower_clk``),
+   synthesis named lower_gate's output net after that wire in the first line, lines[0].line_source, which the RTL's
+   VCD does not hold, and the power step stopped because a gate's output had no activity. Fix: each line gate is
+   instantiated in an if-generate branch on upper_clk or lower_clk directly, so the net keeps the RTL's name.
