@@ -165,9 +165,12 @@ after them. Of the runs, the three agreement runs took about 8.2 minutes each, t
 78 s), the six sampler_stress runs 2.8 to 3.0 minutes, and every other bench under a minute a run (the logic and
 flow benches a few seconds). The model fault reruns the model bench at the three corners and the logic fault the
 logic bench once, and the core's configuration (DRC, LVS, comparator_delay, core_idle and three faults) runs beside
-the converter's in about five minutes. On a two-core machine the same work would take about 90 minutes. Earlier
-runs of the same benches before the converter's deck set xtrtol took 28.6 and 33.9 minutes, so the wall-time
-margin is about four minutes.
+the converter's in about five minutes. On a two-core machine the same work would take about 90 minutes. A second
+clean-clone run, of commit 1c202fc (which changed only documents, two keys of the pending list and a comment of a
+deck that no row runs), gave the same values for every row and took 28.3 minutes and 185 CPU-minutes: the
+agreement runs took 9.1 to 9.3 minutes, the model runs 5.5 to 7.3 minutes, the adc_dc runs 6.0 to 6.4 minutes and
+the offset runs 71 s on average (59 to 90 s). The same benches vary by about 10% from run to run on this machine,
+so the margin to 30 minutes is thin.
 
 ## Sign-off
 
