@@ -169,7 +169,7 @@ the converter's in about five minutes. On a two-core machine the same work would
 clean-clone run, of commit 1c202fc (which changed only documents, two keys of the pending list and a comment of a
 deck that no row runs), gave the same values for every row and took 28.3 minutes and 185 CPU-minutes: the
 agreement runs took 9.1 to 9.3 minutes, the model runs 5.5 to 7.3 minutes, the adc_dc runs 6.0 to 6.4 minutes and
-the offset runs 71 s on average (59 to 90 s). The same benches vary by about 10% from run to run on this machine,
+the offset runs 71 s on average (59 to 90 s). The same benches vary by 10 to 20% from run to run on this machine,
 so the margin to 30 minutes is thin.
 
 ## Sign-off
