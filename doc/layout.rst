@@ -162,7 +162,7 @@ Magic writes no EXTBlock (111/0) for rppd, so the script gives the layer as a ma
 Building and checking
 ---------------------
 
-``make layout`` empties ``build/layout`` and runs Magic in batch mode (``-dnull -noconsole`` with the PDK's
+``make layout`` runs Magic in an empty folder of its own for each block in batch mode (``-dnull -noconsole`` with the PDK's
 magicrc). The folder is emptied because Magic would load a ``core.mag`` left there and draw over it.
 
 .. list-table::

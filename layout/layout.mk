@@ -1,16 +1,19 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := core
 
 .PHONY: layout extracted
 
-layout: build/layout/core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-# a core.mag left in the folder would be loaded and drawn over, so the folder starts empty
-build/layout/core.gds: layout/core.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
-	@grep -q "^core:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s $@ || { echo "no GDS written"; exit 1; }
+# a .mag left in Magic's folder would be loaded and drawn over, so each block starts in an empty folder of
+# its own; the script prints the cell's box on a line that starts with the cell's name
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$*.run
+	mkdir -p build/layout/$*.run
+	cd build/layout/$*.run && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
+	@grep -q "^$*:" build/layout/$*.run/magic.log || { tail -20 build/layout/$*.run/magic.log; exit 1; }
+	@test -s build/layout/$*.run/$*.gds || { echo "no GDS written for $*"; exit 1; }
+	cp build/layout/$*.run/$*.gds $@
 
 # the converter's benches simulate the core with the parallel transistor fingers as copies of one instance
 extracted: build/extracted/core_merged.spice
