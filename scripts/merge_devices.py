@@ -6,12 +6,13 @@ import sys
 from pathlib import Path
 
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)
+MIM_MODEL = re.compile(r"^cap_cmim$", re.I)
 AREAS = ("ad", "as", "pd", "ps")
 ELEMENT_LETTERS = set("cdlmqrvxie")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?$", re.I)
-MARK = "* parallel MOS fingers as copies of one instance (m), by scripts/merge_devices.py"
+MARK = "* parallel MOS fingers and MIM units as copies of one instance (m), by scripts/merge_devices.py"
 
 
 class MergeError(Exception):
@@ -77,7 +78,16 @@ class Device:
         return (self.model.lower(), length, width, gate, bulk, frozenset((drain, source)), fixed)
 
 
-def mos_device(body, where):
+class Capacitor(Device):
+    def key(self):
+        fixed = tuple(sorted((k, v.lower()) for k, v in self.parameters.items() if k not in ("w", "l", "m")))
+        width = round(self.number("w") * 1e12)
+        length = round(self.number("l") * 1e12)
+        # the top plate comes first, so the order of the nodes is kept
+        return (self.model.lower(), length, width, tuple(self.nodes), fixed)
+
+
+def device_of(body, where):
     tokens = body.split()
     positional = [token for token in tokens if "=" not in token]
     assignments = tokens[len(positional):]
@@ -86,17 +96,21 @@ def mos_device(body, where):
     if len(positional) < 2:
         raise MergeError("%s: no model name" % where)
     model = positional[-1]
-    if not MOS_MODEL.match(model):
+    if MOS_MODEL.match(model):
+        kind, nodes = Device, 4
+    elif MIM_MODEL.match(model):
+        kind, nodes = Capacitor, 2
+    else:
         return None
-    if len(positional) != 6:
-        raise MergeError("%s: %s has %d nodes, not 4" % (where, positional[0], len(positional) - 2))
+    if len(positional) != nodes + 2:
+        raise MergeError("%s: %s has %d nodes, not %d" % (where, positional[0], len(positional) - 2, nodes))
     parameters = {}
     for assignment in assignments:
         key, _, text = assignment.partition("=")
         if not key or not text:
             raise MergeError("%s: garbled parameter %r" % (where, assignment))
         parameters[key.lower()] = text
-    device = Device(positional[0], positional[1:5], model, parameters, where)
+    device = kind(positional[0], positional[1:-1], model, parameters, where)
     device.number("w")
     device.number("l")
     for key in AREAS:
@@ -120,7 +134,8 @@ def merged_line(group):
 
 
 def merge(text, source="netlist"):
-    """the netlist with the parallel fingers of each MOS device in one instance, and the counts before and after"""
+    """the netlist with the parallel fingers of each MOS device and the parallel units of each MIM group in one
+    instance, and the counts before and after"""
     output = []
     groups = {}
     devices = 0
@@ -138,7 +153,7 @@ def merge(text, source="netlist"):
             continue
         if body[0].lower() not in ELEMENT_LETTERS:
             raise MergeError("%s: unknown line %r" % (where, body[:40]))
-        device = mos_device(body, where) if body[0].lower() == "x" else None
+        device = device_of(body, where) if body[0].lower() == "x" else None
         if device is None:
             output.append(raw)
             continue
@@ -147,7 +162,7 @@ def merge(text, source="netlist"):
         key = (cell,) + device.key()
         # gate capacitors (drain on source) stay finger by finger, because the kit draws l and w once an
         # instance and a merged bank would carry one draw for all its fingers
-        if device.nodes[0] == device.nodes[2]:
+        if not isinstance(device, Capacitor) and device.nodes[0] == device.nodes[2]:
             key += (device.name,)
         if key not in groups:
             groups[key] = []
@@ -165,7 +180,7 @@ def merge(text, source="netlist"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="merge parallel MOS fingers of an extracted netlist")
+    parser = argparse.ArgumentParser(description="merge parallel MOS fingers and MIM units of an extracted netlist")
     parser.add_argument("netlist")
     parser.add_argument("-o", "--output", required=True)
     arguments = parser.parse_args(argv)
@@ -175,12 +190,12 @@ def main(argv=None):
             raise MergeError("no netlist %s" % path)
         text, before, after = merge(path.read_text(), str(path))
         if before == 0:
-            raise MergeError("%s holds no MOS device" % path)
+            raise MergeError("%s holds no MOS or MIM device" % path)
     except MergeError as error:
         print(error, file=sys.stderr)
         return 1
     Path(arguments.output).write_text(text)
-    print("%s: %d MOS instances merged into %d" % (arguments.output, before, after))
+    print("%s: %d MOS and MIM instances merged into %d" % (arguments.output, before, after))
     return 0
 
 

@@ -145,3 +145,38 @@ def test_command_writes_the_merged_netlist(tmp_path):
     output = tmp_path / "merged.spice"
     assert merge_devices.main([str(path), "-o", str(output)]) == 0
     assert len(devices(output.read_text())) == 1
+
+
+UNITS = """\
+* array, extracted by Magic
+.subckt array top a b vss
+X0 top a cap_cmim l=1.5u w=1.5u
+X1 top b cap_cmim l=1.5u w=1.5u
+X2 top a cap_cmim l=1.5u w=1.5u
+X3 vss vss cap_cmim l=1.5u w=1.5u
+X4 top a cap_cmim l=1.5u w=1.5u
+X5 vss vss cap_cmim l=1.5u w=1.5u
+.ends
+"""
+
+
+def test_parallel_mim_units_become_copies_of_each_group():
+    text, before, after = merge(UNITS)
+    assert (before, after) == (6, 3)
+    assert devices(text) == [
+        ["X0", "top", "a", "cap_cmim", "l=1.5u", "w=1.5u", "m=3"],
+        ["X1", "top", "b", "cap_cmim", "l=1.5u", "w=1.5u"],
+        ["X3", "vss", "vss", "cap_cmim", "l=1.5u", "w=1.5u", "m=2"],
+    ]
+
+
+def test_mim_units_with_plates_exchanged_or_another_size_stay_apart():
+    changed = UNITS.replace("X2 top a", "X2 a top").replace("X4 top a cap_cmim l=1.5u", "X4 top a cap_cmim l=2u")
+    text, before, after = merge(changed)
+    assert (before, after) == (6, 5)
+    assert parameters(devices(text)[0]).get("m") is None
+
+
+def test_mim_with_three_nodes_fails():
+    with pytest.raises(MergeError):
+        merge(UNITS.replace("X1 top b cap_cmim", "X1 top b vss cap_cmim"))
