@@ -412,35 +412,3 @@ C {sg13g2_pr/cap_cmim.sym} 2500 3200 0 0 {name=C18 model=cap_cmim w=1.5e-6 l=1.5
 C {lab_pin.sym} 2500 3170 0 0 {name=l243 lab=top}
 C {lab_pin.sym} 2500 3230 0 0 {name=l244 lab=vrefn}
 T {dummy unit, fixed on vrefn} 2540 3250 0 0 0.2 0.2 {}
-C {capa.sym} 0 3600 0 0 {name=Cw_top m=1 value=10f}
-C {lab_pin.sym} 0 3570 0 0 {name=l245 lab=top}
-C {lab_pin.sym} 0 3630 0 0 {name=l246 lab=vss}
-T {wire estimate} 40 3650 0 0 0.2 0.2 {}
-C {capa.sym} 500 3600 0 0 {name=Cw_plate_a8 m=1 value=3f}
-C {lab_pin.sym} 500 3570 0 0 {name=l247 lab=plate_a8}
-C {lab_pin.sym} 500 3630 0 0 {name=l248 lab=vss}
-T {wire estimate} 540 3650 0 0 0.2 0.2 {}
-C {capa.sym} 1000 3600 0 0 {name=Cw_plate_b8 m=1 value=3f}
-C {lab_pin.sym} 1000 3570 0 0 {name=l249 lab=plate_b8}
-C {lab_pin.sym} 1000 3630 0 0 {name=l250 lab=vss}
-T {wire estimate} 1040 3650 0 0 0.2 0.2 {}
-C {capa.sym} 1500 3600 0 0 {name=Cw_plate_a7 m=1 value=2f}
-C {lab_pin.sym} 1500 3570 0 0 {name=l251 lab=plate_a7}
-C {lab_pin.sym} 1500 3630 0 0 {name=l252 lab=vss}
-T {wire estimate} 1540 3650 0 0 0.2 0.2 {}
-C {capa.sym} 2000 3600 0 0 {name=Cw_plate_b7 m=1 value=2f}
-C {lab_pin.sym} 2000 3570 0 0 {name=l253 lab=plate_b7}
-C {lab_pin.sym} 2000 3630 0 0 {name=l254 lab=vss}
-T {wire estimate} 2040 3650 0 0 0.2 0.2 {}
-C {capa.sym} 2500 3600 0 0 {name=Cw_drive_b8 m=1 value=2f}
-C {lab_pin.sym} 2500 3570 0 0 {name=l255 lab=drive_b8}
-C {lab_pin.sym} 2500 3630 0 0 {name=l256 lab=vss}
-T {wire estimate} 2540 3650 0 0 0.2 0.2 {}
-C {capa.sym} 3000 3600 0 0 {name=Cw_hi8 m=1 value=4f}
-C {lab_pin.sym} 3000 3570 0 0 {name=l257 lab=hi8}
-C {lab_pin.sym} 3000 3630 0 0 {name=l258 lab=vss}
-T {wire estimate} 3040 3650 0 0 0.2 0.2 {}
-C {capa.sym} 3500 3600 0 0 {name=Cw_lo8 m=1 value=4f}
-C {lab_pin.sym} 3500 3570 0 0 {name=l259 lab=lo8}
-C {lab_pin.sym} 3500 3630 0 0 {name=l260 lab=vss}
-T {wire estimate} 3540 3650 0 0 0.2 0.2 {}

@@ -69,6 +69,5 @@ s.pmos(m(), pw, png, 'spare0', 'lo0', 'vrefp', 'vrefp', 'copy of the bit 0 drive
 s.cmim(c(), 1, 'top', 'vrefn', 'dummy unit, fixed on vrefn')
 s.newrow()
 
-for net, value in [('top', '10f'), ('plate_a8', '3f'), ('plate_b8', '3f'), ('plate_a7', '2f'), ('plate_b7', '2f'), ('drive_b8', '2f'), ('hi8', '4f'), ('lo8', '4f')]:
-    s.wire(net, value)
+# the wire loads come from the drawn array's extraction (layout/cdac.tcl), so the schematic holds devices only
 s.write(Path(__file__).resolve().parent.parent / 'cdac.sch')
