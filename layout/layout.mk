@@ -1,5 +1,5 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := core
+DRAWN := core cdac
 
 .PHONY: layout extracted
 
