@@ -1,4 +1,4 @@
-cdac pair: bit 8 steps after a zero sample
+cdac pair: bit 8 steps after a zero sample, the arrays alone
 
 .csparam ref={vref}
 
@@ -9,15 +9,14 @@ rrefp refp_source vrefp 10
 vrefn_source refn_source 0 0
 rrefn refn_source vrefn 10
 
-vinp_source inp_source 0 {vcm}
-rinp inp_source vinp 50
-vinn_source inn_source 0 {vcm}
-rinn inn_source vinn 50
-
-* hold 10 ns to charge the bootstrap, track 30 ns, then hi8 and lo8 each rise once
-vsample sample_source 0 pulse(0 {vdd} 10n 100p 100p 30n 200n)
-rsample sample_source sample_in 50
-xbuffer_sample sample sample_in vdd vss sg13g2_buf_2
+* the arrays alone: both top plates are sampled at vcm by ideal switches that open at the same instant
+* (40 ns), then hi8 and lo8 each rise once
+vcm_source cm_source 0 {vcm}
+rcm cm_source cm 50
+vsample sample 0 pulse(0 1 10n 100p 100p 30n 200n)
+ssample_p topp cm sample 0 sampling_switch
+ssample_n topn cm sample 0 sampling_switch
+.model sampling_switch sw(vt=0.5 vh=0 ron=50 roff=1e15)
 vhi8 hi8_source 0 pulse(0 {vdd} 45n 100p 100p 15n 200n)
 rhi8 hi8_source hi8_in 50
 xbuffer_hi8 hi8 hi8_in vdd vss sg13g2_buf_2
@@ -27,7 +26,6 @@ xbuffer_lo8 lo8 lo8_in vdd vss sg13g2_buf_2
 
 * lines at rest
 vlow low 0 0
-xbuffer_cal cal low vdd vss sg13g2_buf_2
 xbuffer_hi7 hi7 low vdd vss sg13g2_buf_2
 xbuffer_hi6 hi6 low vdd vss sg13g2_buf_2
 xbuffer_hi5 hi5 low vdd vss sg13g2_buf_2
@@ -45,14 +43,15 @@ xbuffer_lo2 lo2 low vdd vss sg13g2_buf_2
 xbuffer_lo1 lo1 low vdd vss sg13g2_buf_2
 xbuffer_lo0 lo0 low vdd vss sg13g2_buf_2
 
-xsampler vinp vinn topp topn sample cal vdd vss sampler
 xcdacp topp hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 vrefp vrefn vdd vss cdac
 xcdacn topn lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 vrefp vrefn vdd vss cdac
 
-* comparator input gates, an estimate of 10 fF a side until the core is attached
+* the top-plate loads that the arrays do not hold, fixed: the sampler's budget of 2% of Cdac (1.85 pF),
+* the comparator's input gates (10 fF) and the top-plate route to the comparator (12 fF)
+csampler_p topp vss 37f
+csampler_n topn vss 37f
 cgate_p topp vss 10f
 cgate_n topn vss 10f
-* top-plate routing to the comparator, wire estimate as in the assembled block
 cw_topp topp vss 12f
 cw_topn topn vss 12f
 

@@ -391,7 +391,11 @@ for {set c 0} {$c < $cols} {incr c} {
         set by [dict get $bus_y $net]
         set ys [lmap r $rs { expr {$r * $P} }]
         rect m4 [expr {$x - 0.1}] [expr {min($by, [tcl::mathfunc::min {*}$ys]) - 0.15}] [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
-        foreach uy $ys { via via4 $x $uy }
+        # each unit's plate carries its group's name, which scripts/centroid.py reads from the GDS
+        foreach uy $ys {
+            via via4 $x $uy
+            mark $net m5 $x [expr {$uy + 0.1}]
+        }
         via via3 $x $by h v
         dict lappend bus_x $net $x
     }

@@ -1,0 +1,158 @@
+"""Centroids of the capacitor array's groups, read from its GDS.
+
+Each unit is a MIM plate (layer MIM, 36/0) anywhere in the hierarchy. Its group is the text of the label that the
+layout script writes on the unit's bottom plate (Metal5 text, 67/25) in the top cell; units without such a label
+(the dummy ring) are left out. The array's centre is the centre of the labelled units' bounding box and the pitch
+is the smallest step between labelled units in a row.
+
+For each group of two or more units it prints the centroid's offset from the centre in unit pitches and the weight
+error that a linear gradient of capacitance density leaves in the worst direction, the direction of the offset:
+gradient x offset, in percent of the group's weight, and the same in LSB, where an LSB is one unit's weight. The
+gradient is given in percent per um (default 0.01, that is 1% over 100 um). Every line is "name = number".
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+MIM = (36, 0)
+LABELS = [(67, 25), (67, 0)]
+
+
+class CheckError(Exception):
+    pass
+
+
+def read_layout(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path} is not a readable layout ({error})") from None
+    if not layout.top_cells():
+        raise CheckError(f"{path} holds no cell")
+    return layout
+
+
+def units_of(layout, top):
+    index = layout.find_layer(*MIM)
+    if index is None:
+        raise CheckError("the layout has no MIM layer")
+    centres = []
+    shapes = top.begin_shapes_rec(index)
+    while not shapes.at_end():
+        box = shapes.shape().dbbox().transformed(shapes.dtrans())
+        centres.append((box.center().x, box.center().y))
+        shapes.next()
+    return centres
+
+
+def labels_of(layout, top):
+    found = []
+    for layer in LABELS:
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            point = shape.dtext.trans.disp
+            found.append((shape.text_string, point.x, point.y))
+    return found
+
+
+def measure(path, gradient_pct_per_um=0.01):
+    layout = read_layout(path)
+    tops = layout.top_cells()
+    top = max(tops, key=lambda cell: cell.dbbox().area())
+    centres = units_of(layout, top)
+    if not centres:
+        raise CheckError("no MIM unit in the layout")
+    # the labelled unit is the nearest MIM within half the smallest spacing between units
+    groups = {}
+    taken = {}
+    for text, x, y in labels_of(layout, top):
+        nearest = min(centres, key=lambda c: (c[0] - x) ** 2 + (c[1] - y) ** 2)
+        if math.hypot(nearest[0] - x, nearest[1] - y) > 1.5:
+            continue
+        if nearest in taken and taken[nearest] != text:
+            raise CheckError(f"the unit at {nearest} carries two groups, {taken[nearest]} and {text}")
+        if nearest in taken:
+            continue
+        taken[nearest] = text
+        groups.setdefault(text, []).append(nearest)
+    if not taken:
+        raise CheckError("no unit carries a group label")
+    xs = [c[0] for c in taken]
+    ys = [c[1] for c in taken]
+    centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+    steps = []
+    rows = {}
+    for x, y in taken:
+        rows.setdefault(round(y, 3), []).append(x)
+    for row in rows.values():
+        row.sort()
+        steps += [b - a for a, b in zip(row, row[1:]) if b - a > 1e-3]
+    columns = {}
+    for x, y in taken:
+        columns.setdefault(round(x, 3), []).append(y)
+    for column in columns.values():
+        column.sort()
+        steps += [b - a for a, b in zip(column, column[1:]) if b - a > 1e-3]
+    if not steps:
+        raise CheckError("fewer than two labelled units, so no pitch")
+    pitch = min(steps)
+    result = {"units": len(taken), "groups": len(groups), "pitch_um": pitch, "per_group": {}}
+    worst_offset = 0.0
+    worst_pct = 0.0
+    worst_lsb = 0.0
+    for name, members in sorted(groups.items()):
+        if len(members) < 2:
+            continue
+        mx = sum(m[0] for m in members) / len(members)
+        my = sum(m[1] for m in members) / len(members)
+        offset_um = math.hypot(mx - centre[0], my - centre[1])
+        pct = gradient_pct_per_um * offset_um
+        lsb = len(members) * pct / 100
+        result["per_group"][name] = (len(members), offset_um / pitch, pct, lsb)
+        worst_offset = max(worst_offset, offset_um / pitch)
+        worst_pct = max(worst_pct, pct)
+        worst_lsb = max(worst_lsb, lsb)
+    if not result["per_group"]:
+        raise CheckError("no group has two or more units")
+    result["max_offset_pitch"] = worst_offset
+    result["max_gradient_error_pct"] = worst_pct
+    result["max_gradient_error_lsb"] = worst_lsb
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("gds")
+    parser.add_argument("--gradient", type=float, default=0.01, help="density gradient in percent per um")
+    args = parser.parse_args(argv)
+    try:
+        result = measure(args.gds, args.gradient)
+    except CheckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"units = {result['units']}")
+    print(f"groups = {result['groups']}")
+    print(f"pitch_um = {result['pitch_um']:.4f}")
+    print(f"gradient_pct_per_um = {args.gradient:g}")
+    for name, (count, offset, pct, lsb) in result["per_group"].items():
+        print(f"offset_{name}_pitch = {offset:.4f}")
+        print(f"error_{name}_pct = {pct:.5f}")
+        print(f"error_{name}_lsb = {lsb:.5f}")
+    print(f"max_offset_pitch = {result['max_offset_pitch']:.4f}")
+    print(f"max_gradient_error_pct = {result['max_gradient_error_pct']:.5f}")
+    print(f"max_gradient_error_lsb = {result['max_gradient_error_lsb']:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
