@@ -1,8 +1,10 @@
 """Top-plate capacitance of the extracted array to anything but the active units' bottom plates, in percent of Cdac.
 
 Reads the subcircuit cdac in an extracted netlist (the signoff bench passes $SIGNOFF_NETLIST). Cdac is the sum of the
-cap_cmim units whose first terminal is the top plate, at the kit's typical density (1.5 fF/um2 and 0.04 fF/um of
-edge, as capacitors_mod.lib and cornerCAP.lib give it). The active units' bottom plates are the nets on those
+cap_cmim units whose first terminal is the top plate, at the corner's area density (cap_carea of the cornerCAP.lib
+section that the corner's header, $SIGNOFF_HEADER, names; 1.5 fF/um2 typical, 0.9 and 1.1 times that at the best
+and worst case) and 0.04 fF/um of edge (capacitors_mod.lib). The extracted wiring capacitances are the same at
+every corner, so the figure is highest where the MIM density is lowest. The active units' bottom plates are the nets on those
 units' second terminals; every parasitic capacitor between the top plate and any other net counts, so the sheet's
 coupling to the dummy ring, the substrate, the rails and the drivers' lines is in the figure.
 """
@@ -26,6 +28,29 @@ def number(text):
     if not match:
         raise NetlistError(f"not a number: {text}")
     return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def carea_of(header):
+    """cap_carea in F/um2 from the cornerCAP.lib section that a signoff header names; typical without one."""
+    if header is None:
+        return AREA_F_PER_UM2
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[1].endswith("cornerCAP.lib"):
+            inside = False
+            for entry in Path(words[1]).read_text().splitlines():
+                parts = entry.split()
+                if len(parts) >= 2 and parts[0].upper() == ".LIB":
+                    inside = parts[1] == words[2]
+                elif inside and entry.replace(" ", "").startswith(".paramcap_carea="):
+                    expression = entry.split("=", 1)[1].strip()
+                    # the model takes w and l in um (l/sf), so cap_carea is in F/um2; it is a plain product
+                    value = 1.0
+                    for factor in expression.split("*"):
+                        value *= number(factor.strip())
+                    return value
+            raise NetlistError(f"no cap_carea in section {words[2]} of {words[1]}")
+    raise NetlistError(f"{header} names no cornerCAP.lib section")
 
 
 def lines_of(path, cell):
@@ -55,7 +80,7 @@ def lines_of(path, cell):
         raise NetlistError(f"no subcircuit {cell} in {path}")
 
 
-def measure(path, top="top", cell="cdac"):
+def measure(path, top="top", cell="cdac", carea=AREA_F_PER_UM2):
     units = []
     capacitors = []
     lines = lines_of(path, cell)
@@ -69,7 +94,7 @@ def measure(path, top="top", cell="cdac"):
             w = number(params["w"]) * 1e6
             l = number(params["l"]) * 1e6
             m = number(params.get("m", "1"))
-            units.append((nodes[0], nodes[1], m * (AREA_F_PER_UM2 * w * l + EDGE_F_PER_UM * 2 * (w + l))))
+            units.append((nodes[0], nodes[1], m * (carea * w * l + EDGE_F_PER_UM * 2 * (w + l))))
         elif name.startswith("c") and len(words) >= 4:
             capacitors.append((words[1], words[2], number(words[3])))
     active = [unit for unit in units if unit[0] == top]
@@ -99,14 +124,17 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--cell", default="cdac")
     parser.add_argument("--top", default="top")
+    parser.add_argument("--header", help="the corner's header ($SIGNOFF_HEADER), for the MIM density")
     args = parser.parse_args(argv)
     try:
-        result = measure(args.netlist, args.top, args.cell)
+        carea = carea_of(args.header)
+        result = measure(args.netlist, args.top, args.cell, carea)
     except (OSError, NetlistError, KeyError, StopIteration) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for net, value in sorted(result["outside"].items(), key=lambda item: -item[1]):
         print(f"* top to {net}: {value * 1e15:.3f} fF")
+    print(f"cap_carea_ff_per_um2 = {carea * 1e15:.4g}")
     for key in ("units", "cdac_pf", "top_parasitic_ff", "top_parasitic_pct", "top_to_plates_ff"):
         print(f"{key} = {result[key]:.6g}")
     return 0
