@@ -9,10 +9,15 @@ For each group of two or more units it prints the centroid's offset from the cen
 error that a linear gradient of capacitance density leaves in the worst direction, the direction of the offset:
 gradient x offset, in percent of the group's weight, and the same in LSB, where an LSB is one unit's weight. The
 gradient is given in percent per um (default 0.01, that is 1% over 100 um). Every line is "name = number".
+
+With --netlist (the extracted netlist, as signoff passes it), each group's count of labelled units is compared with
+the count of cap_cmim units on that bottom-plate net in the netlist, and label_mismatches counts the groups that
+differ, so a label that does not sit on its unit's net is found.
 """
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -106,7 +111,8 @@ def measure(path, gradient_pct_per_um=0.01):
     if not steps:
         raise CheckError("fewer than two labelled units, so no pitch")
     pitch = min(steps)
-    result = {"units": len(taken), "groups": len(groups), "pitch_um": pitch, "per_group": {}}
+    result = {"units": len(taken), "groups": len(groups), "pitch_um": pitch, "per_group": {},
+              "labels": {name: len(members) for name, members in groups.items()}}
     worst_offset = 0.0
     worst_pct = 0.0
     worst_lsb = 0.0
@@ -130,13 +136,35 @@ def measure(path, gradient_pct_per_um=0.01):
     return result
 
 
+def netlist_counts(path, top="top"):
+    """Units on each bottom-plate net among the cap_cmim instances whose first terminal is the top plate."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    counts = {}
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "xX" and words[3] == "cap_cmim" and words[1] == top:
+            m = 1
+            for word in words[4:]:
+                if word.lower().startswith("m="):
+                    m = int(float(word[2:]))
+            counts[words[2]] = counts.get(words[2], 0) + m
+    if not counts:
+        raise CheckError(f"{path} holds no cap_cmim unit on {top}")
+    return counts
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("gds")
     parser.add_argument("--gradient", type=float, default=0.01, help="density gradient in percent per um")
+    parser.add_argument("--netlist", help="extracted netlist whose units the labels must agree with")
     args = parser.parse_args(argv)
     try:
         result = measure(args.gds, args.gradient)
+        counts = netlist_counts(args.netlist) if args.netlist else None
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -151,6 +179,12 @@ def main(argv=None):
     print(f"max_offset_pitch = {result['max_offset_pitch']:.4f}")
     print(f"max_gradient_error_pct = {result['max_gradient_error_pct']:.5f}")
     print(f"max_gradient_error_lsb = {result['max_gradient_error_lsb']:.5f}")
+    if counts is not None:
+        labelled = {name: count for name, count in result["labels"].items()}
+        differ = sorted(name for name in set(labelled) | set(counts) if labelled.get(name, 0) != counts.get(name, 0))
+        for name in differ:
+            print(f"* {name}: {labelled.get(name, 0)} labelled units, {counts.get(name, 0)} in the netlist", file=sys.stderr)
+        print(f"label_mismatches = {len(differ)}")
     return 0
 
 

@@ -105,3 +105,19 @@ def test_gds_without_labels_fails(tmp_path):
     done = run(write(tmp_path, ["- - -", "- - -"]))
     assert done.returncode != 0
     assert "label" in done.stderr
+
+
+def test_labels_are_checked_against_the_netlist(tmp_path):
+    gds = write(tmp_path, ["b b b b", "a a a a"])
+    netlist = tmp_path / "cdac.spice"
+    units = ["X%d top %s cap_cmim l=1.5u w=1.5u" % (i, net) for i, net in enumerate("aaaabbbb")]
+    netlist.write_text(".subckt cdac top a b vss\n" + "\n".join(units) + "\n.ends\n")
+    done = subprocess.run([sys.executable, str(SCRIPTS / "centroid.py"), str(gds), "--netlist", str(netlist)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "label_mismatches = 0" in done.stdout
+    netlist.write_text(".subckt cdac top a b vss\n" + "\n".join(units[:3] + ["X9 top b cap_cmim l=1.5u w=1.5u"] + units[4:]) + "\n.ends\n")
+    done = subprocess.run([sys.executable, str(SCRIPTS / "centroid.py"), str(gds), "--netlist", str(netlist)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "label_mismatches = 2" in done.stdout
