@@ -684,3 +684,40 @@ Clock gate driving a renamed net
    synthesis named lower_gate's output net after that wire in the first line, lines[0].line_source, which the RTL's
    VCD does not hold, and the power step stopped because a gate's output had no activity. Fix: each line gate is
    instantiated in an if-generate branch on upper_clk or lower_clk directly, so the net keeps the RTL's name.
+
+Capacitor array layout
+----------------------
+
+Unit without a top-plate contact
+   The kit's cap_cmim generator at 1.5 um x 1.5 um drew the MIM, its TopMetal1 and Metal5 but no Vmim: it keeps
+   the contact area 0.2 um inside the MIM (cap_surround), which leaves 1.1 um, and Magic's GDS output places
+   0.42 um cuts 0.36 um inside that area, which leaves room for none. The kit's deck found 610 units under MIM.h
+   and every top plate was open. Fix: ``cap_surround 0.0`` in the generator's parameters, so the contact area is
+   the MIM itself and holds one cut 0.36 um inside it (MIM.d).
+
+Two device sizes in one cell
+   The first drawn driver row failed Act.b, Act.c, Act.e, Gat.f and Cnt.b to Cnt.f on ten PMOS devices: the
+   cell made for w 1.0 nf 1 (the bit 0 to 3 drivers) came out 3.5 um wide with a gate contact inside its active
+   area, and it bore the name that the bit 7 driver's cell (w 2.0 nf 5) had been given before. Fix: the finger
+   width is written with ``format %g`` before the generator is called, and the script stops if two sizes are
+   given one cell name; no such pair has come up since.
+
+Driver wiring against the metal rules
+   The drain and source strips were drawn 0.2 um into the generator's contact strips, which on a 0.3 um finger
+   reached past the strip's top to 0.15 um from the gate's Metal1 (M1.b); they now overlap by 0.1 um at most. Via
+   pads alone on Metal2 or Metal3 (0.06 um2) and short drain straps missed the 0.144 um2 minimum area (M2.d,
+   M3.d); the stacks now have 0.4 um square pads and the straps run 0.3 um past their last strip.
+
+Commands that read no corner or no netlist
+   signoff refused the top-plate row while its command read only the netlist: a figure that is the same at every
+   corner needs no_corners. The row is kept at every corner and the script reads the corner's MIM density from
+   the cornerCAP.lib section that the header names, so Cdac is 0.9 and 1.1 times the typical at ff_hot and
+   ss_cold. The centroid's command must name the cell it measures and then read its netlist: it now checks that
+   every group's labelled units in the GDS agree with its units on that net in the extracted netlist (the row
+   cdac_centroid_labels).
+
+Not done
+   The 4 x 4 corner was not drawn apart before the whole array, since DRC of the whole array takes 10 s and its
+   extraction and LVS a few seconds. The sheet's edge couples less to the outer columns' plates than the middle
+   (about 0.27 fF against up to 0.46 fF a unit), which leaves bit 8 about 0.3 LSB light; no row holds the groups'
+   extracted weights yet.

@@ -1,7 +1,8 @@
 Comparator core layout
 ======================
 
-The core (comparator, trim and phase generator) is the one drawn block of Lonca. It is drawn by
+The core (comparator, trim and phase generator) is one of Lonca's two drawn blocks; the other, one side of the
+capacitor array, is described at the end of this page (`Capacitor array layout`_). The core is drawn by
 ``layout/core.tcl``, a Magic Tcl script that places the PDK's own device generators (``sg13g2::*_draw``
 through ``magic::gencell``) and draws every wire as a rectangle or via at a coordinate that the script computes.
 It writes ``build/layout/core.mag`` and ``build/layout/core.gds``.
@@ -280,3 +281,160 @@ buffer's capacitors left out, or with the clock high at time zero, converged at 
 both configurations converge.
 
 .. image:: core_layout.png
+
+
+Capacitor array layout
+======================
+
+One side of the capacitor array with its 17 drivers is the cell ``cdac``, drawn by ``layout/cdac.tcl`` (Magic
+Tcl, ``make layout`` writes ``build/layout/cdac.gds``). The n side is the same cell, placed mirrored at the level
+above. It matches ``design/cdac.sch``, which ``design/gen/cdac.py`` writes with the devices only: the estimated
+wire loads (``Cw_*``) are gone, because LVS refuses ideal capacitors and the extraction now gives the wiring.
+LVS drops the ring's shorted dummy units, so the schematic does not hold them.
+
+.. image:: cdac_layout.png
+
+The picture is drawn by ``$PYTHON_EXE doc/core_layout.py build/layout/cdac.gds doc/cdac_layout.png 800``.
+
+Placement
+---------
+
+The 512 active units (cap_cmim, 1.5 um x 1.5 um, every one the same cell from ``sg13g2::cap_cmim`` with
+``cap_surround 0``) stand in 32 columns and 16 rows on a pitch of 2.94 um in both directions: each unit's Metal5
+plate is 2.7 um square (MIM.c, 0.6 um around the MIM), and plates 0.24 um apart keep M5.b and M5.e. Columns c and
+31 - c hold the same group, and rows r and 15 - r across them, so every group of two or more units is
+point-symmetric about the array's centre:
+
+- columns 0 to 13 (and their mirrors 31 to 18), from the edge inward: a8, b8, a7, b7, a8, b8, a6, b6, a8, b8,
+  a7, b7, a8, b8, where a8 is half a of bit 8 (plate_a8) and so on; bit 8's halves take four column pairs each,
+  bit 7's two and bit 6's one;
+- column 14 (and 17, turned): a5 eight times, a4 four times, a3 twice, a2 and b2 once, interleaved;
+- column 15 (and 16, turned): b5, b4 and b3 in the same way, around the centre;
+- the central 2 x 2: plate_a1 (column 15, row 7), plate_b1 (16, 8), plate0 (15, 8) and the unit fixed on vrefn
+  (16, 7).
+
+No column holds more than five nets. Each unit carries a label with its group's name on its bottom plate (Metal5),
+which ``scripts/centroid.py`` reads from the GDS.
+
+A ring of 98 dummy units (the same cell) stands 0.36 um farther out than the pitch, so that its TopMetal1 keeps
+1.64 um (TM1.b) from the top-plate sheet. Its plates are joined by a Metal5 band under them and a TopMetal1 band
+over them, both on vss; the two bands meet through two TopVia1 outside the west ring, and the Metal5 band reaches
+the vss ties of the driver row by a Metal4 stub. The east ring leaves out rows 7 and 8, where the top plate leaves
+the array.
+
+Top plate
+---------
+
+Every active unit's TopVia1 (the MIM's contact) is covered by one TopMetal1 sheet that reaches 0.82 um past the
+outer units' centres, so the sheet keeps the 2.94 um pitch. A TopMetal1 tab 1.64 um wide leaves the sheet through
+the ring's gap on the **east edge**, at the height of the array's centre; ``top`` is labelled on it at the cell's
+east edge, which faces the comparator core. The sheet lies over the active units' bottom plates only, so its
+coupling to the plates adds to the groups' weights. Its coupling to anything else (the dummy ring, the substrate,
+the drivers' lines) is the row cdac_top_parasitic.
+
+Bottom-plate lanes and buses
+----------------------------
+
+Each unit's Metal5 plate drops through a Via4 onto a Metal4 lane beneath its column, one lane for each net in the
+column, at -0.88, -0.44, 0, 0.44 and 0.88 um from the column's centre. The lanes of a net end on a Metal3 bus of
+its own under the lowest four rows (18 buses on a 0.6 um pitch: the 16 halves, plate0 and vrefn for the fixed
+unit). Each bus is fed by a Metal4 stub that rises from its driver between two columns, where no lane runs. So the
+bottom-plate wiring lies under the plates, loads the drivers and sees the top plate only through the 0.24 um gaps
+between plates.
+
+Drivers
+-------
+
+The 52 MOS devices of ``design/cdac.sch`` stand in four bands along the south edge, under the array, with the
+kit's generators (``sg13g2::sg13_lv_nmos`` and ``sg13_lv_pmos``, fingers as in the schematic):
+
+1. the reference PMOS of every half, in one n-well on vrefp (their bulk), with the vrefp rail as the well tie;
+2. the reference NMOS, sources on a vrefn rail, with a vss substrate tie below it;
+3. the pre-drivers' PMOS of the b halves, in an n-well on vdd (their bulk), with the vdd rail as the tie;
+4. the pre-drivers' NMOS, sources on the vss tie.
+
+A bit's a half and b half each take one column gap: the PMOS and NMOS of a half are centred on the gap where
+their output's stub rises, the drains are joined on a Metal2 strap below each device and the sources drop on
+Metal1 to their rail. The gate lines (hi, lo and drive_b) run on Metal3 down the band to the cell's south edge,
+where hi8..hi0 and lo8..lo0 are labelled; drive_b joins the pre-driver's drains to the gates of the b half.
+vrefp, vrefn, vdd and vss are labelled on their Metal1 rails, and every inner net (plate_a8 ... plate_b1,
+plate0, drive_b8 ... drive_b1, spare0) is labelled on its strap or stub, so benches can probe
+``v(xcdacp.plate_a8)``.
+
+Figures
+-------
+
+From ``signoff run signoff/cdac.toml`` on commit 5081336 (SIGNOFF PASS; the kit's DRC deck finds nothing, LVS
+matches; 1 min 32 s wall time and 477 s of CPU time on 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cdac_step_hi (V), vdd 1.08 and 1.32
+     - -0.4 to -0.368
+     - -0.3827
+     - -0.3840
+     - -0.3811
+   * - cdac_step_lo (V)
+     - 0.368 to 0.4
+     - 0.3827
+     - 0.3840
+     - 0.3811
+   * - cdac_cm_hi (mV)
+     - -1 to 1
+     - 0.203
+     - 0.187
+     - 0.221
+   * - cdac_cm_lo (mV)
+     - -1 to 1
+     - 0.203
+     - 0.187
+     - 0.221
+   * - cdac_settling (ns), vdd 1.08 / 1.32
+     - at most 2.0
+     - 0.84 / 0.815
+     - 1.305 / 1.27
+     - 0.70 / 0.60
+   * - cdac_top_parasitic (% of Cdac)
+     - at most 4
+     - 1.55
+     - 1.42
+     - 1.71
+   * - cdac_centroid (pitch)
+     - at most 0.5
+     - 0
+     -
+     -
+   * - cdac_centroid_labels (groups)
+     - 0
+     - 0
+     -
+     -
+   * - cdac_area (um2)
+     - at most 8000
+     - 7329.5
+     -
+     -
+
+The planted fault (``tests/faults/cdac_lvs_unit_swapped.patch``, the corner unit of half a of bit 8 wired to half
+b) fails LVS. The steps put alpha at 0.953 to 0.960: the top plate carries the 512 units, 2% of Cdac for the
+sampler, 10 fF of comparator gates and 12 fF of route (fixed capacitors in ``benches/cdac_pair.sp``, which holds
+the two arrays alone with ideal switches sampling both top plates at vcm), and the array's own top-plate wiring.
+
+From Magic's extraction (``build/signoff/cdac/netlists/cdac.spice``, the same as ``signoff extract
+signoff/cdac.toml cdac`` writes to ``build/extracted/cdac.spice``): Cdac is 1.851 pF at tt; the top plate has
+28.76 fF to vss (the ring and the substrate) and under 0.01 fF to the lines, and 143 fF to the active groups'
+bottom plates, mostly the sheet over the 0.6 um plate margins. That coupling is about 0.27 fF a unit in the outer
+columns and up to 0.39 to 0.46 fF on the four central single units, where five lanes run under each column and
+the sheet has no edge, so bit 8's halves are about 0.2% light against the array's mean (about 0.3 LSB on the
+MSB) and the single units about 5% heavy (0.05 LSB). No row holds that yet.
+
+``scripts/centroid.py`` prints each group's centroid offset in unit pitches and the weight error that a linear
+gradient of capacitance density leaves in the direction of the offset, in percent of the group's weight and in
+LSB (one unit), at 0.01% per um by default (``--gradient``). The point-symmetric placement reads zero for every
+group.
