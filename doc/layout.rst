@@ -364,8 +364,8 @@ plate0, drive_b8 ... drive_b1, spare0) is labelled on its strap or stub, so benc
 Figures
 -------
 
-From ``signoff run signoff/cdac.toml`` on commit 5081336 (SIGNOFF PASS; the kit's DRC deck finds nothing, LVS
-matches; 1 min 32 s wall time and 477 s of CPU time on 8 cores):
+From ``signoff run signoff/cdac.toml`` on commit 78952a4 (SIGNOFF PASS; the kit's DRC deck finds nothing, LVS
+matches; 1 min 29 s wall time and 448 s of CPU time on 8 cores):
 
 .. list-table::
    :header-rows: 1
