@@ -9,14 +9,8 @@ rrefp refp_source vrefp 10
 vrefn_source refn_source 0 0
 rrefn refn_source vrefn 10
 
-* the arrays alone: both top plates are sampled at vcm by ideal switches that open at the same instant
-* (40 ns), then hi8 and lo8 each rise once
-vcm_source cm_source 0 {vcm}
-rcm cm_source cm 50
-vsample sample 0 pulse(0 1 10n 100p 100p 30n 200n)
-ssample_p topp cm sample 0 sampling_switch
-ssample_n topn cm sample 0 sampling_switch
-.model sampling_switch sw(vt=0.5 vh=0 ron=50 roff=1e15)
+* the top plates start at vcm with no difference, as the samplers leave them, and float from there, so no
+* ideal switch stands in for the sampler; hi8 and lo8 then each rise once
 vhi8 hi8_source 0 pulse(0 {vdd} 45n 100p 100p 15n 200n)
 rhi8 hi8_source hi8_in 50
 xbuffer_hi8 hi8 hi8_in vdd vss sg13g2_buf_2
@@ -56,8 +50,8 @@ cw_topp topp vss 12f
 cw_topn topn vss 12f
 
 .option method=gear reltol=1e-4 gmin=1e-15
-* the plates float until the samplers close, and at tt the operating point fails without a start value
-.ic v(topp)=0.4 v(topn)=0.4
+* the plates float, so the operating point takes their start value
+.ic v(topp)={vcm} v(topn)={vcm}
 .save v(topp) v(topn) v(xcdacp.plate_a8) v(xcdacp.plate_b8)
 
 .control

@@ -424,7 +424,7 @@ matches; 1 min 29 s wall time and 448 s of CPU time on 8 cores):
 The planted fault (``tests/faults/cdac_lvs_unit_swapped.patch``, the corner unit of half a of bit 8 wired to half
 b) fails LVS. The steps put alpha at 0.953 to 0.960: the top plate carries the 512 units, 2% of Cdac for the
 sampler, 10 fF of comparator gates and 12 fF of route (fixed capacitors in ``benches/cdac_pair.sp``, which holds
-the two arrays alone with ideal switches sampling both top plates at vcm), and the array's own top-plate wiring.
+the two arrays alone, their top plates starting at vcm as sampled), and the array's own top-plate wiring.
 
 From Magic's extraction (``build/signoff/cdac/netlists/cdac.spice``, the same as ``signoff extract
 signoff/cdac.toml cdac`` writes to ``build/extracted/cdac.spice``): Cdac is 1.851 pF at tt; the top plate has

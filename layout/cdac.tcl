@@ -1,10 +1,4 @@
-# One side of the capacitor array with its 17 drivers, as the cell cdac. Run it in an empty folder (make layout).
-#
-# 512 active cap_cmim units of 1.5 um x 1.5 um on a 2.94 um pitch, 32 columns by 16 rows, inside a ring of
-# dummy units with both plates on vss. Every unit is the same cell. The top plates are joined by one TopMetal1
-# sheet over the active units, which leaves the array on its east edge (port top). Each bottom plate drops through
-# a Via4 onto a Metal4 lane beneath its column, the lanes of a net meet on a Metal3 bus under the lowest rows,
-# and each bus is fed by a Metal4 stub from the driver row below the array, between two columns.
+# Magic would load a cdac.mag left in the working folder and draw over it, so run this in an empty one (make layout)
 
 set P 2.94
 set cols 32
@@ -57,7 +51,7 @@ proc mark {net layer x y} {
 
 set bbox_of [dict create]
 
-# ---------------------------------------------------------------- placement of the groups
+# placement of the groups
 # columns c and 31 - c carry the same group, and so do rows r and 15 - r across them, so every group of two or
 # more units is point-symmetric about the array's centre; the four single units take the central 2 x 2
 set outer {plate_a8 plate_b8 plate_a7 plate_b7 plate_a8 plate_b8 plate_a6 plate_b6 plate_a8 plate_b8 plate_a7 plate_b7 plate_a8 plate_b8}
@@ -87,7 +81,7 @@ for {set c 0} {$c < $cols} {incr c} {
     }
 }
 
-# ---------------------------------------------------------------- cells
+# cells
 load cdac -silent
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 1.5 l 1.5 wmin 1.5 lmin 1.5 cap_surround 0.0]
 load cdac
@@ -127,7 +121,7 @@ proc device {type wf nf} {
     return $info
 }
 
-# ---------------------------------------------------------------- array
+# array
 set x_last [expr {($cols - 1) * $P}]
 set y_last [expr {($rows - 1) * $P}]
 for {set c 0} {$c < $cols} {incr c} {
@@ -184,7 +178,7 @@ foreach r {3 12} {
     rect m6 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$ring_lo - 0.5}] [expr {$y + 0.85}]
 }
 
-# ---------------------------------------------------------------- drivers
+# drivers
 # bit: reference n (w, ng), reference p, pre-driver n, pre-driver p, as in design/cdac.sch
 set drivers {
     8 {4 2} {20 10} {1 1} {2 1}
@@ -370,7 +364,7 @@ dict for {net x} $line_x {
     rect m3 [expr {$x - 0.1}] [expr {$bottom - 0.15}] [expr {$x + 0.1}] [expr {$top + 0.15}]
 }
 
-# ---------------------------------------------------------------- bottom-plate lanes and buses
+# bottom-plate lanes and buses
 set bus_nets {plate_a8 plate_b8 plate_a7 plate_b7 plate_a6 plate_b6 plate_a5 plate_b5 plate_a4 plate_b4
     plate_a3 plate_b3 plate_a2 plate_b2 plate_a1 plate_b1 plate0 vrefn}
 set bus_y [dict create]

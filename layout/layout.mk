@@ -15,9 +15,12 @@ build/layout/%.gds: layout/%.tcl
 	@test -s build/layout/$*.run/$*.gds || { echo "no GDS written for $*"; exit 1; }
 	cp build/layout/$*.run/$*.gds $@
 
-# the converter's benches simulate the core with the parallel transistor fingers as copies of one instance
-extracted: build/extracted/core_merged.spice
+# the converter's benches simulate each drawn block with the parallel transistor fingers and MIM units as
+# copies of one instance
+extracted: $(DRAWN:%=build/extracted/%_merged.spice)
 
-build/extracted/core_merged.spice: build/layout/core.gds $(NETLISTS) design/core.spice $(CORE_CONFIG) scripts/merge_devices.py
-	signoff extract $(CORE_CONFIG) core
-	python3 scripts/merge_devices.py build/extracted/core.spice -o $@
+build/extracted/core_merged.spice: design/core.spice
+
+build/extracted/%_merged.spice: build/layout/%.gds $(NETLISTS) signoff/%.toml scripts/merge_devices.py
+	signoff extract signoff/$*.toml $*
+	python3 scripts/merge_devices.py build/extracted/$*.spice -o $@
