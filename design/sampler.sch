@@ -32,8 +32,6 @@ N 60 20 80 20 {}
 N 40 -40 60 -40 {}
 N 120 -40 180 -40 {}
 C {lab_pin.sym} 150 -40 0 0 {name=l3 lab=hold}
-C {capa.sym} 150 -10 0 0 {name=Cw_hold m=1 value=6f}
-C {lab_pin.sym} 150 20 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -100 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {twice the n width} 240 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 20 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -50,9 +48,6 @@ N 180 -100 180 20 {}
 N 180 20 200 20 {}
 N 240 -40 320 -40 {}
 C {lab_pin.sym} 320 -40 0 1 {name=l7 lab=track}
-C {capa.sym} 290 -10 0 0 {name=Cw_track m=1 value=6f}
-C {lab_pin.sym} 290 20 0 0 {name=l8 lab=vss}
-T {wire estimates} 300 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -100 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 20 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {short gates only} 500 150 0 0 0.2 0.2 {}
@@ -185,9 +180,6 @@ N -110 600 -90 600 {}
 N -90 600 -90 660 {}
 N -250 630 -250 700 {}
 N -150 630 -150 700 {}
-C {capa.sym} -60 690 0 0 {name=Cw_gate_p m=1 value=2f}
-C {lab_pin.sym} -60 720 0 0 {name=lP15 lab=vss}
-T {wire estimate} -50 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -970 740 0 0 {name=M23 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {guard keeps the lower
 switch under vdd, 3 um
@@ -197,7 +189,7 @@ C {lab_pin.sym} -990 740 0 0 {name=lP16 lab=vdd}
 N -950 740 -920 740 {}
 N -920 740 -920 785 {}
 N -920 785 -950 785 {}
-C {sg13g2_pr/isolbox.sym} -1240 845 0 0 {name=D1 model=isolbox l=4u w=4u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} -1240 845 0 0 {name=D1 model=isolbox l=6u w=6u spiceprefix=X}
 T {isolated p-well on the guard's
 source, so no n+ junction
 sees the boost} -1400 870 0 0 0.2 0.2 {}
@@ -213,9 +205,6 @@ against input steps} -1170 800 0 0 0.2 0.2 {}
 C {lab_pin.sym} -990 830 0 0 {name=lP19 lab=hold}
 C {lab_pin.sym} -950 830 0 1 {name=lP20 lab=vss}
 N -400 800 260 800 {}
-C {capa.sym} -340 830 0 0 {name=Cw_vinp m=1 value=3f}
-C {lab_pin.sym} -340 860 0 0 {name=lP21 lab=vss}
-T {wire estimate} -330 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=M9 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {narrow, off leakage
 at ff_hot sets the width} 130 730 0 0 0.2 0.2 {}
@@ -247,9 +236,6 @@ C {lab_pin.sym} 540 660 0 1 {name=lP28 lab=well_p}
 N 540 630 540 600 {}
 N 540 690 560 690 {}
 N 560 690 560 600 {}
-C {capa.sym} 600 630 0 0 {name=Cw_topp m=1 value=3f}
-C {lab_pin.sym} 600 660 0 0 {name=lP29 lab=vss}
-T {wire estimate} 610 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 900 2 1 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {well follows the input
 while tracking} 130 930 0 0 0.2 0.2 {}
@@ -348,9 +334,6 @@ N -110 1300 -90 1300 {}
 N -90 1300 -90 1360 {}
 N -250 1330 -250 1400 {}
 N -150 1330 -150 1400 {}
-C {capa.sym} -60 1390 0 0 {name=Cw_gate_n m=1 value=2f}
-C {lab_pin.sym} -60 1420 0 0 {name=lN15 lab=vss}
-T {wire estimate} -50 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -970 1440 0 0 {name=M39 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {guard keeps the lower
 switch under vdd, 3 um
@@ -360,7 +343,7 @@ C {lab_pin.sym} -990 1440 0 0 {name=lN16 lab=vdd}
 N -950 1440 -920 1440 {}
 N -920 1440 -920 1485 {}
 N -920 1485 -950 1485 {}
-C {sg13g2_pr/isolbox.sym} -1240 1545 0 0 {name=D2 model=isolbox l=4u w=4u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} -1240 1545 0 0 {name=D2 model=isolbox l=6u w=6u spiceprefix=X}
 T {isolated p-well on the guard's
 source, so no n+ junction
 sees the boost} -1400 1570 0 0 0.2 0.2 {}
@@ -376,9 +359,6 @@ against input steps} -1170 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} -990 1530 0 0 {name=lN19 lab=hold}
 C {lab_pin.sym} -950 1530 0 1 {name=lN20 lab=vss}
 N -400 1500 260 1500 {}
-C {capa.sym} -340 1530 0 0 {name=Cw_vinn m=1 value=3f}
-C {lab_pin.sym} -340 1560 0 0 {name=lN21 lab=vss}
-T {wire estimate} -330 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=M25 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {narrow, off leakage
 at ff_hot sets the width} 130 1430 0 0 0.2 0.2 {}
@@ -410,9 +390,6 @@ C {lab_pin.sym} 540 1360 0 1 {name=lN28 lab=well_n}
 N 540 1330 540 1300 {}
 N 540 1390 560 1390 {}
 N 560 1390 560 1300 {}
-C {capa.sym} 600 1330 0 0 {name=Cw_topn m=1 value=3f}
-C {lab_pin.sym} 600 1360 0 0 {name=lN29 lab=vss}
-T {wire estimate} 610 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 2 1 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {well follows the input
 while tracking} 130 1630 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := core
+DRAWN := core sampler
 
 .PHONY: layout extracted
 
@@ -21,3 +21,9 @@ extracted: build/extracted/core_merged.spice
 build/extracted/core_merged.spice: build/layout/core.gds $(NETLISTS) design/core.spice $(CORE_CONFIG) scripts/merge_devices.py
 	signoff extract $(CORE_CONFIG) core
 	python3 scripts/merge_devices.py build/extracted/core.spice -o $@
+
+# signoff's schematic reader refuses the kit's isolbox, so the sampler is judged against its netlist without
+# the two isolbox lines; the isolated p-well stays drawn around the guard devices (doc/layout.rst)
+build/netlist/sampler_no_isolbox.spice: build/netlist/sampler.spice
+	grep -v -i '^x\S* .* isolbox ' $< > $@
+	@test $$(grep -c -i ' isolbox ' $<) -eq 2 || { echo "expected two isolbox lines in $<"; exit 1; }
