@@ -4,12 +4,13 @@
 set boost_cap 16
 set base_cap 10
 
-# isolated p-well of the gate's guard device, outer size as in the schematic's isolbox
-set isolbox_size 6.0
+# isolated p-well of the gate's guard device, outer size as in the schematic's isolbox (l across, w up)
+set isolbox_l 6.0
+set isolbox_w 6.5
 
 set pitch 0.6
 set gap 0.34
-set column_gap 2.0
+set column_gap 1.4
 
 proc snap {v} { return [expr {round($v * 200) / 200.0}] }
 
@@ -132,7 +133,7 @@ set lift [segment p boost_p {
 set guard [segment n guard_p {
     {boot_mn23 n 1.5 0.13 2 guard_p vdd gate_p}
 }]
-dict set guard margin [expr {($isolbox_size - [dict get $guard width]) / 2 + 0.8}]
+dict set guard margin [expr {($isolbox_l - [dict get $guard width]) / 2 + 0.8}]
 set pull_down [segment n vss {
     {boot_mn24 n 1.5 0.13 2 vss hold guard_p}
     {boot_mn16 n 1.5 0.13 2 vss hold base_p}
@@ -162,9 +163,8 @@ set drive_p [segment p vdd {
 # floorplan, from the top-plate edge down to the input edge; the n side is the mirror image of the p side
 set floorplan {}
 foreach {left centre} [list \
-    [list $switch_p $switch_n] [list $short_n] \
-    [list $well_pull $link] [list $short_p] \
-    [list $lift] [list $drive_n] \
+    [list $switch_p $switch_n] [list $short_n $short_p] \
+    [list $lift $link $well_pull] [list $drive_n] \
     [list $guard $pull_down] [list $drive_p] \
 ] {
     lappend floorplan [list $left $centre [lreverse [lmap segment $left { mirror $segment }]]]
@@ -192,6 +192,7 @@ foreach groups $floorplan {
     set inner [expr {max(-$x0 + $column_gap, 3.0)}]
     set starts [list [expr {-$inner - [group_width $left]}] $x0 $inner]
     set outer [expr {max($outer, $inner + [group_width $left])}]
+    puts "row $row: inner $inner left [group_width $left] centre [group_width $centre] [lmap g $left {dict get $g width}]"
     foreach group [list $left $centre $right] x0 $starts {
         foreach segment $group {
             set x0 [snap [expr {$x0 + [dict get $segment margin]}]]
@@ -241,24 +242,24 @@ foreach segment $segments {
         set info [measure $type $w $l $nf]
         set centre [expr {([lindex [dict get $info bbox] 1] - [dict get $info gate_y] + 0.95) / 2}]
         dict set isolbox_centre $row $centre
-        lset row_top $row [expr {max([lindex $row_top $row], $centre + $isolbox_size / 2 + 0.3)}]
-        lset row_bottom $row [expr {min([lindex $row_bottom $row], $centre - $isolbox_size / 2 - 0.3)}]
+        lset row_top $row [expr {max([lindex $row_top $row], $centre + $isolbox_w / 2 + 0.3)}]
+        lset row_bottom $row [expr {min([lindex $row_bottom $row], $centre - $isolbox_w / 2 - 0.3)}]
     }
 }
 
 # capacitor terminals: stacks in the inlet between the rows and the capacitors' column, each stub running to
 # a channel next to it
-set inlet [expr {-$outer - 0.8}]
+set inlet [expr {-$outer - 0.6}]
 set boost_y [expr {-$boost_cap / 2 - 0.6}]
 set base_y [expr {$boost_y - $boost_cap / 2 - $base_cap / 2 - 2.2}]
 set cap_terminals [list \
-    [list vss [expr {$base_y - 3}] 3] [list base_p [expr {$base_y + 3}] 2] \
-    [list base_p [expr {$boost_y - 6}] 1] [list boost_p [expr {$boost_y + 6}] 0]]
+    [list vss [expr {$base_y - 3}] 2 $base_cap] [list base_p [expr {$base_y + 3}] 2 $base_cap] \
+    [list base_p [expr {$boost_y - 6}] 1 $boost_cap] [list boost_p [expr {$boost_y + 6}] 1 $boost_cap]]
 set k 0
 foreach terminal $cap_terminals {
     lassign $terminal net y row
     set x [expr {$inlet - $k * $pitch}]
-    lappend terminals [list $net $x $y $row down stack] [list [swap $net] [expr {-$x}] $y $row down stack]
+    lappend terminals [list $net $x $k $row down stack] [list [swap $net] [expr {-$x}] $k $row down stack]
     incr k
 }
 
@@ -334,7 +335,7 @@ dict for {key span} $spans {
 }
 
 # track packing, first fit, with a mirrored pair on one track; the plates go nearest their row and the
-# inputs last, with a quiet track between them, to keep each input off its plate
+# inputs last, at least two tracks away, to keep each input off its plate
 proc fits {taken span} {
     lassign $span a b
     foreach other $taken {
@@ -365,7 +366,8 @@ set track_count [lrepeat [expr {2 * $row_count}] 0]
 foreach unit $units {
     lassign $unit order left channel pieces names
     if {![info exists filled($channel)]} { set filled($channel) {} }
-    set start [expr {$order == 9 && [llength $filled($channel)] ? [llength $filled($channel)] + 1 : 0}]
+    set start 0
+    if {$order == 9} { set start [expr {max([llength $filled($channel)], [dict exists $track_of [list $channel topp]] ? 2 : 0)}] }
     for {set track $start} {1} {incr track} {
         while {[llength $filled($channel)] <= $track} { lappend filled($channel) {} }
         set ok 1
@@ -395,6 +397,28 @@ for {set row 0} {$row < $row_count} {incr row} {
     set cursor [expr {$ceiling - $below * $pitch - 0.4}]
 }
 set bottom_edge [expr {$cursor - 0.2}]
+
+# each stack sits clear of the tracks that run through the inlet, at least a pad away from the others
+set crossing {}
+dict for {key span} $spans {
+    lassign $span a b
+    if {$a < -$outer || $b > $outer} { lappend crossing [dict get $track_y [lindex $key 0] [dict get $track_of $key]] }
+}
+set stack_y {}
+foreach terminal $cap_terminals {
+    lassign $terminal net preferred row size
+    set centre [expr {$size == $boost_cap ? $boost_y : $base_y}]
+    for {set step 0} {1} {incr step} {
+        if {$step > 400} { error "no clear place for the stack of $net" }
+        set y [expr {$preferred + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]
+        if {abs($y - $centre) > $size / 2 - 0.5} { continue }
+        set near [lmap other $crossing { expr {abs($other - $y) < 0.75} }]
+        set close [lmap other $stack_y { expr {abs($other - $y) < 1.4} }]
+        if {1 ni $near && 1 ni $close} { break }
+    }
+    lappend stack_y [snap $y]
+}
+puts "tracks: $track_count gate_line: $gate_line outer: $outer"
 
 # devices
 foreach item $placed {
@@ -440,8 +464,8 @@ foreach segment $segments {
     set row [dict get $segment row]
     set middle [expr {[dict get $segment x0] + [dict get $segment width] / 2}]
     set base [expr {[lindex $gate_line $row] + [dict get $isolbox_centre $row]}]
-    set half [expr {$isolbox_size / 2}]
-    lassign [list [expr {$middle - $half}] [expr {$base - $half}] [expr {$middle + $half}] [expr {$base + $half}]] a b c d
+    lassign [list [expr {$middle - $isolbox_l / 2}] [expr {$base - $isolbox_w / 2}] \
+        [expr {$middle + $isolbox_l / 2}] [expr {$base + $isolbox_w / 2}]] a b c d
     rect dnwell [expr {$a + 0.4}] [expr {$b + 0.4}] [expr {$c - 0.4}] [expr {$d - 0.4}]
     foreach side [ring $a $b $c $d 0 1.05] { rect nwell {*}$side }
     foreach side [ring $a $b $c $d 0.24 0.57] {
@@ -467,7 +491,8 @@ proc capacitor {side size centre_x centre_y name top bottom} {
     getcell $cell
     identify $name
     lassign $top x y
-    rect m6 [expr {min($centre_x, $x)}] [expr {$y - 0.82}] [expr {max($centre_x, $x)}] [expr {$y + 0.82}]
+    set end [expr {$x + $side * 0.82}]
+    rect m6 [expr {min($centre_x, $end)}] [expr {$y - 0.82}] [expr {max($centre_x, $end)}] [expr {$y + 0.82}]
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     stack $x $y m5
@@ -476,10 +501,10 @@ proc capacitor {side size centre_x centre_y name top bottom} {
     rect m5 [expr {min($edge, $x)}] [expr {$y - 0.3}] [expr {max($edge, $x)}] [expr {$y + 0.3}]
     stack $x $y m5
 }
-set column [expr {$outer + 0.8 + 3 * $pitch + 1.6 + $boost_cap / 2 + 0.6}]
+set column [expr {$outer + 0.6 + 3 * $pitch + 1.1 + $boost_cap / 2 + 0.6}]
 foreach side {-1 1} suffix {p n} {
-    set x [lmap k {0 1 2 3} { expr {$side * ($outer + 0.8 + $k * $pitch)} }]
-    set y [lmap terminal $cap_terminals { lindex $terminal 1 }]
+    set x [lmap k {0 1 2 3} { expr {$side * ($outer + 0.6 + $k * $pitch)} }]
+    set y $stack_y
     capacitor [expr {-$side}] $boost_cap [expr {$side * $column}] $boost_y xc_boost_$suffix \
         [list [lindex $x 3] [lindex $y 3]] [list [lindex $x 2] [lindex $y 2]]
     capacitor [expr {-$side}] $base_cap [expr {$side * ($column - ($boost_cap - $base_cap) / 2)}] $base_y xc_base_$suffix \
@@ -490,7 +515,7 @@ foreach side {-1 1} suffix {p n} {
 foreach terminal $terminals {
     lassign $terminal net x y row way kind
     set channel [expr {2 * $row + ($way eq "down")}]
-    if {$kind ne "stack"} { set y [expr {[lindex $gate_line $row] + $y}] }
+    set y [expr {$kind eq "stack" ? [lindex $stack_y $y] : [lindex $gate_line $row] + $y}]
     set track [dict get $track_y $channel [dict get $track_of [list $channel $net]]]
     if {$kind ne "stack"} { via via1 $x $y }
     if {$kind eq "diffusion"} { rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.2}] }
@@ -515,7 +540,7 @@ dict for {key span} $spans {
 dict for {net ys} $reach {
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-    if {$net in {topp topn}} { set high 0.4 }
+    if {$net in {topp topn}} { set high 0 }
     if {$net in {vinp vinn}} { set low $bottom_edge }
     foreach x [dict get $spines $net] {
         rect m4 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
