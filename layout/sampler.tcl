@@ -192,7 +192,6 @@ foreach groups $floorplan {
     set inner [expr {max(-$x0 + $column_gap, 3.0)}]
     set starts [list [expr {-$inner - [group_width $left]}] $x0 $inner]
     set outer [expr {max($outer, $inner + [group_width $left])}]
-    puts "row $row: inner $inner left [group_width $left] centre [group_width $centre] [lmap g $left {dict get $g width}]"
     foreach group [list $left $centre $right] x0 $starts {
         foreach segment $group {
             set x0 [snap [expr {$x0 + [dict get $segment margin]}]]
@@ -242,6 +241,8 @@ foreach segment $segments {
         set info [measure $type $w $l $nf]
         set centre [expr {([lindex [dict get $info bbox] 1] - [dict get $info gate_y] + 0.95) / 2}]
         dict set isolbox_centre $row $centre
+        set middle [expr {[dict get $segment x0] + [dict get $segment width] / 2}]
+        lappend terminals [list vdd [expr {$middle - $isolbox_l / 2 + 0.525}] [expr {$centre + $isolbox_w / 2 - 1.6}] $row up pad]
         lset row_top $row [expr {max([lindex $row_top $row], $centre + $isolbox_w / 2 + 0.3)}]
         lset row_bottom $row [expr {min([lindex $row_bottom $row], $centre - $isolbox_w / 2 - 0.3)}]
     }
@@ -418,7 +419,6 @@ foreach terminal $cap_terminals {
     }
     lappend stack_y [snap $y]
 }
-puts "tracks: $track_count gate_line: $gate_line outer: $outer"
 
 # devices
 foreach item $placed {
@@ -478,7 +478,6 @@ foreach segment $segments {
         if {$r - $p > $s - $q} { set p [expr {$p + 0.3}]; set r [expr {$r - 0.3}] } else { set q [expr {$q + 0.3}]; set s [expr {$s - 0.3}] }
         rect nsc $p $q $r $s
     }
-    lappend terminals [list vdd [expr {$a + 0.525}] [expr {$d - 1.6 - [lindex $gate_line $row]}] $row up pad]
 }
 
 # capacitors in the outer column, each plate strapped to its stack in the inlet
