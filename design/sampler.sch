@@ -410,3 +410,29 @@ C {lab_pin.sym} 400 1640 0 1 {name=lN35 lab=vdd}
 N 400 1670 400 1700 {}
 N 120 1700 400 1700 {}
 C {lab_pin.sym} 300 1700 0 0 {name=lN36 lab=well_n}
+T {off copies of the switches from the opposite input,
+so an input step couples into both plates alike} 700 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 700 0 0 {name=M44 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 670 0 1 {name=lX1 lab=topp}
+C {lab_pin.sym} 740 700 0 0 {name=lX2 lab=vss}
+C {lab_pin.sym} 780 730 0 1 {name=lX3 lab=vinn}
+C {lab_pin.sym} 780 700 0 1 {name=lX4 lab=vss}
+T {as xm9} 800 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 2 1 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 670 0 1 {name=lX5 lab=topp}
+C {lab_pin.sym} 880 700 0 0 {name=lX6 lab=vdd}
+C {lab_pin.sym} 920 730 0 1 {name=lX7 lab=vinn}
+C {lab_pin.sym} 920 700 0 1 {name=lX8 lab=well_p}
+T {as xm10} 940 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1400 0 0 {name=M46 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1370 0 1 {name=lX9 lab=topn}
+C {lab_pin.sym} 740 1400 0 0 {name=lX10 lab=vss}
+C {lab_pin.sym} 780 1430 0 1 {name=lX11 lab=vinp}
+C {lab_pin.sym} 780 1400 0 1 {name=lX12 lab=vss}
+T {as xm25} 800 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 2 1 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 1 {name=lX13 lab=topn}
+C {lab_pin.sym} 880 1400 0 0 {name=lX14 lab=vdd}
+C {lab_pin.sym} 920 1430 0 1 {name=lX15 lab=vinp}
+C {lab_pin.sym} 920 1400 0 1 {name=lX16 lab=well_n}
+T {as xm26} 940 1420 0 0 0.2 0.2 {}

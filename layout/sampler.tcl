@@ -100,15 +100,18 @@ proc mirror {segment} {
 
 load sampler -silent
 
-# switches of the p side, top-plate dummies nearest the axis
+# switches of the p side with the top-plate dummies nearest the axis; beside each switch an off copy from the
+# other input, drawn alike, so that an input step couples into both plates alike
 set switch_p [segment p well_p {
     {sw_mp14 p 0.5 0.13 1 vinp hold well_p}
     {sw_mp10 p 1 0.13 1 vinp hold topp}
+    {sw_mp45 p 1 0.13 1 vinn vdd topp}
     {sw_mp12 p 0.5 0.13 1 topp track topp}
 }]
 set switch_n [segment n vss {
     {sw_mn13 n 0.5 0.13 1 well_p gate_p vinp}
     {sw_mn9 n 0.9 0.13 2 vinp gate_p topp}
+    {sw_mn44 n 0.9 0.13 2 vinn vss topp}
     {sw_mn11 n 0.9 0.13 1 topp hold topp}
 }]
 
