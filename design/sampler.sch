@@ -411,7 +411,8 @@ N 400 1670 400 1700 {}
 N 120 1700 400 1700 {}
 C {lab_pin.sym} 300 1700 0 0 {name=lN36 lab=well_n}
 T {off copies of the switches from the opposite input,
-so an input step couples into both plates alike} 700 400 0 0 0.3 0.3 {}
+drawn beside them, so that an input step couples
+into both plates alike} 700 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 700 0 0 {name=M44 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 670 0 1 {name=lX1 lab=topp}
 C {lab_pin.sym} 740 700 0 0 {name=lX2 lab=vss}

@@ -105,14 +105,14 @@ load sampler -silent
 set switch_p [segment p well_p {
     {sw_mp14 p 0.5 0.13 1 vinp hold well_p}
     {sw_mp10 p 1 0.13 1 vinp hold topp}
-    {sw_mp45 p 1 0.13 1 vinn vdd topp}
     {sw_mp12 p 0.5 0.13 1 topp track topp}
+    {sw_mp45 p 1 0.13 1 topp vdd vinn}
 }]
 set switch_n [segment n vss {
     {sw_mn13 n 0.5 0.13 1 well_p gate_p vinp}
     {sw_mn9 n 0.9 0.13 2 vinp gate_p topp}
-    {sw_mn44 n 0.9 0.13 2 vinn vss topp}
     {sw_mn11 n 0.9 0.13 1 topp hold topp}
+    {sw_mn44 n 0.9 0.13 2 vinn vss topp}
 }]
 
 # well switch to vdd, link of the lift device, and the stacking devices
