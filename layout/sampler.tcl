@@ -253,7 +253,7 @@ foreach segment $segments {
 
 # capacitor terminals: stacks in the inlet between the rows and the capacitors' column, each stub running to
 # a channel next to it
-set inlet [expr {-$outer - 0.6}]
+set inlet [expr {-$outer - 0.45}]
 set boost_y [expr {-$boost_cap / 2 - 0.6}]
 set base_y [expr {$boost_y - $boost_cap / 2 - $base_cap / 2 - 2.2}]
 set cap_terminals [list \
@@ -262,7 +262,7 @@ set cap_terminals [list \
 set k 0
 foreach terminal $cap_terminals {
     lassign $terminal net y row
-    set x [expr {$inlet - $k * $pitch}]
+    set x [expr {$inlet - $k * 0.5}]
     lappend terminals [list $net $x $k $row down stack] [list [swap $net] [expr {-$x}] $k $row down stack]
     incr k
 }
@@ -503,9 +503,9 @@ proc capacitor {side size centre_x centre_y name top bottom} {
     rect m5 [expr {min($edge, $x)}] [expr {$y - 0.3}] [expr {max($edge, $x)}] [expr {$y + 0.3}]
     stack $x $y m5
 }
-set column [expr {$outer + 0.6 + 3 * $pitch + 1.1 + $boost_cap / 2 + 0.6}]
+set column [expr {$outer + 0.45 + 3 * 0.5 + 0.8 + $boost_cap / 2 + 0.6}]
 foreach side {-1 1} suffix {p n} {
-    set x [lmap k {0 1 2 3} { expr {$side * ($outer + 0.6 + $k * $pitch)} }]
+    set x [lmap k {0 1 2 3} { expr {$side * ($outer + 0.45 + $k * 0.5)} }]
     set y $stack_y
     capacitor [expr {-$side}] $boost_cap [expr {$side * $column}] $boost_y xc_boost_$suffix \
         [list [lindex $x 3] [lindex $y 3]] [list [lindex $x 2] [lindex $y 2]]
