@@ -24,6 +24,8 @@ build/extracted/core_merged.spice: build/layout/core.gds $(NETLISTS) design/core
 
 # signoff's schematic reader refuses the kit's isolbox, so the sampler is judged against its netlist without
 # the two isolbox lines; the isolated p-well stays drawn around the guard devices (doc/layout.rst)
+netlists: build/netlist/sampler_no_isolbox.spice
+
 build/netlist/sampler_no_isolbox.spice: build/netlist/sampler.spice
-	grep -v -i '^x\S* .* isolbox ' $< > $@
 	@test $$(grep -c -i ' isolbox ' $<) -eq 2 || { echo "expected two isolbox lines in $<"; exit 1; }
+	grep -v -i '^x\S* .* isolbox ' $< > $@
