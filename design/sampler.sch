@@ -189,10 +189,12 @@ C {lab_pin.sym} -990 740 0 0 {name=lP16 lab=vdd}
 N -950 740 -920 740 {}
 N -920 740 -920 785 {}
 N -920 785 -950 785 {}
-C {sg13g2_pr/isolbox.sym} -1240 845 0 0 {name=D1 model=isolbox l=6u w=6u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} -1240 845 0 0 {name=D1 model=isolbox l=6u w=6.5u spiceprefix=X}
 T {isolated p-well on the guard's
 source, so no n+ junction
-sees the boost} -1400 870 0 0 0.2 0.2 {}
+sees the boost; 6 um x 6.5 um
+holds the guard's 1.5 um fingers
+1.24 um inside the buried layer} -1400 870 0 0 0.2 0.2 {}
 N -1240 785 -950 785 {}
 C {lab_pin.sym} -1240 845 0 0 {name=lP37 lab=vdd}
 C {lab_pin.sym} -1240 905 0 0 {name=lP38 lab=vss}
@@ -343,10 +345,12 @@ C {lab_pin.sym} -990 1440 0 0 {name=lN16 lab=vdd}
 N -950 1440 -920 1440 {}
 N -920 1440 -920 1485 {}
 N -920 1485 -950 1485 {}
-C {sg13g2_pr/isolbox.sym} -1240 1545 0 0 {name=D2 model=isolbox l=6u w=6u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} -1240 1545 0 0 {name=D2 model=isolbox l=6u w=6.5u spiceprefix=X}
 T {isolated p-well on the guard's
 source, so no n+ junction
-sees the boost} -1400 1570 0 0 0.2 0.2 {}
+sees the boost; 6 um x 6.5 um
+holds the guard's 1.5 um fingers
+1.24 um inside the buried layer} -1400 1570 0 0 0.2 0.2 {}
 N -1240 1485 -950 1485 {}
 C {lab_pin.sym} -1240 1545 0 0 {name=lN37 lab=vdd}
 C {lab_pin.sym} -1240 1605 0 0 {name=lN38 lab=vss}
