@@ -1,7 +1,7 @@
 Comparator core layout
 ======================
 
-The core (comparator, trim and phase generator) is the one drawn block of Lonca. It is drawn by
+The core (comparator, trim and phase generator) is drawn by
 ``layout/core.tcl``, a Magic Tcl script that places the PDK's own device generators (``sg13g2::*_draw``
 through ``magic::gencell``) and draws every wire as a rectangle or via at a coordinate that the script computes.
 It writes ``build/layout/core.mag`` and ``build/layout/core.gds``.

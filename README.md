@@ -187,7 +187,7 @@ run ends SIGNOFF OPEN, and that list gives the reason for each.
 | `make` | netlists the xschem cells, builds the co-simulation library of the logic and the core's layout, routes the logic, and converts the eight dc inputs at tt |
 | `make flow` | the logic's VCD of conversion frames, its stock OpenROAD flow with the slow and fast Liberty, and its power at tt (`build/flow`) |
 | `make logic-bench` | a Verilator lint of the logic, its self-checking bench around the model and its reset test |
-| `make layout` | draws the core with Magic into `build/layout/core.gds` |
+| `make layout` | draws the core and the sampler with Magic into `build/layout/core.gds` and `build/layout/sampler.gds` |
 | `make extracted` | extracts the core and writes the netlist with merged fingers that the converter's benches simulate |
 | `make test` | the flow beside the unit tests and the logic bench, the pending list, and `signoff run` on both configurations (what CI runs) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
@@ -206,7 +206,7 @@ Icarus Verilog, Yosys, OpenROAD, OpenSTA, Magic, KLayout and signoff), the stock
 | `design/core.spice`, `design/lonca_analog.spice` | hand-written SPICE levels above the leaf cells |
 | `design/lonca_logic.spice` | the logic as seen from ngspice: d_cosim with bridges and kit buffers |
 | `design/comparator_loads.spice` | estimated wire loads of the comparator's port nets, for the schematic comparator in comparator_noise |
-| `layout/` | `core.tcl`, the Magic script that draws the core, and its make rules |
+| `layout/` | `core.tcl` and `sampler.tcl`, the Magic scripts that draw the core and the sampler, and their make rules |
 | `rtl/` | `lonca_sar.sv`, the state machine, its co-simulation wrapper and build, and the simulation model of the kit's clock gate |
 | `flow/` | the logic's flow settings, SDC, run script, VCD testbench and power step |
 | `benches/` | ngspice decks, the logic-driven offset bench, the half-step sign bench, the model's block runs, the model and agreement benches, the logic and flow benches, and the datasheet's decision sweep and power by block |
