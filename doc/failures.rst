@@ -684,3 +684,52 @@ Clock gate driving a renamed net
    synthesis named lower_gate's output net after that wire in the first line, lines[0].line_source, which the RTL's
    VCD does not hold, and the power step stopped because a gate's output had no activity. Fix: each line gate is
    instantiated in an if-generate branch on upper_clk or lower_clk directly, so the net keeps the RTL's name.
+
+Sampler layout
+--------------
+
+Isolbox too small for the guard
+   The schematic's 4 um isolbox leaves a 1.9 um p-well inside its 1.05 um ring, and the guard's fingers are
+   1.5 um wide. Drawn at 6 um, the kit's deck flagged nmosi.b, which keeps the buried layer 1.24 um beyond the
+   active area in the well. Fix: the isolbox is 6.0 um x 6.5 um in the layout script and the schematic.
+
+isolbox in signoff's schematic reader
+   With the isolbox in the schematic, ``signoff run --only lvs`` stopped: "XD1 uses isolbox, which is neither a
+   defined subcircuit nor a device of the kit", although signoff hands such a cell to the kit's KLayout deck.
+   Magic's IHP technology has no isolbox generator or extraction device, and writes neither the recognition ring
+   nor the text that the KLayout deck needs. Fix: signoff judges the netlist without the two isolbox lines, the
+   isolated well stays drawn, and the item is a tool limitation (doc/layout.rst, Isolated p-well).
+
+Plates shorted through a shared track
+   The first LVS found topp and topn shorted. A mirrored pair of nets took one track whenever both had a span in
+   a channel, and the spans of topp and topn meet at the axis under the calibration short. Fix: a pair shares a
+   track only where its two spans lie apart.
+
+Guard body apart from its tie
+   The isolated well was centred on its row rather than on the guard's segment, so the ring covered the guard's
+   tie and the body came out as a node of its own. Fix: the well is centred on the guard's device and tie, and
+   the row grows to hold it.
+
+Capacitor stacks on the inlet's tracks
+   With three rows, a bootstrap capacitor's via stack landed on a Metal3 track of another net that runs through
+   the inlet, which shorted boost_p to base_p. Fix: each stack is placed at least 0.75 um from every track that
+   crosses the inlet.
+
+Floating well ring
+   The isolated well's tie to vdd was added after the tracks had been spanned, so its stub ended on a via with
+   no track (Metal3 minimum area in the kit's deck) and the ring floated, which LVS does not see. Fix: the tie
+   is placed with the guard's segment, before the tracks.
+
+Area over 3000 um²
+   The first sampler was 80.3 um x 54.6 um (4388 um²) in four rows a side. Fix, in steps: three rows (3742 um²),
+   1.4 um between segments and the plate-to-input spacing only where a channel holds a plate (2950 um²), and,
+   after the off copies, a tighter inlet (2978 um²).
+
+Inputs coupled into the plates
+   Magic found 2.0 fF from vinp to topp and 2.4 fF from vinn to topn, most of it between the switches' drain and
+   source stubs, which is about 1.9 mV of held difference for the 0.8 V swap of ``sampler_hold`` against the
+   0.4 mV row. Off copies of both switches from the other input first gave 5.4 fF of opposite coupling against
+   3.7 fF of own (0.73 mV at tt, 0.80 mV at ff_hot). NMOS copies alone left 0.30 fF of own coupling, which adds to
+   the leakage at ff_hot (0.49 mV). Fix: both copies, with the switch row ordered so that each plate stub has the
+   same kind of neighbour from either input, which leaves 0.28 fF the other way (0.12 mV at tt, 0.22 mV at
+   ff_hot, extracted).

@@ -280,3 +280,165 @@ buffer's capacitors left out, or with the clock high at time zero, converged at 
 both configurations converge.
 
 .. image:: core_layout.png
+
+
+Sampler layout
+==============
+
+The sampler is drawn by ``layout/sampler.tcl`` in the manner of the core: the PDK's device generators, device
+rows of segments with a tie along each, Metal3 tracks in a channel above and below each row, and Metal4 spines
+for nets that reach more than one channel. It writes one cell, ``sampler``, to ``build/layout/sampler.gds``.
+
+Floorplan
+---------
+
+The p half lies to the left of a vertical axis and the n half to the right of it. The script builds the rows of
+the p half and makes the n half from them as their mirror image, with every p net exchanged for its n net
+(vinp and vinn, topp and topn, gate_p and gate_n and so on), so the two halves are mirror images about the axis.
+The two arrays are placed mirrored about the same axis at the level above. The top-plate ports (topp, topn) leave
+on Metal4 at the top edge, which faces the arrays and the comparator, and the inputs (vinp, vinn) leave on Metal4
+at the opposite, bottom edge. The shared parts (the calibration short and the gate drivers) sit on the axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows, top to bottom
+     - Each half
+     - On the axis
+   * - switches
+     - the transmission gate (XM9, XM10), its top-plate dummies (XM11, XM12), the well devices XM13 and XM14,
+       and the off copies from the other input (XM44, XM45)
+     - the calibration short, XM41 and XM42 as mirror images and XM43
+   * - bootstrap
+     - the recharge and lift devices in their boosted n-well (XM17, XM18), the stacking and link devices (XM19 to
+       XM21), the well switch XM15 and the link pull-up XM22
+     - the NMOS halves of the gate drivers (XM1, XM3, XM5, XM7)
+   * - discharge
+     - the guard XM23 in its isolated p-well, XM24 and XM16
+     - the PMOS halves of the gate drivers (XM2, XM4, XM6, XM8)
+
+The bootstrap capacitors lie in an outer column on each side, the 16 um capacitor (XC1, XC2) above the 10 um
+one (XC3, XC4). Each plate is strapped to a via stack in a narrow inlet between the rows and the column, the top
+plates on TopMetal1 and the bottom plates on Metal5 tabs, and each stack is placed clear of the tracks that run
+through the inlet. The sizes of both capacitors are the variables ``boost_cap`` and ``base_cap`` at the top of
+the script. The bounding box is 78.5 um x 37.9 um.
+
+.. image:: sampler_layout.png
+
+The picture is made by ``$PYTHON_EXE doc/core_layout.py build/layout/sampler.gds doc/sampler_layout.png 600``.
+
+Inputs and top plates
+---------------------
+
+A top plate must not see its own input. The plate tracks take the track next to their row, and the input tracks
+are packed last, at least two tracks away. The switches still put drain and source stubs side by side, and a
+device alone couples its drain to its source by 0.11 fF for each shared edge (Magic, the 0.9 um finger of XM9).
+So each plate also gets an off copy of each switch from the opposite input, drawn beside it with the same size:
+XM44 (NMOS, gate on vss) and XM45 (PMOS, gate on vdd, in the switches' well) from vinn to topp, and their mirror
+images XM46 and XM47 from vinp to topn. A differential input step then couples into both plates alike. The
+switch row is ordered so that every stub of a plate has the same kind of neighbour from either input:
+
+.. code-block:: text
+
+   well_p segment:  XM14 (vinp well_p)  XM10 (vinp topp)  XM12 (topp topp)  XM45 (topp vinn)
+   vss segment:     XM13 (well_p vinp)  XM9 (vinp topp vinp)  XM11 (topp topp)  XM44 (vinn topp vinn)
+
+.. list-table:: Coupling from the inputs to the plates (``signoff extract signoff/sampler.toml sampler``, commit 32b1e61, fF)
+   :header-rows: 1
+
+   * - Plate
+     - own input
+     - opposite input
+   * - topp
+     - 2.20 (vinp)
+     - 2.00 (vinn)
+   * - topn
+     - 2.29 (vinn)
+     - 2.77 (vinp)
+
+The held difference moves with the own inputs' coupling less the opposite inputs', here -0.28 fF, about 0.12 mV
+for the 0.8 V swap of ``sampler_hold``. It is the loss at tt and ss_cold, and at ff_hot it works against the
+switches' leakage, so the extracted loss there (0.22 mV) is below the schematic's 0.34 mV. The two halves are not
+exact mirror images in their tracks, because vinp and vinn each take one track across the whole channel and so
+lie at different depths on the two sides.
+
+Isolated p-well
+---------------
+
+The guard XM23 (and XM39 on the n side) sits in a p-well of its own with its bulk tie on guard_p. The script
+draws the kit's isolbox: a buried n-layer (Magic's dnwell, written as nBuLay) 0.4 um inside the outline, a 1.05 um
+n-well ring with an n+ tie ring on vdd, and the guard's segment with its p+ tie inside. The kit's rule nmosi.b
+keeps the buried layer 1.24 um beyond any active area in the isolated well, so the outline is 6.0 um across and
+6.5 um high, and the schematic's isolbox has the same size. A 4 um isolbox, as the schematic had it, leaves a
+1.9 um well, too small for the guard's 1.5 um fingers.
+
+Magic's IHP technology lists the isolbox but has no generator and no extraction device for it. It extracts the
+p-well over the buried layer as a node apart from the substrate, so the guard's body comes out on guard_p. It
+writes neither the diode recognition ring (99/31) nor the isolbox text (63/0) that the kit's KLayout LVS deck
+needs to find an isolbox. signoff sends a cell whose schematic holds an isolbox to that deck, but its own
+schematic reader takes the isolbox for an undefined subcircuit, so lvs, pex and every row stopped. The sampler is
+therefore judged against its netlist without the two isolbox lines (``build/netlist/sampler_no_isolbox.spice``,
+written by ``make netlists``). Neither LVS nor the extracted netlist holds the well's two junctions (p-well to
+buried layer on guard_p, buried layer to substrate on vdd), as no well junction is extracted anywhere, while the
+schematic keeps them.
+
+Checking
+--------
+
+``signoff/sampler.toml`` holds the sampler alone with the kit's buffers that drive sample and cal. It runs the
+kit's KLayout DRC, LVS, Magic's extraction (capacitance only) and four rows of the project's own on the extracted
+cell: the on-resistance and the hold loss of ``signoff/lonca.toml`` and two of its own. ``signoff run -j 2
+signoff/sampler.toml`` ends SIGNOFF PASS on commit 32b1e61: zero errors in the kit's deck, an LVS match against
+the netlist without the isolbox, every row met at every corner on the extracted cell and the planted fault
+caught. It took 79 s of wall time and 2.4 CPU-minutes. The figures below are from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - on-resistance, 0 to 0.8 V
+     - at most 1000 ohm
+     - 527
+     - 785
+     - 455
+     - sampler_ron
+   * - held difference lost on an input jump
+     - at most 0.4 mV
+     - 0.122
+     - 0.112
+     - 0.221
+     - sampler_hold
+   * - capacitance on a top plate while holding, worse of the two
+     - at most 37 fF
+     - 26.67
+     - 27.00
+     - 26.36
+     - sampler_top_cap
+   * - area
+     - at most 3000 um²
+     - 2978
+     -
+     -
+     - bounding box
+
+``benches/sampler_top_cap.sp`` holds the inputs and the other plate at the common mode, drives a 1 uA step into
+the plate, and takes its slope from 0.2 ns to 1.2 ns. A second run with the opposite current cancels the
+leakage. topp carries 26.40 fF at tt and topn 26.67 fF, against the 37 fF (2% of the array) allowed. Magic finds
+1.67 fF of wiring between the two plates, most of it at the calibration short, which the deck counts on each
+side.
+
+The planted fault ``tests/faults/sampler_lvs_dummy_gate.patch`` draws the gates of both NMOS top-plate dummies on
+track, and must fail lvs. The converter's fault ``tests/faults/sampler_boost_cap_tenth.patch`` draws the
+bootstrap capacitors 5.06 um square in the layout script as in the schematic. With it applied to commit
+32b1e61 the cell is 66.5 um wide (2523 um²), DRC clean and matched, and the converter's fault entry needs ``build = "make netlists layout"`` once
+the sampler has its layout key in ``signoff/lonca.toml``.
+
+``signoff extract signoff/sampler.toml sampler`` writes ``build/extracted/sampler.spice``, with 71 MOS
+instances and every net named as in the schematic, so the 17 inner nets that ``sampler_stress`` probes (hold,
+track, short_on, short_off, short_mid and the p and n nets boost, base, gate, link, guard and well) are all
+there.

@@ -251,8 +251,8 @@ foreach segment $segments {
     }
 }
 
-# capacitor terminals: stacks in the inlet between the rows and the capacitors' column, each stub running to
-# a channel next to it
+# capacitor plates: a stack each in the inlet between the rows and the capacitors' column, with a stub to a
+# channel next to it; a terminal holds its stack's index until the stack's height is chosen
 set inlet [expr {-$outer - 0.45}]
 set boost_y [expr {-$boost_cap / 2 - 0.6}]
 set base_y [expr {$boost_y - $boost_cap / 2 - $base_cap / 2 - 2.2}]
@@ -318,11 +318,9 @@ foreach net [concat $edge_nets [lsort [dict keys $reaches]]] {
     }
     lappend taken [list $x $low $high]
     dict lappend spines $net $x
-    dict set extent $net [list $low $high]
     if {$twin ne $net} {
         lappend taken [list [expr {-$x}] $low $high]
         dict lappend spines $twin [expr {-$x}]
-        dict set extent $twin [list $low $high]
     }
 }
 
