@@ -1,5 +1,5 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := core cdac
+DRAWN := core cdac sampler
 
 .PHONY: layout extracted
 
@@ -24,3 +24,11 @@ build/extracted/core_merged.spice: design/core.spice
 build/extracted/%_merged.spice: build/layout/%.gds $(NETLISTS) signoff/%.toml scripts/merge_devices.py
 	signoff extract signoff/$*.toml $*
 	python3 scripts/merge_devices.py build/extracted/$*.spice -o $@
+
+# signoff's schematic reader refuses the kit's isolbox, so the sampler is judged against its netlist without
+# the two isolbox lines; the isolated p-well stays drawn around the guard devices (doc/layout.rst)
+netlists: build/netlist/sampler_no_isolbox.spice
+
+build/netlist/sampler_no_isolbox.spice: build/netlist/sampler.spice
+	@test $$(grep -c -i ' isolbox ' $<) -eq 2 || { echo "expected two isolbox lines in $<"; exit 1; }
+	grep -v -i '^x\S* .* isolbox ' $< > $@
