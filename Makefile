@@ -4,6 +4,7 @@ LEAVES := sampler cdac comparator trim phasegen
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/lonca.toml
 CORE_CONFIG := signoff/core.toml
+BLOCK_CONFIGS := $(CORE_CONFIG) signoff/cdac.toml signoff/sampler.toml
 export OMP_NUM_THREADS := 1
 
 .PHONY: all netlists cosim convert test signoff clean linearity
@@ -29,13 +30,15 @@ include flow/flow.mk
 convert: netlists cosim layout extracted
 	signoff sim $(CONFIG) adc_dc --corner tt
 
-# the drawn core's run is short, so it goes beside the converter's and its log follows
+# the drawn blocks' runs are short, so they go one after another beside the converter's, and their logs follow
 signoff: netlists cosim layout extracted
 	@mkdir -p build
-	signoff run $(CORE_CONFIG) > build/signoff-core.log 2>&1 & core=$$!; \
+	( status=0; for config in $(BLOCK_CONFIGS); do \
+		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; exit $$status ) & blocks=$$!; \
 	signoff run $(CONFIG); converter=$$?; \
-	wait $$core; drawn=$$?; \
-	cat build/signoff-core.log; \
+	wait $$blocks; drawn=$$?; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	test $$converter -eq 0 && test $$drawn -eq 0
 
 # the model's dnl and inl by code density at the worst corner's measured parameters, outside CI;
