@@ -541,15 +541,49 @@ written by ``make netlists``). Neither LVS nor the extracted netlist holds the w
 buried layer on guard_p, buried layer to substrate on vdd), as no well junction is extracted anywhere, while the
 schematic keeps them.
 
+Because no LVS sees the isolated wells, they are checked on the drawn layout by a script of the project's own,
+``scripts/isolated_well.py`` (the isolated_well bench). The kit's LVS deck takes an isolated p-well as nBuLay
+(32/0) inside a hole of NWell (31/0), so every hole of NWell in the flattened cell is a candidate. A candidate
+passes when nBuLay covers it, NWell over nBuLay forms an unbroken ring around it (the ring of nmosi.d), the ring
+carries an n+ tie with a contact, and every NMOS active area that reaches into it lies wholly inside. Each well is
+named by the net of its contacted p+ tie, which the script traces up the metal stack to a label in the top cell. In
+the extracted netlist, parallel fingers count as one device. A guard net counts when exactly one device has it as
+bulk and exactly one passing well on that net holds a single NMOS of the same width and length.
+
+.. list-table:: Isolated wells (``signoff run signoff/sampler.toml``, commit eb129da, drawn layout)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Reading
+   * - isolated_wells
+     - exactly 2
+     - passing wells
+     - 2
+   * - guard_devices_isolated
+     - exactly 2
+     - guard nets matched to their wells
+     - 2
+
+That run ends SIGNOFF PASS. It finds one well on guard_p and one on guard_n, each with its ring on vdd and one
+NMOS inside, 3 um wide in two fingers and 0.13 um long, as the two guards are in the extracted netlist. A missing
+buried layer under a well or an open ring lowers isolated_wells, and a guard drawn outside its well, a second
+device on a guard net or a guard of another size lowers guard_devices_isolated. A GDS without nBuLay, or an
+unreadable GDS or netlist, makes the bench fail. The rows are measured at tt only, since a drawn well has no
+analog corner. The missing LVS of the isolbox stays open in the pending list as a tool limitation
+(sampler-isolbox), with these two rows standing in.
+
 Checking
 --------
 
 ``signoff/sampler.toml`` holds the sampler alone with the kit's buffers that drive sample and cal. It runs the
 kit's KLayout DRC, LVS, Magic's extraction (capacitance only) and four rows of the project's own on the extracted
-cell: the on-resistance and the hold loss of ``signoff/lonca.toml`` and two of its own. ``signoff run -j 2
-signoff/sampler.toml`` ends SIGNOFF PASS on commit 32b1e61: zero errors in the kit's deck, an LVS match against
-the netlist without the isolbox, every row met at every corner on the extracted cell and the planted fault
-caught. It took 79 s of wall time and 2.4 CPU-minutes. The figures below are from that run.
+cell: the on-resistance and the hold loss of ``signoff/lonca.toml`` and two of its own. The rows on the isolated
+wells came after that run and are given under `Isolated p-well`_. ``signoff run -j 2 signoff/sampler.toml`` ends
+SIGNOFF PASS on commit 32b1e61: zero errors in the kit's deck, an LVS match against the netlist without the
+isolbox, every row met at every corner on the extracted cell and the planted fault caught. It took 79 s of wall
+time and 2.4 CPU-minutes. The figures below are from that run.
 
 .. list-table::
    :header-rows: 1
