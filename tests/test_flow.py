@@ -184,8 +184,8 @@ def sdc_value(name):
     return float(found.group(1))
 
 
-def row_limit(name, key):
-    text = (ROOT / "signoff/lonca.toml").read_text()
+def row_limit(name, key, config="lonca"):
+    text = (ROOT / f"signoff/{config}.toml").read_text()
     block = re.search(rf'name = "{name}"\n(.*?)(?:\n\n|\Z)', text, re.S)
     assert block, f"no row {name}"
     return float(re.search(rf"^{key} = ([-0-9.]+)$", block.group(1), re.M).group(1))
@@ -200,7 +200,7 @@ def test_sdc_comparator_delays_match_rows():
 # the lines' output delay leaves the arrays their settling before amplification starts
 def test_sdc_line_delay_matches_rows():
     period = sdc_value("clk_period")
-    arrival = period / 2 + row_limit("comparator_amplify_start", "min") - row_limit("cdac_settling", "max") \
+    arrival = period / 2 + row_limit("comparator_amplify_start", "min") - row_limit("cdac_settling", "max", "cdac") \
         - row_limit("line_to_plate", "max")
     assert sdc_value("analog_output_max") == pytest.approx(period - arrival)
 
