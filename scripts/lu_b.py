@@ -134,22 +134,26 @@ def measure(path, top=None, limit_um=LIMIT_UM):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
+    parser.add_argument("gds", nargs="+")
     parser.add_argument("--top")
     parser.add_argument("--limit-um", type=float, default=LIMIT_UM)
     arguments = parser.parse_args(argv)
+    if arguments.top and len(arguments.gds) > 1:
+        parser.error("--top names the cell of one GDS only")
     try:
-        result = measure(arguments.gds, arguments.top, arguments.limit_um)
+        results = [(path, measure(path, arguments.top, arguments.limit_um)) for path in arguments.gds]
     except CheckError as error:
         print(f"lu_b: {error}", file=sys.stderr)
         return 1
 
-    print(f"far_parts = {len(result['far_parts'])}")
-    print(f"max_distance_um = {result['max_distance_um']:.3f}")
-    print(f"n_plus_areas = {result['n_plus_areas']}")
-    print(f"ties = {result['ties']}")
-    for box in result["far_parts"]:
-        print(f"note: N+ beyond {arguments.limit_um:g} um of a tie in {box}")
+    # each block is judged on its own ties, and the figures add up over the blocks
+    print(f"far_parts = {sum(len(result['far_parts']) for _, result in results)}")
+    print(f"max_distance_um = {max(result['max_distance_um'] for _, result in results):.3f}")
+    print(f"n_plus_areas = {sum(result['n_plus_areas'] for _, result in results)}")
+    print(f"ties = {sum(result['ties'] for _, result in results)}")
+    for path, result in results:
+        for box in result["far_parts"]:
+            print(f"note: N+ beyond {arguments.limit_um:g} um of a tie in {box} of {path}")
     return 0
 
 

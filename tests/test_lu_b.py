@@ -155,3 +155,22 @@ def test_figures_are_printed(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "far_parts = 1\n" in printed
     assert "max_distance_um = 21.0" in printed
+
+
+@pytest.mark.parametrize("far_first", [True, False])
+def test_blocks_add_up_in_either_order(tmp_path, capsys, far_first):
+    near = write(tmp_path, lambda layout, cell: (tie(layout, cell, -2, 0), n_plus(layout, cell, 10, 0, 11, 2)), "near.gds")
+    far = write(tmp_path, lambda layout, cell: (tie(layout, cell, -2, 0), n_plus(layout, cell, 30, 0, 31, 2)), "far.gds")
+    paths = [far, near] if far_first else [near, far]
+    assert lu_b.main([str(path) for path in paths]) == 0
+    printed = capsys.readouterr().out
+    assert "far_parts = 1\n" in printed
+    assert "max_distance_um = 31.0" in printed
+    assert "n_plus_areas = 2\n" in printed
+    assert "ties = 2\n" in printed
+    assert f"of {far}" in printed and f"of {near}" not in printed
+
+
+def test_one_missing_block_fails_the_whole(tmp_path):
+    good = write(tmp_path, lambda layout, cell: (tie(layout, cell, -2, 0), n_plus(layout, cell, 10, 0, 11, 2)))
+    assert lu_b.main([str(good), str(tmp_path / "absent.gds")]) == 1
