@@ -290,3 +290,81 @@ Review of the drawn core
      - A transmission gate shorts sp and sn in reset, with no path to ground.
      - ``core_idle`` (core_idle_current) at every corner, a planted fault that puts the ground switches back,
        and the offset rows, which would show a memory of the last decision.
+
+Review of the whole converter and the plan for the drawn macro
+--------------------------------------------------------------
+
+The converter was reviewed once every row was met with the core drawn, and the plan for the drawn arrays, sampler
+and macro was read against the kit's rules. The covering tests of X2 and X4 come with the drawn macro, and X9's
+with the comparator's next redesign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A 2.9 um unit pitch with a TopMetal1 strap on every column breaks MIM.c with M5.b and M5.e (2.7 um
+       bottom plates), and TM1.a with TM1.b (1.64 um lines and spaces).
+     - high
+     - A 2.94 um pitch with one TopMetal1 sheet over the active units, whose capacitance to the dummy ring
+       and the lanes counts in the top-plate budget.
+     - ``signoff/cdac.toml``: the kit's DRC deck, row cdac_top_parasitic (at most 4% of Cdac) and row
+       cdac_area (at most 8,000 um²). The 4 x 4 corner was not run through DRC on its own, because the whole
+       array's DRC takes about 10 s.
+   * - X2
+     - The macro's blocks sum to more than its area budget before any wiring, and the datasheet's sum leaves out
+       the dummy ring and the drivers.
+     - medium
+     - At most 45,000 um² with the logic's die fitted to its core.
+     - Open: comes with the drawn macro. The datasheet's area table gives the drawn arrays and sampler.
+   * - X3
+     - The planted sampler fault patched the schematic alone, so with the sampler's layout key the converter
+       simulated the unpatched layout and sndr did not move.
+     - high
+     - The patch changes ``design/sampler.sch`` and ``layout/sampler.tcl`` alike, and its build remakes the
+       netlists, the layout and the merged extraction.
+     - The sndr fault in ``signoff/lonca.toml``, with LVS of the faulty layout against the faulty schematic
+       matched outside CI.
+   * - X4
+     - The kit buffers between the logic and the arrays belong to no drawn block.
+     - high
+     - They become drawn parts of the analog top.
+     - Open: comes with the drawn macro.
+   * - X5
+     - About 0.07 fF from an input to its top plate uses the margin of the held difference at ff_hot, and the
+       switches' strips alone give about 0.14 fF.
+     - medium
+     - Input and top-plate wiring apart, and a switch-sized off device from the opposite input on each top
+       plate (XM44 to XM47), which cancels the coupling that the extraction still shows (about 2 fF a side).
+     - ``sampler_hold`` (sampler_hold_droop) at every corner on the extracted sampler in
+       ``signoff/sampler.toml``.
+   * - X6
+     - The logic's part of the power row is OpenSTA's figure, which the project holds to be high, and no
+       document gives a transistor figure.
+     - medium
+     - ``make logic-power``, outside CI, simulates the routed netlist on the kit's transistor cells with its
+       wire capacitances. The power row keeps OpenSTA's figure while it is the larger.
+     - The recorded run in the datasheet.
+   * - X7
+     - The crossings were not run again on the current core, and the drawn blocks change the converter again.
+     - medium
+     - Each block's shortest bench once at the crossings on the drawn blocks, outside CI.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.
+   * - X8
+     - The model tracks the sine as a pure delay, 0.2% to 0.3% larger than the transistors, and
+       ``scripts/model_run.py`` wrote a numpy scalar as text that the testbench read as 0.
+     - low
+     - The model's tracking takes the sampler's gain at the input frequency from the track run, and the
+       runner formats every number with float() and refuses what it cannot format.
+     - The model's tests with a numpy scalar, and ``make sine-agreement`` recorded in ``doc/model.rst``.
+   * - X9
+     - A fresh mismatch draw outside CI missed the trim step's floor at ss_cold in 1 of 24 samples (0.481 mV).
+     - low
+     - None in the drawn-block work. A trim step that does not follow the bias comes with the comparator's next
+       redesign.
+     - Open: a fresh draw of ``comparator_offset`` outside CI comes with that redesign.
