@@ -27,6 +27,7 @@ def print_parameters(parameters, figures):
         print("%s = %.6g" % (name, value))
     print("gain = %.6f" % parameters["gain"])
     print("held_offset_mv = %.4f" % (parameters["offset_v"] * 1e3))
+    print("track_gain = %.6f" % parameters["track_gain"])
     print("track_delay_ps = %.3f" % (parameters["track_delay_s"] * 1e12))
     print("comparator_noise_mv = %.4f" % (parameters["comp_noise_v_rms"] * 1e3))
     print("undecided_band_uv = %.6g" % (parameters["undecided_band_v"] * 1e6))

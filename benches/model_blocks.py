@@ -280,15 +280,21 @@ def tracking_figures(log, holds, amplitude, gain):
     omega = 2 * np.pi * SINE_HZ
     # x = A sin(wt): a lag tau shows as a phase of -w tau on the fundamental
     delay = -phase1 / omega
-    # a memoryless a2 x^2 gives -(a2 A^2/2) cos(2 theta), and a3 x^3 gives -(a3 A^3/4) sin(3 theta);
-    # the sign follows the part of each harmonic in that phase, the size the whole harmonic
+    # a memoryless a2 x^2 gives -(a2 X^2/2) cos(2 theta), and a3 x^3 gives -(a3 X^3/4) sin(3 theta) and
+    # +(3 a3 X^3/4) sin(theta), where X is the tracked amplitude; the sign follows the part of each harmonic
+    # in that phase, the size the whole harmonic
     sign2 = -1.0 if math.sin(phase2 - 2 * phase1) >= 0 else 1.0
     sign3 = -1.0 if math.cos(phase3 - 3 * phase1) >= 0 else 1.0
+
+    # the tracking gain is taken over the dc gain, which the model applies after it, and without the
+    # cubic's share of the fundamental, which the model adds again
+    tracked = (first - 3 * sign3 * third) / gain
     return {
         "track_delay_s": delay,
-        "track_gain": first / amplitude,
-        "a2": sign2 * 2 * second / (gain * amplitude ** 2),
-        "a3": sign3 * 4 * third / (gain * amplitude ** 3),
+        "track_gain": tracked / amplitude,
+        "held_gain": first / amplitude,
+        "a2": sign2 * 2 * second / (gain * tracked ** 2),
+        "a3": sign3 * 4 * third / (gain * tracked ** 3),
         "hd2_dbc": 20 * math.log10(max(second, 1e-12) / first),
         "hd3_dbc": 20 * math.log10(max(third, 1e-12) / first),
     }
@@ -469,7 +475,7 @@ def simulate(lines, workdir, name):
 
 def measure(workdir, header, netlist, vdd, vcm, vref, temperature, dynamic=True):
     """every parameter of the model at this corner, and the figures behind them; without dynamic, the
-    sampler's distortion at the sine's frequency and the comparator's noise are left at zero and not run"""
+    sampler's distortion and gain at the sine's frequency and the comparator's noise are left out and not run"""
     deck, _ = hold_deck(header, netlist, vdd, vcm)
     log = simulate(deck, workdir, "hold")
     hold = hold_figures(log, read_table(Path(workdir) / "hold.dat"))
@@ -478,7 +484,7 @@ def measure(workdir, header, netlist, vdd, vcm, vref, temperature, dynamic=True)
     full_scale = model_run.full_scale_v(steps)
     amplitude = 10 ** (-BACKOFF_DB / 20) * full_scale / 2
 
-    track = {"a2": 0.0, "a3": 0.0, "track_delay_s": 0.0}
+    track = {"a2": 0.0, "a3": 0.0, "track_delay_s": 0.0, "track_gain": 1.0}
     if dynamic:
         deck, holds = sine_deck(header, netlist, vdd, vcm, amplitude)
         track = tracking_figures(simulate(deck, workdir, "track"), holds, amplitude, hold["gain"])
@@ -499,6 +505,7 @@ def measure(workdir, header, netlist, vdd, vcm, vref, temperature, dynamic=True)
         "offset_v": hold["offset_v"],
         "a2": track["a2"],
         "a3": track["a3"],
+        "track_gain": track["track_gain"],
         "track_delay_s": track["track_delay_s"],
         "ktc_v_rms": math.sqrt(2 * BOLTZMANN * kelvin / side),
         "weight_hi_v": [hold["weights"]["hi%d" % k] for k in range(9)],
@@ -524,5 +531,5 @@ def measure(workdir, header, netlist, vdd, vcm, vref, temperature, dynamic=True)
         "decision_1mv_ns": slow * 1e9,
     }
     if dynamic:
-        figures.update({name: track[name] for name in ("hd2_dbc", "hd3_dbc", "track_gain")})
+        figures.update({name: track[name] for name in ("hd2_dbc", "hd3_dbc", "held_gain")})
     return parameters, figures

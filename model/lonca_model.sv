@@ -19,7 +19,7 @@ module lonca_model (
     localparam real PI = 3.14159265358979323846;
     localparam real CLEAR_DELAY_NS = 1.5;
     localparam real PERIOD_NS = 6.25;
-    localparam int SCALARS = 12;
+    localparam int SCALARS = 13;
     localparam int SLOTS = SCALARS + 9 + 9 + 64 + 64;
 
     // sampler
@@ -27,6 +27,7 @@ module lonca_model (
     real offset_v;
     real a2;
     real a3;
+    real track_gain;
     real track_delay_s;
     real ktc_v_rms;
 
@@ -63,6 +64,7 @@ module lonca_model (
         if (name == "undecided_band_v") return 9;
         if (name == "decision_delay_s") return 10;
         if (name == "unit_sigma") return 11;
+        if (name == "track_gain") return 12;
         if (name == "weight_hi_v") return SCALARS;
         if (name == "weight_lo_v") return SCALARS + 9;
         if (name == "threshold_cal0_v") return SCALARS + 18;
@@ -104,6 +106,7 @@ module lonca_model (
             9: undecided_band_v = value;
             10: decision_delay_s = value;
             11: unit_sigma = value;
+            12: track_gain = value;
             SCALARS: weight_hi_v[index] = value;
             SCALARS + 9: weight_lo_v[index] = value;
             SCALARS + 18: threshold_cal0_v[index] = value;
@@ -125,7 +128,8 @@ module lonca_model (
                 8: return "comp_noise_v_rms";
                 9: return "undecided_band_v";
                 10: return "decision_delay_s";
-                default: return "unit_sigma";
+                11: return "unit_sigma";
+                default: return "track_gain";
             endcase
         end
         if (slot < SCALARS + 9) return $sformatf("weight_hi_v[%0d]", slot - SCALARS);
@@ -206,7 +210,7 @@ module lonca_model (
     logic [8:0] settled_lo = 9'd0;
 
     always @(negedge sample) begin
-        tracked_v = source_at($realtime * 1.0e-9 - track_delay_s);
+        tracked_v = track_gain * source_at($realtime * 1.0e-9 - track_delay_s);
         if (cal) held_v = 0.0;
         else held_v = gain * (tracked_v + a2 * tracked_v ** 2 + a3 * tracked_v ** 3) + offset_v;
         if (noise) held_v += ktc_v_rms * normal_noise();

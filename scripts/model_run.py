@@ -14,7 +14,7 @@ SOURCES = [ROOT / "model" / "lonca_model.sv", ROOT / "model" / "lonca_model_tb.s
 
 SCALARS = [
     "gain", "offset_v", "a2", "a3", "track_delay_s", "ktc_v_rms", "dac_tau_s", "dac_settle_s",
-    "comp_noise_v_rms", "undecided_band_v", "decision_delay_s", "unit_sigma",
+    "comp_noise_v_rms", "undecided_band_v", "decision_delay_s", "unit_sigma", "track_gain",
 ]
 ARRAYS = {"weight_hi_v": 9, "weight_lo_v": 9, "threshold_cal0_v": 64, "threshold_cal1_v": 64}
 CODES = 1024
@@ -50,6 +50,20 @@ def is_number(value):
     return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
+def written(value, name):
+    """the text of one number as the testbench reads it"""
+    # repr of a numpy scalar is "np.float64(...)", which $sscanf reads as 0, so every number goes through float
+    if isinstance(value, (str, bytes, bool)):
+        raise ModelError(f"{name} is not a number: {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} cannot be written as a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ModelError(f"{name} is not finite: {value!r}")
+    return repr(number)
+
+
 def check_parameters(parameters):
     missing = [name for name in SCALARS + list(ARRAYS) if name not in parameters]
     unknown = [name for name in parameters if name not in SCALARS and name not in ARRAYS]
@@ -69,9 +83,9 @@ def check_parameters(parameters):
 
 def format_parameters(parameters):
     check_parameters(parameters)
-    lines = [f"{name} {float(parameters[name])!r}" for name in SCALARS]
+    lines = [f"{name} {written(parameters[name], name)}" for name in SCALARS]
     for name in ARRAYS:
-        lines += [f"{name}[{index}] {float(value)!r}" for index, value in enumerate(parameters[name])]
+        lines += [f"{name}[{index}] {written(value, name)}" for index, value in enumerate(parameters[name])]
     return "\n".join(lines) + "\n"
 
 
@@ -116,7 +130,7 @@ def read_parameters(path):
 def ideal_parameters(alpha=0.97, threshold_v=0.0, trim_step_v=0.0009):
     # thresholds fall with the trim code from threshold_v at code 32, and cal high adds half a step
     parameters = dict.fromkeys(SCALARS, 0.0)
-    parameters.update(gain=1.0, dac_tau_s=1e-10, dac_settle_s=2e-9, decision_delay_s=1e-9)
+    parameters.update(gain=1.0, track_gain=1.0, dac_tau_s=1e-10, dac_settle_s=2e-9, decision_delay_s=1e-9)
     steps = [0.4 * alpha / 256] + [0.4 * alpha / 2 ** (8 - k) for k in range(1, 9)]
     parameters["weight_hi_v"] = [-step for step in steps]
     parameters["weight_lo_v"] = list(steps)
@@ -182,6 +196,31 @@ def run_model(parameters, stimulus, folder, noise=False, mismatch=False, seed=1)
     return run_parameter_file(parameter_path, stimulus, folder, noise, mismatch, seed)
 
 
+def write_stimulus(stimulus, folder):
+    """the number of words and the plusargs of a stimulus, with the dc inputs' file written to folder"""
+    if isinstance(stimulus, Sine):
+        words = whole_number(stimulus.words, "words")
+        if words < 1:
+            raise ModelError(f"bad sine stimulus {stimulus}")
+        arguments = [f"+{name}={written(getattr(stimulus, name), name)}"
+                     for name in ("amplitude_v", "frequency_hz", "phase_rad")]
+        return words, arguments + [f"+words={words}"]
+    if isinstance(stimulus, DcInputs):
+        values = [written(value, "dc input") for value in stimulus.values]
+        if not values:
+            raise ModelError("dc inputs are empty")
+        input_path = Path(folder) / "model.inputs"
+        input_path.write_text("".join(f"{value}\n" for value in values))
+        return len(values), [f"+dc_inputs={input_path}"]
+    raise ModelError(f"unknown stimulus {stimulus!r}")
+
+
+def whole_number(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ModelError(f"{name} is not a whole number: {value!r}")
+    return int(value)
+
+
 def run_parameter_file(parameter_path, stimulus, folder, noise=False, mismatch=False, seed=1):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -189,28 +228,11 @@ def run_parameter_file(parameter_path, stimulus, folder, noise=False, mismatch=F
     output_path = folder / "model.out"
     executable = folder / "model.vvp"
     output_path.unlink(missing_ok=True)
-    if not 0 <= int(seed) < 1 << 30:
+    seed = whole_number(seed, "seed")
+    if not 0 <= seed < 1 << 30:
         raise ModelError(f"seed {seed} lies outside 0 to 2**30 - 1")
 
-    if isinstance(stimulus, Sine):
-        words = int(stimulus.words)
-        values = [stimulus.amplitude_v, stimulus.frequency_hz, stimulus.phase_rad]
-        if words < 1 or not all(math.isfinite(value) for value in values):
-            raise ModelError(f"bad sine stimulus {stimulus}")
-        stimulus_arguments = [
-            f"+amplitude_v={stimulus.amplitude_v!r}", f"+frequency_hz={stimulus.frequency_hz!r}",
-            f"+phase_rad={stimulus.phase_rad!r}", f"+words={words}",
-        ]
-    elif isinstance(stimulus, DcInputs):
-        values = [float(value) for value in stimulus.values]
-        words = len(values)
-        if words < 1 or not all(math.isfinite(value) for value in values):
-            raise ModelError("dc inputs are empty or not finite")
-        input_path = folder / "model.inputs"
-        input_path.write_text("".join(f"{value!r}\n" for value in values))
-        stimulus_arguments = [f"+dc_inputs={input_path}"]
-    else:
-        raise ModelError(f"unknown stimulus {stimulus!r}")
+    words, stimulus_arguments = write_stimulus(stimulus, folder)
 
     compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(executable)]
     compile_command += [str(source) for source in SOURCES]
@@ -220,7 +242,7 @@ def run_parameter_file(parameter_path, stimulus, folder, noise=False, mismatch=F
 
     run_command = [
         "vvp", "-n", str(executable), f"+parameters={parameter_path}", f"+output={output_path}",
-        f"+noise={int(bool(noise))}", f"+mismatch={int(bool(mismatch))}", f"+seed={int(seed)}",
+        f"+noise={int(bool(noise))}", f"+mismatch={int(bool(mismatch))}", f"+seed={seed}",
     ] + stimulus_arguments
     result = run_tool(run_command, folder)
     (folder / "model.log").write_text(result.stdout + result.stderr)

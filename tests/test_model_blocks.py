@@ -46,6 +46,19 @@ def test_static_polynomial_is_recovered_with_its_signs(a2, a3):
     assert figures["a2"] == pytest.approx(a2, rel=1e-3)
     assert figures["a3"] == pytest.approx(a3, rel=1e-3)
     assert figures["track_delay_s"] == pytest.approx(0.0, abs=1e-13)
+    assert figures["track_gain"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("track_gain, a3", [(0.9971, 0.0), (0.9971, -0.012), (1.0023, 0.02)])
+def test_tracking_gain_is_taken_over_the_dc_gain(track_gain, a3):
+    gain, amplitude = 0.98, 0.7
+    times, held = held_samples(lambda x: gain * (track_gain * x + a3 * (track_gain * x) ** 3), delay=60e-12,
+                               amplitude=amplitude)
+    figures = blocks.tracking_figures(tracking_log(held), list(times), amplitude, gain)
+    assert figures["track_gain"] == pytest.approx(track_gain, abs=1e-6)
+    assert figures["a3"] == pytest.approx(a3, abs=1e-6)
+    assert figures["track_delay_s"] == pytest.approx(60e-12, rel=1e-6)
+    assert figures["held_gain"] == pytest.approx(gain * track_gain * (1 + 0.75 * a3 * (track_gain * amplitude) ** 2))
 
 
 def test_tracking_delay_has_its_sign():

@@ -328,3 +328,53 @@ def test_garbled_output_fails(text):
 def test_word_count_must_match():
     with pytest.raises(model_run.ModelError, match="2 words, 3 expected"):
         model_run.parse_output(GOOD_OUTPUT, 3)
+
+
+def test_numpy_scalars_are_written_as_numbers(tmp_path):
+    values = parameters(gain=np.float64(0.98), a3=np.float32(-0.0125))
+    values["weight_lo_v"] = [np.float64(value) for value in values["weight_lo_v"]]
+    text = model_run.format_parameters(values)
+    assert "np." not in text and "float" not in text
+    assert "gain 0.98\n" in text
+    assert "weight_lo_v[8] 0.388\n" in text
+    (tmp_path / "model.parameters").write_text(text)
+    assert model_run.read_parameters(tmp_path / "model.parameters")["a3"] == pytest.approx(-0.0125)
+
+    stimulus = model_run.Sine(np.float64(0.7), np.float64(4.8e6), np.int64(64), np.float64(0.4))
+    words, arguments = model_run.write_stimulus(stimulus, tmp_path)
+    assert words == 64
+    assert arguments == ["+amplitude_v=0.7", "+frequency_hz=4800000.0", "+phase_rad=0.4", "+words=64"]
+    words, arguments = model_run.write_stimulus(model_run.DcInputs(np.array([0.25, -0.5])), tmp_path)
+    assert words == 2 and arguments == ["+dc_inputs=%s" % (tmp_path / "model.inputs")]
+    assert (tmp_path / "model.inputs").read_text() == "0.25\n-0.5\n"
+
+
+def test_numpy_sine_converts_as_a_float_sine(tmp_path):
+    plain = model_run.run_model(parameters(), sine(0.7, words=16, phase_rad=0.4), tmp_path / "plain")
+    numpy = model_run.run_model(parameters(), sine(np.float64(0.7), words=16, phase_rad=np.float64(0.4)),
+                                tmp_path / "numpy")
+    assert list(numpy.codes) == list(plain.codes)
+    assert np.abs(numpy.inputs).max() > 0.4 and np.ptp(numpy.codes) > 300
+
+
+@pytest.mark.parametrize("stimulus", [
+    model_run.Sine("0.7", 4.8e6, 16),
+    model_run.Sine(0.7, complex(4.8e6, 1.0), 16),
+    model_run.Sine(0.7, 4.8e6, 16, phase_rad=object()),
+    model_run.Sine(0.7, 4.8e6, 16.0),
+    model_run.Sine(np.array([0.7, 0.6]), 4.8e6, 16),
+    model_run.DcInputs([0.1, None]),
+    model_run.DcInputs([0.1, float("inf")]),
+    model_run.DcInputs([]),
+])
+def test_unformattable_stimulus_is_refused(tmp_path, stimulus):
+    with pytest.raises(model_run.ModelError):
+        model_run.run_model(parameters(), stimulus, tmp_path)
+    assert not (tmp_path / "model.out").exists()
+
+
+def test_unformattable_parameter_is_refused():
+    with pytest.raises(model_run.ModelError):
+        model_run.format_parameters(parameters(gain=np.array([0.98, 0.97])))
+    with pytest.raises(model_run.ModelError):
+        model_run.written("0.98", "gain")

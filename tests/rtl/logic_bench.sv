@@ -154,6 +154,7 @@ module logic_bench;
         analog.set_parameter("a2", -1, 0.0);
         analog.set_parameter("a3", -1, 0.0);
         analog.set_parameter("track_delay_s", -1, 0.0);
+        analog.set_parameter("track_gain", -1, 1.0);
         analog.set_parameter("ktc_v_rms", -1, 0.0);
         analog.set_parameter("dac_tau_s", -1, 1.0e-12);
         analog.set_parameter("dac_settle_s", -1, 2.0e-9);
