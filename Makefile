@@ -6,7 +6,7 @@ CONFIG := signoff/lonca.toml
 CORE_CONFIG := signoff/core.toml
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlists cosim convert test signoff clean linearity
+.PHONY: all netlists cosim convert test signoff clean linearity sine-agreement logic-power
 
 all: netlists cosim layout extracted flow convert
 
@@ -49,6 +49,23 @@ ifeq ($(PARAMETERS),)
 else
 	python3 scripts/linearity.py --folder build/linearity --parameters $(PARAMETERS)
 endif
+
+# the whole converter and the model on one coherent sine at tt and ss_cold, outside CI, one corner after the
+# other; SINE_FRAMES=4 gives a short record that measures the cost of a frame
+SINE_CORNERS := tt ss_cold
+SINE_FRAMES := 64
+sine-agreement: netlists cosim layout extracted
+	@mkdir -p build/sine_agreement
+	for corner in $(SINE_CORNERS); do \
+	  LONCA_SINE_FRAMES=$(SINE_FRAMES) signoff sim $(CONFIG) sine_agreement --corner $$corner \
+	    --out build/sine_agreement/$$corner-$(SINE_FRAMES) || exit 1; \
+	  grep -E '^(sine_|delay_only_|frames|transistor_trim|model_trim)' \
+	    build/sine_agreement/$$corner-$(SINE_FRAMES)/spec/sine_agreement/$$corner/command.log; \
+	done
+
+# the routed logic on the kit's transistor cells at tt, outside CI; it reads the flow's results
+logic-power:
+	python3 benches/logic_power.py --folder build/logic_power/run
 
 # the flow runs beside the tests, and signoff starts only once it has finished, because the flow
 # bench and adc_dc read its results
