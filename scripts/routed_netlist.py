@@ -193,6 +193,7 @@ def node_names(nets):
 def write_netlist(design, capacitance, kit_cells, source=""):
     nodes = node_names(design.nets)
     used = set()
+    names = set()
     lines = [MARK]
     if source:
         lines.append("* from %s" % source)
@@ -215,7 +216,11 @@ def write_netlist(design, capacitance, kit_cells, source=""):
                 used.add(pins[port])
             else:
                 connected.append("open_%s_%s" % (re.sub(r"[^A-Za-z0-9_]", "_", instance), port.lower()))
-        lines.append("x%s %s %s" % (re.sub(r"[^A-Za-z0-9_]", "_", instance), " ".join(connected), cell))
+        name = "x" + re.sub(r"[^A-Za-z0-9_]", "_", instance)
+        if name.lower() in names:
+            raise NetlistError("two instances are both written as %s" % name)
+        names.add(name.lower())
+        lines.append("%s %s %s" % (name, " ".join(connected), cell))
 
     # port aliases
     for index, (left, right) in enumerate(design.assigns):
