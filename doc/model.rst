@@ -16,8 +16,14 @@ Sampler
 
    v\ :sub:`h` = gain · (x + a2 · x² + a3 · x³) + offset_v + n\ :sub:`ktc`,
 
-   where x is the input difference at t\ :sub:`h` − track_delay_s and n\ :sub:`ktc` is drawn from
-   N(0, ktc_v_rms). While cal is high the plates are shorted and v\ :sub:`h` is n\ :sub:`ktc` alone.
+   where the tracked input x = track_gain · u(t\ :sub:`h` − track_delay_s) is the input difference u, delayed
+   and scaled by the sampler's gain at the input frequency, and n\ :sub:`ktc` is drawn from N(0, ktc_v_rms).
+   While cal is high the plates are shorted and v\ :sub:`h` is n\ :sub:`ktc` alone.
+
+   track_gain is taken relative to the DC gain, because gain already scales every held value. A DC input is
+   tracked completely, so a run of DC inputs uses track_gain = 1. The held fundamental of a sine of amplitude A
+   is gain · (X + 3/4 · a3 · X³) with X = track_gain · A, so the track run's fundamental gives track_gain once
+   a3's share of it is taken off, and that share is not counted twice.
 
 Capacitor arrays
    The top-plate difference is a charge sum over the lines that are high:
@@ -89,6 +95,10 @@ missing, unknown, repeated or garbled name stops the model with an error.
    * - track_delay_s
      - s
      - lag of the held input behind the source
+     - block run: the sampler tracking a 4.9 MHz sine
+   * - track_gain
+     - V/V
+     - sampler's gain at the input frequency over the DC gain
      - block run: the sampler tracking a 4.9 MHz sine
    * - ktc_v_rms
      - V rms
@@ -164,9 +174,10 @@ holds.
    * - track
      - the same assembly tracking a 4.9 MHz sine at −0.5 dBFS of the measured full scale, nine holds in frames of
        19 clocks, so that the holds spread over the sine's phase
-     - a least-squares fit of the held values to the fundamental and harmonics 2 and 3 at the known frequency;
-       track_delay_s from the fundamental's phase, a2 = 2·H2 / (gain·A²) and a3 = 4·H3 / (gain·A³), each with the
-       sign of the part of its harmonic that a memoryless term would give
+     - a least-squares fit of the held values to the fundamental H1 and harmonics H2 and H3 at the known
+       frequency; track_delay_s from the fundamental's phase, the tracked amplitude X = (H1 − 3·H3) / gain with
+       H3 signed as a3, track_gain = X / A, a2 = 2·H2 / (gain·X²) and a3 = 4·H3 / (gain·X³), each with the sign
+       of the part of its harmonic that a memoryless term would give
    * - threshold
      - the core alone, its inputs behind 1.9 pF from one 50 ohm source split by a differential source, comp_en high,
        one comparison a clock read 0.6 ns after the rising edge
@@ -184,7 +195,7 @@ holds.
 
 ktc_v_rms is calculated as √(2kT/C) with C the array's 1.84 pF a side divided by the measured α, because a
 transient has no device noise. The agreement bench leaves out the track and noise runs: a DC input has no tracking
-error, so a2, a3 and track_delay_s are zero there, and the model's noise is off. The static error of the held
+error, so a2, a3 and track_delay_s are zero and track_gain is 1 there, and the model's noise is off. The static error of the held
 value is the straight line's residual, which the model bench prints (held_fit_residual_mv).
 
 Running the model
@@ -193,6 +204,12 @@ Running the model
 ``scripts/model_run.py`` writes the parameter file, compiles the three sources with ``iverilog -g2012`` in the
 work folder, runs ``vvp`` there, and parses the output file. It keeps nothing outside the work folder. A compile
 error, a run error, a missing or garbled output line or a wrong number of words raises ``ModelError``.
+
+Every number that the runner writes, in the parameter file, the DC input file or a plusarg, passes through
+``float()`` and is written as Python's repr of that float. A numpy scalar is therefore written as a plain number,
+whereas its own repr (``np.float64(0.7)``) would be read as 0 by the testbench. A string, a boolean, an array, a
+complex or a non-finite value is refused with ``ModelError``, and so is a word count or seed that is not a whole
+number, before anything runs. The benches exit with status 1 on that error.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +227,8 @@ error, a run error, a missing or garbled output line or a wrong number of words 
    * - ``read_parameters(path)``, ``write_parameters(parameters, path)``, ``format_parameters(parameters)``
      - the parameter file and the dict (scalars as floats, arrays as lists)
    * - ``ideal_parameters(alpha=0.97, threshold_v=0.0, trim_step_v=0.0009)``
-     - an ideal set (gain 1, binary weights of ±0.4·α V for bit 8, thresholds falling by one step a code from
-       threshold_v at code 32) for tests and linearity, not a measured one
+     - an ideal set (gain and track_gain 1, binary weights of ±0.4·α V for bit 8, thresholds falling by one
+       step a code from threshold_v at code 32) for tests and linearity, not a measured one
 
 The stimulus is ``Sine(amplitude_v, frequency_hz, words, phase_rad=0.0)``, a differential sine of peak
 amplitude_v that starts at time zero, or ``DcInputs(values)``, one input difference for each conversion. Each
