@@ -9,6 +9,10 @@ lonca adc_sine: calibration from reset, then a coherent sine at 10 MS/s
 .param t_first={tclk_start + 45*tclk}
 .param t_stop={t_first + frames*tframe + 2*tclk}
 .csparam t_stop={t_stop}
+.csparam t_first={t_first}
+.csparam tframe={tframe}
+.csparam frames={frames}
+.csparam half={vdd/2}
 
 * supplies and references
 vdd_src vdd 0 {vdd}
@@ -42,11 +46,23 @@ xlogic clk rst_n outp outn sample cal comp_en hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi
 .tran 0.1n {t_stop}
 .save v(vinp_s) v(vinn_s) v(sample) v(valid) v(cal_done) v(data9) v(data8) v(data7) v(data6) v(data5)
 + v(data4) v(data3) v(data2) v(data1) v(data0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ v(xlogic.a_sample)
 
 .control
 set xtrtol=7
 run
 let vd = v(vinp_s) - v(vinn_s)
+
+* the logic's sample line at the kit buffer's input, where the model's track run drives it, in each frame
+let frame = 0
+while frame < frames
+  let from = t_first + frame*tframe
+  let fall = -1
+  meas tran fall when v(xlogic.a_sample)=$&half fall=1 from=$&from
+  echo "sample_fall $&frame $&fall"
+  let frame = frame + 1
+end
+
 linearize vd v(sample) v(valid) v(cal_done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -28,11 +29,12 @@ CONVERTER_FIRST_FRAME = 45
 # after the first edge that follows
 MODEL_FIRST_EDGE = 3.125e-9
 MODEL_FIRST_FRAME = 16 + 42
-# the co-simulated logic moves sample 0.2 ns after the edge, and the model's logic at the edge, so the model's
-# sine runs that much ahead
+# the co-simulated logic moves sample about 0.2 ns after the edge, and the model's logic at the edge
 COSIM_DELAY = blocks.LINE_DELAY
 # sample's fall at the macro, after the kit buffer
-FALL_WINDOW = (0.15e-9, 0.5e-9)
+FALL_WINDOW = (0.15e-9, 0.6e-9)
+# the logic's sample line keeps its place in the frame within this
+FALL_JITTER = 5e-12
 INPUT_MATCH_V = 1e-6
 
 
@@ -50,12 +52,40 @@ def hold_edges(first_edge, first_frame, frames):
     return [first_edge + (first_frame + TRACK_CLOCKS + FRAME_CLOCKS * k) * CLOCK for k in range(frames)]
 
 
-def phases(hz):
-    """source phases of the transistors' and the model's sine, equal at the first hold"""
-    converter = PHASE_RAD - 2 * math.pi * hz * (hold_edges(CONVERTER_FIRST_EDGE, CONVERTER_FIRST_FRAME, 1)[0]
-                                                + COSIM_DELAY)
-    modelled = PHASE_RAD - 2 * math.pi * hz * hold_edges(MODEL_FIRST_EDGE, MODEL_FIRST_FRAME, 1)[0]
-    return converter, modelled
+def converter_phase(hz):
+    """source phase of the transistors' sine, PHASE_RAD where the logic would drop sample in the first frame"""
+    return PHASE_RAD - 2 * math.pi * hz * (hold_edges(CONVERTER_FIRST_EDGE, CONVERTER_FIRST_FRAME, 1)[0]
+                                           + COSIM_DELAY)
+
+
+def model_phase(hz, converter, line_start):
+    """source phase of the model's sine, so that at its hold edge it has the phase that the transistors' sine
+    has where the logic's sample line starts to fall, the instant that the track run's delay is taken from"""
+    phase = 2 * math.pi * hz * line_start + converter
+    return phase - 2 * math.pi * hz * hold_edges(MODEL_FIRST_EDGE, MODEL_FIRST_FRAME, 1)[0]
+
+
+def sample_falls(log, frames):
+    """the logic's sample line crossing half the supply in each frame, from the converter's log"""
+    found = {}
+    for frame, value in re.findall(r"^sample_fall (\S+) (\S+)\s*$", log, re.M):
+        try:
+            index, instant = int(float(frame)), float(value)
+        except ValueError:
+            raise SineError("garbled sample_fall line for frame %r" % frame) from None
+        if index in found:
+            raise SineError("frame %d has two sample_fall lines" % index)
+        found[index] = instant
+    if sorted(found) != list(range(frames)):
+        raise SineError("sample_fall lines for %d frames, not %d" % (len(found), frames))
+    falls = [found[index] for index in range(frames)]
+    if not all(math.isfinite(value) and value > 0 for value in falls):
+        raise SineError("a frame's sample line never fell")
+    for index, value in enumerate(falls):
+        if abs(value - falls[0] - index * FRAME_CLOCKS * CLOCK) > FALL_JITTER:
+            raise SineError("frame %d's sample line falls %.1f ps off the frame's grid"
+                            % (index, (value - falls[0] - index * FRAME_CLOCKS * CLOCK) * 1e12))
+    return falls
 
 
 def stimulus_text(amplitude, hz, phase, frames):
@@ -126,17 +156,23 @@ def main():
     parameters, figures = blocks.measure(**where)
     model.print_parameters(parameters, figures)
     amplitude = figures["sine_amplitude_v"]
-    converter_phase, model_phase = phases(hz)
 
-    (workdir / "sine_stimulus.spice").write_text(stimulus_text(amplitude, hz, converter_phase, frames))
-    blocks.simulate(converter_deck(workdir, where["header"], where["netlist"]), workdir, "converter")
+    phase = converter_phase(hz)
+    (workdir / "sine_stimulus.spice").write_text(stimulus_text(amplitude, hz, phase, frames))
+    log = blocks.simulate(converter_deck(workdir, where["header"], where["netlist"]), workdir, "converter")
+    falls = sample_falls(log, frames)
     waves = adc_dc_post.read_waves(workdir / "adc_sine.dat")
     measured = transistor_codes(waves, where["vdd"], frames)
 
-    modelled = run_model(parameters, amplitude, hz, model_phase, frames, workdir / "sine")
-    delay_only = run_model(dict(parameters, track_gain=1.0), amplitude, hz, model_phase, frames, workdir / "delay")
+    # the track run's pwl starts its 50 ps ramp at the instant its delay is taken from
+    line_start = falls[0] - blocks.LINE_EDGE / 2
+    phase = model_phase(hz, phase, line_start)
+    modelled = run_model(parameters, amplitude, hz, phase, frames, workdir / "sine")
+    delay_only = run_model(dict(parameters, track_gain=1.0), amplitude, hz, phase, frames, workdir / "delay")
 
     print("frames = %d" % frames)
+    print("sample_line_after_edge_ps = %.1f" % ((line_start - hold_edges(CONVERTER_FIRST_EDGE,
+                                                                         CONVERTER_FIRST_FRAME, 1)[0]) * 1e12))
     print("sine_hz = %.6g" % hz)
     print("transistor_trim_code = %d" % adc_dc_post.trim_code(waves, where["vdd"]))
     print("model_trim_code = %d" % modelled.trim)

@@ -48,15 +48,48 @@ def test_frequency_is_coherent():
 
 def test_phases_agree_at_the_first_hold():
     hz = sine_agreement.frequency()
-    converter, modelled = sine_agreement.phases(hz)
-    held = converter_edge(sine_agreement.CONVERTER_FIRST_FRAME + 6) + 0.2e-9
-    assert math.sin(2 * math.pi * hz * held + converter) == pytest.approx(math.sin(0.3))
+    converter = sine_agreement.converter_phase(hz)
+    planned = converter_edge(sine_agreement.CONVERTER_FIRST_FRAME + 6) + 0.2e-9
+    assert math.sin(2 * math.pi * hz * planned + converter) == pytest.approx(math.sin(0.3))
+
+    # the model's sine at its hold edge has the converter's phase where the sample line starts to fall
+    line_start = planned + 0.15e-9
+    modelled = sine_agreement.model_phase(hz, converter, line_start)
     model_edge = 3.125e-9 + (16 + 42 + 6) * CLOCK
     assert model_edge == pytest.approx(403.125e-9)
-    assert math.sin(2 * math.pi * hz * model_edge + modelled) == pytest.approx(math.sin(0.3))
-    # the model's sine leads the converter's by the logic's 0.2 ns
-    assert math.sin(2 * math.pi * hz * (model_edge - 1e-9) + modelled) == pytest.approx(
-        math.sin(2 * math.pi * hz * (held - 1e-9) + converter))
+    for shift in (0.0, 1e-9, 1.23e-7):
+        assert math.sin(2 * math.pi * hz * (model_edge + shift) + modelled) == pytest.approx(
+            math.sin(2 * math.pi * hz * (line_start + shift) + converter))
+    assert math.sin(2 * math.pi * hz * model_edge + modelled) != pytest.approx(math.sin(0.3), abs=1e-3)
+
+
+def falls_log(falls):
+    return "".join("sample_fall %d %.12e\n" % (index, value) for index, value in enumerate(falls))
+
+
+def test_sample_falls_known_answer():
+    falls = [320.2e-9 + 100e-9 * k + 1e-12 * (k % 2) for k in range(4)]
+    assert sine_agreement.sample_falls("noise\n" + falls_log(falls), 4) == pytest.approx(falls)
+
+
+@pytest.mark.parametrize("change", ["missing", "extra", "failed", "garbled", "off_grid", "twice"])
+def test_bad_sample_falls_fail(change):
+    falls = [320.2e-9 + 100e-9 * k for k in range(4)]
+    log = falls_log(falls)
+    if change == "missing":
+        log = falls_log(falls[:3])
+    elif change == "extra":
+        log = falls_log(falls + [720.2e-9])
+    elif change == "failed":
+        log = falls_log(falls[:3] + [-1])
+    elif change == "garbled":
+        log = log.replace("sample_fall 2", "sample_fall x")
+    elif change == "off_grid":
+        log = falls_log(falls[:3] + [falls[3] + 20e-12])
+    else:
+        log += falls_log(falls[:1])
+    with pytest.raises(sine_agreement.SineError):
+        sine_agreement.sample_falls(log, 4)
 
 
 def test_compare_known_answer():
@@ -86,7 +119,7 @@ def test_too_few_words_fail():
 
 def test_model_holds_are_checked():
     hz = sine_agreement.frequency()
-    _, modelled = sine_agreement.phases(hz)
+    modelled = sine_agreement.model_phase(hz, sine_agreement.converter_phase(hz), 320.1e-9)
     edges = np.array(sine_agreement.hold_edges(sine_agreement.MODEL_FIRST_EDGE, sine_agreement.MODEL_FIRST_FRAME, 8))
     inputs = 0.73 * np.sin(2 * np.pi * hz * edges + modelled)
     sine_agreement.check_model_holds(inputs, 0.73, hz, modelled)
