@@ -315,6 +315,32 @@ lower transition with the end transitions at zero. ``make linearity PARAMETERS=F
 takes the parameter file given. A record that does not reach both ends or has fewer than four samples a code is
 refused.
 
+Sine comparison
+---------------
+
+``make sine-agreement`` converts one coherent sine on the transistors and in the model and compares the codes
+frame by frame, at tt and then at ss_cold. It is outside CI and no row holds it. Each corner is one run of the
+``sine_agreement`` command bench (``signoff sim signoff/lonca.toml sine_agreement --corner X``), so the
+converter's netlists come from the configuration as in the other benches. The bench first makes the model's
+block runs at the corner, then simulates ``benches/adc_sine.sp``, which is adc_dc's converter with the
+co-simulated logic and a sine source in place of the DC inputs, and then runs the model with those parameters,
+with noise and mismatch off.
+
+The sine has 31 cycles in 64 frames at 10 MS/s (4.84375 MHz) and −0.5 dBFS of the full scale that the hold run
+measured. Its phase is 0.3 rad where the logic would drop sample in the first converted frame. The two sines
+must be held at the same phase, and the model's logic drops sample at the clock edge, whereas the co-simulated
+logic drops it after its d_cosim delay and bridges. The deck therefore measures where the logic's sample line
+crosses half the supply at the kit buffer's input in every frame, and the model's sine is given the phase that
+the transistors' sine has 25 ps before that crossing (half the track run's 50 ps ramp), the instant from which
+the track run takes track_delay_s. A frame whose crossing lies more than 5 ps off the 100 ns grid, a
+transistor word sampled outside 0.15 to 0.6 ns after its edge, or a model word held away from its planned edge
+fails the bench.
+
+The bench prints both codes of every frame, the largest difference (sine_code_diff_lsb) and the number of
+frames that differ by more than 1 LSB (sine_codes_over_1lsb). It also prints the same two figures for the model
+with track_gain set to 1 (delay_only_code_diff_lsb, delay_only_codes_over_1lsb), the tracking as a pure delay.
+``make sine-agreement SINE_FRAMES=4`` converts only the first 4 frames, to measure the cost of a run.
+
 Results
 -------
 

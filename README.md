@@ -192,6 +192,8 @@ run ends SIGNOFF OPEN, and that list gives the reason for each.
 | `make test` | the flow beside the unit tests and the logic bench, the pending list, and `signoff run` on both configurations (what CI runs) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make linearity` | the model's DNL and INL by code density with the parameters of a model run at ss_cold, outside CI (`doc/model.rst`) |
+| `make sine-agreement` | one coherent sine of 64 frames on the transistors and in the model at tt and ss_cold, compared code by code, outside CI (`doc/model.rst`) |
+| `make logic-power` | the routed logic on the kit's transistor cells with its wire capacitance at tt, over calibration and two frames, outside CI (`doc/logic.rst`) |
 | `signoff sim signoff/lonca.toml BENCH --corner tt` | one bench at one corner |
 
 CI runs `.ci/run`, which installs pytest and calls `make test`. The tools it uses (ngspice 45, xschem, Verilator,
@@ -209,9 +211,9 @@ Icarus Verilog, Yosys, OpenROAD, OpenSTA, Magic, KLayout and signoff), the stock
 | `layout/` | `core.tcl`, the Magic script that draws the core, and its make rules |
 | `rtl/` | `lonca_sar.sv`, the state machine, its co-simulation wrapper and build, and the simulation model of the kit's clock gate |
 | `flow/` | the logic's flow settings, SDC, run script, VCD testbench and power step |
-| `benches/` | ngspice decks, the logic-driven offset bench, the half-step sign bench, the model's block runs, the model and agreement benches, the logic and flow benches, and the datasheet's decision sweep and power by block |
+| `benches/` | ngspice decks, the logic-driven offset bench, the half-step sign bench, the model's block runs, the model, agreement and sine comparison benches, the logic and flow benches, the logic's transistor power, and the datasheet's decision sweep and power by block |
 | `model/` | the real-number model and its testbench |
-| `scripts/` | the straight-line fit used by adc_dc, the LU.b measurement, the trim's transfer, the finger merge, the model's runner, the SNDR scorer and the linearity |
+| `scripts/` | the straight-line fit used by adc_dc, the LU.b measurement, the trim's transfer, the finger merge, the model's runner, the SNDR scorer, the linearity and the routed logic's SPICE netlist |
 | `tests/` | unit tests, the logic bench and reset test (`tests/rtl/`), the planted faults (`tests/faults/`) and the project's test inputs (`tests/cases/`) |
 | `doc/` | the datasheet, design review, logic, layout, trim, model and crossings documents, failure log, the layout picture with its script, and the datasheet's plots with theirs (`doc/plots/`) |
 | `design/gen/` | the script that writes the cdac schematic, a regular array; the schematic says so |
