@@ -684,3 +684,21 @@ Clock gate driving a renamed net
    synthesis named lower_gate's output net after that wire in the first line, lines[0].line_source, which the RTL's
    VCD does not hold, and the power step stopped because a gate's output had no activity. Fix: each line gate is
    instantiated in an if-generate branch on upper_clk or lower_clk directly, so the net keeps the RTL's name.
+
+Sine comparison and logic power
+-------------------------------
+
+Sine comparison aligned on the planned edge
+   The first sine comparison gave the model's sine the transistors' phase 0.2 ns after the hold edge, the
+   d_cosim delay, and 3 of 4 frames differed by 2 LSB at tt (``make sine-agreement SINE_FRAMES=4`` on commit
+   7782c8a). The differences followed the sine's slope, as a model sampling about 0.14 ns early would give. The
+   co-simulated logic's sample line starts to fall 317 ps after the nominal edge, because the clock source's
+   edge is centred 50 ps after it and the logic's clock passes a kit buffer and the bridges, whereas the track
+   run drives the line 0.2 ns after its own edge. Fix: the deck measures the sample line at the kit buffer's
+   input in every frame, and the model's sine takes the transistors' phase at that instant less half the line's
+   ramp. The same 4 frames then agree code for code (commit 9db6f34).
+
+Logic power run limited to 10 ps steps
+   The first short runs of the logic's transistor power used ``.tran 10p``, and ngspice takes the print step as
+   its largest time step, so 20.75 ns cost 4.0 CPU-minutes. Fix: a print step of 0.1 ns, as in the other decks,
+   which ran the same 20.75 ns in 1.1 CPU-minutes.
