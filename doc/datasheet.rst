@@ -516,6 +516,11 @@ schematics). The reference power is the charge drawn from vrefp times 0.8 V.
      - 208.0
      -
      -
+   * - logic (routed, kit's transistor cells, two frames, make logic-power on commit 7782c8a)
+     - vdd
+     - 140.6
+     -
+     -
    * - macro, adc_dc's power_mw
      -
      - 345.6
@@ -534,6 +539,12 @@ RTL (``make flow`` in the CI run of cd1afe3). Of its 0.208 mW, 0.102 mW is in th
 first level of clock gates run at 160 MHz. OpenSTA adds a flop's clock-pin entry without a state condition to
 its state-dependent entries, which about doubles a flop's figure, so the logic's figure is high rather than low.
 The figure is given at tt only, where the power row is held.
+
+The routed netlist simulated on the kit's transistor cells with each net's wire capacitance from the SPEF, a
+seeded pattern of decisions with the extracted core's timing at tt and the macro's input buffers, draws
+0.141 mW over two conversion frames and 0.294 mW during calibration (``make logic-power`` on commit 7782c8a,
+routed netlist of ``make flow`` on commit b3d989f, described in the logic's document). The power row keeps
+OpenSTA's 0.208 mW, because it is the larger.
 
 Area
 ----

@@ -323,6 +323,55 @@ one sg13g2_dfrbpq_1 clocked at 160 MHz it gives 10.3 uW, and 5.2 uW when that en
 typical Liberty, which is what the Liberty's clock-pin energies give. The power step keeps the kit's Liberty as it
 is, so its figure for the flops is likely about twice too high.
 
+Power on the transistors
+------------------------
+
+``make logic-power`` measures the routed logic's supply power on the kit's transistor cells at tt, outside CI,
+as a check of the power step's figure. ``scripts/routed_netlist.py`` writes the flow's gate-level netlist
+(``6_final.v``) as an ngspice subcircuit of the kit's cells (``sg13g2_stdcell.spice`` under $PDK_ROOT), with
+the pins in the order of each kit subcircuit, each ``assign`` as a 0 V source, and each net's total
+capacitance from the flow's SPEF (``6_final.spef``) as one capacitor to ground. It stops on a cell or pin that
+the kit does not have, on a connected net that the SPEF does not give, on a SPEF net that the netlist does not
+hold, and on any statement or SPEF line that it cannot read.
+
+``benches/logic_power.py`` runs that subcircuit at tt (the kit's mos_tt, 27 °C, 1.2 V) from a supply of its
+own. The clock, rst_n, comp_p and comp_n come through the kit buffers that precede them in the macro, and every
+output is loaded with 10 fF, as in the SDC. rst_n rises 2 ns after the third clock edge, as in adc_dc. The
+comparator's outputs follow a seeded pattern (seed 1) of decisions, one at each falling edge where the logic
+has comp_en high: comp_p or comp_n rises 1.53 ns after the falling edge and clears 1.80 ns after the next
+rising edge, the 1 mV decision and the held output of the extracted core at tt. The bench fails if comp_en,
+cal_done or valid differs from the planned sequence at any edge. It prints the average power from the logic's
+supply over calibration (from the first edge after reset to cal_done) and over the two conversion frames after
+cal_done (logic_power_mw), which compares with the power step's figure for conversion frames.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistor cells, tt
+     - Power step, typical Liberty
+   * - average power over conversion frames
+     - 0.141 mW (2 frames)
+     - 0.208 mW (32 frames)
+   * - average power over calibration
+     - 0.294 mW
+     -
+   * - misses of comp_en, cal_done or valid
+     - 0
+     -
+   * - simulated time, cost
+     - 483 ns, 27.2 CPU-minutes on one thread
+     - 95 s of CPU time for the whole flow
+
+The transistor figure comes from ``make logic-power`` on commit 7782c8a, on the routed netlist and SPEF of
+``make flow`` on commit b3d989f (the RTL and flow settings that the CI run of cd1afe3 routed), with the
+routed wire capacitance and the transistors of the kit's cells. It is 32% below the power step's figure, which
+is consistent with the doubled clock-pin entries of the flops described above. The two runs do not see the same
+activity: the power step takes 32 frames of a sine from the RTL, and the transistor run two frames of random
+decisions. The power row keeps the power step's figure, because it is the larger. Calibration draws about twice
+the power of a conversion, because cal_gate passes every clock edge to the search's registers until the first
+frame starts.
+
 Co-simulation
 -------------
 

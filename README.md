@@ -119,7 +119,9 @@ comp_n and finds 12 flops (the nine hi flops, D0 and the vote pair). Its worst s
 the slow corner, with the comparator's input delay of 5.75 ns, the latest 1 mV decision at ss_cold on the extracted
 core. The logic's 0.208 mW comes from OpenSTA with the typical Liberty and the activity of 32 conversion frames;
 OpenSTA adds a flop's unconditional clock-pin entry to its state-dependent ones, which about doubles a flop's
-figure (`doc/logic.rst`), and the figure is kept as it is. Before clock gating and the Gray-coded frame counter
+figure (`doc/logic.rst`), and the figure is kept as it is. On the kit's transistor cells with the routed wire
+capacitance the same netlist draws 0.141 mW over two conversion frames at tt (`make logic-power` on commit
+7782c8a), so the row keeps OpenSTA's larger figure. Before clock gating and the Gray-coded frame counter
 the logic drew 0.338 mW (`doc/failures.rst`).
 
 The project's own rows come from the reviews of the plan and from the same run. The cdac and sampler stress rows
