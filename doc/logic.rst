@@ -369,8 +369,7 @@ routed wire capacitance and the transistors of the kit's cells. It is 32% below 
 is consistent with the doubled clock-pin entries of the flops described above. The two runs do not see the same
 activity: the power step takes 32 frames of a sine from the RTL, and the transistor run two frames of random
 decisions. The power row keeps the power step's figure, because it is the larger. Calibration draws about twice
-the power of a conversion, because cal_gate passes every clock edge to the search's registers until the first
-frame starts.
+the power of a conversion, since cal_gate and control_gate pass every clock edge while it runs.
 
 Co-simulation
 -------------
