@@ -390,8 +390,8 @@ measured at each corner on the extracted core and the schematics.
 The model bench with the tracking gain (``signoff sim signoff/lonca.toml model --corner tt`` on commit e5f8317,
 extracted core and schematics) measured a held fundamental of 0.99843 of the source's amplitude and a DC gain of
 0.999. With a3 = +0.0033 1/V² adding 0.13% to the fundamental, track_gain is 0.99811, and track_delay_s is
-917.8 ps. The model's SNDR is 59.44 dB (59.46 dB from the error terms), against 59.50 dB before the change. It
-was not run at ss_cold or ff_hot.
+917.8 ps. The model's SNDR is 59.44 dB (59.46 dB from the error terms), against 59.50 dB in the CI run of commit
+0434a9e. The bench was not run at ss_cold or ff_hot with the tracking gain.
 
 ``make linearity`` on commit 0434a9e (the model bench at ss_cold, then a ramp of 32 steps a code with
 capacitor mismatch drawn with seed 1 and noise off) gave DNL from −0.12 to +0.22 LSB, INL within 0.74 LSB and no
