@@ -31,8 +31,9 @@ MODEL_FIRST_EDGE = 3.125e-9
 MODEL_FIRST_FRAME = 16 + 42
 # the co-simulated logic moves sample about 0.2 ns after the edge, and the model's logic at the edge
 COSIM_DELAY = blocks.LINE_DELAY
-# sample's fall at the macro, after the kit buffer
-FALL_WINDOW = (0.15e-9, 0.6e-9)
+# sample's fall at the macro, after the kit buffer, read on the 0.1 ns grid of the written waves; the window
+# only ties each word to its frame, and the slow corner's buffer is later than tt's
+FALL_WINDOW = (0.1e-9, 1.0e-9)
 # the logic's sample line keeps its place in the frame within this
 FALL_JITTER = 5e-12
 INPUT_MATCH_V = 1e-6

@@ -333,7 +333,7 @@ logic drops it after its d_cosim delay and bridges. The deck therefore measures 
 crosses half the supply at the kit buffer's input in every frame, and the model's sine is given the phase that
 the transistors' sine has 25 ps before that crossing (half the track run's 50 ps ramp), the instant from which
 the track run takes track_delay_s. A frame whose crossing lies more than 5 ps off the 100 ns grid, a
-transistor word sampled outside 0.15 to 0.6 ns after its edge, or a model word held away from its planned edge
+transistor word sampled outside 0.1 to 1 ns after its edge, or a model word held away from its planned edge
 fails the bench.
 
 The bench prints both codes of every frame, the largest difference (sine_code_diff_lsb) and the number of

@@ -106,7 +106,7 @@ def test_transistor_codes_known_answer():
     assert sine_agreement.transistor_codes(converter_waves(codes + [3]), VDD, 4) == codes
 
 
-@pytest.mark.parametrize("late", [0.05e-9, 0.9e-9])
+@pytest.mark.parametrize("late", [0.05e-9, 1.1e-9])
 def test_sample_off_its_edge_fails(late):
     with pytest.raises(sine_agreement.SineError, match="planned edge"):
         sine_agreement.transistor_codes(converter_waves([650, 415, 561, 509], late=late), VDD, 4)
