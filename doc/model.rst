@@ -393,6 +393,39 @@ extracted core and schematics) measured a held fundamental of 0.99843 of the sou
 917.8 ps. The model's SNDR is 59.44 dB (59.46 dB from the error terms), against 59.50 dB in the CI run of commit
 0434a9e. The bench was not run at ss_cold or ff_hot with the tracking gain.
 
+``make sine-agreement`` gave the figures below (``signoff sim signoff/lonca.toml sine_agreement --corner X``
+through the make target, model against the extracted core and schematics, noise and mismatch off). The trim
+code was 32 on the transistors and in the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Largest code difference
+     - Frames over 1 LSB
+     - Pure delay (track_gain 1)
+     - Wall time of one ngspice thread
+   * - tt, 64 frames, commit 5346506
+     - 1 LSB (7 frames differ by 1)
+     - 0
+     - 2 LSB, 1 frame over 1 LSB
+     - 40.4 minutes for the converter, 49.6 minutes for the bench
+   * - tt, 4 frames, commit 9db6f34
+     - 0
+     - 0
+     - 0
+     - 4.4 minutes for the converter, 12.4 minutes for the bench
+   * - tt, 4 frames, commit 7782c8a, model's sine aligned on the planned edge
+     - 2 LSB
+     - 3
+     - 2 LSB, 3 frames over 1 LSB
+     - 3.6 minutes for the converter
+
+The converter's run costs about 2.3 s of one thread a clock at tt, so the 64 frames and the calibration
+(1071 clocks) take about 40 minutes, and the block runs before it another 8 minutes. The last row's codes
+followed the sine's slope, because the model's sine was aligned on the planned edge rather than on the measured
+sample line (see the failures page).
+
 ``make linearity`` on commit 0434a9e (the model bench at ss_cold, then a ramp of 32 steps a code with
 capacitor mismatch drawn with seed 1 and noise off) gave DNL from −0.12 to +0.22 LSB, INL within 0.74 LSB and no
 missing code.
