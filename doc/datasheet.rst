@@ -543,7 +543,7 @@ The figure is given at tt only, where the power row is held.
 The routed netlist simulated on the kit's transistor cells with each net's wire capacitance from the SPEF, a
 seeded pattern of decisions with the extracted core's timing at tt and the macro's input buffers, draws
 0.141 mW over two conversion frames and 0.294 mW during calibration (``make logic-power`` on commit 7782c8a,
-routed netlist of ``make flow`` on commit b3d989f, described in the logic's document). The power row keeps
+routed netlist of ``make flow`` on commit b3d989f, Logic, Power on the transistors). The power row keeps
 OpenSTA's 0.208 mW, because it is the larger.
 
 Area

@@ -424,7 +424,7 @@ code was 32 on the transistors and in the model.
 The converter's run costs about 2.3 s of one thread a clock at tt, so the 64 frames and the calibration
 (1071 clocks) take about 40 minutes, and the block runs before it another 8 minutes. The last row's codes
 followed the sine's slope, because the model's sine was aligned on the planned edge rather than on the measured
-sample line (see the failures page).
+sample line (Design failures, Sine comparison and logic power).
 
 ``make linearity`` on commit 0434a9e (the model bench at ss_cold, then a ramp of 32 steps a code with
 capacitor mismatch drawn with seed 1 and noise off) gave DNL from −0.12 to +0.22 LSB, INL within 0.74 LSB and no

@@ -194,8 +194,8 @@ run ends SIGNOFF OPEN, and that list gives the reason for each.
 | `make test` | the flow beside the unit tests and the logic bench, the pending list, and `signoff run` on both configurations (what CI runs) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make linearity` | the model's DNL and INL by code density with the parameters of a model run at ss_cold, outside CI (`doc/model.rst`) |
-| `make sine-agreement` | one coherent sine of 64 frames on the transistors and in the model at tt and ss_cold, compared code by code, outside CI (`doc/model.rst`) |
-| `make logic-power` | the routed logic on the kit's transistor cells with its wire capacitance at tt, over calibration and two frames, outside CI (`doc/logic.rst`) |
+| `make sine-agreement` | one coherent sine of 64 frames on the transistors and in the model at tt and ss_cold, compared code by code, outside CI (Real-number model, Sine comparison) |
+| `make logic-power` | the routed logic on the kit's transistor cells with its wire capacitance at tt, over calibration and two frames, outside CI (Logic, Power on the transistors) |
 | `signoff sim signoff/lonca.toml BENCH --corner tt` | one bench at one corner |
 
 CI runs `.ci/run`, which installs pytest and calls `make test`. The tools it uses (ngspice 45, xschem, Verilator,
