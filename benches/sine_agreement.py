@@ -34,8 +34,9 @@ COSIM_DELAY = blocks.LINE_DELAY
 # sample's fall at the macro, after the kit buffer, read on the 0.1 ns grid of the written waves; the window
 # only ties each word to its frame, and the slow corner's buffer is later than tt's
 FALL_WINDOW = (0.1e-9, 1.0e-9)
-# the logic's sample line keeps its place in the frame within this
-FALL_JITTER = 5e-12
+# the bridges move the logic's lines on the analog time steps, which spread a frame's sample line by
+# about 10 ps at ss_cold, 0.2 LSB at the sine's steepest point
+FALL_JITTER = 20e-12
 INPUT_MATCH_V = 1e-6
 
 
@@ -82,11 +83,13 @@ def sample_falls(log, frames):
     falls = [found[index] for index in range(frames)]
     if not all(math.isfinite(value) and value > 0 for value in falls):
         raise SineError("a frame's sample line never fell")
-    for index, value in enumerate(falls):
-        if abs(value - falls[0] - index * FRAME_CLOCKS * CLOCK) > FALL_JITTER:
-            raise SineError("frame %d's sample line falls %.1f ps off the frame's grid"
-                            % (index, (value - falls[0] - index * FRAME_CLOCKS * CLOCK) * 1e12))
-    return falls
+    offsets = [value - index * FRAME_CLOCKS * CLOCK for index, value in enumerate(falls)]
+    middle = float(np.median(offsets))
+    for index, offset in enumerate(offsets):
+        if abs(offset - middle) > FALL_JITTER:
+            raise SineError("frame %d's sample line falls %.1f ps off the frames' median"
+                            % (index, (offset - middle) * 1e12))
+    return middle, (max(offsets) - min(offsets))
 
 
 def stimulus_text(amplitude, hz, phase, frames):
@@ -140,6 +143,20 @@ def run_model(parameters, amplitude, hz, phase, frames, folder):
     return result
 
 
+def reread(lines, workdir, name):
+    """an earlier run's log of the same deck, in place of a simulation"""
+    deck, log = Path(workdir) / ("%s.sp" % name), Path(workdir) / ("%s.log" % name)
+    if not deck.is_file() or not log.is_file():
+        raise SineError("%s holds no earlier %s run" % (workdir, name))
+    if deck.read_text() != "\n".join(lines) + "\n":
+        raise SineError("the earlier %s deck differs from this one" % name)
+    text = log.read_text()
+    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
+    if errors:
+        raise SineError("the earlier %s run reported %s" % (name, errors[0].strip()))
+    return text
+
+
 def frames_asked():
     # a shorter record measures the cost of a frame
     text = os.environ.get("LONCA_SINE_FRAMES", str(FRAMES))
@@ -148,7 +165,13 @@ def frames_asked():
     return int(text)
 
 
-def main():
+def main(argv):
+    # --reread takes the block runs and the converter's run from an earlier run of this bench in the same
+    # folder, with the same decks, when only the comparison after them has changed
+    if argv not in ([], ["--reread"]):
+        raise SineError("unknown arguments %s" % argv)
+    if argv:
+        blocks.simulate = reread
     where = model.corner()
     workdir = Path(where["workdir"])
     frames = frames_asked()
@@ -161,12 +184,12 @@ def main():
     phase = converter_phase(hz)
     (workdir / "sine_stimulus.spice").write_text(stimulus_text(amplitude, hz, phase, frames))
     log = blocks.simulate(converter_deck(workdir, where["header"], where["netlist"]), workdir, "converter")
-    falls = sample_falls(log, frames)
+    first_fall, spread = sample_falls(log, frames)
     waves = adc_dc_post.read_waves(workdir / "adc_sine.dat")
     measured = transistor_codes(waves, where["vdd"], frames)
 
     # the track run's pwl starts its 50 ps ramp at the instant its delay is taken from
-    line_start = falls[0] - blocks.LINE_EDGE / 2
+    line_start = first_fall - blocks.LINE_EDGE / 2
     phase = model_phase(hz, phase, line_start)
     modelled = run_model(parameters, amplitude, hz, phase, frames, workdir / "sine")
     delay_only = run_model(dict(parameters, track_gain=1.0), amplitude, hz, phase, frames, workdir / "delay")
@@ -174,6 +197,7 @@ def main():
     print("frames = %d" % frames)
     print("sample_line_after_edge_ps = %.1f" % ((line_start - hold_edges(CONVERTER_FIRST_EDGE,
                                                                          CONVERTER_FIRST_FRAME, 1)[0]) * 1e12))
+    print("sample_line_spread_ps = %.1f" % (spread * 1e12))
     print("sine_hz = %.6g" % hz)
     print("transistor_trim_code = %d" % adc_dc_post.trim_code(waves, where["vdd"]))
     print("model_trim_code = %d" % modelled.trim)
@@ -191,7 +215,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (SineError, blocks.BlockError, model_run.ModelError, adc_dc_post.PostError, KeyError) as error:
         print("sine_agreement: %s" % error)
         sys.exit(1)

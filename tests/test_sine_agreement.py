@@ -68,8 +68,10 @@ def falls_log(falls):
 
 
 def test_sample_falls_known_answer():
-    falls = [320.2e-9 + 100e-9 * k + 1e-12 * (k % 2) for k in range(4)]
-    assert sine_agreement.sample_falls("noise\n" + falls_log(falls), 4) == pytest.approx(falls)
+    falls = [320.2e-9 + 100e-9 * k + 2e-12 * (k == 2) - 12e-12 * (k == 0) for k in range(5)]
+    first, spread = sine_agreement.sample_falls("noise\n" + falls_log(falls), 5)
+    assert first == pytest.approx(320.2e-9, abs=1e-15)
+    assert spread == pytest.approx(14e-12, abs=1e-15)
 
 
 @pytest.mark.parametrize("change", ["missing", "extra", "failed", "garbled", "off_grid", "twice"])
@@ -85,7 +87,7 @@ def test_bad_sample_falls_fail(change):
     elif change == "garbled":
         log = log.replace("sample_fall 2", "sample_fall x")
     elif change == "off_grid":
-        log = falls_log(falls[:3] + [falls[3] + 20e-12])
+        log = falls_log(falls[:3] + [falls[3] + 25e-12])
     else:
         log += falls_log(falls[:1])
     with pytest.raises(sine_agreement.SineError):
@@ -154,3 +156,16 @@ def test_bad_frame_count_fails(monkeypatch, text):
     monkeypatch.setenv("LONCA_SINE_FRAMES", text)
     with pytest.raises(sine_agreement.SineError):
         sine_agreement.frames_asked()
+
+
+def test_reread_takes_the_earlier_log_of_the_same_deck(tmp_path):
+    (tmp_path / "hold.sp").write_text("title\n.end\n")
+    (tmp_path / "hold.log").write_text("dc = 1\n")
+    assert sine_agreement.reread(["title", ".end"], tmp_path, "hold") == "dc = 1\n"
+    with pytest.raises(sine_agreement.SineError, match="differs"):
+        sine_agreement.reread(["title", "r1 a b 1", ".end"], tmp_path, "hold")
+    with pytest.raises(sine_agreement.SineError, match="no earlier"):
+        sine_agreement.reread(["title", ".end"], tmp_path, "track")
+    (tmp_path / "hold.log").write_text("Error: no such vector\n")
+    with pytest.raises(sine_agreement.SineError, match="reported"):
+        sine_agreement.reread(["title", ".end"], tmp_path, "hold")
