@@ -702,3 +702,12 @@ Logic power run limited to 10 ps steps
    The first short runs of the logic's transistor power used ``.tran 10p``, and ngspice takes the print step as
    its largest time step, so 20.75 ns cost 4.0 CPU-minutes. Fix: a print step of 0.1 ns, as in the other decks,
    which ran the same 20.75 ns in 1.1 CPU-minutes.
+
+Sample line spread at ss_cold
+   The 64-frame sine comparison at ss_cold (commit 5346506) stopped after 38 minutes of simulation because the
+   logic's sample line fell 8 ps off the grid of the first frame in frame 15, against 5 ps allowed. The bridges
+   move the logic's lines on the analog time steps, so the line's place in the frame spread by 10 ps at
+   ss_cold and 2 ps at tt. Fix: the model's phase is taken from the median of the frames, 20 ps either side
+   of it are allowed (0.2 LSB at the sine's steepest point for 10 ps), and the spread is printed. The bench can
+   re-read the block runs and the converter run of an earlier run in the same folder, which compared the
+   stopped run on commit de80062 without simulating it again.

@@ -410,6 +410,11 @@ code was 32 on the transistors and in the model.
      - 0
      - 2 LSB, 1 frame over 1 LSB
      - 40.4 minutes for the converter, 49.6 minutes for the bench
+   * - ss_cold, 64 frames, runs of commit 5346506 compared on commit de80062
+     - 1 LSB (23 frames differ by 1)
+     - 0
+     - 2 LSB, 18 frames over 1 LSB
+     - 37.9 minutes for the converter, 46 minutes for the bench
    * - tt, 4 frames, commit 9db6f34
      - 0
      - 0
@@ -422,7 +427,12 @@ code was 32 on the transistors and in the model.
      - 3.6 minutes for the converter
 
 The converter's run costs about 2.3 s of one thread a clock at tt, so the 64 frames and the calibration
-(1071 clocks) take about 40 minutes, and the block runs before it another 8 minutes. The last row's codes
+(1071 clocks) take about 40 minutes, and the block runs before it another 8 minutes. The ss_cold bench of
+commit 5346506 stopped after its simulations, because the logic's sample line spread by 10 ps over the frames
+against the 5 ps that it then allowed, and no comparison was printed. Its block runs and converter run were
+compared on commit de80062, which allows 20 ps about the frames' median, with ``python3
+benches/sine_agreement.py --reread`` in the run's folder and the corner's environment, which checks that every
+deck is the one that was simulated. track_gain was 0.99811 at tt and 0.99686 at ss_cold. The last row's codes
 followed the sine's slope, because the model's sine was aligned on the planned edge rather than on the measured
 sample line (Design failures, Sine comparison and logic power).
 
