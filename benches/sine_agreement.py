@@ -35,7 +35,7 @@ COSIM_DELAY = blocks.LINE_DELAY
 # only ties each word to its frame, and the slow corner's buffer is later than tt's
 FALL_WINDOW = (0.1e-9, 1.0e-9)
 # the bridges move the logic's lines on the analog time steps, which spread a frame's sample line by
-# about 10 ps at ss_cold, 0.2 LSB at the sine's steepest point
+# about 10 ps at ss_cold, 0.15 LSB at the sine's steepest point
 FALL_JITTER = 20e-12
 INPUT_MATCH_V = 1e-6
 

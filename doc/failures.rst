@@ -708,6 +708,6 @@ Sample line spread at ss_cold
    logic's sample line fell 8 ps off the grid of the first frame in frame 15, against 5 ps allowed. The bridges
    move the logic's lines on the analog time steps, so the line's place in the frame spread by 10 ps at
    ss_cold and 2 ps at tt. Fix: the model's phase is taken from the median of the frames, 20 ps either side
-   of it are allowed (0.2 LSB at the sine's steepest point for 10 ps), and the spread is printed. The bench can
+   of it are allowed (0.15 LSB at the sine's steepest point for 10 ps), and the spread is printed. The bench can
    re-read the block runs and the converter run of an earlier run in the same folder, which compared the
    stopped run on commit de80062 without simulating it again.

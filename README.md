@@ -105,7 +105,9 @@ is a row.
 
 The model bench prints each error term at the input with the SNDR. The agreement bench found the same trim code
 (32) on the transistors and in the model at every corner, and one of the eight codes differs by one at every
-corner, so that row is met with no count to spare. The planted sampler fault takes the model's SNDR to 36.0 dB at
+corner, so that row is met with no count to spare. Outside CI, one coherent sine of 64 frames at 4.84 MHz gave
+codes within 1 LSB of the transistors' at tt and ss_cold once the model's tracking took the sampler's gain at
+that frequency (`make sine-agreement`, Real-number model, Results). The planted sampler fault takes the model's SNDR to 36.0 dB at
 ss_cold and below 53 dB at two of the three corners (36.0 to 56.4 dB), and the planted logic fault leaves 8 of
 the logic bench's checks failing.
 
