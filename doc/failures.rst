@@ -770,3 +770,30 @@ Inputs coupled into the plates
    the leakage at ff_hot (0.49 mV). Fix: both copies, with the switch row ordered so that each plate stub has the
    same kind of neighbour from either input, which leaves 0.28 fF the other way (0.12 mV at tt, 0.22 mV at
    ff_hot, extracted).
+
+Sine comparison and logic power
+-------------------------------
+
+Sine comparison aligned on the planned edge
+   The first sine comparison gave the model's sine the transistors' phase 0.2 ns after the hold edge, the
+   d_cosim delay, and 3 of 4 frames differed by 2 LSB at tt (``make sine-agreement SINE_FRAMES=4`` on commit
+   7782c8a). The differences followed the sine's slope, as a model sampling about 0.14 ns early would give. The
+   co-simulated logic's sample line starts to fall 317 ps after the nominal edge, because the clock source's
+   edge is centred 50 ps after it and the logic's clock passes a kit buffer and the bridges, whereas the track
+   run drives the line 0.2 ns after its own edge. Fix: the deck measures the sample line at the kit buffer's
+   input in every frame, and the model's sine takes the transistors' phase at that instant less half the line's
+   ramp. The same 4 frames then agree code for code (commit 9db6f34).
+
+Logic power run limited to 10 ps steps
+   The first short runs of the logic's transistor power used ``.tran 10p``, and ngspice takes the print step as
+   its largest time step, so 20.75 ns cost 4.0 CPU-minutes. Fix: a print step of 0.1 ns, as in the other decks,
+   which ran the same 20.75 ns in 1.1 CPU-minutes.
+
+Sample line spread at ss_cold
+   The 64-frame sine comparison at ss_cold (commit 5346506) stopped after 38 minutes of simulation because the
+   logic's sample line fell 8 ps off the grid of the first frame in frame 15, against 5 ps allowed. The bridges
+   move the logic's lines on the analog time steps, so the line's place in the frame spread by 10 ps at
+   ss_cold and 2 ps at tt. Fix: the model's phase is taken from the median of the frames, 20 ps either side
+   of it are allowed (0.15 LSB at the sine's steepest point for 10 ps), and the spread is printed. The bench can
+   re-read the block runs and the converter run of an earlier run in the same folder, which compared the
+   stopped run on commit de80062 without simulating it again.

@@ -16,8 +16,14 @@ Sampler
 
    v\ :sub:`h` = gain · (x + a2 · x² + a3 · x³) + offset_v + n\ :sub:`ktc`,
 
-   where x is the input difference at t\ :sub:`h` − track_delay_s and n\ :sub:`ktc` is drawn from
-   N(0, ktc_v_rms). While cal is high the plates are shorted and v\ :sub:`h` is n\ :sub:`ktc` alone.
+   where the tracked input x = track_gain · u(t\ :sub:`h` − track_delay_s) is the input difference u, delayed
+   and scaled by the sampler's gain at the input frequency, and n\ :sub:`ktc` is drawn from N(0, ktc_v_rms).
+   While cal is high the plates are shorted and v\ :sub:`h` is n\ :sub:`ktc` alone.
+
+   track_gain is taken relative to the DC gain, because gain already scales every held value. A DC input is
+   tracked completely, so a run of DC inputs uses track_gain = 1. The held fundamental of a sine of amplitude A
+   is gain · (X + 3/4 · a3 · X³) with X = track_gain · A, so the track run's fundamental gives track_gain once
+   a3's share of it is taken off, and that share is not counted twice.
 
 Capacitor arrays
    The top-plate difference is a charge sum over the lines that are high:
@@ -89,6 +95,10 @@ missing, unknown, repeated or garbled name stops the model with an error.
    * - track_delay_s
      - s
      - lag of the held input behind the source
+     - block run: the sampler tracking a 4.9 MHz sine
+   * - track_gain
+     - V/V
+     - sampler's gain at the input frequency over the DC gain
      - block run: the sampler tracking a 4.9 MHz sine
    * - ktc_v_rms
      - V rms
@@ -164,9 +174,10 @@ holds.
    * - track
      - the same assembly tracking a 4.9 MHz sine at −0.5 dBFS of the measured full scale, nine holds in frames of
        19 clocks, so that the holds spread over the sine's phase
-     - a least-squares fit of the held values to the fundamental and harmonics 2 and 3 at the known frequency;
-       track_delay_s from the fundamental's phase, a2 = 2·H2 / (gain·A²) and a3 = 4·H3 / (gain·A³), each with the
-       sign of the part of its harmonic that a memoryless term would give
+     - a least-squares fit of the held values to the fundamental H1 and harmonics H2 and H3 at the known
+       frequency; track_delay_s from the fundamental's phase, the tracked amplitude X = (H1 − 3·H3) / gain with
+       H3 signed as a3, track_gain = X / A, a2 = 2·H2 / (gain·X²) and a3 = 4·H3 / (gain·X³), each with the sign
+       of the part of its harmonic that a memoryless term would give
    * - threshold
      - the core alone, its inputs behind 1.9 pF from one 50 ohm source split by a differential source, comp_en high,
        one comparison a clock read 0.6 ns after the rising edge
@@ -184,7 +195,7 @@ holds.
 
 ktc_v_rms is calculated as √(2kT/C) with C the array's 1.84 pF a side divided by the measured α, because a
 transient has no device noise. The agreement bench leaves out the track and noise runs: a DC input has no tracking
-error, so a2, a3 and track_delay_s are zero there, and the model's noise is off. The static error of the held
+error, so a2, a3 and track_delay_s are zero and track_gain is 1 there, and the model's noise is off. The static error of the held
 value is the straight line's residual, which the model bench prints (held_fit_residual_mv).
 
 Running the model
@@ -193,6 +204,12 @@ Running the model
 ``scripts/model_run.py`` writes the parameter file, compiles the three sources with ``iverilog -g2012`` in the
 work folder, runs ``vvp`` there, and parses the output file. It keeps nothing outside the work folder. A compile
 error, a run error, a missing or garbled output line or a wrong number of words raises ``ModelError``.
+
+Every number that the runner writes, in the parameter file, the DC input file or a plusarg, passes through
+``float()`` and is written as Python's repr of that float. A numpy scalar is therefore written as a plain number,
+whereas its own repr (``np.float64(0.7)``) would be read as 0 by the testbench. A string, a boolean, an array, a
+complex or a non-finite value is refused with ``ModelError``, and so is a word count or seed that is not a whole
+number, before anything runs. The benches exit with status 1 on that error.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +227,8 @@ error, a run error, a missing or garbled output line or a wrong number of words 
    * - ``read_parameters(path)``, ``write_parameters(parameters, path)``, ``format_parameters(parameters)``
      - the parameter file and the dict (scalars as floats, arrays as lists)
    * - ``ideal_parameters(alpha=0.97, threshold_v=0.0, trim_step_v=0.0009)``
-     - an ideal set (gain 1, binary weights of ±0.4·α V for bit 8, thresholds falling by one step a code from
-       threshold_v at code 32) for tests and linearity, not a measured one
+     - an ideal set (gain and track_gain 1, binary weights of ±0.4·α V for bit 8, thresholds falling by one
+       step a code from threshold_v at code 32) for tests and linearity, not a measured one
 
 The stimulus is ``Sine(amplitude_v, frequency_hz, words, phase_rad=0.0)``, a differential sine of peak
 amplitude_v that starts at time zero, or ``DcInputs(values)``, one input difference for each conversion. Each
@@ -298,6 +315,32 @@ lower transition with the end transitions at zero. ``make linearity PARAMETERS=F
 takes the parameter file given. A record that does not reach both ends or has fewer than four samples a code is
 refused.
 
+Sine comparison
+---------------
+
+``make sine-agreement`` converts one coherent sine on the transistors and in the model and compares the codes
+frame by frame, at tt and then at ss_cold. It is outside CI and no row holds it. Each corner is one run of the
+``sine_agreement`` command bench (``signoff sim signoff/lonca.toml sine_agreement --corner X``), so the
+converter's netlists come from the configuration as in the other benches. The bench first makes the model's
+block runs at the corner, then simulates ``benches/adc_sine.sp``, which is adc_dc's converter with the
+co-simulated logic and a sine source in place of the DC inputs, and then runs the model with those parameters,
+with noise and mismatch off.
+
+The sine has 31 cycles in 64 frames at 10 MS/s (4.84375 MHz) and −0.5 dBFS of the full scale that the hold run
+measured. Its phase is 0.3 rad where the logic would drop sample in the first converted frame. The two sines
+must be held at the same phase, and the model's logic drops sample at the clock edge, whereas the co-simulated
+logic drops it after its d_cosim delay and bridges. The deck therefore measures where the logic's sample line
+crosses half the supply at the kit buffer's input in every frame, and the model's sine is given the phase that
+the transistors' sine has 25 ps before that crossing (half the track run's 50 ps ramp), the instant from which
+the track run takes track_delay_s. A frame whose crossing lies more than 5 ps off the 100 ns grid, a
+transistor word sampled outside 0.1 to 1 ns after its edge, or a model word held away from its planned edge
+fails the bench.
+
+The bench prints both codes of every frame, the largest difference (sine_code_diff_lsb) and the number of
+frames that differ by more than 1 LSB (sine_codes_over_1lsb). It also prints the same two figures for the model
+with track_gain set to 1 (delay_only_code_diff_lsb, delay_only_codes_over_1lsb), the tracking as a pure delay.
+``make sine-agreement SINE_FRAMES=4`` converts only the first 4 frames, to measure the cost of a run.
+
 Results
 -------
 
@@ -343,6 +386,55 @@ measured at each corner on the extracted core and the schematics.
      - 32, 32
      - 32, 32
      - 32, 32
+
+The model bench with the tracking gain (``signoff sim signoff/lonca.toml model --corner tt`` on commit e5f8317,
+extracted core and schematics) measured a held fundamental of 0.99843 of the source's amplitude and a DC gain of
+0.999. With a3 = +0.0033 1/V² adding 0.13% to the fundamental, track_gain is 0.99811, and track_delay_s is
+917.8 ps. The model's SNDR is 59.44 dB (59.46 dB from the error terms), against 59.50 dB in the CI run of commit
+0434a9e. The bench was not run at ss_cold or ff_hot with the tracking gain.
+
+``make sine-agreement`` gave the figures below (``signoff sim signoff/lonca.toml sine_agreement --corner X``
+through the make target, model against the extracted core and schematics, noise and mismatch off). The trim
+code was 32 on the transistors and in the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Largest code difference
+     - Frames over 1 LSB
+     - Pure delay (track_gain 1)
+     - Wall time of one ngspice thread
+   * - tt, 64 frames, commit 5346506
+     - 1 LSB (7 frames differ by 1)
+     - 0
+     - 2 LSB, 1 frame over 1 LSB
+     - 40.4 minutes for the converter, 49.6 minutes for the bench
+   * - ss_cold, 64 frames, runs of commit 5346506 compared on commit de80062
+     - 1 LSB (23 frames differ by 1)
+     - 0
+     - 2 LSB, 18 frames over 1 LSB
+     - 37.9 minutes for the converter, 46 minutes for the bench
+   * - tt, 4 frames, commit 9db6f34
+     - 0
+     - 0
+     - 0
+     - 4.4 minutes for the converter, 12.4 minutes for the bench
+   * - tt, 4 frames, commit 7782c8a, model's sine aligned on the planned edge
+     - 2 LSB
+     - 3
+     - 2 LSB, 3 frames over 1 LSB
+     - 3.6 minutes for the converter
+
+The converter's run costs about 2.3 s of one thread a clock at tt, so the 64 frames and the calibration
+(1071 clocks) take about 40 minutes, and the block runs before it another 8 minutes. The ss_cold bench of
+commit 5346506 stopped after its simulations, because the logic's sample line spread by 10 ps over the frames
+against the 5 ps that it then allowed, and no comparison was printed. Its block runs and converter run were
+compared on commit de80062, which allows 20 ps about the frames' median, with ``python3
+benches/sine_agreement.py --reread`` in the run's folder and the corner's environment, which checks that every
+deck is the one that was simulated. track_gain was 0.99811 at tt and 0.99686 at ss_cold. The last row's codes
+followed the sine's slope, because the model's sine was aligned on the planned edge rather than on the measured
+sample line (Design failures, Sine comparison and logic power).
 
 ``make linearity`` on commit 0434a9e (the model bench at ss_cold, then a ramp of 32 steps a code with
 capacitor mismatch drawn with seed 1 and noise off) gave DNL from −0.12 to +0.22 LSB, INL within 0.74 LSB and no

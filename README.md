@@ -105,7 +105,9 @@ is a row.
 
 The model bench prints each error term at the input with the SNDR. The agreement bench found the same trim code
 (32) on the transistors and in the model at every corner, and one of the eight codes differs by one at every
-corner, so that row is met with no count to spare. The planted sampler fault takes the model's SNDR to 36.0 dB at
+corner, so that row is met with no count to spare. Outside CI, one coherent sine of 64 frames at 4.84 MHz gave
+codes within 1 LSB of the transistors' at tt and ss_cold once the model's tracking took the sampler's gain at
+that frequency (`make sine-agreement`, Real-number model, Results). The planted sampler fault takes the model's SNDR to 36.0 dB at
 ss_cold and below 53 dB at two of the three corners (36.0 to 56.4 dB), and the planted logic fault leaves 8 of
 the logic bench's checks failing.
 
@@ -119,7 +121,9 @@ comp_n and finds 12 flops (the nine hi flops, D0 and the vote pair). Its worst s
 the slow corner, with the comparator's input delay of 5.75 ns, the latest 1 mV decision at ss_cold on the extracted
 core. The logic's 0.208 mW comes from OpenSTA with the typical Liberty and the activity of 32 conversion frames;
 OpenSTA adds a flop's unconditional clock-pin entry to its state-dependent ones, which about doubles a flop's
-figure (`doc/logic.rst`), and the figure is kept as it is. Before clock gating and the Gray-coded frame counter
+figure (`doc/logic.rst`), and the figure is kept as it is. On the kit's transistor cells with the routed wire
+capacitance the same netlist draws 0.141 mW over two conversion frames at tt (`make logic-power` on commit
+7782c8a), so the row keeps OpenSTA's larger figure. Before clock gating and the Gray-coded frame counter
 the logic drew 0.338 mW (`doc/failures.rst`).
 
 The project's own rows come from the reviews of the plan and from the same run. The cdac and sampler stress rows
@@ -192,6 +196,8 @@ run ends SIGNOFF OPEN, and that list gives the reason for each.
 | `make test` | the flow beside the unit tests and the logic bench, the pending list, and `signoff run` on both configurations (what CI runs) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make linearity` | the model's DNL and INL by code density with the parameters of a model run at ss_cold, outside CI (`doc/model.rst`) |
+| `make sine-agreement` | one coherent sine of 64 frames on the transistors and in the model at tt and ss_cold, compared code by code, outside CI (Real-number model, Sine comparison) |
+| `make logic-power` | the routed logic on the kit's transistor cells with its wire capacitance at tt, over calibration and two frames, outside CI (Logic, Power on the transistors) |
 | `signoff sim signoff/lonca.toml BENCH --corner tt` | one bench at one corner |
 
 CI runs `.ci/run`, which installs pytest and calls `make test`. The tools it uses (ngspice 45, xschem, Verilator,
@@ -209,9 +215,9 @@ Icarus Verilog, Yosys, OpenROAD, OpenSTA, Magic, KLayout and signoff), the stock
 | `layout/` | `core.tcl` and `sampler.tcl`, the Magic scripts that draw the core and the sampler, and their make rules |
 | `rtl/` | `lonca_sar.sv`, the state machine, its co-simulation wrapper and build, and the simulation model of the kit's clock gate |
 | `flow/` | the logic's flow settings, SDC, run script, VCD testbench and power step |
-| `benches/` | ngspice decks, the logic-driven offset bench, the half-step sign bench, the model's block runs, the model and agreement benches, the logic and flow benches, and the datasheet's decision sweep and power by block |
+| `benches/` | ngspice decks, the logic-driven offset bench, the half-step sign bench, the model's block runs, the model, agreement and sine comparison benches, the logic and flow benches, the logic's transistor power, and the datasheet's decision sweep and power by block |
 | `model/` | the real-number model and its testbench |
-| `scripts/` | the straight-line fit used by adc_dc, the LU.b measurement, the trim's transfer, the finger merge, the model's runner, the SNDR scorer and the linearity |
+| `scripts/` | the straight-line fit used by adc_dc, the LU.b measurement, the trim's transfer, the finger merge, the model's runner, the SNDR scorer, the linearity and the routed logic's SPICE netlist |
 | `tests/` | unit tests, the logic bench and reset test (`tests/rtl/`), the planted faults (`tests/faults/`) and the project's test inputs (`tests/cases/`) |
 | `doc/` | the datasheet, design review, logic, layout, trim, model and crossings documents, failure log, the layout picture with its script, and the datasheet's plots with theirs (`doc/plots/`) |
 | `design/gen/` | the script that writes the cdac schematic, a regular array; the schematic says so |
