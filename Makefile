@@ -30,11 +30,12 @@ include flow/flow.mk
 convert: netlists cosim layout extracted
 	signoff sim $(CONFIG) adc_dc --corner tt
 
-# the drawn blocks' runs are short, so they go one after another beside the converter's, and their logs follow
+# the drawn blocks' runs are short, so they go one after another on two cores beside the converter's, and their
+# logs follow
 signoff: netlists cosim layout extracted
 	@mkdir -p build
 	( status=0; for config in $(BLOCK_CONFIGS); do \
-		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
+		signoff run -j 2 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; exit $$status ) & blocks=$$!; \
 	signoff run $(CONFIG); converter=$$?; \
 	wait $$blocks; drawn=$$?; \

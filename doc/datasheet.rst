@@ -558,21 +558,20 @@ Area
    * - core (comparator, trim, phase generator)
      - 9,558
      - drawn, 53.3 um x 179.3 um, signoff's area figure in the CI run of db697cb
-   * - two capacitor arrays
-     - about 8,600
-     - estimate: 1024 units of 1.5 um x 1.5 um (2,304 um² of MIM) at a 2.9 um pitch, which allows the kit's
-       0.6 um Metal5 enclosure of MIM on each side and a Metal5 space; the 104 driver devices and the routing come on top
-   * - sampler
-     - about 2,000
-     - estimate: four cap_cmim of 16 um and 10 um square (712 um² of MIM), 43 devices with 86 um of gate width
-       and two isolated p-wells
+   * - capacitor array, one side, with its dummy ring and 17 drivers
+     - 7,330
+     - drawn, 101.9 um x 71.9 um, signoff's area figure (``signoff/cdac.toml``), and the converter places two
+   * - sampler, both gates, bootstrap, calibration short and isolated p-wells
+     - 2,978
+     - drawn, 78.5 um x 37.9 um, signoff's area figure (``signoff/sampler.toml``)
    * - logic
      - 15,214
      - routed, 123.3 um x 123.3 um die with a 7,631 um² core and 5,625 um² of standard cells (328 cells), from
        the stock flow in the CI run of cd1afe3
    * - macro
      - not yet given
-     - no macro is drawn; the blocks above sum to about 35,400 um² before the routing between them
+     - no macro is drawn. The drawn blocks and the logic's die sum to 42,410 um² (core, two arrays, sampler and
+       die) before the channels between them
 
 Plots
 -----
@@ -616,6 +615,18 @@ Each plot is drawn by the script of the same name in ``doc/plots``, from the run
    ±100 uV differ by 50 ps, which puts the nominal core's threshold about 15 uV above zero, so +10 uV was decided
    as inp below inn.
    Extracted core, kit buffers from their schematics.
+
+.. figure:: cdac_layout.png
+
+   One side of the capacitor array, 101.9 um x 71.9 um, from ``layout/cdac.tcl``: 512 units of 1.5 um on a
+   2.94 um pitch under one TopMetal1 sheet, the ring of dummy units, the Metal4 lanes and Metal3 buses of the bottom
+   plates, and the driver row below. Drawn by ``doc/core_layout.py`` from the layout of commit 49db168.
+
+.. figure:: sampler_layout.png
+
+   The sampler, 78.5 um x 37.9 um, from ``layout/sampler.tcl``: the p half left of the axis and the n half right
+   of it, the bootstrap capacitors at the sides, the top plates leaving at the top edge and the inputs at the
+   bottom edge. Drawn by ``doc/core_layout.py`` from the layout of commit 49db168.
 
 .. figure:: core_layout.png
 

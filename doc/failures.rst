@@ -797,3 +797,18 @@ Sample line spread at ss_cold
    of it are allowed (0.15 LSB at the sine's steepest point for 10 ps), and the spread is printed. The bench can
    re-read the block runs and the converter run of an earlier run in the same folder, which compared the
    stopped run on commit de80062 without simulating it again.
+
+Drawn blocks in the converter
+-----------------------------
+
+An ideal switch in the array's bench
+   The first bench of the arrays alone sampled both top plates at vcm through ideal switches, which stood in for
+   the sampler. Fix: the plates start at vcm as the samplers leave them (a start value) and float from there, with
+   the sampler's and comparator's loads as fixed capacitors, and the steps came out the same (-0.3827 V at tt).
+
+LU.b refused in the blocks' configurations
+   The LU.b measurement added to the array's and the sampler's configurations was refused: a command bench of a
+   drawn block must name its cell and read the extracted netlist, and the measurement reads only the GDS. Fix:
+   the converter's lu_b bench measures the core, the array and the sampler, each against its own ties, and its
+   figures add up over the blocks.
+

@@ -1,19 +1,4 @@
-"""Centroids of the capacitor array's groups, read from its GDS.
-
-Each unit is a MIM plate (layer MIM, 36/0) anywhere in the hierarchy. Its group is the text of the label that the
-layout script writes on the unit's bottom plate (Metal5 text, 67/25) in the top cell; units without such a label
-(the dummy ring) are left out. The array's centre is the centre of the labelled units' bounding box and the pitch
-is the smallest step between labelled units in a row.
-
-For each group of two or more units it prints the centroid's offset from the centre in unit pitches and the weight
-error that a linear gradient of capacitance density leaves in the worst direction, the direction of the offset:
-gradient x offset, in percent of the group's weight, and the same in LSB, where an LSB is one unit's weight. The
-gradient is given in percent per um (default 0.01, that is 1% over 100 um). Every line is "name = number".
-
-With --netlist (the extracted netlist, as signoff passes it), each group's count of labelled units is compared with
-the count of cap_cmim units on that bottom-plate net in the netlist, and label_mismatches counts the groups that
-differ, so a label that does not sit on its unit's net is found.
-"""
+"""Centroids of the capacitor array's groups, each unit's group read from its label in the GDS."""
 
 import argparse
 import math

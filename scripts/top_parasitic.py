@@ -1,13 +1,4 @@
-"""Top-plate capacitance of the extracted array to anything but the active units' bottom plates, in percent of Cdac.
-
-Reads the subcircuit cdac in an extracted netlist (the signoff bench passes $SIGNOFF_NETLIST). Cdac is the sum of the
-cap_cmim units whose first terminal is the top plate, at the corner's area density (cap_carea of the cornerCAP.lib
-section that the corner's header, $SIGNOFF_HEADER, names; 1.5 fF/um2 typical, 0.9 and 1.1 times that at the best
-and worst case) and 0.04 fF/um of edge (capacitors_mod.lib). The extracted wiring capacitances are the same at
-every corner, so the figure is highest where the MIM density is lowest. The active units' bottom plates are the nets on those
-units' second terminals; every parasitic capacitor between the top plate and any other net counts, so the sheet's
-coupling to the dummy ring, the substrate, the rails and the drivers' lines is in the figure.
-"""
+"""Top-plate capacitance of the extracted array to anything but the active units' bottom plates, in percent of Cdac."""
 
 import argparse
 import re

@@ -42,14 +42,24 @@ decision, and the core held in reset draws only leakage. The offset trim is a
 unit), so code 32 is balanced. While cal is high, one more unit on in shifts the
 threshold by half a trim step, so the search leaves a residual centred on zero.
 
-The comparator, trim and phase generator form the core, which is drawn by `layout/core.tcl` (Magic) with a
-common-centroid input pair, mirrored ip and in, and the trim's capacitors beside the pair's drains
-(`doc/layout.rst`). Every bench that holds the core simulates its extracted netlist (capacitance only). The
-converter's benches take Magic's extraction with the parallel transistor fingers of each device as copies of one
-instance (`make extracted`, `scripts/merge_devices.py`), while the core's own configuration takes Magic's
-netlist as it is.
+Every analog block is drawn in Magic by one Tcl script (`doc/layout.rst`). The comparator, trim and phase
+generator form the core (`layout/core.tcl`), with a common-centroid input pair, mirrored ip and in, and the trim's
+capacitors beside the pair's drains. One side of the capacitor array is one cell (`layout/cdac.tcl`), with its
+512 units on a 2.94 um pitch under one TopMetal1 sheet, every group of two or more units point-symmetric about the
+array's centre, a ring of dummy units on vss, and the 17 drivers in a row along one edge. The n side is the same
+cell placed mirrored. The sampler (`layout/sampler.tcl`) holds both bootstrapped gates with their dummies, the
+calibration short and the two isolated p-wells, its p and n halves mirror images, with the inputs and the top
+plates on opposite edges. An off copy of each switch from the opposite input on each top plate cancels the
+coupling from the inputs that the extraction shows. Every bench simulates the drawn blocks from their extracted
+netlists (capacitance only). The converter's benches take Magic's extraction with the parallel transistor fingers
+of each device and the parallel MIM units of each group as copies of one instance (`make extracted`,
+`scripts/merge_devices.py`), while each block's own configuration takes Magic's netlist as it is.
 
 ![core layout](doc/core_layout.png)
+
+![array layout](doc/cdac_layout.png)
+
+![sampler layout](doc/sampler_layout.png)
 
 The logic (`rtl/lonca_sar.sv`, described in `doc/logic.rst`) releases reset through a synchroniser, shorts the top
 plates, runs the trim search with five votes per bit on the transistors, and converts in frames of 16 clocks.
@@ -181,20 +191,22 @@ so the margin to 30 minutes is thin.
 The project is judged by `signoff`, the sign-off command installed on the design machines, which the project
 needs and does not contain. `signoff run signoff/lonca.toml` simulates every bench at the typical, slow-cold and
 fast-hot corners and holds each figure to the specification's rows, which are copied unchanged from the locked
-limits file. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the
+limits file. Each drawn block has a configuration of its own (`signoff/core.toml`, `signoff/cdac.toml`,
+`signoff/sampler.toml`) with the kit's DRC, an LVS match and the block's own rows on its extracted netlist. Only a
+run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the
 run ends SIGNOFF OPEN, and that list gives the reason for each.
 
 ## Building and testing
 
 | command | what it does |
 | --- | --- |
-| `make` | netlists the xschem cells, builds the co-simulation library of the logic and the core's layout, routes the logic, and converts the eight dc inputs at tt |
+| `make` | netlists the xschem cells, builds the co-simulation library of the logic and the drawn blocks' layouts and extractions, routes the logic, and converts the eight dc inputs at tt |
 | `make flow` | the logic's VCD of conversion frames, its stock OpenROAD flow with the slow and fast Liberty, and its power at tt (`build/flow`) |
 | `make logic-bench` | a Verilator lint of the logic, its self-checking bench around the model and its reset test |
-| `make layout` | draws the core and the sampler with Magic into `build/layout/core.gds` and `build/layout/sampler.gds` |
-| `make extracted` | extracts the core and writes the netlist with merged fingers that the converter's benches simulate |
-| `make test` | the flow beside the unit tests and the logic bench, the pending list, and `signoff run` on both configurations (what CI runs) |
-| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
+| `make layout` | draws the core, one side of the array and the sampler with Magic into `build/layout/core.gds`, `cdac.gds` and `sampler.gds` |
+| `make extracted` | extracts the drawn blocks and writes the netlists with merged fingers and MIM units that the converter's benches simulate |
+| `make test` | the flow beside the unit tests and the logic bench, the pending list, and `signoff run` on the four configurations (what CI runs) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges on the drawn blocks, outside CI (`doc/crossings.rst`) |
 | `make linearity` | the model's DNL and INL by code density with the parameters of a model run at ss_cold, outside CI (`doc/model.rst`) |
 | `make sine-agreement` | one coherent sine of 64 frames on the transistors and in the model at tt and ss_cold, compared code by code, outside CI (Real-number model, Sine comparison) |
 | `make logic-power` | the routed logic on the kit's transistor cells with its wire capacitance at tt, over calibration and two frames, outside CI (Logic, Power on the transistors) |
@@ -212,15 +224,15 @@ Icarus Verilog, Yosys, OpenROAD, OpenSTA, Magic, KLayout and signoff), the stock
 | `design/core.spice`, `design/lonca_analog.spice` | hand-written SPICE levels above the leaf cells |
 | `design/lonca_logic.spice` | the logic as seen from ngspice: d_cosim with bridges and kit buffers |
 | `design/comparator_loads.spice` | estimated wire loads of the comparator's port nets, for the schematic comparator in comparator_noise |
-| `layout/` | `core.tcl` and `sampler.tcl`, the Magic scripts that draw the core and the sampler, and their make rules |
+| `layout/` | `core.tcl`, `cdac.tcl` and `sampler.tcl`, the Magic scripts that draw the core, one side of the array and the sampler, and their make rules |
 | `rtl/` | `lonca_sar.sv`, the state machine, its co-simulation wrapper and build, and the simulation model of the kit's clock gate |
 | `flow/` | the logic's flow settings, SDC, run script, VCD testbench and power step |
 | `benches/` | ngspice decks, the logic-driven offset bench, the half-step sign bench, the model's block runs, the model, agreement and sine comparison benches, the logic and flow benches, the logic's transistor power, and the datasheet's decision sweep and power by block |
 | `model/` | the real-number model and its testbench |
-| `scripts/` | the straight-line fit used by adc_dc, the LU.b measurement, the trim's transfer, the finger merge, the model's runner, the SNDR scorer, the linearity and the routed logic's SPICE netlist |
+| `scripts/` | the straight-line fit used by adc_dc, the LU.b measurement, the array's centroids and top-plate parasitic, the sampler's isolated p-wells, the trim's transfer, the finger and unit merge, the model's runner, the SNDR scorer, the linearity and the routed logic's SPICE netlist |
 | `tests/` | unit tests, the logic bench and reset test (`tests/rtl/`), the planted faults (`tests/faults/`) and the project's test inputs (`tests/cases/`) |
-| `doc/` | the datasheet, design review, logic, layout, trim, model and crossings documents, failure log, the layout picture with its script, and the datasheet's plots with theirs (`doc/plots/`) |
+| `doc/` | the datasheet, design review, logic, layout, trim, model and crossings documents, failure log, the layout pictures with their script, and the datasheet's plots with theirs (`doc/plots/`) |
 | `design/gen/` | the script that writes the cdac schematic, a regular array; the schematic says so |
 | `benches/gen/` | the script that writes the decision sweep's deck, 18 cores that differ only in their input; the deck says so |
-| `crossings/` | the configuration of the crossings and its make rules |
+| `crossings/` | the crossings' corners, the configurations that add them to the converter's, the array's and the sampler's, and their make rules |
 | `signoff/` | the configurations, the locked rows and the pending list |
