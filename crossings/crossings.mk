@@ -6,20 +6,22 @@ CROSSINGS_BENCHES := sampler_stress comparator_delay comparator_noise comparator
 CROSSINGS_cdac := cdac_pair
 CROSSINGS_sampler := sampler_ron sampler_hold
 CROSSINGS_OUT := build/crossings
+CROSSINGS_JOBS ?= 2
 
 .PHONY: crossings
 
-# Each block's shortest bench at every crossing, nominal devices, two runs at a time, the drawn array's and
-# sampler's from their own configurations, then the converter once at the slowest crossing. The table is written even when a run fails, and the target fails afterwards.
+# Each block's shortest bench at every crossing, nominal devices, two runs at a time unless CROSSINGS_JOBS says
+# otherwise, the drawn array's and sampler's from their own configurations, then the converter once at the
+# slowest crossing. The table is written even when a run fails, and the target fails afterwards.
 crossings: netlists cosim layout extracted
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
 	status=0; \
 	commit="$$(git rev-parse HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
-	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) \
 		--out $(CROSSINGS_OUT)/blocks > $(CROSSINGS_OUT)/blocks.log 2>&1 || status=1; \
 	$(foreach block,$(CROSSINGS_BLOCKS),signoff sim crossings/$(block)_crossings.toml $(CROSSINGS_$(block)) \
-		--corner $(CROSSINGS) -j 2 --out $(CROSSINGS_OUT)/$(block) > $(CROSSINGS_OUT)/$(block).log 2>&1 || status=1;) \
+		--corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$(block) > $(CROSSINGS_OUT)/$(block).log 2>&1 || status=1;) \
 	signoff sim $(CROSSINGS_CONFIG) adc_dc --corner $(CROSSINGS_SLOWEST) -j 1 \
 		--out $(CROSSINGS_OUT)/converter > $(CROSSINGS_OUT)/converter.log 2>&1 || status=1; \
 	{ \
