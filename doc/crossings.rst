@@ -9,9 +9,9 @@ count as closed, each block's shortest bench is run once at those crossings, out
 Crossings
 ---------
 
-``crossings/lonca_crossings.toml`` includes the converter's configuration whole, with its cells, benches, locked
-rows and own rows, so every limit below is the specification's or the project's, and adds the five corners. It
-lies outside ``signoff/``, so CI never runs it. Every corner carries vref = 0.8 V and vcm = 0.4 V.
+Each crossing configuration includes its block's configuration whole, with its cells, benches, locked rows and
+own rows, so every limit below is the specification's or the project's, and adds the five corners. They
+lie in ``crossings/``, outside ``signoff/``, so CI never runs them. Every corner carries vref = 0.8 V and vcm = 0.4 V.
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +47,12 @@ lies outside ``signoff/``, so CI never runs it. Every corner carries vref = 0.8 
      - 85 C
      - wcs, wcs, bcs
 
-``make crossings`` runs, through ``signoff sim``, the benches sampler_ron, sampler_hold, sampler_stress,
-cdac_pair, comparator_delay, comparator_noise, comparator_offset and cosim_smoke at every crossing with no
-mismatch (``--samples 0``), two runs at a time, and then adc_dc once at ss_hot_low. It writes
+``make crossings`` runs, through ``signoff sim``, the benches sampler_stress, comparator_delay,
+comparator_noise, comparator_offset and cosim_smoke of the converter's configuration, cdac_pair of the array's
+(``crossings/cdac_crossings.toml``) and sampler_ron and sampler_hold of the sampler's
+(``crossings/sampler_crossings.toml``) at every crossing with no mismatch (``--samples 0``), two runs at a time
+unless ``CROSSINGS_JOBS`` gives another number, and then adc_dc once at ss_hot_low. The five corners stand in
+``crossings/corners.toml``, which each of the three crossing configurations includes beside its block's own. It writes
 ``build/crossings/table.md`` (signoff's row tables and every printed figure) and ``build/crossings/values.csv``.
 The target fails when a row is missed or a run fails, after the table has been written.
 

@@ -185,11 +185,12 @@ share one gated clock, and a 0.3 ns pulse on lo at the edge where hi rises settl
 Performance
 -----------
 
-The figures below come from the CI run of commit cd1afe3 in a clean clone (``make test``), in which both
-configurations ended SIGNOFF PASS. The core (comparator, trim and phase generator) is simulated from its extracted
-layout (capacitance only), the sampler, the arrays and the kit's buffer cells from their schematics, and the logic
-runs through d_cosim. The logic's own rows come from its bench around the model in Icarus and from its routed
-netlist. The transient benches have no device noise.
+The figures below come from the CI run of commit 49db168 in a clean clone (``make test``), in which all four
+configurations ended SIGNOFF PASS. The core (comparator, trim and phase generator), the two arrays and the sampler
+are simulated from their extracted layouts (capacitance only), the kit's buffer cells from their netlists, and the
+logic runs through d_cosim. The logic's own rows come from its bench around the model in Icarus and from its
+routed netlist. The transient benches have no device noise. Beside each figure, in brackets, is its value with
+the arrays and the sampler as schematics with estimated wire loads (CI run of cd1afe3), where they differ.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -231,31 +232,31 @@ netlist. The transient benches have no device noise.
      - met
    * - eight DC inputs, error after a straight-line fit (LSB)
      - at most 3
-     - 0.37
-     - 0.48
-     - 0.44
-     - transistors, extracted core and schematics (adc_dc)
+     - 0.86 (0.37)
+     - 0.90 (0.48)
+     - 0.69 (0.44)
+     - transistors, extracted blocks (adc_dc)
      - met
    * - SNDR, 4.9 MHz sine at −0.5 dBFS (dB)
      - at least 53, stretch 55
-     - 59.47
-     - 58.86
-     - 59.48
-     - model, parameters from block runs of the extracted core and schematics
+     - 59.14 (59.47)
+     - 58.85 (58.86)
+     - 57.12 (59.48)
+     - model, parameters from block runs of the extracted blocks
      - met
    * - model against transistors, eight DC inputs (LSB)
      - at most 1
-     - 1
-     - 1
-     - 1
-     - model against the extracted core and schematics (agreement)
+     - 1 (1)
+     - 0 (1)
+     - 0 (1)
+     - model against the extracted blocks (agreement)
      - met
    * - supply, reference and logic power at 10 MS/s (mW)
      - at most 0.4 at tt
-     - 0.346
+     - 0.355 (0.346)
      -
      -
-     - transistors (adc_dc, 0.138) and routed logic (OpenSTA with the typical Liberty, 0.208)
+     - transistors (adc_dc, 0.147) and routed logic (OpenSTA with the typical Liberty, 0.208)
      - met
    * - calibration clocks
      - at most 64
@@ -287,7 +288,10 @@ netlist. The transient benches have no device noise.
      - met
 
 The drawn core's own configuration gives the decision time at 1.13, 1.94 and 0.79 ns with the kit's buffer cells
-from their layout, zero DRC errors in the kit's KLayout deck and an LVS match.
+from their layout. The core, the array and the sampler each have zero DRC errors in the kit's KLayout deck and an
+LVS match in their own configurations. The sampler's two isolated p-wells are not checked by LVS, because signoff
+refuses the kit's isolbox and Magic does not extract it, and a measurement of the GDS stands in
+(``signoff/pending``).
 
 .. list-table:: Rows of the project
    :header-rows: 1
@@ -300,58 +304,82 @@ from their layout, zero DRC errors in the kit's KLayout deck and an LVS match.
      - Source
    * - differential step, hi8 alone (V)
      - −0.4 to −0.368
-     - −0.390
-     - −0.391
-     - −0.389
-     - schematic (cdac_pair)
+     - −0.383 (−0.390)
+     - −0.384 (−0.391)
+     - −0.381 (−0.389)
+     - extracted arrays alone (cdac_pair, signoff/cdac.toml)
    * - differential step, lo8 alone (V)
      - 0.368 to 0.4
-     - 0.390
-     - 0.391
-     - 0.389
-     - schematic (cdac_pair)
+     - 0.383 (0.390)
+     - 0.384 (0.391)
+     - 0.381 (0.389)
+     - extracted arrays alone (cdac_pair)
    * - common-mode move, hi8 or lo8 alone (mV)
      - within ±1
-     - 0.039
-     - 0.047
-     - 0.032
-     - schematic (cdac_pair)
+     - 0.20 (0.039)
+     - 0.19 (0.047)
+     - 0.22 (0.032)
+     - extracted arrays alone (cdac_pair)
    * - bit 8 settling to a quarter LSB (ns)
      - at most 2
-     - 0.68
-     - 0.92
-     - 0.59
-     - schematic (cdac_pair)
+     - 0.84 (0.68)
+     - 1.31 (0.92)
+     - 0.70 (0.59)
+     - extracted arrays alone (cdac_pair)
+   * - top-plate capacitance to anything but the active bottom plates (% of Cdac)
+     - at most 4
+     - 1.55
+     - 1.42
+     - 1.71
+     - extracted array (cdac_top)
+   * - largest centroid offset of a group of two or more units (pitch)
+     - at most 0.5
+     - 0
+     -
+     -
+     - drawn array (centroid)
    * - top plates 2.8 ns after hi8 rises with a 0.3 ns pulse on lo8, against hi8 alone (LSB)
      - at most 0.25
-     - 7e-7
-     - 7e-7
-     - 1.3e-5
-     - schematic (cdac_glitch)
+     - 2.4e-6 (7e-7)
+     - 5.7e-4 (7e-7)
+     - 9.6e-6 (1.3e-5)
+     - extracted arrays (cdac_glitch)
    * - kit buffer and driver, line edge to a 10% plate move (ns)
      - at most 0.45
-     - 0.27
-     - 0.42
-     - 0.18
-     - schematic (cdac_glitch)
+     - 0.24 (0.27)
+     - 0.39 (0.42)
+     - 0.17 (0.18)
+     - extracted arrays (cdac_glitch)
    * - sampler on-resistance, 0 to 0.8 V (ohm)
      - at most 1000
-     - 499
-     - 712
-     - 442
-     - schematic (sampler_ron)
+     - 527 (499)
+     - 785 (712)
+     - 455 (442)
+     - extracted sampler (sampler_ron, signoff/sampler.toml)
    * - held difference lost on an input jump (mV)
      - at most 0.4
-     - 0.006
-     - 0.007
-     - 0.34
-     - schematic (sampler_hold)
+     - 0.12 (0.006)
+     - 0.11 (0.007)
+     - 0.22 (0.34)
+     - extracted sampler (sampler_hold)
+   * - sampler's capacitance on each top plate while holding (fF)
+     - at most 37
+     - 26.7
+     - 27.0
+     - 26.4
+     - extracted sampler (sampler_top_cap)
+   * - isolated p-wells, guard devices inside them
+     - exactly 2, 2
+     - 2, 2
+     -
+     -
+     - drawn sampler (isolated_well)
    * - largest sampler VGS, VGD, VDS, VGB, VDB, VSB (V)
      - at most 1.6
-     - 1.43
-     - 1.48
-     - 1.42
-     - schematic (sampler_stress)
+     - 1.43 (1.43)
+     - 1.44 (1.48)
+     - 1.41 (1.42)
+     - extracted sampler (sampler_stress)
    * - comparator output held after the rising edge, the SDC's minimum input delay (ns)
      - at least 1.35
      - 1.80
@@ -405,7 +433,7 @@ from their layout, zero DRC errors in the kit's KLayout deck and an LVS match.
      - 0
      -
      -
-     - drawn core (lu_b)
+     - drawn core, array and sampler (lu_b)
    * - co-simulated logic with a stand-in comparator, misses
      - 0
      - 0
@@ -419,13 +447,13 @@ from their layout, zero DRC errors in the kit's KLayout deck and an LVS match.
      -
      - routed logic (flow)
 
-The cdac and sampler stress rows are run at 1.08 V and 1.32 V at every corner, and the table gives the worse. Every
-row of this table is met in that run.
+The array's rows and the sampler's stress rows are run at 1.08 V and 1.32 V at every corner, and the table gives
+the worse. Every row of this table is met in that run. The array's and sampler's areas are in the area table.
 
 Full scale
 ----------
 
-The top-plate parasitics attenuate every array step by α, so the measured full scale is about 3% below the nominal
+The top-plate parasitics attenuate every array step by α, so the measured full scale is about 4% below the nominal
 1.6 V p-p (2·vrefp). The model bench measures α and the full scale on the assembled converter at each corner, and
 adc_dc's straight-line fit gives the gain in codes per volt.
 
@@ -441,23 +469,26 @@ adc_dc's straight-line fit gives the gain in codes per volt.
      - 1.600
      - 1.600
    * - measured full scale, model's block runs (V p-p)
-     - 1.553
-     - 1.558
-     - 1.548
+     - 1.534 (1.553)
+     - 1.539 (1.558)
+     - 1.528 (1.548)
    * - α, bit 8 alone on the assembled converter
-     - 0.970
-     - 0.973
-     - 0.967
+     - 0.956 (0.970)
+     - 0.959 (0.973)
+     - 0.951 (0.967)
    * - gain, adc_dc's fit (codes/V)
-     - 658.9
-     - 657.1
-     - 660.8
+     - 668.2 (658.9)
+     - 665.6 (657.1)
+     - 670.9 (660.8)
    * - 1024 / gain (V p-p)
-     - 1.554
-     - 1.558
-     - 1.550
+     - 1.532 (1.554)
+     - 1.538 (1.558)
+     - 1.526 (1.550)
 
-The SNDR sine runs at −0.5 dBFS of the measured full scale (0.733, 0.735 and 0.731 V peak).
+The figures come from the CI run of 49db168 on the extracted blocks, with the schematic blocks' values of the CI
+run of cd1afe3 in brackets. α falls by about 1.5% with the drawn blocks, whose extractions put about 27 fF
+(sampler) and 1.4% to 1.7% of Cdac (the array's own wiring) on each top plate. The SNDR sine runs at −0.5 dBFS of the measured full scale (0.724, 0.726 and 0.721 V
+peak).
 
 Power
 -----
@@ -465,8 +496,9 @@ Power
 The power of each block comes from ``power_blocks``, which wires the blocks of the converter and the co-simulated
 logic as adc_dc does, with a 0 V sensing source in the supply of each block and in each array's vrefp. It runs the
 calibration and then converts a DC input of +0.29 V. Each figure is the average over the first five frames after
-cal_done (``signoff sim signoff/lonca.toml power_blocks`` at each corner on commit 07924cd, extracted core and
-schematics). The reference power is the charge drawn from vrefp times 0.8 V.
+cal_done (``signoff sim signoff/lonca.toml power_blocks --corner tt,ss_cold,ff_hot`` on commit 62fb08b, extracted
+blocks), with the schematic blocks' figures of commit 07924cd in brackets. The reference power is the charge drawn
+from vrefp times 0.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -478,39 +510,39 @@ schematics). The reference power is the charge drawn from vrefp times 0.8 V.
      - ff_hot (uW)
    * - core: comparator, trim and phase generator
      - vdd
-     - 116.3
-     - 85.6
-     - 156.5
+     - 116.3 (116.3)
+     - 85.6 (85.6)
+     - 156.6 (156.5)
    * - kit buffers of the logic (27 outputs, 4 input loads)
      - vdd
-     - 7.5
-     - 5.9
-     - 10.6
+     - 7.6 (7.5)
+     - 6.0 (5.9)
+     - 10.6 (10.6)
    * - sampler and its gate drivers
      - vdd
-     - 2.8
-     - 2.2
-     - 3.6
+     - 4.1 (2.8)
+     - 3.3 (2.2)
+     - 5.2 (3.6)
    * - array drivers, p and n
      - vdd
-     - 0.3, 0.7
-     - 0.2, 0.6
-     - 0.4, 0.9
+     - 0.5, 0.6 (0.3, 0.7)
+     - 0.4, 0.5 (0.2, 0.6)
+     - 0.6, 0.8 (0.4, 0.9)
    * - array charge, p and n
      - vrefp
-     - 4.8, 5.2
-     - 5.2, 5.7
-     - 4.4, 4.8
+     - 8.7, 9.1 (4.8, 5.2)
+     - 9.1, 9.6 (5.2, 5.7)
+     - 8.3, 8.7 (4.4, 4.8)
    * - sum of the blocks
      -
-     - 137.7
-     - 105.4
-     - 181.2
-   * - adc_dc, eight DC inputs, CI run of cd1afe3
+     - 147.0 (137.7)
+     - 114.5 (105.4)
+     - 190.7 (181.2)
+   * - adc_dc, eight DC inputs, CI run of 49db168 (cd1afe3)
      - vdd and vrefp
-     - 137.6
-     - 105.2
-     - 181.5
+     - 147.3 (137.6)
+     - 114.6 (105.2)
+     - 191.3 (181.5)
    * - logic (routed, OpenSTA, typical Liberty)
      - vdd
      - 208.0
@@ -523,14 +555,16 @@ schematics). The reference power is the charge drawn from vrefp times 0.8 V.
      -
    * - macro, adc_dc's power_mw
      -
-     - 345.6
+     - 355.3 (345.6)
      -
      - 
 
-The core draws 84% of the power at tt. The sums match adc_dc's figures within 0.3%, though adc_dc converts
-eight other inputs, and each of adc_dc's figures includes its reference power (9.9, 10.8 and 9.0 uW). Every run
-ended on the code that adc_dc gives for the same input (703, 702 and 703). The clock source delivers another
-0.6 to 0.8 uW into the core's and the logic's clock inputs, which neither figure counts.
+The core draws 79% of the power at tt. The sums match adc_dc's figures within 0.3%, though adc_dc converts
+eight other inputs, and each of adc_dc's figures includes its reference power (18.0, 18.8 and 17.2 uW). Every run
+ended on the code 706 at tt and ss_cold and 707 at ff_hot (703, 702 and 703 with the schematic blocks, whose gain
+was 1.4% lower). The clock source delivers another 0.6 to 0.8 uW into the core's and the logic's clock inputs,
+which neither figure counts. With the drawn blocks the array charge drawn from vrefp nearly doubles, and the
+sampler's supply power rises by 1.3 uW at tt. Neither was broken down further.
 
 The logic's power comes from an OpenSTA step at the end of its flow, on the routed netlist and its parasitics,
 with the kit's typical Liberty (1.20 V, 25 °C) and the activity of 32 conversion frames from an Icarus run of the

@@ -812,3 +812,27 @@ LU.b refused in the blocks' configurations
    the converter's lu_b bench measures the core, the array and the sampler, each against its own ties, and its
    figures add up over the blocks.
 
+CI with the drawn blocks
+   The first clean-clone CI run with the drawn arrays and sampler in every converter bench and their own
+   configurations (commit 49db168) took 41.3 minutes of wall time and 266 CPU-minutes on eight cores, against
+   the budget of 30 minutes and 200 CPU-minutes. The drawn blocks' configurations ran beside the converter's on
+   eight cores of their own, so 14 simulations shared eight cores for the first ten minutes, and the converter's
+   faults then kept three cores busy for 8.2 minutes. The same machine ran one sample of the unchanged offset
+   bench in 94 s alone (79 and 106 s), against 66 to 71 s on average in the CI runs of cd1afe3 and 1c202fc, so
+   the part of CI that the drawn blocks do not touch ran about 1.4 times slower than in those runs. adc_dc with
+   both drawn blocks took 7% more CPU time than with the schematic blocks at tt (443 s against 413 s, under the
+   same load).
+
+Drawn blocks' configurations beside the converter's faults
+   The drawn blocks' configurations now wait for the converter's rows and run on four cores while its faults keep
+   three busy, so the converter's rows have all eight cores. Its figures are given with the CI run in the README.
+
+Sampler stress on a coarser time grid
+   sampler_stress simulates 262 ns with a 10 ps print step, which ngspice takes as its largest time step, and
+   took 309 s a run at tt (618 CPU-seconds for the two supplies). With a 0.1 ns step and reltol=3e-4 it took
+   111 s a run, but its peaks read up to 21 mV lower at 1.08 V (VDS 1.2471 V against 1.2684 V) and 3.7 mV lower
+   at 1.32 V, and with a 25 ps step 31 mV lower at 1.08 V in 175 s a run, so the coarser grids miss the
+   switching spikes that the stress rows hold. reltol=3e-4 at 10 ps alone took 698 CPU-seconds against 618 under
+   the same load. Not taken: the deck keeps its 10 ps step (runs outside CI with ``signoff sim`` at tt on commit
+   62fb08b, extracted blocks).
+

@@ -81,45 +81,46 @@ of a coherent sine for the SNDR, and the same eight DC inputs as the transistors
 
 ## Results
 
-The figures below come from the CI run of commit cd1afe3 in a clean clone (`make test`, which runs the logic's
-flow and then `signoff run` on `signoff/core.toml` and `signoff/lonca.toml`). The core is extracted from its
-layout, the other blocks are schematics with junction areas and estimated wire loads, and the SNDR and agreement
-rows come from the model with parameters measured in that run. The logic's rows come from its bench around the
-model in Icarus and from its routed netlist. The transient benches have no device noise. `doc/datasheet.rst`
-gives the same figures as a reference manual, with power by block, area and plots.
+The figures below come from the CI run of commit 49db168 in a clean clone (`make test`, which runs the logic's
+flow and then `signoff run` on the four configurations). The core, the two arrays and the sampler are simulated
+from their extracted layouts (capacitance only), the kit's buffer cells from their netlists, and the SNDR and
+agreement rows come from the model with parameters measured in that run. The logic's rows come from its bench
+around the model in Icarus and from its routed netlist. The transient benches have no device noise. Beside each
+figure, in brackets, is its value with the arrays and sampler as schematics with estimated wire loads (CI run of
+cd1afe3). `doc/datasheet.rst` gives the same figures as a reference manual, with power by block, area and plots.
 
-Both configurations end SIGNOFF PASS. `signoff run signoff/core.toml` finds zero errors in the kit's DRC deck, an
-LVS match, decision_time and the idle current met at every corner on the extracted core, and its three planted
-faults caught (two gates of the pair exchanged in the layout, which fails lvs; the delay line's capacitor four
-times too large in the schematic and the layout, which fails decision_time; the ground switches of the latch's
-inner nodes put back, which fails the idle current). The core's area is 9558 um2. `signoff run
-signoff/lonca.toml` meets all 39 of its row items and catches its two planted faults (the sampler's bootstrap
-capacitors drawn at a tenth of their area, which fails sndr; the calibration's votes counted with comp_p and
-comp_n exchanged, which fails logic_bench). `signoff/pending` keeps only items of the project's own, none of which
-is a row.
+All four configurations end SIGNOFF PASS. `signoff/lonca.toml` meets all 32 of its row items and catches its two
+planted faults (the sampler's bootstrap capacitors at a tenth of their area in the schematic and the layout, which
+takes the model's SNDR to 34.7 dB at ss_cold; the calibration's votes counted with comp_p and comp_n exchanged,
+which leaves 8 of the logic bench's checks failing). Each drawn block's configuration finds zero errors in the kit's
+DRC deck, an LVS match, its rows met on its extracted netlist and its layout fault caught by LVS: the core (with
+its delay and idle-current faults), one side of the array (one unit of bit 8's half A wired to half B) and the
+sampler (the gates of its top-plate dummies drawn on the track line). `signoff/pending` keeps only items of the
+project's own, none of which is a row.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| decision time, 1 mV | at most 2.5 ns | 1.13 | 1.94 | 0.79 | comparator_delay | extracted core | met |
-| comparator noise | at most 0.8 mV rms | 0.21 | 0.18 | 0.25 | comparator_noise (.noise estimate) | schematic pair at the extracted core's bias | met |
-| offset after trim search, worst of 20 samples | at most 1.5 mV | 0.38 | 0.29 | 0.49 | comparator_offset | extracted core | met |
-| offset before trim, worst of 20 (reported) | none | 5.37 | 3.55 | 7.22 | comparator_offset | extracted core | reported |
-| dc linearity, eight inputs | at most 3 LSB | 0.37 | 0.48 | 0.44 | adc_dc | extracted core, schematics | met |
-| power, supply, reference and logic | at most 0.4 mW | 0.346 | | | adc_dc and flow | transistors (0.138 mW) and routed logic (0.208 mW, typical Liberty) | met |
-| SNDR near 4.9 MHz (stretch 55 dB, also met) | at least 53 dB | 59.47 | 58.86 | 59.48 | model | model, parameters from block runs on the extracted core and schematics | met |
-| model against transistors, eight DC inputs | at most 1 LSB | 1 | 1 | 1 | agreement | model against extracted core and schematics | met |
+| decision time, 1 mV | at most 2.5 ns | 1.13 (1.13) | 1.94 (1.94) | 0.79 (0.79) | comparator_delay | extracted core | met |
+| comparator noise | at most 0.8 mV rms | 0.21 (0.21) | 0.18 (0.18) | 0.25 (0.25) | comparator_noise (.noise estimate) | schematic pair at the extracted core's bias | met |
+| offset after trim search, worst of 20 samples | at most 1.5 mV | 0.38 (0.38) | 0.29 (0.29) | 0.49 (0.49) | comparator_offset | extracted core | met |
+| offset before trim, worst of 20 (reported) | none | 5.37 (5.37) | 3.55 (3.55) | 7.22 (7.22) | comparator_offset | extracted core | reported |
+| dc linearity, eight inputs | at most 3 LSB | 0.86 (0.37) | 0.90 (0.48) | 0.69 (0.44) | adc_dc | extracted blocks | met |
+| power, supply, reference and logic | at most 0.4 mW | 0.355 (0.346) | | | adc_dc and flow | transistors (0.147 mW) and routed logic (0.208 mW, typical Liberty) | met |
+| SNDR near 4.9 MHz (stretch 55 dB, also met) | at least 53 dB | 59.14 (59.47) | 58.85 (58.86) | 57.12 (59.48) | model | model, parameters from block runs on the extracted blocks | met |
+| model against transistors, eight DC inputs | at most 1 LSB | 1 (1) | 0 (1) | 0 (1) | agreement | model against the extracted blocks | met |
 | calibration clocks | at most 64 | 43 | | | logic | logic bench, RTL in the model | met |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic | logic bench and reset test, Icarus | met |
 | setup and hold slack (slow and fast Liberty, 5% derate) | at least 0 ns | 0.052, 0.029 | | | flow | routed logic | met |
 | route violations | 0 | 0 | | | flow | routed logic | met |
 
-The model bench prints each error term at the input with the SNDR. The agreement bench found the same trim code
-(32) on the transistors and in the model at every corner, and one of the eight codes differs by one at every
-corner, so that row is met with no count to spare. Outside CI, one coherent sine of 64 frames at 4.84 MHz gave
-codes within 1 LSB of the transistors' at tt and ss_cold once the model's tracking took the sampler's gain at
-that frequency (`make sine-agreement`, Real-number model, Results). The planted sampler fault takes the model's SNDR to 36.0 dB at
-ss_cold and below 53 dB at two of the three corners (36.0 to 56.4 dB), and the planted logic fault leaves 8 of
-the logic bench's checks failing.
+The drawn blocks move the figures that depend on the arrays and the sampler. The DC fit error roughly doubles
+but stays below 1 LSB. At ff_hot the SNDR falls by 2.4 dB to 57.12 dB with an SFDR of 62.0 dB, while the model's
+error terms estimate 59.3 dB, so a spur that the terms leave out (their DAC term is the kit's random mismatch, not
+the measured weights) sets it there. This was not analysed further. The model bench prints each error term with
+the SNDR. The agreement bench found the same trim code (32) on the transistors and in the model at every corner.
+Outside CI, one coherent sine of 64 frames at 4.84 MHz gave codes within 1 LSB of the transistors' at tt and
+ss_cold once the model's tracking took the sampler's gain at that frequency (`make sine-agreement` on the schematic
+arrays and sampler with the extracted core, `doc/model.rst`). It was not repeated on the drawn blocks.
 
 The offset bench runs the logic's own calibration through d_cosim on each mismatch sample's core and then
 bisects the input at the code that the logic found, at its neighbour and at 32, in brackets set by what the run has
@@ -136,21 +137,27 @@ capacitance the same netlist draws 0.141 mW over two conversion frames at tt (`m
 7782c8a), so the row keeps OpenSTA's larger figure. Before clock gating and the Gray-coded frame counter
 the logic drew 0.338 mW (`doc/failures.rst`).
 
-The project's own rows come from the reviews of the plan and from the same run. The cdac and sampler stress rows
-are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
+The project's own rows come from the reviews of the plan and from the same run. The stress rows and the array's
+rows are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| differential step, hi8 alone | -0.4 to -0.368 V | -0.390 | -0.391 | -0.389 | cdac_pair (schematic) | met |
-| differential step, lo8 alone | 0.368 to 0.4 V | 0.390 | 0.391 | 0.389 | cdac_pair (schematic) | met |
-| common-mode move, hi8 and lo8 | within 1 mV | 0.039 | 0.047 | 0.032 | cdac_pair (schematic) | met |
-| bit 8 settling to a quarter LSB | at most 2 ns | 0.68 | 0.92 | 0.59 | cdac_pair (schematic) | met |
-| top plates 2.8 ns after hi8 rises with a 0.3 ns pulse on lo8, against hi8 alone | at most 0.25 LSB | 7e-7 | 7e-7 | 1.3e-5 | cdac_glitch (schematic) | met |
-| kit buffer and driver, line edge to plate move | at most 0.45 ns | 0.27 | 0.42 | 0.18 | cdac_glitch (schematic) | met |
-| sampler on-resistance, 0 to 0.8 V | at most 1000 ohm | 499 | 712 | 442 | sampler_ron (schematic) | met |
-| held difference lost on an input jump | at most 0.4 mV | 0.006 | 0.007 | 0.34 | sampler_hold (schematic) | met |
-| sampler VGS, VGD, VDS | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress (schematic) | met |
-| sampler VGB (channel not inverted), VDB, VSB | at most 1.6 V | 1.43 | 1.48 | 1.42 | sampler_stress (schematic) | met |
+| differential step, hi8 alone | -0.4 to -0.368 V | -0.383 (-0.390) | -0.384 (-0.391) | -0.381 (-0.389) | cdac_pair (extracted arrays alone, signoff/cdac.toml) | met |
+| differential step, lo8 alone | 0.368 to 0.4 V | 0.383 (0.390) | 0.384 (0.391) | 0.381 (0.389) | cdac_pair (extracted arrays alone) | met |
+| common-mode move, hi8 and lo8 | within 1 mV | 0.20 (0.039) | 0.19 (0.047) | 0.22 (0.032) | cdac_pair (extracted arrays alone) | met |
+| bit 8 settling to a quarter LSB | at most 2 ns | 0.84 (0.68) | 1.31 (0.92) | 0.70 (0.59) | cdac_pair (extracted arrays alone) | met |
+| top-plate capacitance to anything but the active bottom plates | at most 4% of Cdac | 1.55 | 1.42 | 1.71 | cdac_top (extracted array) | met |
+| largest centroid offset of a group of two or more units | at most 0.5 pitch | 0 | | | centroid (drawn array) | met |
+| array area, one side | at most 8000 um2 | 7330 | | | signoff's area figure | met |
+| top plates 2.8 ns after hi8 rises with a 0.3 ns pulse on lo8, against hi8 alone | at most 0.25 LSB | 2.4e-6 (7e-7) | 5.7e-4 (7e-7) | 9.6e-6 (1.3e-5) | cdac_glitch (extracted arrays) | met |
+| kit buffer and driver, line edge to plate move | at most 0.45 ns | 0.24 (0.27) | 0.39 (0.42) | 0.17 (0.18) | cdac_glitch (extracted arrays) | met |
+| sampler on-resistance, 0 to 0.8 V | at most 1000 ohm | 527 (499) | 785 (712) | 455 (442) | sampler_ron (extracted sampler, signoff/sampler.toml) | met |
+| held difference lost on an input jump | at most 0.4 mV | 0.12 (0.006) | 0.11 (0.007) | 0.22 (0.34) | sampler_hold (extracted sampler) | met |
+| sampler's capacitance on each top plate while holding | at most 37 fF (2% of Cdac) | 26.7 | 27.0 | 26.4 | sampler_top_cap (extracted sampler) | met |
+| sampler area | at most 3000 um2 | 2978 | | | signoff's area figure | met |
+| isolated p-wells and guard devices inside them | exactly 2 and 2 | 2, 2 | | | isolated_well (drawn sampler) | met |
+| sampler VGS, VGD, VDS | at most 1.6 V | 1.43 (1.43) | 1.44 (1.48) | 1.41 (1.42) | sampler_stress (extracted sampler) | met |
+| sampler VGB (channel not inverted), VDB, VSB | at most 1.6 V | 1.43 (1.43) | 1.44 (1.48) | 1.41 (1.42) | sampler_stress (extracted sampler) | met |
 | comparator output held after the rising edge (the SDC's minimum input delay) | at least 1.35 ns | 1.80 | 2.66 | 1.40 | comparator_delay (extracted) | met |
 | 1 mV decision after the falling edge (the SDC's maximum input delay less half a period) | at most 2.625 ns | 1.53 | 2.60 | 1.07 | comparator_delay (extracted) | met |
 | start of amplification after the falling edge | at least 0.6 ns | | 0.66 | | comparator_delay (extracted) | met |
@@ -159,32 +166,30 @@ are run at 1.08 V and 1.32 V at every corner, and the table gives the worse.
 | input pair gm/gds at latch release | at least 10 | 35.2 | 50.1 | 17.6 | comparator_noise (schematic pair at the extracted bias) | met |
 | residual over the step at the found code, worst of 20 | at most 0.6 | 0.48 | 0.56 | 0.47 | comparator_offset (extracted) | met |
 | trim step at the found code, range of 20 | 0.5 to 1.5 mV | 0.72 to 1.05 | 0.52 to 0.56 | 1.05 to 1.28 | comparator_offset (extracted) | met |
-| N+ parts farther than 20 um from a tie (LU.b) | 0 | 0 | | | lu_b (drawn core) | met |
+| N+ parts farther than 20 um from a tie (LU.b) | 0 | 0 | | | lu_b (drawn core, array and sampler) | met |
 | co-simulated logic with a stand-in comparator, misses | 0 | 0 | 0 | 0 | cosim_smoke (logic and kit buffers) | met |
 | flops that take a comparison on the routed logic | exactly 12 | 12 | | | flow (routed logic) | met |
 
-The measured full scale is 1.55 V p-p at tt (658.9 codes/V in adc_dc, 1.553 V in the model's block runs). adc_dc
-prints 0.138 mW of analog power at tt, of which 0.010 mW is reference power (0.105 and 0.181 mW at ss_cold and
-ff_hot), and the core draws 0.116 mW of it (`doc/datasheet.rst`). The trim's mean step still grows about twofold
-from ss_cold to ff_hot, because it follows the pair's I/gm (`doc/trim.rst`). The crossings of the supply and
-temperature ranges were last run on the drawn core with the 2 um latch and the ground switches
-(`doc/crossings.rst`), not on the core with the transmission gate.
+The arrays' steps now carry the sampler's and comparator's top-plate loads as fixed capacitors, so their α of
+0.957 is the array's own, and the model's block runs measure α on the assembled converter: 0.956, 0.959 and
+0.951 at tt, ss_cold and ff_hot (0.970, 0.973 and 0.967 with the schematic blocks). The measured full scale is
+1.534 V p-p at tt (668.2 codes/V in adc_dc), against 1.553 V with the schematic blocks. adc_dc prints 0.147 mW of
+analog power at tt, of which 0.018 mW is reference power (0.138 and 0.010 mW with the schematic blocks). The
+reference power nearly doubles with the drawn arrays, whose extraction adds 926 fF of wiring a side, and it was
+not broken down further. The trim's mean step still grows about
+twofold from ss_cold to ff_hot, because it follows the pair's I/gm (`doc/trim.rst`).
 
-The CI run of commit cd1afe3 took 26.1 minutes of wall time on eight cores, in a clean clone with an empty HOME,
-and 170 CPU-minutes. The build (netlists, the co-simulation library, the layout and its merged extraction), the
-unit tests and the logic bench, with the logic's flow beside them (73 s of wall time, 1.5 CPU-minutes), took
-1.5 minutes before signoff started. The converter's rows took 19.6 minutes and its two planted faults 5.1 minutes
-after them. Of the runs, the three agreement runs took about 8.2 minutes each, the three model runs about
-6.2 minutes, the three adc_dc runs 5.4 to 5.6 minutes, the 60 comparator_offset runs 66 s each on average (54 to
-78 s), the six sampler_stress runs 2.8 to 3.0 minutes, and every other bench under a minute a run (the logic and
-flow benches a few seconds). The model fault reruns the model bench at the three corners and the logic fault the
-logic bench once, and the core's configuration (DRC, LVS, comparator_delay, core_idle and three faults) runs beside
-the converter's in about five minutes. On a two-core machine the same work would take about 90 minutes. A second
-clean-clone run, of commit 1c202fc (which changed only documents, two keys of the pending list and a comment of a
-deck that no row runs), gave the same values for every row and took 28.3 minutes and 185 CPU-minutes: the
-agreement runs took 9.1 to 9.3 minutes, the model runs 5.5 to 7.3 minutes, the adc_dc runs 6.0 to 6.4 minutes and
-the offset runs 71 s on average (59 to 90 s). The same benches vary by 10 to 20% from run to run on this machine,
-so the margin to 30 minutes is thin.
+The clean-clone CI run of commit 49db168, on eight cores with an empty HOME, took 41.3 minutes of wall time and
+266 CPU-minutes, against the budget of 30 minutes and 200 CPU-minutes, so the budget is not met and stands in
+`signoff/pending`. The build (netlists, the co-simulation library, the three layouts and their merged
+extractions), the unit tests and the logic bench, with the logic's flow beside them, took 2.3 minutes before
+signoff started. The converter's rows took 30.8 minutes and its two planted faults 8.2 minutes after them, while
+the drawn blocks' configurations ran beside the rows in 10.6 minutes. Of the runs, the three agreement runs took
+about 14.5 minutes each, the three model runs 8.5 to 11.6 minutes, the three adc_dc runs 9.1 to 10.1 minutes,
+the 60 comparator_offset runs 1.6 minutes each on average, the six sampler_stress runs 4.7 minutes, and every
+other bench about a minute a run or less. The same machine ran one sample of the unchanged offset bench in 94 s
+alone, against 66 to 71 s on average in the CI runs of cd1afe3 and 1c202fc, which took 26.1 and 28.3 minutes and
+170 and 185 CPU-minutes. The tries at the budget are in `doc/failures.rst` (CI budget).
 
 ## Sign-off
 
