@@ -428,3 +428,109 @@ among the largest, by ``signoff sim crossings/lonca_crossings.toml comparator_of
 --samples 20 -j 3`` on commit f5daf1e. Every offset row was met: trimmed offsets of 0.008 to 0.62 mV (at most
 1.5), residuals of at most 0.49 of the step, steps at the found code of 1.10 to 1.26 mV, offsets at code 32 of
 up to 4.45 mV, 42 calibration clocks in every sample, and no deck rerun at reltol=1e-4.
+
+Fourth run, on the drawn arrays and sampler
+-------------------------------------------
+
+With the arrays and the sampler drawn and every converter bench simulating them extracted, ``make crossings
+CROSSINGS_JOBS=6`` ran on commit 570c4d6, with the converter's benches from ``crossings/lonca_crossings.toml``, cdac_pair from
+``crossings/cdac_crossings.toml`` and sampler_ron and sampler_hold from ``crossings/sampler_crossings.toml``. The
+core, arrays and sampler are extracted, the kit's buffers come from their netlists, and there is no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - decision_time
+     - at most 2.5 ns
+     - 1.854 ns
+     - ss_bcs_cold
+     - met
+   * - comparator_noise
+     - at most 0.8 mV rms
+     - 0.247 mV
+     - ff_wcs_hot
+     - met
+   * - comparator_output_hold
+     - at least 1.35 ns
+     - 1.398 ns
+     - ff_wcs_hot
+     - met
+   * - comparator_arrival
+     - at most 2.625 ns
+     - 2.503 ns
+     - ss_bcs_cold
+     - met
+   * - comparator_amplify_start (held at ss_cold only)
+     - at least 0.6 ns
+     - 0.282 ns
+     - ff_wcs_hot
+     - below the limit at three crossings, listed below
+   * - comparator_clear_margin
+     - at least 0.1 ns
+     - 1.960 ns
+     - ss_hot_low
+     - met
+   * - pair_saturated_release
+     - at least 10
+     - 22.8
+     - ff_wcs_hot
+     - met
+   * - sampler stress, largest of the six
+     - at most 1.6 V
+     - 1.449 V
+     - ss_bcs_cold, 1.32 V
+     - met
+   * - cdac_step_hi, cdac_step_lo
+     - 0.368 to 0.4 V
+     - 0.381 V
+     - ss_bcs_cold, 1.08 V
+     - met
+   * - cdac_cm_hi, cdac_cm_lo
+     - within 1 mV
+     - 0.221 mV
+     - ss_bcs_cold, 1.32 V
+     - met
+   * - cdac_settling
+     - at most 2 ns
+     - 1.305 ns
+     - ss_cold_high, 1.08 V
+     - met
+   * - sampler_on_resistance
+     - at most 1000 ohm
+     - 836 ohm
+     - ss_bcs_cold
+     - met
+   * - sampler_hold_droop
+     - at most 0.4 mV
+     - 0.216 mV
+     - ff_hot_low
+     - met
+   * - cosim_smoke
+     - 0
+     - 0
+     - every crossing
+     - met
+   * - dc_linearity (adc_dc)
+     - at most 3 LSB
+     - 1.007 LSB
+     - ss_hot_low
+     - met
+
+comparator_offset with no mismatch found code 32 at every crossing, with trimmed offsets of 0.008 to 0.055 mV and
+steps at the found code of 0.52 mV (ss_bcs_cold) to 1.05 mV (ff_wcs_hot). At ss_hot_low adc_dc calibrated to
+code 32 and converted its eight inputs with a fit error of 1.007 LSB, 665.9 codes/V, 0.116 mW of analog supply
+power and 0.019 mW of reference power.
+
+Start of amplification at the fast and high-supply crossings
+   comparator_amplify_start holds the start of amplification after the falling edge at ss_cold only, because the
+   logic's output delay for the lines in ``flow/lonca_sar.sdc`` is set with the slow Liberty (1.08 V, 125 C). At
+   ss_hot_low and ss_bcs_cold it is 0.654 and 0.649 ns, but at ss_cold_high, ff_hot_low and ff_wcs_hot it is
+   0.403, 0.390 and 0.282 ns, so less time is left there between a line's edge and amplification for the kit
+   buffer, the driver and the array's settling. The row's reason holds that the logic, the buffers and the
+   arrays are faster together there, but the chain was not measured at those crossings: neither the logic's
+   timing at 1.32 V and -20 C or 85 C nor cdac_glitch's line-to-plate delay ran there. Listed, not mended.

@@ -177,7 +177,11 @@ The arrays' steps now carry the sampler's and comparator's top-plate loads as fi
 analog power at tt, of which 0.018 mW is reference power (0.138 and 0.010 mW with the schematic blocks). The
 reference power nearly doubles with the drawn arrays, whose extraction adds 926 fF of wiring a side, and it was
 not broken down further. The trim's mean step still grows about
-twofold from ss_cold to ff_hot, because it follows the pair's I/gm (`doc/trim.rst`).
+twofold from ss_cold to ff_hot, because it follows the pair's I/gm (`doc/trim.rst`). Each block's shortest bench ran once at the
+five crossings of the supply, temperature and passive ranges on the drawn blocks (`make crossings` on commit
+570c4d6, `doc/crossings.rst`). Every row held there but comparator_amplify_start, which is held at ss_cold only
+and read 0.28 to 0.40 ns at the three fast or high-supply crossings, where the line timing it protects was not
+measured. It is listed there.
 
 The clean-clone CI run of commit 49db168, on eight cores with an empty HOME, took 41.3 minutes of wall time and
 266 CPU-minutes, against the budget of 30 minutes and 200 CPU-minutes, so the budget is not met and stands in
