@@ -92,6 +92,12 @@ reference through 10 ohm.
      - 85 °C
      - best case
 
+Each block's shortest bench also ran once at the five crossings of these ranges that the three corners leave
+out (slow and cold at 1.32 V, fast and hot at 1.08 V, slow and hot at 1.08 V, and the passives against the
+transistors) on the drawn blocks, with no mismatch (``make crossings`` on commit 570c4d6, Corner crossings). Every
+row held there but the start of amplification, which is held at ss_cold only and fell to 0.28 ns at the fast
+crossing with slow passives.
+
 Conversion
 ----------
 
