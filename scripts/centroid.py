@@ -8,23 +8,15 @@ from pathlib import Path
 
 import klayout.db as db
 
+import gds_file
+from gds_file import CheckError
+
 MIM = (36, 0)
 LABELS = [(67, 25), (67, 0)]
 
 
-class CheckError(Exception):
-    pass
-
-
 def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path} is not a readable layout ({error})") from None
+    layout = gds_file.read_layout(path)
     if not layout.top_cells():
         raise CheckError(f"{path} holds no cell")
     return layout

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from gds_file import CheckError, read_layout, top_cell  # noqa: F401
+
 # SG13G2 layers, as the kit's KLayout technology numbers them
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -27,34 +29,6 @@ TOLERANCE_UM = 0.001
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
-
-
-class CheckError(Exception):
-    pass
-
-
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path} is not a readable layout ({error})") from None
-    return layout
-
-
-def top_cell(layout, name=None):
-    if name:
-        cell = layout.cell(name)
-        if cell is None:
-            raise CheckError(f"no cell {name} in the layout")
-        return cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"the layout has {len(tops)} top cells; name one with --top")
-    return tops[0]
 
 
 def flatten(layout, cell):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from gds_file import CheckError, read_layout, top_cell  # noqa: F401
+
 # SG13G2 layers, as the kit's KLayout technology numbers them
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -21,34 +23,6 @@ TOLERANCE_UM = 0.005
 # A polygon inscribed in the circle keeps the zone inside the true distance, so a part is never passed
 # short of the limit. At 20 um the zone falls short by at most 20 * (1 - cos(pi / 128)) = 6 nm.
 CIRCLE_POINTS = 128
-
-
-class CheckError(Exception):
-    pass
-
-
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path} is not a readable layout ({error})") from None
-    return layout
-
-
-def top_cell(layout, name=None):
-    if name:
-        cell = layout.cell(name)
-        if cell is None:
-            raise CheckError(f"no cell {name} in the layout")
-        return cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"the layout has {len(tops)} top cells; name one with --top")
-    return tops[0]
 
 
 def flat_region(layout, cell, layer):
