@@ -6,7 +6,8 @@ array and the sampler are described at the end of this page (`Capacitor array la
 core is drawn by ``layout/core.tcl``, a Magic Tcl script that places the PDK's own device generators (``sg13g2::*_draw``
 through ``magic::gencell``) and draws every wire as a rectangle or via at a coordinate that the script computes.
 It writes ``core.mag`` and ``core.gds`` in ``build/layout/core.run``, and ``make layout`` copies the GDS to
-``build/layout/core.gds``.
+``build/layout/core.gds``. Each block's script stands alone, so the few drawing procedures that the scripts share
+(snapping, rectangles, vias and stacks) are repeated in each of them.
 
 Floorplan
 ---------
