@@ -30,19 +30,14 @@ include flow/flow.mk
 convert: netlists cosim layout extracted
 	signoff sim $(CONFIG) adc_dc --corner tt
 
-# The drawn blocks' runs are short, so they wait for the converter's rows and run on four cores while the
-# converter's faults keep only three busy. The converter's values.csv is written when its rows are done.
-CONVERTER_ROWS_DONE := build/signoff/lonca/spec/values.csv
-
+# the drawn blocks' runs are short, so they go one after another beside the converter's, and their logs follow
 signoff: netlists cosim layout extracted
 	@mkdir -p build
-	rm -f $(CONVERTER_ROWS_DONE)
-	signoff run $(CONFIG) & converter=$$!; \
-	while kill -0 $$converter 2>/dev/null && test ! -s $(CONVERTER_ROWS_DONE); do sleep 5; done; \
-	drawn=0; for config in $(BLOCK_CONFIGS); do \
-		signoff run -j 4 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || drawn=1; \
-	done; \
-	wait $$converter; converter=$$?; \
+	( status=0; for config in $(BLOCK_CONFIGS); do \
+		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; exit $$status ) & blocks=$$!; \
+	signoff run $(CONFIG); converter=$$?; \
+	wait $$blocks; drawn=$$?; \
 	for config in $(BLOCK_CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	test $$converter -eq 0 && test $$drawn -eq 0
 
