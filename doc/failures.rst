@@ -824,8 +824,12 @@ CI with the drawn blocks
    same load).
 
 Drawn blocks' configurations beside the converter's faults
-   The drawn blocks' configurations now wait for the converter's rows and run on four cores while its faults keep
-   three busy, so the converter's rows have all eight cores. Its figures are given with the CI run in the README.
+   The drawn blocks' configurations waited for the converter's rows and ran on four cores while its faults kept
+   three busy, so that the converter's rows had all eight cores. In the clean-clone CI run of commit 1dd5252 the
+   rows took 30.5 minutes against 30.8, but the core's configuration alone took 8.7 minutes on four cores and the
+   three configurations ended 3.8 minutes after the converter's faults (9.9 minutes), so the run took 45.3
+   minutes and 298 CPU-minutes, with the same values. Reverted: the configurations run beside the converter's
+   from the start again, as in 49db168.
 
 Sampler stress on a coarser time grid
    sampler_stress simulates 262 ns with a 10 ps print step, which ngspice takes as its largest time step, and
