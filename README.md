@@ -194,8 +194,9 @@ the 60 comparator_offset runs 1.6 minutes each on average, the six sampler_stres
 other bench about a minute a run or less. The same machine ran one sample of the unchanged offset bench in 94 s
 alone, against 66 to 71 s on average in the CI runs of cd1afe3 and 1c202fc, which took 26.1 and 28.3 minutes and
 170 and 185 CPU-minutes. A clean-clone run of commit 1dd5252, with the drawn blocks' configurations moved after the
-converter's rows, took 45.3 minutes and 298 CPU-minutes, and that move was reverted. The two runs
-gave the same value for every row. The tries at the budget are in `doc/failures.rst` (CI budget).
+converter's rows, took 45.3 minutes and 298 CPU-minutes, and that move was reverted. The run of commit 18f47fa,
+with the Makefile of 49db168 again, took 43.3 minutes and 285 CPU-minutes. The three runs gave the same value for
+every row. The tries at the budget are in `doc/failures.rst` (CI budget).
 
 ## Sign-off
 
